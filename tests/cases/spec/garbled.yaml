@@ -1,0 +1,3 @@
+title: yokeshift ADC specification
+binding_rows: [unclosed
+  : :

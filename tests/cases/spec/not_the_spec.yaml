@@ -1,0 +1,2 @@
+# valid YAML, but not the specification
+title: some other document

@@ -1,0 +1,3 @@
+cells:
+  comparator: {built: false
+faults: [

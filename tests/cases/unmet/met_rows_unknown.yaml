@@ -1,0 +1,2 @@
+# "snr" is no binding row of the specification
+snr: {runs: [runs/x]}

@@ -1,0 +1,4 @@
+cells:
+  comparator: {built: true, figures: comparator/comparator_figures.yaml}
+rows:
+  comparator_offset: comparator

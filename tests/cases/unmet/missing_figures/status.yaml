@@ -1,0 +1,3 @@
+# comparator marked built, but its figures file is not there
+cells:
+  comparator: {built: true, figures: comparator/comparator_figures.yaml}

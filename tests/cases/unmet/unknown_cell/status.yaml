@@ -1,0 +1,3 @@
+# "nocell" is not a cell of the specification
+cells:
+  nocell: {built: false}

@@ -1,0 +1,2 @@
+faults:
+  comparator_melted: {built: false}

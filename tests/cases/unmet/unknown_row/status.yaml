@@ -1,0 +1,2 @@
+rows:
+  snr: adc_top

@@ -1,0 +1,2 @@
+views:
+  gds_preview: {built: false}

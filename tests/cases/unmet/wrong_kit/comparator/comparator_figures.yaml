@@ -1,0 +1,3 @@
+block: comparator
+kit: nokit
+rows: {}
