@@ -1,0 +1,1 @@
+"""The comparator block: device table, sizing, benches, schematic and layout scripts."""

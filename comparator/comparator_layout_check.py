@@ -1,0 +1,163 @@
+"""Build the comparator layout from its device table and sign it off.
+
+    python comparator/comparator_layout_check.py [WORKDIR]
+
+Steps (each raises on a missing tool or file; nothing passes on missing output):
+1. make_devices: Magic draws one single-finger generator cell per distinct (model, w, l) of
+   comparator_params.yaml (comparator_devices.tcl).
+2. build_layout: comparator_layout.py (klayout.db, in $PYTHON_EXE or KLayout's Python) places and
+   wires every finger into WORKDIR/comparator.gds (+ comparator.json: size, input-pair gates).
+3. signoff_layout: Magic drc(full) and KLayout sky130A_mr.drc (feol, beol, offgrid) must both
+   count 0; LVS (netgen, kit set-up, judged strictly) against the schematic-side netlist
+   (yokeshift.netlist.spice_subckt) plus the .subckt port order; the guard-ring check (every gate
+   in a ring of its kind, the input pair M1/M2/MD1 in a ring of its own); Magic parasitic
+   extraction into comparator_pex.spice with ports in schematic order.
+Sizes are never written here: a size change in comparator_params.yaml needs only a re-run.
+"""
+from __future__ import annotations
+
+import importlib.util
+import json
+import re
+import shutil
+import sys
+import time
+from pathlib import Path
+from types import ModuleType
+
+HERE = Path(__file__).resolve().parent
+if str(HERE.parent) not in sys.path:  # run as a script from anywhere
+    sys.path.insert(0, str(HERE.parent))
+
+from yokeshift import drc, guardring, lvs, magic, netlist  # noqa: E402
+from yokeshift.paths import run_dir  # noqa: E402
+from yokeshift.tools import require  # noqa: E402
+
+TOP = "comparator"
+LAYOUT_SCRIPT = HERE / "comparator_layout.py"
+DEVICES_TCL = HERE / "comparator_devices.tcl"
+
+
+def layout_module() -> ModuleType:
+    """comparator_layout.py as a module (its naming helpers need no klayout)."""
+    spec = importlib.util.spec_from_file_location("comparator_layout", LAYOUT_SCRIPT)
+    mod = importlib.util.module_from_spec(spec)
+    sys.modules[spec.name] = mod  # dataclasses look their module up there
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def make_devices(out_dir: Path, cell: netlist.Cell | None = None) -> dict[str, Path]:
+    """Draw every distinct (model, w, l) of the comparator with the kit's generators.
+
+    `out_dir` is emptied first (Magic draws over a stale .mag). Returns {cell name: gds}.
+    """
+    cell = cell or netlist.load_cell(TOP)
+    cells = layout_module().distinct_cells(cell.devices)
+    out_dir = Path(out_dir).resolve()
+    if out_dir.exists():
+        shutil.rmtree(out_dir)
+    out_dir.mkdir(parents=True)
+    call = "comparator_cells {" + " ".join(f"{{{n} {m} {w:g} {l:g}}}" for n, m, w, l in cells) + "}\n"
+    expected = [out_dir / f"{n}.{ext}" for n, *_ in cells for ext in ("mag", "gds")]
+    magic.run_script(magic.DEVICE_PROC + DEVICES_TCL.read_text() + "\n" + call, out_dir, expected,
+                     name="devices")
+    return {n: out_dir / f"{n}.gds" for n, *_ in cells}
+
+
+def build_layout(workdir: Path) -> tuple[Path, dict]:
+    """Devices, then placement and wiring; returns (comparator.gds, its metadata)."""
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    dev_dir = workdir / "devices"
+    make_devices(dev_dir)
+    gds = workdir / f"{TOP}.gds"
+    gds.unlink(missing_ok=True)
+    guardring.run_klayout_python(LAYOUT_SCRIPT, [str(dev_dir), str(gds)])
+    meta_file = gds.with_suffix(".json")
+    if not gds.is_file() or not meta_file.is_file():
+        raise FileNotFoundError(f"layout script wrote no {gds} / {meta_file}")
+    return gds, json.loads(meta_file.read_text())
+
+
+def schematic_netlist(workdir: Path) -> Path:
+    """The schematic-side netlist (from the device table) that LVS compares against."""
+    path = Path(workdir) / f"{TOP}_schematic.spice"
+    path.write_text(netlist.spice_subckt(netlist.load_cell(TOP)))
+    return path
+
+
+def count_devices(netlist_file: Path) -> dict[str, int]:
+    """Device instances (X lines by model) and parasitic C lines of a flat extracted netlist."""
+    counts: dict[str, int] = {}
+    for line in Path(netlist_file).read_text().splitlines():
+        w = line.split()
+        if not w:
+            continue
+        if w[0][0] in "Xx":
+            model = next((t for t in w if t.startswith("sky130_fd_pr__")), "other")
+            counts[model] = counts.get(model, 0) + 1
+        elif w[0][0] in "Cc":
+            counts["parasitic_C"] = counts.get("parasitic_C", 0) + 1
+    return counts
+
+
+def input_pair_group(meta: dict) -> dict[str, list]:
+    """The guard-ring group of the input pair (M1, M2 and the dummies MD1): gate locations."""
+    return {"input_pair": meta["input_pair_gates"]}
+
+
+def signoff_layout(workdir: Path, gds: Path | None = None, meta: dict | None = None) -> dict:
+    """Build (unless `gds` is given) and sign off the comparator layout in `workdir`.
+
+    Returns counts, verdicts and paths; `ok` is True only if both DRC decks count 0, LVS
+    matches with the schematic's port order, and the guard rings pass. Raises ToolMissing,
+    FileNotFoundError or the flow's own errors when something cannot run.
+    """
+    for tool in ("magic", "klayout", "netgen"):
+        require(tool)
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    t0 = time.monotonic()
+    if gds is None:
+        gds, meta = build_layout(workdir)
+    gds = Path(gds)
+    if not gds.is_file():
+        raise FileNotFoundError(f"layout not found: {gds}")
+    if meta is None:
+        meta = json.loads(gds.with_suffix(".json").read_text())
+    cell = netlist.load_cell(TOP)
+    ports = list(cell.ports)
+    schematic = schematic_netlist(workdir)
+
+    clean, results = drc.run_both(gds, TOP, workdir / "drc")
+    lay = magic.extract_lvs(gds, TOP, workdir / "extract", port_order=ports)
+    lv = lvs.lvs(lay, schematic, TOP, workdir / "lvs")
+    gr = guardring.check(gds, TOP, input_pair_group(meta))
+    pex = magic.extract_pex(gds, TOP, workdir / "pex", port_order=ports)
+    pex_ports = magic.subckt_ports(pex, TOP)
+    counts = count_devices(pex)
+    out = {
+        "ok": bool(clean and lv.match and gr.ok and pex_ports == ports),
+        "gds": str(gds),
+        "cell_size_um": meta["size_um"],
+        "drc": {r.tool: {"count": r.count, "rules": r.rules, "report": str(r.report)} for r in results},
+        "drc_clean": clean,
+        "lvs": {"match": lv.match, "problems": lv.problems, "report": str(lv.report),
+                "layout_netlist": str(lay), "schematic_netlist": str(schematic),
+                "ports": magic.subckt_ports(lay, TOP)},
+        "guard_rings": {"ok": gr.ok, "rings": gr.rings, "gates": gr.gates, "offending": gr.offending},
+        "pex": {"netlist": str(pex), "ports": pex_ports, "ports_in_schematic_order": pex_ports == ports,
+                "devices": {k: v for k, v in counts.items() if k != "parasitic_C"},
+                "parasitic_caps": counts.get("parasitic_C", 0)},
+        "seconds": round(time.monotonic() - t0, 1),
+    }
+    (workdir / "signoff_layout.json").write_text(json.dumps(out, indent=1))
+    return out
+
+
+if __name__ == "__main__":
+    wd = Path(sys.argv[1]) if len(sys.argv) > 1 else run_dir("comparator_layout")
+    res = signoff_layout(wd)
+    print(json.dumps(res, indent=1))
+    sys.exit(0 if res["ok"] else 1)
