@@ -1,9 +1,9 @@
 """Comparator layout by code (klayout.db): place and wire every finger from Magic's device cells.
 
-Usage: python comparator_layout.py DEVICE_DIR OUT.gds
+Usage: python comparator_layout.py DEVICE_DIR OUT.gds [PARAMS.yaml]
 (run in a Python with klayout.db, e.g. $PYTHON_EXE, with the repo root on PYTHONPATH).
 DEVICE_DIR holds one generator cell per distinct (model, w, l), named by `cell_name` and drawn
-by comparator_devices.tcl. Writes OUT.gds (top cell `comparator`) and OUT.json (cell size, the
+by comparator_devices.tcl. PARAMS.yaml defaults to comparator_params.yaml. Writes OUT.gds (top cell `comparator`) and OUT.json (cell size, the
 input pair's gate locations for the guard-ring check, port order).
 
 Floor plan (all sizes and finger counts come from comparator_params.yaml / topology.yaml):
@@ -45,7 +45,7 @@ NWELL, DIFF, TAP, POLY, LICON, LI, MCON = (64, 20), (65, 20), (65, 44), (66, 20)
 MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
 NSDM, PSDM, LVTN, HVTP, HVI, HVNTM, NPC = (93, 44), (94, 20), (125, 44), (78, 44), (75, 20), (125, 20), (95, 20)
 CAPM = (89, 44)
-MET3_PIN, MET3_LABEL = (70, 16), (70, 5)
+MET3_PIN, MET3_LABEL, MET2_LABEL = (70, 16), (70, 5), (69, 5)
 
 # layers a row fills over a run of fingers that all carry them (implants closer than their
 # spacing rule would fail; filling merges them)
@@ -67,6 +67,8 @@ RING_TRACK_GAP = 0.65                  # ring tap edge to the nearest track cent
 NWELL_ENC = 0.25                       # nwell around an n-tap ring (rule 0.18)
 HVI_ENC = 0.185                        # hvi around the input pair's ring (as the generator does)
 CAPM_KEEPOUT = 1.5                     # other met3 to capm (rule 1.34, Magic capm.11 / KLayout capm.2b_a)
+CAP_ROW = "B2"                         # C1 sits at the left end of this (short) row, on the vssa riser
+CAP_GAP = 0.6                          # C1's plate to the first finger of its row
 
 
 # --- naming (shared with the check module) -------------------------------------------------------
@@ -370,11 +372,11 @@ def pack_tracks(sc: SubChannel, spans: dict[str, tuple[float, float]]) -> None:
 
 # --- the build --------------------------------------------------------------------------------
 
-def build(device_dir: Path, out: Path, cell=None) -> dict:
+def build(device_dir: Path, out: Path, params_file: Path | None = None) -> dict:
     """Place, wire and write the comparator; returns the metadata also written to OUT.json."""
     from yokeshift import netlist
 
-    cell = cell or netlist.load_cell("comparator")
+    cell = netlist.load_cell("comparator", params_file)
     dev = {d.name: d for d in cell.devices}
     ly = db.Layout()
     ly.dbu = 0.001
@@ -386,6 +388,10 @@ def build(device_dir: Path, out: Path, cell=None) -> dict:
     top = ly.create_cell(TOP)
     dr = Drawer(ly, top)
     geoms = {n: read_geom(ly, n) for n, *_ in distinct_cells(cell.devices) if not n.startswith("cmp_cap")}
+    cap = next(d for d in cell.devices if d.is_cap)
+    cap_cell = ly.cell(cell_name(cap.model, cap.w, cap.l))
+    cb = cap_cell.dbbox()                                  # the met3 bottom plate
+    capm = db.Region(cap_cell.begin_shapes_rec(ly.layer(*CAPM))).bbox().to_dtype(ly.dbu)
 
     # 1. rows of fingers, each placed locally
     rows = []
@@ -399,13 +405,19 @@ def build(device_dir: Path, out: Path, cell=None) -> dict:
         rows.append(row)
 
     # 2. one ring width for all rows (tidy, and the power risers run straight over the ring edges)
-    inner = [row_ring_inner(r) for r in rows]
-    width = max(b.x2 - b.x1 for b in inner)
-    for r, b in zip(rows, inner):
-        shift_row(r, snap(-b.x1 + (width - (b.x2 - b.x1)) / 2), 0.0)  # centred in the common ring
+    # C1's plate starts on the vssa riser (over the ring's left edge); its row's fingers follow it
     t = RING_TAP
-    x_ring1, x_ring2 = -t, width + t                 # ring tap outer x
-    x_vssa, x_vdda = x_ring1 + t / 2, x_ring2 - t / 2  # power risers over the ring edges
+    x_ring1 = -t
+    x_vssa = x_ring1 + t / 2                         # power risers over the ring edges
+    cap_x1 = snap(x_vssa + POWER_W / 2 - 0.1)        # plate overlaps the riser: part of the plate
+    reserve = cap_x1 + cb.width() + CAP_GAP
+    inner = [row_ring_inner(r) for r in rows]
+    width = max(b.x2 - b.x1 + (reserve if r.name == CAP_ROW else 0) for r, b in zip(rows, inner))
+    for r, b in zip(rows, inner):
+        centred = (width - (b.x2 - b.x1)) / 2
+        shift_row(r, snap(-b.x1 + (max(centred, reserve) if r.name == CAP_ROW else centred)), 0.0)
+    x_ring2 = width + t                              # ring tap outer x
+    x_vdda = x_ring2 - t / 2
 
     # 3. pins: strips down into sub-channel 2r, gate pads up into 2r+1
     subs = [SubChannel(i) for i in range(2 * len(rows))]
@@ -419,7 +431,6 @@ def build(device_dir: Path, out: Path, cell=None) -> dict:
     # 4. risers: nets in more than one sub-channel, ports, the cap's top plate. x chosen near
     # the median pin, clear of other risers over overlapping sub-channel spans.
     ports = list(cell.ports)
-    cap = next(d for d in cell.devices if d.is_cap)
     top_net, bot_net = cap.nets          # c0 top plate (met4), c1 bottom plate (met3)
     power = {"vssa": x_vssa, "vdda": x_vdda}
     if bot_net != "vssa":
@@ -434,12 +445,17 @@ def build(device_dir: Path, out: Path, cell=None) -> dict:
     risers: dict[str, tuple[float, int, int]] = {}   # net -> (x, lowest sc, highest sc)
     need = [n for n in where if n not in power and (len(where[n]) > 1 or n in ports or n == top_net)]
     need.sort(key=lambda n: -(max(where[n]) - min(where[n])))
+    ci = [r.name for r in rows].index(CAP_ROW)
+    cap_band = (2 * ci - 1, 2 * ci + 2)              # sub-channels next to C1's row
+    cap_keep = snap(cap_x1 + cb.right - capm.left + CAPM_KEEPOUT + RISER_W / 2)  # mirrored capm right edge
     for net in need:
         lo, hi = min(where[net]), (last if net in ports else max(where[net]))
         pref = sorted(xs[net])[len(xs[net]) // 2]
         lim1, lim2 = x_vssa + POWER_W / 2 + 0.35 + RISER_W / 2, x_vdda - POWER_W / 2 - 0.35 - RISER_W / 2
         cands = sorted((snap(lim1 + k * 0.05) for k in range(int((lim2 - lim1) / 0.05) + 1)),
                        key=lambda x: (abs(x - pref), x))
+        if lo <= cap_band[1] and hi >= cap_band[0]:  # passes C1: keep its met3 out of capm.11
+            cands = [x for x in cands if x >= cap_keep]
         for x in cands:
             if all(abs(x - ox) >= RISER_PITCH or h < lo or l > hi for ox, l, h in risers.values()):
                 risers[net] = (x, lo, hi); break
@@ -513,16 +529,18 @@ def build(device_dir: Path, out: Path, cell=None) -> dict:
     def track_ys(net: str) -> list[float]:
         return [tr.y for sc in subs for trs in sc.tracks for tr in trs if tr.net == net]
 
+    cap_y = snap(rows[ci].ring.cy)
     for net, (x, lo, hi) in risers.items():
         ys = track_ys(net)
-        y2 = y_pins + 0.25 if net in ports else max(ys)
-        dr.box(MET3, x - RISER_W / 2, min(ys) - 0.25, x + RISER_W / 2, y2)
+        ends = ys + ([cap_y] if net == top_net else []) + ([y_pins + 0.25] if net in ports else [])
+        dr.box(MET3, x - RISER_W / 2, min(ends) - 0.25, x + RISER_W / 2, max(ends))
         for ty in ys:
             dr.via2(x, ty)
+        risers[net] = (x, min(ends) - 0.25, max(ends))  # now in um, for the keep-out check
     y_tie = y_global1 + t / 2
     for net, x in power.items():
         ys = track_ys(net)
-        y1 = y_tie - 0.4 if net == "vssa" else min(ys + [rr.ring.cy for rr in rows if rr.kind == "p"]) - 0.4
+        y1 = y_tie - 0.25 if net == "vssa" else min(ys + [rr.ring.cy for rr in rows if rr.kind == "p"]) - 0.4
         dr.box(MET3, x - POWER_W / 2, y1, x + POWER_W / 2, y_pins + 0.25)
         for ty in ys:
             dr.via2(x, ty)
@@ -533,28 +551,30 @@ def build(device_dir: Path, out: Path, cell=None) -> dict:
 
     # 10. C1 left of the vssa riser, mirrored so its bottom-plate met4 strip faces away; its
     # met3 plate touches the riser (so the riser is part of the bottom plate)
-    cap_cell = ly.cell(cell_name(cap.model, cap.w, cap.l))
-    cb = cap_cell.dbbox()
-    v_x, v_lo, v_hi = risers[top_net]
-    v_ys = track_ys(top_net)
-    cap_y = snap((min(v_ys) + max(v_ys)) / 2)
-    cap_x = snap(x_vssa - POWER_W / 2 + 0.1 + cb.left)  # mirrored: plate right edge at cap_x - cb.left
-    top.insert(db.DCellInstArray(cap_cell.cell_index(), db.DTrans(db.DTrans.M90, db.DVector(cap_x, cap_y))))
-    capm = db.Region(cap_cell.begin_shapes_rec(ly.layer(*CAPM))).bbox().to_dtype(ly.dbu)
-    capm_x2 = cap_x - capm.left
-    if v_x - RISER_W / 2 - capm_x2 < CAPM_KEEPOUT:
-        raise RuntimeError(f"riser of {top_net} too close to C1's capm ({v_x - capm_x2:.2f} um)")
-    dr.via3(v_x, cap_y)  # top plate on met4, over the vssa riser
-    dr.box(MET4, cap_x - 1.0, cap_y - 0.25, v_x, cap_y + 0.25)
-    for net, x in risers.items():  # no other met3 within the capm keep-out
-        if net != top_net and x[0] - RISER_W / 2 - capm_x2 < CAPM_KEEPOUT:
-            raise RuntimeError(f"riser of {net} too close to C1's capm")
+    cap_x = snap(cap_x1 + cb.right)  # mirrored (M90): plate from cap_x1; its met4 bottom-plate strip
+    top.insert(db.DCellInstArray(cap_cell.cell_index(),  # faces the riser, the top plate faces the row
+                                 db.DTrans(db.DTrans.M90, db.DVector(cap_x, cap_y - cb.center().y))))
+    keep = Box(cap_x - capm.right, cap_y - cb.center().y + capm.bottom,
+               cap_x - capm.left, cap_y - cb.center().y + capm.top).grown(CAPM_KEEPOUT)
+    for net, (x, y1, y2) in risers.items():  # no other met3 within the capm keep-out
+        if x + RISER_W / 2 > keep.x1 and x - RISER_W / 2 < keep.x2 and y2 > keep.y1 and y1 < keep.y2:
+            raise RuntimeError(f"riser of {net} inside C1's capm keep-out {keep}")
+    v_x = risers[top_net][0]
+    dr.via3(v_x, cap_y)  # top plate on met4
+    dr.box(MET4, cap_x - capm.right + 1.0, cap_y - 0.25, v_x, cap_y + 0.25)
 
     # 11. the global p-tap ring, ports, and a sanity check of the port list
-    x_glob1 = snap(min(cap_x - cb.right, cap_x + cb.left) - 1.2)
+    x_glob1 = snap(x_vssa - POWER_W / 2 - 1.2)
     x_glob2 = snap(x_vdda + POWER_W / 2 + 1.2)
     gring = Box(x_glob1, y_global1, x_glob2, y_global2)
     dr.ring(gring, "n")
+    named: set[str] = set()
+    for sc in subs:  # internal nets get their schematic names (a label without a pin box)
+        for trs in sc.tracks:
+            for tr in trs:
+                if tr.net not in ports and tr.net not in named:
+                    named.add(tr.net)
+                    top.shapes(ly.layer(*MET2_LABEL)).insert(db.DText(tr.net, db.DTrans(snap((tr.x1 + tr.x2) / 2), tr.y)))
     for net in ports:
         x = power[net] if net in power else risers[net][0]
         w = POWER_W if net in power else RISER_W
@@ -564,15 +584,28 @@ def build(device_dir: Path, out: Path, cell=None) -> dict:
     # gate centres of the input pair (for the guard-ring group check)
     pair = [[snap(f.x + f.geom.layers[POLY].cx), snap(f.y + f.geom.layers[DIFF].cy)]
             for f in rows[0].fingers]
+    bb = top.dbbox()
     meta = {
         "top": TOP, "gds": str(out), "ports": ports,
-        "size_um": [round(gring.x2 + 0.125 - (gring.x1 - 0.125), 3), round(gring.y2 - gring.y1 + 0.25, 3)],
-        "bbox_um": [gring.x1, gring.y1, gring.x2, gring.y2],
+        "size_um": [round(bb.width(), 3), round(bb.height(), 3)],
+        "bbox_um": [round(v, 3) for v in (bb.left, bb.bottom, bb.right, bb.top)],
         "input_pair_gates": pair,
         "input_pair_devices": sorted({f.device for f in rows[0].fingers}),
-        "rows": {r.name: {"devices": [f.device for f in r.fingers], "ring": [r.ring.x1, r.ring.y1, r.ring.x2, r.ring.y2]}
+        "rows": {r.name: {"devices": [f.device for f in r.fingers],
+                          "ring": [r.ring.x1, r.ring.y1, r.ring.x2, r.ring.y2],
+                          "gates": [[snap(f.x + f.geom.layers[POLY].cx), snap(f.y + f.geom.layers[DIFF].cy)]
+                                    for f in r.fingers]}
                  for r in rows},
         "fingers": sum(len(r.fingers) for r in rows),
+        # where things are, for the planted-fault tests (tests/cases/comparator/damage.py)
+        "tracks": [{"net": tr.net, "sc": sc.index, "y": tr.y,
+                    "x1": snap(tr.x1 + 0.25 - TRACK_W / 2), "x2": snap(tr.x2 - 0.25 + TRACK_W / 2),
+                    "vias": sorted({p.x for p in sc.pins if p.net == tr.net}
+                                   | ({risers[tr.net][0]} if tr.net in risers else set())
+                                   | ({power[tr.net]} if tr.net in power else set()))}
+                   for sc in subs for trs in sc.tracks for tr in trs],
+        "global_ring": [gring.x1, gring.y1, gring.x2, gring.y2],
+        "global_ring_tie": [x_vssa, snap(y_tie)],
     }
     Path(str(out)).with_suffix(".json").write_text(json.dumps(meta, indent=1))
     return meta
@@ -610,6 +643,6 @@ def _fill_implants(dr: Drawer, row: Row) -> None:
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
+    if len(sys.argv) not in (3, 4):
         sys.exit(__doc__)
-    print(json.dumps(build(Path(sys.argv[1]), Path(sys.argv[2]))))
+    print(json.dumps(build(Path(sys.argv[1]), Path(sys.argv[2]), Path(sys.argv[3]) if len(sys.argv) == 4 else None)))

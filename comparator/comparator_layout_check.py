@@ -8,8 +8,8 @@ Steps (each raises on a missing tool or file; nothing passes on missing output):
 2. build_layout: comparator_layout.py (klayout.db, in $PYTHON_EXE or KLayout's Python) places and
    wires every finger into WORKDIR/comparator.gds (+ comparator.json: size, input-pair gates).
 3. signoff_layout: Magic drc(full) and KLayout sky130A_mr.drc (feol, beol, offgrid) must both
-   count 0; LVS (netgen, kit set-up, judged strictly) against the schematic-side netlist
-   (yokeshift.netlist.spice_subckt) plus the .subckt port order; the guard-ring check (every gate
+   count 0; LVS (netgen, kit set-up, judged strictly) against the schematic's netlist
+   (xschem, comparator.sch) plus the .subckt port order; the guard-ring check (every gate
    in a ring of its kind, the input pair M1/M2/MD1 in a ring of its own); Magic parasitic
    extraction into comparator_pex.spice with ports in schematic order.
 Sizes are never written here: a size change in comparator_params.yaml needs only a re-run.
@@ -65,25 +65,32 @@ def make_devices(out_dir: Path, cell: netlist.Cell | None = None) -> dict[str, P
     return {n: out_dir / f"{n}.gds" for n, *_ in cells}
 
 
-def build_layout(workdir: Path) -> tuple[Path, dict]:
-    """Devices, then placement and wiring; returns (comparator.gds, its metadata)."""
+def build_layout(workdir: Path, params_file: Path | None = None) -> tuple[Path, dict]:
+    """Devices, then placement and wiring; returns (comparator.gds, its metadata).
+
+    `params_file` replaces comparator_params.yaml (e.g. a sizing run's candidate)."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     dev_dir = workdir / "devices"
-    make_devices(dev_dir)
+    make_devices(dev_dir, netlist.load_cell(TOP, params_file))
     gds = workdir / f"{TOP}.gds"
     gds.unlink(missing_ok=True)
-    guardring.run_klayout_python(LAYOUT_SCRIPT, [str(dev_dir), str(gds)])
+    guardring.run_klayout_python(LAYOUT_SCRIPT, [str(dev_dir), str(gds)] +
+                                 ([str(Path(params_file).resolve())] if params_file else []))
     meta_file = gds.with_suffix(".json")
     if not gds.is_file() or not meta_file.is_file():
         raise FileNotFoundError(f"layout script wrote no {gds} / {meta_file}")
     return gds, json.loads(meta_file.read_text())
 
 
-def schematic_netlist(workdir: Path) -> Path:
-    """The schematic-side netlist (from the device table) that LVS compares against."""
+def schematic_netlist(workdir: Path, params_file: Path | None = None) -> Path:
+    """The schematic-side netlist that LVS compares against: xschem's LVS netlist of
+    comparator.sch, or, for a trial params file, the device table written as SPICE."""
+    if params_file is None:
+        from yokeshift import xschem
+        return xschem.netlist(Path(__file__).resolve().parent / f"{TOP}.sch", Path(workdir) / "xschem", lvs=True)
     path = Path(workdir) / f"{TOP}_schematic.spice"
-    path.write_text(netlist.spice_subckt(netlist.load_cell(TOP)))
+    path.write_text(netlist.spice_subckt(netlist.load_cell(TOP, params_file)))
     return path
 
 
@@ -107,11 +114,15 @@ def input_pair_group(meta: dict) -> dict[str, list]:
     return {"input_pair": meta["input_pair_gates"]}
 
 
-def signoff_layout(workdir: Path, gds: Path | None = None, meta: dict | None = None) -> dict:
+def signoff_layout(workdir: Path, gds: Path | None = None, meta: dict | None = None,
+                   params_file: Path | None = None) -> dict:
     """Build (unless `gds` is given) and sign off the comparator layout in `workdir`.
 
-    Returns counts, verdicts and paths; `ok` is True only if both DRC decks count 0, LVS
-    matches with the schematic's port order, and the guard rings pass. Raises ToolMissing,
+    `params_file` replaces comparator_params.yaml for both the layout and the schematic side.
+    Returns {gate: {"passed": bool, ...counts and paths}} for the specification's gates drc
+    (both decks count 0), lvs (strict netgen match and the schematic's port order), extraction
+    (PEX netlist with ports in schematic order and every finger) and layout_check (every gate in
+    a ring of its kind, the input pair in a ring of its own). Raises ToolMissing,
     FileNotFoundError or the flow's own errors when something cannot run.
     """
     for tool in ("magic", "klayout", "netgen"):
@@ -120,15 +131,14 @@ def signoff_layout(workdir: Path, gds: Path | None = None, meta: dict | None = N
     workdir.mkdir(parents=True, exist_ok=True)
     t0 = time.monotonic()
     if gds is None:
-        gds, meta = build_layout(workdir)
+        gds, meta = build_layout(workdir, params_file)
     gds = Path(gds)
     if not gds.is_file():
         raise FileNotFoundError(f"layout not found: {gds}")
     if meta is None:
         meta = json.loads(gds.with_suffix(".json").read_text())
-    cell = netlist.load_cell(TOP)
-    ports = list(cell.ports)
-    schematic = schematic_netlist(workdir)
+    ports = list(netlist.load_cell(TOP, params_file).ports)
+    schematic = schematic_netlist(workdir, params_file)
 
     clean, results = drc.run_both(gds, TOP, workdir / "drc")
     lay = magic.extract_lvs(gds, TOP, workdir / "extract", port_order=ports)
@@ -137,20 +147,26 @@ def signoff_layout(workdir: Path, gds: Path | None = None, meta: dict | None = N
     pex = magic.extract_pex(gds, TOP, workdir / "pex", port_order=ports)
     pex_ports = magic.subckt_ports(pex, TOP)
     counts = count_devices(pex)
+    cell = netlist.load_cell(TOP, params_file)
+    want = {}
+    for d in cell.devices:  # every finger comes out as its own device
+        want[f"sky130_fd_pr__{d.model}"] = want.get(f"sky130_fd_pr__{d.model}", 0) + d.m
+    devices = {k: v for k, v in counts.items() if k != "parasitic_C"}
+    # one entry per sign-off gate of the specification (section signoff), each with `passed`
     out = {
-        "ok": bool(clean and lv.match and gr.ok and pex_ports == ports),
-        "gds": str(gds),
-        "cell_size_um": meta["size_um"],
-        "drc": {r.tool: {"count": r.count, "rules": r.rules, "report": str(r.report)} for r in results},
-        "drc_clean": clean,
-        "lvs": {"match": lv.match, "problems": lv.problems, "report": str(lv.report),
+        "drc": {"passed": bool(clean), **{r.tool: r.count for r in results},
+                "rules": {r.tool: r.rules for r in results},
+                "reports": {r.tool: str(r.report) for r in results},
+                "gds": str(gds), "cell_size_um": meta["size_um"]},
+        "lvs": {"passed": bool(lv.match), "problems": lv.problems, "report": str(lv.report),
                 "layout_netlist": str(lay), "schematic_netlist": str(schematic),
                 "ports": magic.subckt_ports(lay, TOP)},
-        "guard_rings": {"ok": gr.ok, "rings": gr.rings, "gates": gr.gates, "offending": gr.offending},
-        "pex": {"netlist": str(pex), "ports": pex_ports, "ports_in_schematic_order": pex_ports == ports,
-                "devices": {k: v for k, v in counts.items() if k != "parasitic_C"},
-                "parasitic_caps": counts.get("parasitic_C", 0)},
-        "seconds": round(time.monotonic() - t0, 1),
+        "extraction": {"passed": bool(pex_ports == ports and devices == want and counts.get("parasitic_C", 0) > 0),
+                       "netlist": str(pex), "ports": pex_ports, "devices": devices,
+                       "parasitic_caps": counts.get("parasitic_C", 0)},
+        "layout_check": {"passed": bool(gr.ok), "rings": gr.rings, "gates": gr.gates,
+                         "groups": sorted(input_pair_group(meta)), "offending": gr.offending,
+                         "seconds": round(time.monotonic() - t0, 1)},
     }
     (workdir / "signoff_layout.json").write_text(json.dumps(out, indent=1))
     return out
@@ -160,4 +176,4 @@ if __name__ == "__main__":
     wd = Path(sys.argv[1]) if len(sys.argv) > 1 else run_dir("comparator_layout")
     res = signoff_layout(wd)
     print(json.dumps(res, indent=1))
-    sys.exit(0 if res["ok"] else 1)
+    sys.exit(0 if all(g["passed"] for g in res.values()) else 1)

@@ -43,7 +43,7 @@ def conditions(mode: str, view: str) -> list[Condition]:
 def schematic_netlist(workdir: Path) -> Path:
     """The schematic's netlist for the benches (xschem, with mult for mismatch scaling)."""
     from yokeshift import xschem
-    return xschem.netlist(HERE / "comparator.sch", workdir)
+    return xschem.netlist(HERE / "comparator.sch", workdir, lvs=False)
 
 
 def reference_netlist(workdir: Path) -> Path:
@@ -93,7 +93,8 @@ def figures_doc(mode: str, meas: dict[str, dict], gates: dict, rid: str) -> dict
             f["power_w"] = spec.supply_v("vdda") * (e["current"]["idd_a"] + e["current"]["ibias_a"])
             if "offset_inn_mv" in e:
                 f["offset_inn_mv"] = [round(float(x), 5) for x in e["offset_inn_mv"]]
-    return {"block": CELL, "kit": spec.kit(), "mode": mode, "run": rid, "rows": rows,
+    figs["mode"], figs["run"] = mode, rid
+    return {"block": CELL, "kit": spec.kit(), "rows": rows,
             "gates": {k: {"passed": bool(v["passed"]), "run": f"{rid} {k}"} for k, v in gates.items()},
             "figures": figs}
 
@@ -151,7 +152,7 @@ def report(doc: dict, meas: dict[str, dict], verdicts: dict[str, checks.Verdict]
     row = spec.row("comparator_offset")
     lim = float(row["max_abs_mv"])
     L = [f"# comparator: sign-off report", "",
-         f"Run: `{doc['run']}` (mode {doc['mode']}). Written by comparator/comparator_signoff.py; "
+         f"Run: `{doc['figures']['run']}` (mode {doc['figures']['mode']}). Written by comparator/comparator_signoff.py; "
          "figures in comparator_figures.yaml. Limits from the yokeshift ADC specification, "
          "section binding_rows.comparator_offset (every sample of a 40-run fixed-seed Monte Carlo has "
          f"|corrected offset| < {lim} mV) and section architecture (a decision within one bit cycle, "
@@ -173,7 +174,7 @@ def report(doc: dict, meas: dict[str, dict], verdicts: dict[str, checks.Verdict]
           "| view | condition | rising | falling | supply current vdda | reference | power |",
           "|---|---|---|---|---|---|---|"]
     for view, per in meas.items():
-        for c, e in per.items():
+        for c in per:
             f = doc["figures"][view][c]
             L.append(f"| {view} | {c} | {_fmt_t(f['decision_time_rise_s'])} | {_fmt_t(f['decision_time_fall_s'])} | "
                      f"{f['idd_a'] * 1e9:.1f} nA | {f['ibias_a'] * 1e9:.1f} nA | {f['power_w'] * 1e9:.1f} nW |")

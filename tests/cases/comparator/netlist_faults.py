@@ -1,0 +1,70 @@
+"""DELIBERATE TEST BUG: edits that damage a COPY of the comparator's extracted LVS netlist.
+Never used by the product flow; tests/test_comparator_layout.py applies them to copies only.
+
+Magic's LVS netlist is hierarchical: each generator cell is one `.subckt cmp_...` with a single
+device line, and the top cell instances it once per finger.
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+
+def _subckt(text: str, cell: str) -> re.Match:
+    m = re.search(rf"^\.subckt {re.escape(cell)} .*?^\.ends\n", text, flags=re.M | re.S)
+    if not m:
+        raise ValueError(f"no .subckt {cell}")
+    return m
+
+
+def set_cell_param(src: Path, dst: Path, cell: str, param: str, value: str) -> Path:
+    """Every finger drawn from `cell` gets `param`=value (e.g. all nvt fingers w=5.051)."""
+    text = Path(src).read_text()
+    m = _subckt(text, cell)
+    body, n = re.subn(rf"(\s){param}=\S+", rf"\g<1>{param}={value}", m.group(0))
+    if n != 1:
+        raise ValueError(f"{cell}: {param}= found {n} times")
+    Path(dst).parent.mkdir(parents=True, exist_ok=True)
+    Path(dst).write_text(text[:m.start()] + body + text[m.end():])
+    return Path(dst)
+
+
+def set_one_finger_param(src: Path, dst: Path, cell: str, gate_net: str, param: str, value: str) -> Path:
+    """One finger only: the first instance of `cell` whose nets include `gate_net` gets its own
+    copy of the cell with `param`=value."""
+    text = Path(src).read_text()
+    m = _subckt(text, cell)
+    body, n = re.subn(rf"(\s){param}=\S+", rf"\g<1>{param}={value}", m.group(0))
+    if n != 1:
+        raise ValueError(f"{cell}: {param}= found {n} times")
+    one = body.replace(f".subckt {cell} ", f".subckt {cell}_one ", 1)
+    text = text[:m.end()] + one + text[m.end():]
+    lines = text.splitlines()
+    for i, line in enumerate(lines):
+        w = line.split()
+        if w and w[0].startswith("X") and w[-1] == cell and gate_net in w[1:-1]:
+            lines[i] = " ".join(w[:-1] + [f"{cell}_one"])
+            break
+    else:
+        raise ValueError(f"no instance of {cell} on net {gate_net}")
+    Path(dst).parent.mkdir(parents=True, exist_ok=True)
+    Path(dst).write_text("\n".join(lines) + "\n")
+    return Path(dst)
+
+
+def swap_ports(src: Path, dst: Path, top: str, a: str, b: str) -> Path:
+    """Swap two port names on the `.subckt top` line."""
+    text = Path(src).read_text()
+    lines = text.splitlines()
+    for i, line in enumerate(lines):
+        w = line.split()
+        if len(w) > 2 and w[0] == ".subckt" and w[1] == top:
+            ia, ib = w.index(a), w.index(b)
+            w[ia], w[ib] = w[ib], w[ia]
+            lines[i] = " ".join(w)
+            break
+    else:
+        raise ValueError(f"no .subckt {top}")
+    Path(dst).parent.mkdir(parents=True, exist_ok=True)
+    Path(dst).write_text("\n".join(lines) + "\n")
+    return Path(dst)

@@ -1,0 +1,196 @@
+"""The comparator layout, built by code from its device table: signed off when good, failing on
+each planted fault.
+
+The good layout is generated and signed off once per module (comparator_layout_check.
+signoff_layout) under runs/; every fault is planted on a copy by tests/cases/comparator/
+(damage.py for the GDS, netlist_faults.py for the extracted netlist). Nothing here skips: a
+missing tool fails.
+"""
+from __future__ import annotations
+
+import json
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+from yokeshift import drc, guardring, lvs, magic, netlist
+from yokeshift.paths import ROOT, run_dir
+from yokeshift.tools import ToolMissing
+
+sys.path.insert(0, str(ROOT / "comparator"))
+sys.path.insert(0, str(ROOT / "tests" / "cases" / "comparator"))
+import comparator_layout_check as clc  # noqa: E402
+import netlist_faults as nf  # noqa: E402
+
+TOP = "comparator"
+CASE = ROOT / "tests" / "cases" / "comparator"
+CELL = netlist.load_cell(TOP)
+PORTS = list(CELL.ports)
+
+
+@pytest.fixture(scope="module")
+def work() -> Path:
+    """This file's run folder under runs/, emptied once per module."""
+    d = run_dir("test_comparator_layout")
+    shutil.rmtree(d)
+    d.mkdir(parents=True)
+    return d
+
+
+@pytest.fixture(scope="module")
+def signoff(work: Path) -> dict:
+    """The good layout, built from the device table and signed off once (shared by all tests)."""
+    return clc.signoff_layout(work / "good")
+
+
+@pytest.fixture(scope="module")
+def good_gds(signoff: dict) -> Path:
+    return Path(signoff["drc"]["gds"])
+
+
+@pytest.fixture(scope="module")
+def good_lvs(signoff: dict) -> tuple[Path, Path]:
+    """(extracted layout netlist, schematic netlist) of the good layout."""
+    return Path(signoff["lvs"]["layout_netlist"]), Path(signoff["lvs"]["schematic_netlist"])
+
+
+def damaged(good: Path, work: Path, kind: str) -> Path:
+    """A copy of the good GDS (and its metadata) with one planted fault."""
+    bad = work / f"bad_{kind}" / f"{TOP}.gds"
+    bad.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copy(good.with_suffix(".json"), bad.with_suffix(".json"))
+    guardring.run_klayout_python(CASE / "damage.py", [str(good), str(bad), kind])
+    assert bad.is_file()
+    return bad
+
+
+def cell_of(device: str) -> str:
+    d = CELL.device(device)
+    return clc.layout_module().cell_name(d.model, d.w, d.l)
+
+
+# --- the good layout ---------------------------------------------------------------------------
+
+def test_layout_is_drc_clean_in_both_decks(signoff: dict) -> None:
+    d = signoff["drc"]
+    assert (d["magic"], d["klayout"]) == (0, 0), d["rules"]
+    assert d["passed"]
+
+
+def test_layout_is_lvs_clean_in_schematic_port_order(signoff: dict) -> None:
+    assert signoff["lvs"]["passed"], signoff["lvs"]["problems"]
+    assert signoff["lvs"]["ports"] == PORTS
+
+
+def test_guard_rings(signoff: dict, good_gds: Path) -> None:
+    gr = signoff["layout_check"]
+    fingers = sum(d.m for d in CELL.devices if not d.is_cap)
+    assert gr["passed"] and gr["gates"] == fingers and not gr["offending"], gr
+    meta = clc.input_pair_group(json.loads(good_gds.with_suffix(".json").read_text()))
+    pair = meta["input_pair"]
+    assert len(pair) == sum(CELL.device(n).m for n in ("M1", "M2", "MD1"))
+    assert guardring.check_group_at(good_gds, TOP, "input_pair", pair).ok
+    # the pair's ring is its own: a group with one gate more (a tail finger of row B1) fails
+    tail = json.loads(good_gds.with_suffix(".json").read_text())["rows"]["B1"]["gates"][0]
+    wider = guardring.check(good_gds, TOP, {"pair_and_tail": pair + [tail]})
+    assert not wider.ok
+    assert any("not in one ring" in o["why"] for o in wider.offending), wider.offending
+
+
+def test_parasitic_netlist(signoff: dict) -> None:
+    pex = signoff["extraction"]
+    assert Path(pex["netlist"]).is_file() and pex["ports"] == PORTS
+    want: dict[str, int] = {}
+    for d in CELL.devices:
+        want[f"sky130_fd_pr__{d.model}"] = want.get(f"sky130_fd_pr__{d.model}", 0) + d.m
+    assert pex["devices"] == want
+    assert pex["parasitic_caps"] > 0
+    assert all(g["passed"] for g in signoff.values())
+
+
+# --- planted faults ----------------------------------------------------------------------------
+
+def test_spacing_cut_fails_both_decks(good_gds: Path, work: Path) -> None:
+    bad = damaged(good_gds, work, "spacing")
+    m = drc.magic_drc(bad, TOP, work / "drc_spacing" / "magic")
+    k = drc.klayout_drc(bad, TOP, work / "drc_spacing" / "klayout")
+    assert m.count > 0 and any("met1.2" in r for r in m.rules), m
+    assert k.count > 0 and "m1.2" in k.rules, k
+    assert not drc.verdict([m, k])
+
+
+def test_device_size_past_tolerance_fails_lvs_alone(good_lvs: tuple[Path, Path], work: Path) -> None:
+    lay, sch = good_lvs
+    nvt = cell_of("M1")
+    w = CELL.device("M1").w
+    # every nvt finger (M1, M2, MD1 share the cell) 1.02 % wide: a property error
+    bad = nf.set_cell_param(lay, work / "lvs_w" / "bad.spice", nvt, "w", f"{round(w * 1.0102, 4):g}")
+    r = lvs.lvs(bad, sch, TOP, work / "lvs_w")
+    assert not r.match and any("Property errors" in p for p in r.problems), r.problems
+    assert not lvs.compare_ports(bad, sch, TOP)  # ports untouched: LVS alone catches it
+    ok = nf.set_cell_param(lay, work / "lvs_w_ok" / "ok.spice", nvt, "w", f"{round(w * 1.008, 4):g}")
+    assert lvs.lvs(ok, sch, TOP, work / "lvs_w_ok").match  # 0.8 %: inside netgen's 1 %
+    # a one-finger device (MRN) past tolerance on its own
+    mrn = cell_of("MRN")
+    wm = CELL.device("MRN").w
+    bad1 = nf.set_cell_param(lay, work / "lvs_mrn" / "bad.spice", mrn, "w", f"{round(wm * 1.0102, 4):g}")
+    assert not lvs.lvs(bad1, sch, TOP, work / "lvs_mrn").match
+
+
+def test_one_finger_of_eight_off_by_one_percent_is_within_tolerance(good_lvs: tuple[Path, Path], work: Path) -> None:
+    """netgen merges parallel fingers and sums W: one M1 finger 1 % wide is 0.13 % of M1.
+    This pins the kit's behaviour; a per-finger error needs about 8 % to fail."""
+    lay, sch = good_lvs
+    w = CELL.device("M1").w
+    one = nf.set_one_finger_param(lay, work / "lvs_one" / "one.spice", cell_of("M1"), "inp", "w",
+                                  f"{round(w * 1.0102, 4):g}")
+    assert lvs.lvs(one, sch, TOP, work / "lvs_one").match
+    big = nf.set_one_finger_param(lay, work / "lvs_big" / "big.spice", cell_of("M1"), "inp", "w",
+                                  f"{round(w * 1.1, 4):g}")
+    assert not lvs.lvs(big, sch, TOP, work / "lvs_big").match
+
+
+def test_swapped_ports_fail_port_compare_alone(good_lvs: tuple[Path, Path], work: Path) -> None:
+    lay, sch = good_lvs
+    bad = nf.swap_ports(lay, work / "lvs_ports" / "bad.spice", TOP, "inp", "inn")
+    report, js = lvs.run_netgen(bad, sch, TOP, work / "lvs_ports")
+    assert lvs.judge(report, js, TOP).match  # netgen matches pins by name ...
+    assert lvs.compare_ports(bad, sch, TOP)  # ... so only the order compare catches it
+    assert not lvs.lvs(bad, sch, TOP, work / "lvs_ports").match
+
+
+@pytest.mark.parametrize("kind", ["short", "open"])
+def test_net_short_or_open_in_layout_fails_lvs(kind: str, good_gds: Path, good_lvs: tuple[Path, Path],
+                                               work: Path) -> None:
+    bad = damaged(good_gds, work, kind)
+    net = magic.extract_lvs(bad, TOP, work / f"extract_{kind}", PORTS)
+    r = lvs.lvs(net, good_lvs[1], TOP, work / f"lvs_{kind}")
+    assert not r.match, f"{kind} passed LVS"
+
+
+def test_input_pair_ring_removed_fails_guard_ring_check(good_gds: Path, work: Path) -> None:
+    bad = damaged(good_gds, work, "no_pair_ring")
+    meta = json.loads(bad.with_suffix(".json").read_text())
+    r = guardring.check(bad, TOP, clc.input_pair_group(meta))
+    assert not r.ok
+    assert any("group input_pair" in o["why"] for o in r.offending), r.offending
+
+
+def test_missing_layout_fails(work: Path) -> None:
+    gone = work / "missing" / "no_such.gds"
+    with pytest.raises(FileNotFoundError):
+        clc.signoff_layout(work / "missing", gds=gone, meta={"size_um": [0, 0], "input_pair_gates": []})
+    with pytest.raises(FileNotFoundError):
+        drc.klayout_drc(gone, TOP, work / "missing")
+    with pytest.raises(FileNotFoundError):
+        guardring.check(gone, TOP)
+
+
+def test_missing_tool_raises(work: Path, tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
+    empty = tmp_path / "empty_bin"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    with pytest.raises(ToolMissing, match="magic"):
+        clc.signoff_layout(work / "no_tools")
