@@ -113,10 +113,10 @@ def row_plan(cell) -> list[tuple[str, str, list[str]]]:
     md = m["MD1"]
     rows = [
         ("A", "n", ones("MD1")[: md // 2] + interleave("M1", "M2", m["M1"]) + ones("MD1")[md // 2:]),
-        ("B1", "n", split_around("MT1", m["MT1"], ones("MB1", "MB2"))),
-        ("B2", "n", interleave("M10", "M11", m["M10"]) + ones("M14", "M16", "MPN", "MRN", "MRD")),
+        ("B1", "n", split_around("MT1", m["MT1"], ones("MB1", "M15"))),
+        ("B2", "n", interleave("M10", "M11", m["M10"]) + ones("M16", "MPN", "MRN", "MRD")),
         ("C", "p", interleave("M3", "M4", m["M3"]) + interleave("M7", "M8", m["M7"])),
-        ("D", "p", ones("MB3", "M15", "MRP", "M17", "MPP")),
+        ("D", "p", ones("M14", "MRP", "M17", "MPP")),
     ]
     placed = sorted(n for _, _, names in rows for n in names)
     wanted = sorted(d.name for d in cell.devices if not d.is_cap for _ in range(d.m))

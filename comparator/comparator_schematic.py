@@ -28,7 +28,7 @@ SUPPLIES = ("vdda", "vssa")
 OUTPUTS = ("out",)
 # drawing groups, left to right; a device not named here lands in a last group, "other"
 GROUPS = {
-    "bias": ("MB1", "MT1", "MB2", "MB3"),
+    "bias": ("MB1", "MT1"),
     "stage 1": ("M1", "M2", "MD1", "M3", "M4"),
     "offset storage and switches": ("C1", "MPN", "MPP", "MRN", "MRP", "MRD"),
     "stage 2": ("M7", "M8", "M10", "M11"),
@@ -39,8 +39,9 @@ KINDS = ("pfet", "cap", "nfet")  # row order inside a group, top to bottom
 GROUP_DX, DEV_DX, ROW_DY = 520, 240, 170  # grid of the drawing (xschem units)
 NOTE = """Phases of one conversion (comparator_bench.j2):
 precharge (pre=1, pre_b=0): MPN/MPP tie vstore to vmir, the stage-1 mirror node.
-reset (the sample clock; rst=1, rst_b=0): MRN/MRP tie vstore to out1 while both inputs
-  sit at the common mode: C1 stores stage 1's output offset. MRD cancels MRN's injection.
+reset (the sample clock; rst=1, rst_b=0): MRN/MRP tie vstore to out2 while both inputs
+  sit at the common mode: M8 becomes a diode and C1 stores the gate voltage that balances
+  stage 2 against out1 (stage 1's output offset and stage 2's own). MRD cancels MRN's injection.
 compare (pre=rst=0): C1 holds vstore; stage 2 compares out1 with vstore,
   stage 3 amplifies and the inverter M16/M17 drives out.
 ibias is a reference-current input: the bench drives {ibias} into the diode MB1.

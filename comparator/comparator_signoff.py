@@ -183,8 +183,8 @@ def report(doc: dict, meas: dict[str, dict], verdicts: dict[str, checks.Verdict]
         L.append(f"- {k}: {'pass' if doc['gates'].get(k, {}).get('passed') else 'FAIL'}: "
                  + "; ".join(f"{kk} {vv}" for kk, vv in v.items() if not isinstance(vv, (dict, list))))
     L += ["", "## What was run and what was not", "",
-          "- Run: every step above at the conditions listed (schematic: "
-          + ", ".join(meas["schematic"]) + "; extracted: " + ", ".join(meas["extracted"]) + ").",
+          "- Run: every step above at the conditions listed ("
+          + "; ".join(f"{v}: " + ", ".join(per) for v, per in meas.items()) + ").",
           "- Not run here: conditions not listed above; the comparator inside the ADC (adc_top is not built).",
           "- The reference current (ibias pin) is a bench source; its current is counted in the power column.", ""]
     return "\n".join(L)

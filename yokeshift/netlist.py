@@ -59,10 +59,11 @@ def _read(path: Path) -> dict:
     return data
 
 
-def load_cell(cell: str, params_file: Path | None = None) -> Cell:
-    """Read <cell>/<cell>_topology.yaml and the sizes (default <cell>/<cell>_params.yaml)."""
+def load_cell(cell: str, params_file: Path | None = None, topology_file: Path | None = None) -> Cell:
+    """Read the topology (default <cell>/<cell>_topology.yaml) and the sizes (default
+    <cell>/<cell>_params.yaml); trial files can stand in for either."""
     folder = paths.ROOT / cell
-    topo = _read(folder / f"{cell}_topology.yaml")
+    topo = _read(topology_file or folder / f"{cell}_topology.yaml")
     params = _read(params_file or folder / f"{cell}_params.yaml")
     sizes = params.get("devices") or {}
     if set(sizes) != set(topo["devices"]):
