@@ -358,15 +358,26 @@ def shift_row(row: Row, dx: float, dy: float) -> None:
     row.core, row.implant = row.core.moved(dx, dy), row.implant.moved(dx, dy)
 
 
+# The storage node is kept off the tracks next to other nets: a track row of its own with an
+# empty row on each side, so the clock and output nets do not couple onto C1's charge.
+QUIET_NETS = ("vstore",)
+
+
 def pack_tracks(sc: SubChannel, spans: dict[str, tuple[float, float]]) -> None:
-    """Left-edge channel packing: nets (x1, x2) onto as few track rows as possible."""
+    """Left-edge channel packing: nets (x1, x2) onto as few track rows as possible; each quiet
+    net on a row of its own between two empty rows, farthest from the devices."""
     rows: list[list[Track]] = []
     for net, (x1, x2) in sorted(spans.items(), key=lambda kv: (kv[1][0], kv[0])):
+        if net in QUIET_NETS:
+            continue
         for r in rows:
             if r[-1].x2 + TRACK_END_GAP <= x1:
                 r.append(Track(net, x1, x2)); break
         else:
             rows.append([Track(net, x1, x2)])
+    for net in QUIET_NETS:
+        if net in spans:
+            rows += [[], [Track(net, *spans[net])], []]
     sc.tracks = rows
 
 

@@ -28,18 +28,23 @@ let vout1 = v(out1)
 let vmir0 = v(vmir)
 echo RESULT vout1 0 $&vout1
 echo RESULT vmir 0 $&vmir0
+let vt1 = v(tail1)
+echo RESULT tail1 0 $&vt1
 let gm2 = @m.xm2.msky130_fd_pr__nfet_03v3_nvt[gm]
 let id2 = @m.xm2.msky130_fd_pr__nfet_03v3_nvt[id]
 echo RESULT gm2 0 $&gm2
 echo RESULT id2 0 $&id2
 let idd = -i(vdd)
 echo RESULT idd 0 $&idd
-* switch on-resistance at this corner's out1 (reset TG) and vmir (precharge TG) voltage
-alter vta_r dc = $&vout1
-let vb = vout1 + {{ dv_ron }}
+let vst0 = v(vstore)
+echo RESULT vstore 0 $&vst0
+* switch on-resistance at this corner's reset level of vstore (reset TG) and vmir (precharge TG)
+alter vta_r dc = $&vst0
+let vb = vst0 + {{ dv_ron }}
 alter vtb_r dc = $&vb
-alter vta_p dc = $&vmir0
-let vb = vmir0 + {{ dv_ron }}
+let vpre0 = v({{ pre_node }})
+alter vta_p dc = $&vpre0
+let vb = vpre0 + {{ dv_ron }}
 alter vtb_p dc = $&vb
 op
 let ronr = {{ dv_ron }} / abs(i(vtb_r))
@@ -50,12 +55,22 @@ echo RESULT ron_pre 0 $&ronp
 ac lin 1 {{ f_low }} {{ f_low }}
 let a1 = mag(v(out1))
 echo RESULT a1 0 $&a1
+let ast = mag(v(vstore))
+echo RESULT a_store 0 $&ast
 ac dec 40 {{ f_low }} {{ f_high }}
 let g = mag(v(vstore))
 let g0 = g[0]
 let th = 0.70711 * g0
 meas ac bw when g = $&th fall=1
 echo RESULT bw_reset 0 $&bw
+* resistance the storage node sees with the reset switch closed (switch + what drives it)
+alter @vin[acmag] = 0
+alter @ivst[acmag] = 1
+ac lin 1 {{ f_low }} {{ f_low }}
+let zr = real(v(vstore))
+echo RESULT r_store 0 $&zr
+alter @ivst[acmag] = 0
+alter @vin[acmag] = 1
 * input-referred noise of stage 1 in the reset configuration (output at vstore)
 noise v(vstore) vin dec 20 {{ f_low }} {{ f_high }}
 * the current plot is the integrated noise; the spectrum is the plot before it
@@ -93,22 +108,30 @@ let dinj = d1 - d0
 echo RESULT dv_inj 0 $&dinj
 .endc
 {%- elif mode == "mc" %}
-* Raw start error of the offset storage per Monte Carlo sample: out1 (which vstore settles to
-* in the reset phase) minus vmir (what it was precharged to), inputs at vcm.
+* Raw start errors per Monte Carlo sample, inputs at vcm, reset configuration: vstore's final
+* value minus {{ pre_node }} (what the precharge switch charged it to), and out1 minus vmir
+* (stage 1's output offset, A1 Vos1).
 Vpre pre 0 0
 Vpreb pre_b 0 {{ vdda }}
 Vrst rst 0 {{ vdda }}
 Vrstb rst_b 0 0
 Vin inp vcm 0
 Vhold inn vcm 0
+Ivst 0 vstore dc 0 ac 1
 .control
 setseed {{ seed }}
 let k = 0
 while k < {{ samples }}
   reset
   op
-  let e = v(out1) - v(vmir)
+  let e = v(vstore) - v({{ pre_node }})
   echo RESULT start_error $&k $&e
+  let e1 = v(out1) - v(vmir)
+  echo RESULT out1_error $&k $&e1
+  * this sample's storage-node resistance (the stage-2 current, hence 1/gm8, follows out1)
+  ac lin 1 {{ f_low }} {{ f_low }}
+  let zr = real(v(vstore))
+  echo RESULT r_store $&k $&zr
   let k = k + 1
 end
 .endc

@@ -139,6 +139,21 @@ def test_device_size_past_tolerance_fails_lvs_alone(good_lvs: tuple[Path, Path],
     assert not lvs.lvs(bad1, sch, TOP, work / "lvs_mrn").match
 
 
+def test_key_device_mis_sized_fails_lvs(good_lvs: tuple[Path, Path], work: Path) -> None:
+    """Planted fault key_device_mis_sized, second term: LVS. The schematic's sizes patched
+    (tests/cases/comparator/key_device_mis_sized.patch, MRN 4x wide) against the unchanged
+    layout: a property error."""
+    sys.path.insert(0, str(ROOT))
+    from tests.comparator_faults import patched_params
+    lay, _ = good_lvs
+    bad_params = patched_params(ROOT / "comparator" / "comparator_params.yaml", "key_device_mis_sized",
+                                work / "lvs_key" / "comparator_params.yaml")
+    sch = work / "lvs_key" / "schematic.spice"
+    sch.write_text(netlist.spice_subckt(netlist.load_cell(TOP, params_file=bad_params)))
+    r = lvs.lvs(lay, sch, TOP, work / "lvs_key")
+    assert not r.match and any("Property errors" in p for p in r.problems), r.problems
+
+
 def test_one_finger_of_eight_off_by_one_percent_is_within_tolerance(good_lvs: tuple[Path, Path], work: Path) -> None:
     """netgen merges parallel fingers and sums W: one M1 finger 1 % wide is 0.13 % of M1.
     This pins the kit's behaviour; a per-finger error needs about 8 % to fail."""

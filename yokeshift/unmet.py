@@ -361,9 +361,13 @@ def build_report(status: dict[str, Any], figures: dict[str, dict[str, Any]], roo
     faults = _mapping(status.get("faults"), "faults")
     for f in spec.planted_faults():
         e = faults.get(f) or {}
+        # one test, or a list where the fault has several terms (key_device_mis_sized: spec and lvs)
+        tests = e.get("test") if isinstance(e.get("test"), list) else [e.get("test")]
         if e.get("built"):
-            _check_node_id(root, e["test"], f"fault {f}")
-        items.append(Item("fault", f, bool(e.get("built")), f"built, proved by {e['test']}" if e.get("built") else "not built"))
+            for t in tests:
+                _check_node_id(root, t, f"fault {f}")
+        items.append(Item("fault", f, bool(e.get("built")),
+                          f"built, proved by {', '.join(tests)}" if e.get("built") else "not built"))
     views = _mapping(status.get("views"), "views")
     for v in spec.views():
         e = views.get(v) or {}

@@ -59,9 +59,44 @@ The formats of status.yaml, the figures files and met_rows.yaml are described in
 
 ## Comparator
 
-(placeholder: the lead fills in the comparator's design and its figures)
+`comparator/` holds the first cell, taken through every step of the flow (yokeshift ADC
+specification, sections architecture, binding_rows.comparator_offset, signoff):
+
+- **Circuit** (`comparator_topology.yaml`, sizes in `comparator_params.yaml`, drawn into
+  `comparator.sch` / `comparator.sym` by `comparator_schematic.py`). Stage 1 is a
+  sub-threshold `nfet_03v3_nvt` pair (L 0.9 um: the model bin ends at 0.908 um) with a
+  `pfet_01v8_lvt` mirror load; the native device lets the input common mode sit at 0 V,
+  which is what gives stage 1 headroom at ss 0 C. The stage-1 output offset is stored on the
+  MIM capacitor C1 and cancelled by a second, tail-less PMOS differential stage whose devices
+  are replicas of the stage-1 load (so it works at every corner's out1 level). Phases, as in
+  the thesis *Two 8-bit sub-threshold SAR ADCs in 0.13 um CMOS*, section 4.3.4: precharge
+  (C1 to the mirror node vmir), reset (during the sample clock; the reset switch closes the
+  loop vstore -> M8 -> out2, so C1 stores the gate voltage that balances stage 2 against
+  stage 1's output: stage 1's and stage 2's offsets are cancelled together), compare.
+  Stage 3 is a PMOS replica of M8 with an NMOS current source, then an inverter gives
+  0.6 V logic. `ibias` is a reference-current pin driven by the bench (20 nA); the
+  comparator's power figure counts it.
+- **Benches** (`comparator_*.spice.j2`, run by `comparator_benches.py`): corrected offset by
+  bisection on the input at the 8th bit cycle with the real precharge/reset/hold phases,
+  40 fixed-seed Monte Carlo samples (`comparator_seeds.yaml`, `*_mm` model sections); the
+  same search on the other input as the second method; decision time for half an LSB of
+  overdrive after a vref/4 input of the other sign; supply current over one conversion.
+- **Layout** (`comparator_devices.tcl`: Magic's device generators, one finger a cell;
+  `comparator_layout.py`: klayout.db placement and wiring; input pair interdigitated in a
+  common-centroid row with dummies in its own guard ring, every row in its own ring, one
+  ring around the whole cell). `comparator_layout_check.py` runs both DRC decks, netgen LVS
+  against the xschem netlist plus the port-order compare, the guard-ring check and the
+  parasitic extraction.
+- **Sign-off** (`comparator_signoff.py`): `make signoff` runs all six corner x temperature
+  pairs on the schematic and the extracted netlist and writes `comparator_figures.yaml`
+  and `comparator_report.md` (each figure with the run that made it); the tests run the
+  specification's ci_conditions on the schematic and tt on the extracted netlist.
+- **Sizing** (`comparator_sizing.py`): the sizing equations and the committed sizes.
 
 ## Documents cited
 
 - yokeshift ADC specification, sections process, architecture, conditions,
   binding_rows, stretch_rows, cells, signoff, planted_faults, ci, views, later_releases.
+- Two 8-bit sub-threshold SAR ADCs in 0.13 um CMOS (thesis), section 4.3 (Comparator
+  Architecture), 4.3.3 (Offset Correction Circuitry), 4.3.4 (Comparator Operation).
+- sky130A toolchain facts (shared notes): model bins, mismatch seeds, netgen's tolerance.
