@@ -97,8 +97,9 @@ Figures of the sign-off run "signoff 2026-12-17" (`comparator_report.md`): corre
 worst of 40 samples, 0.475 mV on the schematic over all six corner x temperature pairs; on the
 extracted layout 0.67 to 1.09 mV at five of them and 2.40 mV at ss 0 C, so the
 comparator_offset row is **not met** and stands on the unmet list with that figure; decisions
-with half an LSB of overdrive take 1.2 to 3.8 us on the schematic (bit cycle 4.545 us), and at
-ss 0 C on the extracted netlist no decision comes within the cycle; supply 330 to 625 nA plus
+with half an LSB of overdrive take 1.2 to 3.6 us on the schematic and 2.0 to 4.2 us on the
+extracted netlist at five conditions (bit cycle 4.545 us); at ss 0 C on the extracted netlist
+no decision comes within the cycle; supply 330 to 625 nA plus
 the 20 nA reference. DRC (Magic and KLayout) 0 and 0, LVS match with the schematic's port
 order, guard rings present. The attempts and what limits the extracted figure are in
 `comparator_attempts.md`.
