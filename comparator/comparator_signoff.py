@@ -3,7 +3,7 @@
     make signoff      -> all six corner x temperature pairs on the schematic and the extracted
                          netlist, both offset methods everywhere (mode "signoff")
     tests (CI)        -> the specification's ci_conditions on the schematic, tt on the
-                         extracted netlist, the second method at tt (mode "ci")
+                         extracted netlist, the second method at tt on the schematic (mode "ci")
 
 Every step writes into runs/<mode>/comparator/; the committed outputs are
 comparator/comparator_figures.yaml (read by the unmet list) and comparator/comparator_report.md.
@@ -125,9 +125,11 @@ def run(mode: str, samples: int | None = None) -> dict:
     sch = schematic_netlist(root / "schematic")
     gates = layout_gates(root / "layout")
     pex = Path(gates["extraction"]["netlist"])
-    second = [spec.typical()] if mode == "ci" else spec.all_conditions()
-    meas = {"schematic": measure_view(sch, conditions(mode, "schematic"), root / "sch", second, samples),
-            "extracted": measure_view(pex, conditions(mode, "extracted"), root / "pex", second, samples)}
+    # the second offset method: everywhere at sign-off; in CI once, at typical on the schematic
+    second_sch = [spec.typical()] if mode == "ci" else spec.all_conditions()
+    second_pex = [] if mode == "ci" else spec.all_conditions()
+    meas = {"schematic": measure_view(sch, conditions(mode, "schematic"), root / "sch", second_sch, samples),
+            "extracted": measure_view(pex, conditions(mode, "extracted"), root / "pex", second_pex, samples)}
     verdicts = offset_verdicts(meas)
     t_bit = 1.0 / spec.clock_hz()
     dec_ok = all(v is not None and v <= t_bit for per in meas.values() for e in per.values()
