@@ -153,7 +153,7 @@ def report(doc: dict, meas: dict[str, dict], verdicts: dict[str, checks.Verdict]
     """The short committed report: each figure with its condition and the run that made it."""
     row = spec.row("comparator_offset")
     lim = float(row["max_abs_mv"])
-    L = [f"# comparator: sign-off report", "",
+    L = ["# comparator: sign-off report", "",
          f"Run: `{doc['figures']['run']}` (mode {doc['figures']['mode']}). Written by comparator/comparator_signoff.py; "
          "figures in comparator_figures.yaml. Limits from the yokeshift ADC specification, "
          "section binding_rows.comparator_offset (every sample of a 40-run fixed-seed Monte Carlo has "
@@ -170,7 +170,7 @@ def report(doc: dict, meas: dict[str, dict], verdicts: dict[str, checks.Verdict]
             d = dis.get(f"{view} {c}")
             L.append(f"| {view} | {c} | {np.max(np.abs(a)):.3f} | {a.mean():.3f} | {a.std():.3f} | "
                      f"{'-' if d is None else f'{d:.3f}'} | {'pass' if ok else 'FAIL'} |")
-    L += ["", f"Row verdict per view: " + ", ".join(f"{v}: {'met' if r.passed else 'not met'} (worst "
+    L += ["", "Row verdict per view: " + ", ".join(f"{v}: {'met' if r.passed else 'not met'} (worst "
           f"{r.worst} mV at {r.worst_condition})" for v, r in verdicts.items()), "",
           "## Decision time (half-LSB overdrive after a vref/4 input of the other sign; nominal models)", "",
           "| view | condition | rising | falling | supply current vdda | reference | power |",
@@ -197,7 +197,7 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--mode", choices=MODES, default="signoff")
     a = ap.parse_args(argv)
-    doc = run(a.mode)
+    run(a.mode)
     root = paths.RUNS / a.mode / CELL
     if a.mode == "signoff":
         (HERE / "comparator_figures.yaml").write_text((root / "comparator_figures.yaml").read_text())

@@ -1,7 +1,6 @@
 """The comparator's benches: the flow around them fails on bad input; two methods agree."""
 from __future__ import annotations
 
-import os
 from pathlib import Path
 
 import numpy as np

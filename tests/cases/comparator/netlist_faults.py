@@ -39,32 +39,34 @@ def set_one_finger_param(src: Path, dst: Path, cell: str, gate_net: str, param: 
         raise ValueError(f"{cell}: {param}= found {n} times")
     one = body.replace(f".subckt {cell} ", f".subckt {cell}_one ", 1)
     text = text[:m.end()] + one + text[m.end():]
-    lines = text.splitlines()
-    for i, line in enumerate(lines):
-        w = line.split()
+    def retarget(w: list[str]) -> list[str] | None:
         if w and w[0].startswith("X") and w[-1] == cell and gate_net in w[1:-1]:
-            lines[i] = " ".join(w[:-1] + [f"{cell}_one"])
-            break
-    else:
-        raise ValueError(f"no instance of {cell} on net {gate_net}")
-    Path(dst).parent.mkdir(parents=True, exist_ok=True)
-    Path(dst).write_text("\n".join(lines) + "\n")
-    return Path(dst)
+            return w[:-1] + [f"{cell}_one"]
+        return None
+    return _edit_first_line(text, dst, retarget, f"no instance of {cell} on net {gate_net}")
 
 
 def swap_ports(src: Path, dst: Path, top: str, a: str, b: str) -> Path:
     """Swap two port names on the `.subckt top` line."""
-    text = Path(src).read_text()
-    lines = text.splitlines()
-    for i, line in enumerate(lines):
-        w = line.split()
+    def swap(w: list[str]) -> list[str] | None:
         if len(w) > 2 and w[0] == ".subckt" and w[1] == top:
             ia, ib = w.index(a), w.index(b)
             w[ia], w[ib] = w[ib], w[ia]
-            lines[i] = " ".join(w)
+            return w
+        return None
+    return _edit_first_line(Path(src).read_text(), dst, swap, f"no .subckt {top}")
+
+
+def _edit_first_line(text: str, dst: Path, edit, missing: str) -> Path:
+    """Write text to dst with the first line that `edit` (words -> words or None) changes."""
+    lines = text.splitlines()
+    for i, line in enumerate(lines):
+        new = edit(line.split())
+        if new is not None:
+            lines[i] = " ".join(new)
             break
     else:
-        raise ValueError(f"no .subckt {top}")
+        raise ValueError(missing)
     Path(dst).parent.mkdir(parents=True, exist_ok=True)
     Path(dst).write_text("\n".join(lines) + "\n")
     return Path(dst)
