@@ -1,11 +1,18 @@
-* comparator supply current over one conversion (11 clocks), the input alternating
-* +-{{ swing }} each bit cycle so the output toggles; the reference current is added in Python.
+* comparator supply current over one whole conversion of a stated input: {{ input_name }},
+* {{ vin }} V differential (inp - inn as the comparator sees it at the first decision).
+* Clock 0 (precharge) and clock 1 (reset) with the input at 0; clock 2 (hold) and the eight
+* decisions (clocks 3..10) with the residues an ideal SAR presents (comparator_benches.sar_residues):
+* stage 2 has no tail, so its current follows the input and a fixed swing would not show it.
+* Which sources count: Vdd alone. The reference source Ib hangs on vdda (vdda -> ibias), so
+* i(vdd) already holds the reference current: the cell's power is vdda x the mean of -i(vdd),
+* with nothing added. The clock, input and vcm sources only drive gates and switch terminals
+* (their charge belongs to the logic's and the DAC's supplies).
 {% include "comparator_bench.j2" %}
 Vhold inn vcm 0
-Vin inp vcm pwl(0 0 {3*T} 0 {3*T+tr} {{ swing }} {4*T} {{ swing }} {4*T+tr} -{{ swing }} {5*T} -{{ swing }} {5*T+tr} {{ swing }} {6*T} {{ swing }} {6*T+tr} -{{ swing }} {7*T} -{{ swing }} {7*T+tr} {{ swing }} {8*T} {{ swing }} {8*T+tr} -{{ swing }} {9*T} -{{ swing }} {9*T+tr} {{ swing }} {10*T} {{ swing }} {10*T+tr} -{{ swing }})
+Vin inp vcm pwl({% for t, v in pwl %} {{ t }} {{ v }}{% endfor %})
 .control
-tran {{ t_step }} {{ 11 * t_clk }}
-meas tran iavg avg i(vdd) from=0 to={{ 11 * t_clk }}
+tran {{ t_step }} {{ t_conv }}
+meas tran iavg avg i(vdd) from=0 to={{ t_conv }}
 let idd = -iavg
 echo RESULT idd 0 $&idd
 .endc

@@ -4,7 +4,7 @@ Usage: python comparator_layout.py DEVICE_DIR OUT.gds [PARAMS.yaml]
 (run in a Python with klayout.db, e.g. $PYTHON_EXE, with the repo root on PYTHONPATH).
 DEVICE_DIR holds one generator cell per distinct (model, w, l), named by `cell_name` and drawn
 by comparator_devices.tcl. PARAMS.yaml defaults to comparator_params.yaml. Writes OUT.gds (top cell `comparator`) and OUT.json (cell size, the
-input pair's gate locations for the guard-ring check, port order).
+input pair's gate locations, the ring plan for the guard-ring check, port order).
 
 Floor plan (all sizes and finger counts come from comparator_params.yaml / topology.yaml):
 
@@ -549,6 +549,7 @@ def build(device_dir: Path, out: Path, params_file: Path | None = None) -> dict:
             dr.via2(x, ty)
         risers[net] = (x, min(ends) - 0.25, max(ends))  # now in um, for the keep-out check
     y_tie = y_global1 + t / 2
+    ties: dict[str, tuple[str, list[float]]] = {}    # row -> (supply, tie point)
     for net, x in power.items():
         ys = track_ys(net)
         y1 = y_tie - 0.25 if net == "vssa" else min(ys + [rr.ring.cy for rr in rows if rr.kind == "p"]) - 0.4
@@ -558,6 +559,7 @@ def build(device_dir: Path, out: Path, params_file: Path | None = None) -> dict:
         for rr in rows:  # tie each ring of this net's kind: mcon, via1, via2 at mid-height
             if (rr.kind == "n") == (net == "vssa"):
                 _tie(dr, x, rr.ring.cy)
+                ties[rr.name] = (net, [x, snap(rr.ring.cy)])
     _tie(dr, x_vssa, y_tie)  # the global ring (its bottom edge) to vssa
 
     # 10. C1 left of the vssa riser, mirrored so its bottom-plate met4 strip faces away; its
@@ -602,7 +604,11 @@ def build(device_dir: Path, out: Path, params_file: Path | None = None) -> dict:
         "bbox_um": [round(v, 3) for v in (bb.left, bb.bottom, bb.right, bb.top)],
         "input_pair_gates": pair,
         "input_pair_devices": sorted({f.device for f in rows[0].fingers}),
+        # the ring plan (yokeshift/guardring.py check_rings): each row's ring (p-tap for an
+        # nmos row 'n', n-tap for a pmos row 'p'), its supply and tie, the outer ring
+        "ring_tap_width": RING_TAP,
         "rows": {r.name: {"devices": [f.device for f in r.fingers],
+                          "kind": r.kind, "supply": ties[r.name][0], "tie": ties[r.name][1],
                           "ring": [r.ring.x1, r.ring.y1, r.ring.x2, r.ring.y2],
                           "gates": [[snap(f.x + f.geom.layers[POLY].cx), snap(f.y + f.geom.layers[DIFF].cy)]
                                     for f in r.fingers]}
@@ -617,6 +623,7 @@ def build(device_dir: Path, out: Path, params_file: Path | None = None) -> dict:
                    for sc in subs for trs in sc.tracks for tr in trs],
         "global_ring": [gring.x1, gring.y1, gring.x2, gring.y2],
         "global_ring_tie": [x_vssa, snap(y_tie)],
+        "global_ring_supply": "vssa",
     }
     Path(str(out)).with_suffix(".json").write_text(json.dumps(meta, indent=1))
     return meta

@@ -9,8 +9,9 @@ Steps (each raises on a missing tool or file; nothing passes on missing output):
    wires every finger into WORKDIR/comparator.gds (+ comparator.json: size, input-pair gates).
 3. signoff_layout: Magic drc(full) and KLayout sky130A_mr.drc (feol, beol, offgrid) must both
    count 0; LVS (netgen, kit set-up, judged strictly) against the schematic's netlist
-   (xschem, comparator.sch) plus the .subckt port order; the guard-ring check (every gate
-   in a ring of its kind, the input pair M1/M2/MD1 in a ring of its own); Magic parasitic
+   (xschem, comparator.sch) plus the .subckt port order; the guard-ring check ring by ring
+   against the metadata's ring plan (each row's ring, the input pair's row A included, and the
+   outer ring: present, closed, implanted, contacted, tied, holding its own gates); Magic parasitic
    extraction into comparator_pex.spice with ports in schematic order.
 Sizes are never written here: a size change in comparator_params.yaml needs only a re-run.
 """
@@ -28,7 +29,7 @@ HERE = Path(__file__).resolve().parent
 if str(HERE.parent) not in sys.path:  # run as a script from anywhere
     sys.path.insert(0, str(HERE.parent))
 
-from yokeshift import drc, guardring, lvs, magic, netlist  # noqa: E402
+from yokeshift import drc, extraction, guardring, lvs, magic, netlist  # noqa: E402
 from yokeshift.paths import run_dir  # noqa: E402
 from yokeshift.tools import require  # noqa: E402
 
@@ -93,24 +94,37 @@ def schematic_netlist(workdir: Path, params_file: Path | None = None) -> Path:
     return path
 
 
-def count_devices(netlist_file: Path) -> dict[str, int]:
-    """Device instances (X lines by model) and parasitic C lines of a flat extracted netlist."""
-    counts: dict[str, int] = {}
-    for line in Path(netlist_file).read_text().splitlines():
-        w = line.split()
-        if not w:
-            continue
-        if w[0][0] in "Xx":
-            model = next((t for t in w if t.startswith("sky130_fd_pr__")), "other")
-            counts[model] = counts.get(model, 0) + 1
-        elif w[0][0] in "Cc":
-            counts["parasitic_C"] = counts.get("parasitic_C", 0) + 1
-    return counts
-
-
 def input_pair_group(meta: dict) -> dict[str, list]:
-    """The guard-ring group of the input pair (M1, M2 and the dummies MD1): gate locations."""
+    """The guard-ring group of the input pair (M1, M2 and the dummies MD1): gate locations.
+    (The ring plan gives the pair its own ring too: it is row A.)"""
     return {"input_pair": meta["input_pair_gates"]}
+
+
+def ring_plan(meta: dict) -> list[dict]:
+    """Every guard ring the layout metadata plans (guardring.PlannedRing fields): one per row,
+    p-tap for an nmos row ('n'), n-tap for a pmos row ('p'), with its supply and its gates, and
+    the outer p-tap ring around everything. ValueError if the metadata has no usable plan."""
+    try:
+        width = meta["ring_tap_width"]
+        plan = [{"name": name, "tap": {"n": "p", "p": "n"}[row["kind"]], "box": row["ring"],
+                 "width": width, "supply": row["supply"], "gates": row["gates"]}
+                for name, row in meta["rows"].items()]
+        plan.append({"name": "outer", "tap": "p", "box": meta["global_ring"], "width": width,
+                     "supply": meta["global_ring_supply"], "gates": None})
+    except (KeyError, TypeError, AttributeError) as e:
+        raise ValueError(f"layout metadata has no usable ring plan: {e!r}") from e
+    return plan
+
+
+def layout_check(gds: Path, meta: dict) -> dict:
+    """The layout_check gate: every ring of the metadata's plan checked from the geometry
+    (guardring.check_rings). `rings` gives each ring's verdict by name ('ok' or its faults),
+    `count` the rings found good against the plan; raises when the check cannot run."""
+    t0 = time.monotonic()
+    rings = guardring.check_rings(gds, TOP, ring_plan(meta))
+    return {"passed": bool(rings.ok), "rings": rings.rings, "count": rings.count,
+            "rings_good": rings.good, "rings_planned": rings.planned, "gates": rings.gates,
+            "offending": rings.offending, "seconds": round(time.monotonic() - t0, 1)}
 
 
 def signoff_layout(workdir: Path, gds: Path | None = None, meta: dict | None = None,
@@ -120,15 +134,16 @@ def signoff_layout(workdir: Path, gds: Path | None = None, meta: dict | None = N
     `params_file` replaces comparator_params.yaml for both the layout and the schematic side.
     Returns {gate: {"passed": bool, ...counts and paths}} for the specification's gates drc
     (both decks count 0), lvs (strict netgen match and the schematic's port order), extraction
-    (PEX netlist with ports in schematic order and every finger) and layout_check (every gate in
-    a ring of its kind, the input pair in a ring of its own). Raises ToolMissing,
+    (PEX netlist with ports in schematic order and every finger) and layout_check (every ring of
+    the layout's ring plan checked from geometry: each row in a closed, implanted, contacted and
+    tied ring of its own kind, the input pair's row A included, and the outer ring around all;
+    `rings` gives each ring's verdict by name). Raises ToolMissing,
     FileNotFoundError or the flow's own errors when something cannot run.
     """
     for tool in ("magic", "klayout", "netgen"):
         require(tool)
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    t0 = time.monotonic()
     if gds is None:
         gds, meta = build_layout(workdir, params_file)
     gds = Path(gds)
@@ -142,30 +157,22 @@ def signoff_layout(workdir: Path, gds: Path | None = None, meta: dict | None = N
     clean, results = drc.run_both(gds, TOP, workdir / "drc")
     lay = magic.extract_lvs(gds, TOP, workdir / "extract", port_order=ports)
     lv = lvs.lvs(lay, schematic, TOP, workdir / "lvs")
-    gr = guardring.check(gds, TOP, input_pair_group(meta))
+    rings = layout_check(gds, meta)
     pex = magic.extract_pex(gds, TOP, workdir / "pex", port_order=ports)
-    pex_ports = magic.subckt_ports(pex, TOP)
-    counts = count_devices(pex)
     cell = netlist.load_cell(TOP, params_file)
-    want = {}
-    for d in cell.devices:  # every finger comes out as its own device
-        want[f"sky130_fd_pr__{d.model}"] = want.get(f"sky130_fd_pr__{d.model}", 0) + d.m
-    devices = {k: v for k, v in counts.items() if k != "parasitic_C"}
     # one entry per sign-off gate of the specification (section signoff), each with `passed`
     out = {
         "drc": {"passed": bool(clean), **{r.tool: r.count for r in results},
+                "groups": {r.tool: list(r.groups) for r in results},
                 "rules": {r.tool: r.rules for r in results},
                 "reports": {r.tool: str(r.report) for r in results},
                 "gds": str(gds), "cell_size_um": meta["size_um"]},
         "lvs": {"passed": bool(lv.match), "problems": lv.problems, "report": str(lv.report),
                 "layout_netlist": str(lay), "schematic_netlist": str(schematic),
                 "ports": magic.subckt_ports(lay, TOP)},
-        "extraction": {"passed": bool(pex_ports == ports and devices == want and counts.get("parasitic_C", 0) > 0),
-                       "netlist": str(pex), "ports": pex_ports, "devices": devices,
-                       "parasitic_caps": counts.get("parasitic_C", 0)},
-        "layout_check": {"passed": bool(gr.ok), "rings": gr.rings, "gates": gr.gates,
-                         "groups": sorted(input_pair_group(meta)), "offending": gr.offending,
-                         "seconds": round(time.monotonic() - t0, 1)},
+        # ports in schematic order, every finger a kit device, parasitic capacitance present
+        "extraction": extraction.judge(pex, TOP, ports, extraction.expected_devices(cell.devices)),
+        "layout_check": rings,
     }
     (workdir / "signoff_layout.json").write_text(json.dumps(out, indent=1))
     return out

@@ -1,14 +1,10 @@
-* comparator corrected offset: bisection on one input, Monte Carlo, real phases.
-* The searched input ({{ drive }}) steps from vcm by +-vin at the start of the 8th bit cycle
-* (the LSB decision, after the stored offset has been held for seven cycles) while the other
-* input stays at vcm; the output is read at the cycle's end. The offset is inp - inn at the
-* trip point, whichever input is searched: the two searches are the two methods.
+* comparator corrected offset (method 1): bisection on inp, Monte Carlo, real phases.
+* inp steps from vcm by +-vin at the start of the 8th bit cycle (the LSB decision, after the
+* stored offset has been held for seven cycles) while inn stays at vcm; the output is read at
+* the cycle's end. The offset is inp - inn at the trip point.
 {% include "comparator_bench.j2" %}
-{% if drive == "inp" %}Vin inp vcm pulse(0 0 {10*T} {tr} {tr} 1 1)
+Vin inp vcm pulse(0 0 {10*T} {tr} {tr} 1 1)
 Vhold inn vcm 0
-{% else %}Vin inn vcm pulse(0 0 {10*T} {tr} {tr} 1 1)
-Vhold inp vcm 0
-{% endif %}
 .control
 setseed {{ seed }}
 let k = 0
@@ -22,17 +18,14 @@ while k < {{ samples }}
     alter @vin[pulse] = [ 0 $&mid {{ 10 * t_clk }} {{ t_edge }} {{ t_edge }} 1 1 ]
     tran {{ t_step }} {{ 11 * t_clk }}
     meas tran vo find v(out) at={{ 11 * t_clk - t_edge }}
-{% if drive == "inp" %}    if vo > {{ vdda / 2 }}
-{% else %}    if vo < {{ vdda / 2 }}
-{% endif %}      let hi = mid
+    if vo > {{ vdda / 2 }}
+      let hi = mid
     else
       let lo = mid
     end
     let it = it + 1
   end
-{% if drive == "inp" %}  let off = (lo + hi) / 2
-{% else %}  let off = -(lo + hi) / 2
-{% endif %}
+  let off = (lo + hi) / 2
   echo RESULT offset $&k $&off
   let k = k + 1
 end

@@ -1,43 +1,93 @@
 """The comparator through every sign-off step, and its figures file and report.
 
-    make signoff      -> all six corner x temperature pairs on the schematic and the extracted
-                         netlist, both offset methods everywhere (mode "signoff")
-    tests (CI)        -> the specification's ci_conditions on the schematic, tt on the
-                         extracted netlist, the second method at tt on the schematic (mode "ci")
+    make signoff      -> all six corner x temperature pairs and the ci_conditions (typical) on the
+                         schematic and the extracted netlist, both offset methods everywhere
+                         (mode "signoff")
+    tests (CI)        -> the specification's ci_conditions on the schematic and the extracted
+                         netlist; the second offset method on a short fixed-seed Monte Carlo at
+                         the typical condition on the schematic (mode "ci")
 
-Every step writes into runs/<mode>/comparator/; the committed outputs are
-comparator/comparator_figures.yaml (read by the unmet list) and comparator/comparator_report.md.
+Every step writes into runs/<mode>/comparator/; the figures file there is read by the unmet
+list (CI's own figures: runs/ci/comparator/comparator_figures.yaml). Sign-off also copies it
+and the report to comparator/comparator_figures.yaml and comparator/comparator_report.md
+(committed). A run is named "<mode>@<design commit>": the last commit of the cell's design
+files, with "+changes" when they differ from it. Figures are written rounded to their
+resolution, so that a second sign-off of the same design writes the same file.
 """
 from __future__ import annotations
 
-import datetime
-import platform
+import math
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import yaml
 
-from yokeshift import checks, netlist, paths, spec
+from yokeshift import checks, netlist, paths, spec, unmet
 from yokeshift.spec import Condition
 
 from . import comparator_benches as benches
+from . import comparator_checks
 
 HERE = Path(__file__).resolve().parent
 CELL = "comparator"
 MODES = ("signoff", "ci")
+VIEWS = ("schematic", "extracted")
+# the cell's design: a change in any of these is a new design (and a new run name)
+DESIGN_FILES = ("comparator_topology.yaml", "comparator_params.yaml", "comparator.sch", "comparator.sym",
+                "comparator_layout.py", "comparator_devices.tcl")
+# samples of the second offset method in CI (a short fixed-seed Monte Carlo: the first of the seeds)
+CI_SECOND_METHOD_SAMPLES = 10
+# resolution each figure is written to (below each bench's own resolution)
+ROUND_MV = 4        # offsets: 0.1 uV (the search step is 3.9 uV)
+ROUND_S = 9         # decision times: 1 ns (the .tran step is 50 ns, crossings interpolated)
+ROUND_A = 12        # currents: 1 pA
+
+
+class SignoffError(RuntimeError):
+    """A sign-off step could not run or name its run."""
+
+
+def design_commit() -> str:
+    """Short hash of the last commit of the design files, '+changes' if they differ from it."""
+    files = [f"{CELL}/{f}" for f in DESIGN_FILES]
+    try:
+        h = subprocess.run(["git", "log", "-1", "--format=%h", "--", *files], cwd=paths.ROOT, check=True,
+                           capture_output=True, text=True, timeout=60).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--", *files], cwd=paths.ROOT, check=True,
+                               capture_output=True, text=True, timeout=60).stdout.strip()
+    except (OSError, subprocess.SubprocessError) as e:
+        raise SignoffError(f"cannot name the run: git failed on the design files ({e})") from None
+    if not h:
+        raise SignoffError("cannot name the run: the design files have no commit")
+    return h + ("+changes" if dirty else "")
 
 
 def run_id(mode: str) -> str:
-    """Names the run that made a figure: mode, date and host."""
-    return f"{mode} {datetime.date.today().isoformat()} {platform.node()}"
+    """Names the run that made a figure: mode and the design's commit."""
+    if mode not in MODES:
+        raise ValueError(f"unknown mode {mode!r}: one of {MODES}")
+    return f"{mode}@{design_commit()}"
 
 
 def conditions(mode: str, view: str) -> list[Condition]:
     if mode not in MODES:
         raise ValueError(f"unknown mode {mode!r}: one of {MODES}")
+    if view not in VIEWS:
+        raise ValueError(f"unknown view {view!r}: one of {VIEWS}")
+    if mode == "ci":
+        return spec.ci_conditions()
+    # sign-off: the six pairs the rows hold at, and the ci_conditions (typical among them) that
+    # CI reproduces
+    six = spec.all_conditions()
+    return six + [c for c in spec.ci_conditions() if c not in six]
+
+
+def second_method_plan(mode: str, view: str) -> tuple[list[Condition], int | None]:
+    """Where the second offset method runs, and on how many samples (None: all 40)."""
     if mode == "signoff":
-        return spec.all_conditions()
-    return spec.ci_conditions() if view == "schematic" else [spec.typical()]
+        return conditions(mode, view), None
+    return ([spec.typical()], CI_SECOND_METHOD_SAMPLES) if view == "schematic" else ([], None)
 
 
 def schematic_netlist(workdir: Path) -> Path:
@@ -54,18 +104,26 @@ def reference_netlist(workdir: Path) -> Path:
     return out
 
 
-def measure_view(dut: Path, conds: list[Condition], workdir: Path, second_method_at: list[Condition],
-                 samples: int | None = None) -> dict:
+def progress(text: str) -> None:
+    print(f"[comparator sign-off] {text}", flush=True)
+
+
+def measure_view(dut: Path, view: str, conds: list[Condition], workdir: Path, second_at: list[Condition],
+                 second_samples: int | None = None) -> dict:
     """Offset (both methods where asked), decision time and current at each condition."""
     out: dict = {}
-    for c in conds:
+    for i, c in enumerate(conds, 1):
         w = workdir / c.name
-        first = benches.offset_mc(dut, c, w, samples)
-        entry = {"offset_mv": first.offsets_mv, "at_bound": first.at_bound,
-                 "decision_time_s": benches.decision_time(dut, c, w),
-                 "current": benches.supply_current(dut, c, w)}
-        if c in second_method_at:
-            entry["offset_inn_mv"] = benches.offset_mc(dut, c, w, samples, drive="inn").offsets_mv
+        progress(f"{view} {c.name} ({i} of {len(conds)}): offset search, 40 samples")
+        first = benches.offset_mc(dut, c, w)
+        entry = {"offset_mv": first.offsets_mv, "at_bound": first.at_bound}
+        if c in second_at:
+            progress(f"{view} {c.name}: second offset method (level sweep)"
+                     f"{'' if second_samples is None else f', {second_samples} samples'}")
+            entry["second"] = benches.offset_sweep(dut, c, w, second_samples)
+        progress(f"{view} {c.name}: decision time and supply current")
+        entry["decision_time_s"] = benches.decision_time(dut, c, w)
+        entry["current"] = benches.supply_current(dut, c, w)
         out[c.name] = entry
     return out
 
@@ -76,27 +134,11 @@ def layout_gates(workdir: Path) -> dict:
     return comparator_layout_check.signoff_layout(workdir)
 
 
-def figures_doc(mode: str, meas: dict[str, dict], gates: dict, rid: str) -> dict:
-    """The figures file (format: yokeshift/unmet.py docstring)."""
-    rows = {"comparator_offset": {"views": {}}}
-    figs: dict = {}
-    for view, per_cond in meas.items():
-        rows["comparator_offset"]["views"][view] = {"conditions": {
-            c: {"run": f"{rid} {view} {c}", "offset_mv": [round(float(x), 5) for x in e["offset_mv"]]}
-            for c, e in per_cond.items()}}
-        for c, e in per_cond.items():
-            f = figs.setdefault(view, {}).setdefault(c, {})
-            f["decision_time_rise_s"] = e["decision_time_s"]["rise"]
-            f["decision_time_fall_s"] = e["decision_time_s"]["fall"]
-            f["idd_a"] = e["current"]["idd_a"]
-            f["ibias_a"] = e["current"]["ibias_a"]
-            f["power_w"] = spec.supply_v("vdda") * (e["current"]["idd_a"] + e["current"]["ibias_a"])
-            if "offset_inn_mv" in e:
-                f["offset_inn_mv"] = [round(float(x), 5) for x in e["offset_inn_mv"]]
-    figs["mode"], figs["run"] = mode, rid
-    return {"block": CELL, "kit": spec.kit(), "rows": rows,
-            "gates": {k: {"passed": bool(v["passed"]), "run": f"{rid} {k}"} for k, v in gates.items()},
-            "figures": figs}
+# --- judging ----------------------------------------------------------------------------------
+
+def _r(x: float | None, digits: int) -> float:
+    """Rounded to `digits`; None or a non-finite value becomes NaN (never a number that passes)."""
+    return math.nan if x is None or not math.isfinite(x) else round(float(x), digits)
 
 
 def offset_verdicts(meas: dict[str, dict]) -> dict[str, checks.Verdict]:
@@ -107,89 +149,239 @@ def offset_verdicts(meas: dict[str, dict]) -> dict[str, checks.Verdict]:
             for view, per in meas.items()}
 
 
-def method_disagreement_mv(meas: dict[str, dict]) -> dict[str, float]:
-    """Largest |first - second method| per view and condition where both ran."""
+def decision_budget_s() -> float:
+    """The comparator's share of a bit cycle (section cell_budgets.comparator_decision), as the
+    unmet list judges it."""
+    limits = {m.limit for m in unmet.budget_measures("comparator_decision")}
+    if len(limits) != 1:
+        raise SignoffError(f"rise and fall budgets differ: {sorted(limits)}")
+    return limits.pop()
+
+
+def decision_verdicts(meas: dict[str, dict]) -> dict[str, checks.Verdict]:
+    """Rise and fall judged against the decision budget on each view, by the unmet list's own
+    measures (no decision: NaN, fails)."""
     out = {}
     for view, per in meas.items():
-        for c, e in per.items():
-            if "offset_inn_mv" in e:
-                a, b = np.array(e["offset_mv"]), np.array(e["offset_inn_mv"])
-                out[f"{view} {c}"] = float(np.max(np.abs(a - b)))
+        for m, edge in zip(unmet.budget_measures("comparator_decision"), ("rise", "fall")):
+            if m.key != f"decision_time_{edge}_s":
+                raise SignoffError(f"decision budget measure {m.key} is not the {edge} edge")
+            by = {c: _r(e["decision_time_s"][edge], ROUND_S) for c, e in per.items()}
+            out[f"{view} {edge}"] = m.run(by, list(per))
     return out
 
 
-def run(mode: str, samples: int | None = None) -> dict:
-    """Run every step; return the figures document (also written under runs/)."""
+def second_method_check(meas: dict[str, dict], rid: str) -> dict:
+    """Per sample, the first method against the second wherever both ran (tolerance from the
+    two search resolutions, comparator_checks); a flagged or missing sample disagrees."""
+    bad, places, n = [], 0, 0
+    tol = None
+    for view, per in meas.items():
+        for c, e in per.items():
+            if "second" not in e:
+                continue
+            s = e["second"]
+            first = e["offset_mv"][:len(s.offsets_mv)]
+            # a sample either method could not measure never agrees
+            failed = set(s.flagged) | {i for i in e["at_bound"] if i < len(first)}
+            a = comparator_checks.agreement(first, s.offsets_mv, s.resolution_mv, failed=failed)
+            tol = a.tolerance_mv
+            places += 1
+            n += len(first)
+            if not a.passed:
+                bad.append(f"{view} {c}: {len(a.disagreeing)} of {len(first)} samples differ by more than "
+                           f"{a.tolerance_mv:.4f} mV (worst {a.worst_mv:.4f} mV at sample {a.worst_index})")
+    if not places:
+        return {"passed": False, "run": rid, "detail": "the second method ran nowhere"}
+    detail = "; ".join(bad) if bad else (f"agree sample by sample within {tol:.4f} mV at {places} "
+                                         f"view-condition(s), {n} samples")
+    return {"passed": not bad, "run": rid, "detail": detail}
+
+
+def search_bound_check(meas: dict[str, dict], rid: str) -> dict:
+    """No sample of the first method at the search bound (no trip found there: a failure)."""
+    bad = [f"{view} {c}: samples {e['at_bound']}" for view, per in meas.items() for c, e in per.items()
+           if e["at_bound"]]
+    bound = benches.SEARCH_BOUND_V * 1e3
+    return {"passed": not bad, "run": rid,
+            "detail": ("at the +-%g mV bound: " % bound + "; ".join(bad)) if bad
+            else f"no sample at the +-{bound:g} mV search bound"}
+
+
+# --- the figures file and the report ---------------------------------------------------------
+
+def figures_doc(mode: str, meas: dict[str, dict], gates: dict, rid: str) -> dict:
+    """The figures file (format: yokeshift/unmet.py docstring)."""
+    vdda = spec.supply_v("vdda")
+    rows: dict = {"comparator_offset": {"views": {}}}
+    budgets: dict = {"comparator_decision": {"views": {}}}
+    figs: dict = {}
+    for view, per in meas.items():
+        rows["comparator_offset"]["views"][view] = {"conditions": {
+            c: {"run": f"{rid} {view} {c}", "offset_mv": [_r(x, ROUND_MV) for x in e["offset_mv"]]}
+            for c, e in per.items()}}
+        budgets["comparator_decision"]["views"][view] = {"conditions": {
+            c: {"run": f"{rid} {view} {c}",
+                "decision_time_rise_s": _r(e["decision_time_s"]["rise"], ROUND_S),
+                "decision_time_fall_s": _r(e["decision_time_s"]["fall"], ROUND_S)}
+            for c, e in per.items()}}
+        for c, e in per.items():
+            cur = e["current"]
+            f = figs.setdefault(view, {}).setdefault(c, {})
+            # power: vdda x i(vdd), the reference source Ib hangs on vdda so i(vdd) holds it once
+            f["idd_a"] = _r(cur["idd_a"], ROUND_A)
+            f["idd_largest_input"] = cur["largest_input"]
+            f["idd_by_input_a"] = {k: _r(v, ROUND_A) for k, v in cur["by_input_a"].items()}
+            f["power_w"] = _r(vdda * cur["idd_a"], ROUND_A)
+            if e["at_bound"]:
+                f["at_bound"] = list(e["at_bound"])
+            if "second" in e:
+                f["offset_second_mv"] = [_r(x, ROUND_MV) for x in e["second"].offsets_mv]
+                f["offset_second_flagged"] = list(e["second"].flagged)
+    figs["mode"], figs["run"] = mode, rid
+    figs["bit_time_s"] = _r(spec.bit_cycle_s(), 15)
+    figs["decision_budget_s"] = _r(decision_budget_s(), 15)
+    figs["inputs_v"] = {k: _r(v, 9) for k, v in benches.current_inputs().items()}
+    return {"block": CELL, "kit": spec.kit(), "rows": rows, "budgets": budgets,
+            "cross_checks": {"offset_second_method": second_method_check(meas, rid),
+                             "offset_search_bound": search_bound_check(meas, rid)},
+            "gates": {k: {"passed": bool(v["passed"]), "run": f"{rid} {k}"} for k, v in gates.items()},
+            "figures": figs}
+
+
+def _rel(v):
+    """Paths under the project written relative to it (the figures file is the same in any clone)."""
+    if isinstance(v, str) and v.startswith(str(paths.ROOT) + "/"):
+        return v[len(str(paths.ROOT)) + 1:]
+    if isinstance(v, dict):
+        return {k: _rel(x) for k, x in v.items()}
+    if isinstance(v, list):
+        return [_rel(x) for x in v]
+    return v
+
+
+def layout_figures(gates: dict) -> dict:
+    """What each layout gate found, for the figures file and the report (no timings)."""
+    return {k: _rel({kk: vv for kk, vv in v.items() if kk not in ("passed", "seconds")}) for k, v in gates.items()}
+
+
+def run(mode: str) -> dict:
+    """Run every step; return the figures document (also written under runs/<mode>/comparator)."""
     rid = run_id(mode)
     root = paths.run_dir(mode, CELL)
+    progress(f"run {rid}: schematic netlist")
     sch = schematic_netlist(root / "schematic")
+    progress("layout: devices, placement, DRC (Magic and KLayout), LVS, guard rings, extraction")
     gates = layout_gates(root / "layout")
+    for g, v in gates.items():
+        progress(f"layout gate {g}: {'pass' if v['passed'] else 'FAIL'}")
     pex = Path(gates["extraction"]["netlist"])
-    # the second offset method: everywhere at sign-off; in CI once, at typical on the schematic
-    second_sch = [spec.typical()] if mode == "ci" else spec.all_conditions()
-    second_pex = [] if mode == "ci" else spec.all_conditions()
-    meas = {"schematic": measure_view(sch, conditions(mode, "schematic"), root / "sch", second_sch, samples),
-            "extracted": measure_view(pex, conditions(mode, "extracted"), root / "pex", second_pex, samples)}
+    meas = {}
+    for view, dut in (("schematic", sch), ("extracted", pex)):
+        second_at, second_n = second_method_plan(mode, view)
+        meas[view] = measure_view(dut, view, conditions(mode, view), root / view[:3], second_at, second_n)
     verdicts = offset_verdicts(meas)
-    t_bit = 1.0 / spec.clock_hz()
-    dec_ok = all(v is not None and v <= t_bit for per in meas.values() for e in per.values()
-                 for v in e["decision_time_s"].values())
-    # section signoff: "figures met again on the extracted netlist"
-    gates["extraction"]["passed"] = bool(gates["extraction"]["passed"] and verdicts["extracted"].passed and dec_ok)
+    dec = decision_verdicts(meas)
+    # section signoff: "figures met again on the extracted netlist": the offset row and the
+    # decision budget (held like a binding row, section cell_budgets)
+    gates["extraction"]["passed"] = bool(gates["extraction"]["passed"] and verdicts["extracted"].passed
+                                         and dec["extracted rise"].passed and dec["extracted fall"].passed)
     doc = figures_doc(mode, meas, gates, rid)
-    doc["figures"]["method_disagreement_mv"] = method_disagreement_mv(meas)
-    doc["figures"]["bit_time_s"] = t_bit
-    doc["figures"]["layout"] = {k: {kk: vv for kk, vv in v.items() if kk != "passed"} for k, v in gates.items()}
-    (root / "comparator_figures.yaml").write_text(yaml.safe_dump(doc, sort_keys=False, width=120))
-    (root / "comparator_report.md").write_text(report(doc, meas, verdicts))
+    doc["figures"]["layout"] = layout_figures(gates)
+    text = yaml.safe_dump(doc, sort_keys=False, width=120, default_flow_style=None)
+    (root / "comparator_figures.yaml").write_text(text)
+    (root / "comparator_report.md").write_text(report(doc, meas, verdicts, dec))
+    progress(f"done: {root / 'comparator_figures.yaml'}")
     return doc
 
 
 def _fmt_t(v: float | None) -> str:
-    return "no decision" if v is None else f"{v * 1e6:.2f} us"
+    return "no decision" if v is None or not math.isfinite(v) else f"{v * 1e6:.2f} us"
 
 
-def report(doc: dict, meas: dict[str, dict], verdicts: dict[str, checks.Verdict]) -> str:
+def report(doc: dict, meas: dict[str, dict], verdicts: dict[str, checks.Verdict],
+           dec: dict[str, checks.Verdict]) -> str:
     """The short committed report: each figure with its condition and the run that made it."""
     row = spec.row("comparator_offset")
     lim = float(row["max_abs_mv"])
+    figs = doc["figures"]
+    cross = doc["cross_checks"]
     L = ["# comparator: sign-off report", "",
-         f"Run: `{doc['figures']['run']}` (mode {doc['figures']['mode']}). Written by comparator/comparator_signoff.py; "
-         "figures in comparator_figures.yaml. Limits from the yokeshift ADC specification, "
-         "section binding_rows.comparator_offset (every sample of a 40-run fixed-seed Monte Carlo has "
-         f"|corrected offset| < {lim} mV) and section architecture (a decision within one bit cycle, "
-         f"1/clock_hz = {doc['figures']['bit_time_s'] * 1e6:.3f} us).", "",
-         "## Corrected offset (bisection on inp at the 8th bit cycle; 40 samples, fixed seeds)", "",
-         "| view | condition | max abs (mV) | mean (mV) | std (mV) | 2nd method max diff (mV) | verdict |",
+         f"Run: `{figs['run']}` (mode {figs['mode']}; the design's commit). Written by "
+         "comparator/comparator_signoff.py; figures in comparator_figures.yaml. Limits from the yokeshift ADC "
+         "specification: section binding_rows.comparator_offset (every sample of a 40-run fixed-seed Monte Carlo "
+         f"has |corrected offset| < {lim} mV) and section cell_budgets.comparator_decision (a decision with half "
+         "an LSB of overdrive within half a bit cycle, rising and falling: "
+         f"{figs['decision_budget_s'] * 1e6:.3f} us of the {figs['bit_time_s'] * 1e6:.3f} us cycle).", "",
+         "## Corrected offset", "",
+         "First method: bisection on inp at the 8th bit cycle (12 steps over +-8 mV), 40 fixed-seed samples. "
+         "Second method (its own bench): a level sweep with interpolation at the same instant, on the same "
+         "samples where it ran.", "",
+         "| view | condition | max abs (mV) | mean (mV) | std (mV) | 2nd method: samples, max diff (mV) | verdict |",
          "|---|---|---|---|---|---|---|"]
-    dis = doc["figures"]["method_disagreement_mv"]
     for view, per in meas.items():
         for c, e in per.items():
             a = np.array(e["offset_mv"])
             ok = bool(np.all(np.abs(a) < lim))
-            d = dis.get(f"{view} {c}")
-            L.append(f"| {view} | {c} | {np.max(np.abs(a)):.3f} | {a.mean():.3f} | {a.std():.3f} | "
-                     f"{'-' if d is None else f'{d:.3f}'} | {'pass' if ok else 'FAIL'} |")
-    L += ["", "Row verdict per view: " + ", ".join(f"{v}: {'met' if r.passed else 'not met'} (worst "
-          f"{r.worst} mV at {r.worst_condition})" for v, r in verdicts.items()), "",
+            if "second" in e:
+                s = np.array(e["second"].offsets_mv, dtype=float)
+                d = np.abs(a[:len(s)] - s)
+                sec = f"{len(s)}, {np.max(d):.4f}" if np.all(np.isfinite(d)) else f"{len(s)}, flagged {e['second'].flagged}"
+            else:
+                sec = "-"
+            L.append(f"| {view} | {c} | {np.max(np.abs(a)):.3f} | {a.mean():.3f} | {a.std():.3f} | {sec} | "
+                     f"{'pass' if ok else 'FAIL'} |")
+    L += ["", "Row verdict per view: " + ", ".join(
+              f"{v}: {'met' if r.passed else 'not met'} ({r.where('mV')})" for v, r in verdicts.items()), "",
+          f"- Second method, judged per sample: {'pass' if cross['offset_second_method']['passed'] else 'FAIL'}: "
+          f"{cross['offset_second_method']['detail']}.",
+          f"- Search bound, judged per sample: {'pass' if cross['offset_search_bound']['passed'] else 'FAIL'}: "
+          f"{cross['offset_search_bound']['detail']}.", "",
           "## Decision time (half-LSB overdrive after a vref/4 input of the other sign; nominal models)", "",
-          "| view | condition | rising | falling | supply current vdda | reference | power |",
-          "|---|---|---|---|---|---|---|"]
+          f"Budget {figs['decision_budget_s'] * 1e6:.3f} us (half a bit cycle).", "",
+          "| view | condition | rising | falling | verdict |", "|---|---|---|---|---|"]
+    lim_t = figs["decision_budget_s"]
     for view, per in meas.items():
         for c in per:
-            f = doc["figures"][view][c]
-            L.append(f"| {view} | {c} | {_fmt_t(f['decision_time_rise_s'])} | {_fmt_t(f['decision_time_fall_s'])} | "
-                     f"{f['idd_a'] * 1e9:.1f} nA | {f['ibias_a'] * 1e9:.1f} nA | {f['power_w'] * 1e9:.1f} nW |")
+            b = doc["budgets"]["comparator_decision"]["views"][view]["conditions"][c]
+            r, f = b["decision_time_rise_s"], b["decision_time_fall_s"]
+            ok = all(math.isfinite(t) and t <= lim_t for t in (r, f))
+            L.append(f"| {view} | {c} | {_fmt_t(r)} | {_fmt_t(f)} | {'pass' if ok else 'FAIL'} |")
+    L += ["", "Budget verdict: " + ", ".join(f"{k}: {'met' if v.passed else 'not met'}" for k, v in dec.items()), "",
+          "## Supply current and power (whole conversions of stated inputs; nominal models)", "",
+          "Power is vdda x i(vdd). The bench's sources on vdda are the DUT's supply pin and the 20 nA "
+          "reference source Ib (vdda to the ibias pin), so i(vdd) holds the reference current once; the clock "
+          "and input sources are not counted (they stand for the SAR logic and the DAC). Inputs (differential, "
+          "at the first decision): " + ", ".join(f"{k} {v * 1e3:.2f} mV" for k, v in figs["inputs_v"].items())
+          + ".", "",
+          "| view | condition | largest i(vdd) | at input | power |", "|---|---|---|---|---|"]
+    for view, per in meas.items():
+        for c in per:
+            f = figs[view][c]
+            L.append(f"| {view} | {c} | {f['idd_a'] * 1e9:.1f} nA | {f['idd_largest_input']} | "
+                     f"{f['power_w'] * 1e9:.1f} nW |")
     L += ["", "## Layout gates", ""]
-    for k, v in doc["figures"]["layout"].items():
+    for k, v in figs["layout"].items():
         L.append(f"- {k}: {'pass' if doc['gates'].get(k, {}).get('passed') else 'FAIL'}: "
-                 + "; ".join(f"{kk} {vv}" for kk, vv in v.items() if not isinstance(vv, (dict, list))))
+                 + "; ".join(f"{kk} {vv}" for kk, vv in v.items() if not isinstance(vv, (dict, list)))
+                 + _layout_detail(k, v))
     L += ["", "## What was run and what was not", "",
           "- Run: every step above at the conditions listed ("
           + "; ".join(f"{v}: " + ", ".join(per) for v, per in meas.items()) + ").",
-          "- Not run here: conditions not listed above; the comparator inside the ADC (adc_top is not built).",
-          "- The reference current (ibias pin) is a bench source; its current is counted in the power column.", ""]
+          "- Not run here: conditions not listed above; noise (budgeted in comparator_sizing.py); the comparator "
+          "inside the ADC (adc_top is not built).", ""]
     return "\n".join(L)
+
+
+def _layout_detail(gate: str, v: dict) -> str:
+    """The parts of a gate's record a reader needs: the rings found, the DRC rule groups seen."""
+    out = []
+    if gate == "layout_check" and isinstance(v.get("rings"), dict):
+        out.append("guard-ring check (yokeshift/guardring.py), rings: "
+                   + ", ".join(f"{n} {s}" for n, s in v["rings"].items()))
+    if gate == "drc" and v.get("groups"):
+        out.append(f"KLayout rule groups seen: {v['groups']}")
+    return ("; " + "; ".join(out)) if out else ""
 
 
 def main(argv: list[str] | None = None) -> int:

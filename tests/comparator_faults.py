@@ -1,40 +1,52 @@
-"""Apply the planted-fault patches of tests/cases/comparator to copies (never to the product)."""
+"""Apply the planted-fault patches of tests/cases/comparator to copies (never to the product).
+
+Each patch is a unified diff of comparator/comparator_params.yaml whose first lines say it is
+a deliberate test bug. It is applied with `git apply` inside a copy of the file laid out as in
+the repository (out_dir/comparator/comparator_params.yaml), outside any git work tree (so git
+never treats the copy as part of this repository and skips it).
+"""
 from __future__ import annotations
 
-import re
+import os
+import shutil
+import subprocess
 from pathlib import Path
 
-import yaml
-
 CASES = Path(__file__).resolve().parent / "cases" / "comparator"
+PATCHED_FILE = Path("comparator") / "comparator_params.yaml"
+ROOT = Path(__file__).resolve().parent.parent
 
 
-def read_patch(name: str) -> dict[str, str]:
-    """A patch file: comment header, then one '-'/'+' device line pair (sizes of one device).
-
-    The '-' line may hold W and L placeholders: the patch applies to whatever the current sizes
-    are, and the '+' line gives the faulty ones.
-    """
+def patch_file(name: str) -> Path:
+    """tests/cases/comparator/<name>.patch, checked to start with the deliberate-bug header."""
     p = CASES / f"{name}.patch"
-    text = p.read_text()
-    if not text.startswith("# DELIBERATE TEST BUG"):
+    if not p.is_file():
+        raise FileNotFoundError(f"planted fault patch not found: {p}")
+    if not p.read_text().startswith("# DELIBERATE TEST BUG"):
         raise ValueError(f"{p}: a planted fault must say first that it is a deliberate test bug")
-    plus = [l[1:] for l in text.splitlines() if l.startswith("+") and not l.startswith("+++")]
-    if len(plus) != 1:
-        raise ValueError(f"{p}: expected exactly one '+' line")
-    m = re.match(r"\s*(\w+):\s*(\{.*\})\s*$", plus[0])
-    if not m:
-        raise ValueError(f"{p}: garbled '+' line {plus[0]!r}")
-    return {m.group(1): yaml.safe_load(m.group(2))}
+    return p
 
 
-def patched_params(params_file: Path, patch: str, out: Path) -> Path:
-    """Copy params_file to out with the patch's device sizes replaced."""
-    data = yaml.safe_load(params_file.read_text())
-    for dev, size in read_patch(patch).items():
-        if dev not in data["devices"]:
-            raise ValueError(f"patch {patch}: no device {dev} in {params_file}")
-        data["devices"][dev] = size
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(yaml.safe_dump(data, sort_keys=False))
-    return out
+def git_apply(patch: Path | None, tree: Path, check: bool = False) -> None:
+    """`git apply [--check] patch` in `tree`, which is kept out of any git work tree
+    (GIT_CEILING_DIRECTORIES); raises CalledProcessError if the patch does not apply."""
+    if patch is None:
+        return
+    env = dict(os.environ, GIT_CEILING_DIRECTORIES=str(Path(tree).resolve().parent))
+    subprocess.run(["git", "apply", *(["--check"] if check else []), str(Path(patch).resolve())],
+                   cwd=tree, env=env, check=True, capture_output=True, text=True, timeout=60)
+
+
+def patched_params(patch: str | None, out_dir: Path) -> Path:
+    """A copy of comparator_params.yaml under out_dir, with the named patch applied (None: the
+    unpatched copy, the control judged beside each fault). Returns the copy's path."""
+    tree = Path(out_dir) / "tree"
+    if tree.exists():
+        shutil.rmtree(tree)
+    (tree / PATCHED_FILE).parent.mkdir(parents=True)
+    shutil.copy(ROOT / PATCHED_FILE, tree / PATCHED_FILE)
+    before = (tree / PATCHED_FILE).read_text()
+    git_apply(patch_file(patch) if patch else None, tree)
+    if patch and (tree / PATCHED_FILE).read_text() == before:
+        raise RuntimeError(f"patch {patch} applied but changed nothing")
+    return tree / PATCHED_FILE

@@ -5,18 +5,19 @@ import math
 
 import pytest
 
-from yokeshift import checks
+from yokeshift import checks, spec
 
-LIMIT = 1.17  # mV, the comparator offset row
-SIX = ["tt_0C", "tt_70C", "ss_0C", "ss_70C", "ff_0C", "ff_70C"]
+LIMIT = float(spec.row("comparator_offset")["max_abs_mv"])   # mV, the comparator offset row
+PAST, INSIDE = LIMIT * (1 + 1e-4), LIMIT * (1 - 1e-4)
+SIX = [c.name for c in spec.all_conditions()]
 
 
 def all_six(value: float = 0.1, n: int = 3) -> dict[str, list[float]]:
     return {c: [value] * n for c in SIX}
 
 
-@pytest.mark.parametrize("x,passed", [(1.1699, True), (-1.1699, True), (1.1701, False),
-                                      (-1.1701, False), (1.17, False), (-1.17, False), (0.0, True)])
+@pytest.mark.parametrize("x,passed", [(INSIDE, True), (-INSIDE, True), (PAST, False),
+                                      (-PAST, False), (LIMIT, False), (-LIMIT, False), (0.0, True)])
 def test_abs_max_edges(x, passed):
     v = checks.judge_abs_max({"tt_0C": [0.1, x, -0.1]}, LIMIT, ["tt_0C"])
     assert v.passed is passed
@@ -24,7 +25,7 @@ def test_abs_max_edges(x, passed):
     assert bool(v.reasons) is (not passed)
 
 
-@pytest.mark.parametrize("bad", [1.1701, -1.1701])
+@pytest.mark.parametrize("bad", [PAST, -PAST])
 @pytest.mark.parametrize("where", ["tt_0C", "ss_70C", "ff_70C"])
 def test_one_condition_failing_fails_the_row(bad, where):
     figs = all_six(0.5)
@@ -122,5 +123,22 @@ def test_right_sample_count_passes_and_where_reads_well():
 
 def test_extra_condition_that_fails_still_fails():
     figs = all_six(0.1)
-    figs["tt_27C"] = [1.5]
+    figs["tt_27C"] = [PAST]
     assert not checks.judge_abs_max(figs, LIMIT, SIX).passed
+
+
+@pytest.mark.parametrize("judge", [checks.judge_max, checks.judge_min, checks.judge_abs_max])
+def test_nan_with_a_meaning_fails_and_says_it(judge):
+    v = judge({"tt_0C": [1e-6, math.nan], "ss_0C": math.nan}, 2e-6, ["tt_0C", "ss_0C"], nan_means="no decision")
+    assert not v.passed
+    assert "tt_0C sample 1: no decision (NaN)" in v.reasons and "ss_0C: no decision (NaN)" in v.reasons
+    # without a meaning a NaN is still a failure, as any non-number
+    v = judge({"tt_0C": math.nan}, 2e-6, ["tt_0C"])
+    assert not v.passed and "not a finite number" in v.reasons[0]
+
+
+def test_bare_number_is_one_sample_with_no_index():
+    v = checks.judge_max({"tt_0C": 1e-6, "ss_0C": 3e-6}, 2e-6, ["tt_0C", "ss_0C"], unit="s")
+    assert not v.passed and (v.worst, v.worst_condition, v.worst_index) == (3e-6, "ss_0C", None)
+    assert v.where("s") == "worst 3e-06 s at ss_0C"
+    assert "ss_0C: 1 of 1 samples fail x <= 2e-06 s, worst 3e-06 s" in v.reasons

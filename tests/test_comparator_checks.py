@@ -5,52 +5,49 @@ import math
 
 import pytest
 
-from comparator import comparator_signoff as cs
-from comparator.comparator_checks import AGREE_ABS_MV, AGREE_REL, decision_in_time, methods_agree
+from comparator import comparator_benches as cb
+from comparator.comparator_checks import (AGREE_TOL_MV, NUMERICAL_MARGIN_MV, agreement, agreement_tolerance_mv,
+                                          methods_agree)
 
-T_BIT = 1 / 220e3
 
-
-def test_decision_time_just_inside_and_just_past_the_bit_cycle():
-    assert decision_in_time({"rise": T_BIT, "fall": 1e-6}, T_BIT)
-    assert not decision_in_time({"rise": T_BIT * 1.0001, "fall": 1e-6}, T_BIT)
-    assert not decision_in_time({"rise": 1e-6, "fall": T_BIT * 1.0001}, T_BIT)   # the other edge alone
-    assert not decision_in_time({"rise": -1e-9, "fall": 1e-6}, T_BIT)            # before the cycle
-    assert not decision_in_time({"rise": None, "fall": 1e-6}, T_BIT)             # no decision
-    assert not decision_in_time({"rise": 1e-6, "fall": math.nan}, T_BIT)
-    assert not decision_in_time({"rise": 1e-6}, T_BIT)                           # an edge missing
+def test_agreement_tolerance_comes_from_the_two_resolutions():
+    """Half of method 1's last bracket (16 mV / 2**12) plus method 2's last level spacing."""
+    bracket = 2 * cb.SEARCH_BOUND_V / 2 ** cb.SEARCH_ITERATIONS * 1e3
+    assert cb.BISECTION_RESOLUTION_MV == pytest.approx(bracket)
+    assert AGREE_TOL_MV == pytest.approx(bracket / 2 + cb.SWEEP_RESOLUTION_MV + NUMERICAL_MARGIN_MV)
+    assert agreement([0.1], [0.1]).tolerance_mv == pytest.approx(AGREE_TOL_MV)
+    # the second method's own resolution sets its share: one more spacing, a wider tolerance
+    coarse = agreement([0.1], [0.1], second_resolution_mv=2 * cb.SWEEP_RESOLUTION_MV)
+    assert coarse.tolerance_mv == pytest.approx(AGREE_TOL_MV + cb.SWEEP_RESOLUTION_MV)
+    assert agreement_tolerance_mv(0.004, 0.01, 0.0) == pytest.approx(0.012)
+    # a sweep twice as coarse widens the tolerance by one more spacing
+    assert agreement_tolerance_mv(0.004, 0.02, 0.0) == pytest.approx(0.022)
 
 
 def test_methods_agree_just_inside_and_just_past_the_tolerance():
-    a = 0.5
-    tol = AGREE_ABS_MV + AGREE_REL * a
+    a, tol = 0.5, AGREE_TOL_MV
     assert methods_agree([a, 0.1], [a - tol * 0.99, 0.1])
-    assert not methods_agree([a, 0.1], [a - tol * 1.2, 0.1])        # second below
-    assert not methods_agree([a, 0.1], [a + tol * 1.2, 0.1])        # second above
-    assert not methods_agree([0.1, a], [0.1, a + tol * 1.2])        # one sample of several
+    assert methods_agree([a, 0.1], [a + tol * 0.99, 0.1])
+    assert not methods_agree([a, 0.1], [a - tol * 1.01, 0.1])       # second below
+    assert not methods_agree([a, 0.1], [a + tol * 1.01, 0.1])       # second above
+    assert not methods_agree([0.1, a, -0.2], [0.1, a + tol * 1.01, -0.2])   # one sample of several
+    one = agreement([0.1, a, -0.2], [0.1, a + tol * 1.01, -0.2])
+    assert one.per_sample == [True, False, True] and one.disagreeing == [1] and one.worst_index == 1
+    assert one.worst_mv == pytest.approx(tol * 1.01)
     assert not methods_agree([0.6, -0.4], [0.3, -0.2])              # a factor of 2
     assert not methods_agree([0.6, -0.4], [-0.6, 0.4])              # a swapped sign
     assert not methods_agree([0.6], [0.6, 0.1])                     # counts differ
+    assert agreement([0.6], [0.6, 0.1]).per_sample == [False, False]
     assert not methods_agree([], [])
+    assert agreement([], []).per_sample == [] and not agreement([], []).passed
     assert not methods_agree([math.nan], [math.nan])
 
 
-@pytest.mark.parametrize("first,second", [([0.1, 0.9], [0.1, 0.5]), ([0.9, 0.1], [0.5, 0.1])])
-def test_method_disagreement_is_the_greatest_in_either_order(first, second):
-    meas = {"schematic": {"tt_27C": {"offset_mv": first, "offset_inn_mv": second}}}
-    assert cs.method_disagreement_mv(meas)["schematic tt_27C"] == pytest.approx(0.4)
-
-
-@pytest.mark.parametrize("order", [(0.2, -1.3, 0.5), (-1.3, 0.5, 0.2), (0.5, 0.2, -1.3)])
-def test_report_names_the_greatest_magnitude_in_any_order(order):
-    meas = {"schematic": {"tt_27C": {"offset_mv": list(order) * 10 + [0.0] * 10,
-                                     "decision_time_s": {"rise": 1e-6, "fall": 2e-6},
-                                     "current": {"idd_a": 1e-7, "ibias_a": 2e-8}}}}
-    doc = cs.figures_doc("ci", meas, {"drc": {"passed": True}}, "test run")
-    doc["figures"]["method_disagreement_mv"] = {}
-    doc["figures"]["bit_time_s"] = T_BIT
-    doc["figures"]["layout"] = {}
-    text = cs.report(doc, meas, cs.offset_verdicts(meas))
-    row = next(l for l in text.splitlines() if l.startswith("| schematic | tt_27C | 1.300"))
-    assert "FAIL" in row
-    assert "worst -1.3 mV at tt_27C" in text
+def test_a_flagged_or_unmeasured_sample_never_agrees():
+    """Method 1 at its bound and method 2 flagged on the same sample (a dead comparator)."""
+    bound = cb.SEARCH_BOUND_V * 1e3 - cb.BISECTION_RESOLUTION_MV / 2
+    dead = agreement([bound, 0.1], [math.nan, 0.1], failed=[0])
+    assert dead.per_sample == [False, True] and dead.worst_index == 0 and math.isnan(dead.worst_mv)
+    assert not methods_agree([bound, 0.1], [math.nan, 0.1], failed=[0])
+    # even equal numbers do not agree on a sample either method failed
+    assert not methods_agree([0.2, 0.1], [0.2, 0.1], failed=[1])

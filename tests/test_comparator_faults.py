@@ -1,60 +1,99 @@
-"""Planted faults on the comparator's figures (each applied to a copy by a patch).
+"""Planted faults on the comparator's figures: each a patch applied with `git apply` to a copy
+of the sizes, each judged beside the unpatched copy (the control) the same way.
 
-A fault must make the comparator_offset row fail. The row is judged on the schematic and on
-the extracted layout (yokeshift ADC specification, section signoff: figures met again on the
-extracted netlist), so a faulty copy is drawn, laid out and extracted like the real cell,
-and the row is judged at the typical condition on both views: one failing view and condition
-is enough for the row to fail.
+A copy (patched or not) is laid out, signed off and extracted like the real cell, and the
+comparator_offset row is judged at the typical condition, 40 samples, on its schematic (the
+copy's device table as SPICE) and on its extracted netlist. A fault is caught in a view where
+the patched copy fails the row and the control passes it. A view where it is not caught is a
+listed miss (status.yaml, faults.<name>.misses, printed on the unmet list); this test holds
+that list true.
 """
 from __future__ import annotations
 
-import sys
 from pathlib import Path
+
+import pytest
+import yaml
 
 from comparator import comparator_benches as cb
 from yokeshift import checks, netlist, paths, spec
-from tests.comparator_faults import patched_params, read_patch
+from tests.comparator_faults import CASES, git_apply, patch_file, patched_params
 
-sys.path.insert(0, str(paths.ROOT / "comparator"))
-import comparator_layout_check as clc  # noqa: E402
+import comparator_layout_check as clc  # noqa: E402  (comparator/ is on sys.path: tests/conftest.py)
 
-PARAMS = paths.ROOT / "comparator" / "comparator_params.yaml"
-
-
-def test_patches_say_they_are_deliberate_bugs():
-    for name in ("offset_capacitor_shrunk", "key_device_mis_sized"):
-        text = (paths.ROOT / "tests" / "cases" / "comparator" / f"{name}.patch").read_text()
-        assert text.startswith("# DELIBERATE TEST BUG"), name
-    assert read_patch("offset_capacitor_shrunk") == {"C1": {"model": "cap_mim_m3_1", "w": 2.0, "l": 2.0, "m": 1}}
-    assert read_patch("key_device_mis_sized")["MRN"]["w"] == 4 * netlist.load_cell("comparator").device("MRN").w
+FAULTS = ("offset_capacitor_shrunk", "key_device_mis_sized")
+VIEWS = ("schematic", "extracted")
 
 
-def offset_row_on_a_faulty_copy(patch: str) -> checks.Verdict:
-    """Lay out and extract the patched copy, then judge the offset row at the typical condition
-    on its schematic and extracted netlists (40 samples each)."""
-    w = paths.run_dir("test", f"fault_{patch}")
-    bad = patched_params(PARAMS, patch, w / "comparator_params.yaml")
+def offset_row_on_a_copy(patch: str | None) -> dict[str, checks.Verdict]:
+    """Lay out and extract a copy of the sizes (patched, or the control with patch None), then
+    judge the offset row at the typical condition on each view: {view: verdict}."""
+    w = paths.run_dir("test", f"fault_{patch or 'control'}")
+    params = patched_params(patch, w)
     sch = w / "comparator.spice"
-    sch.write_text(netlist.spice_subckt(netlist.load_cell("comparator", params_file=bad)))
-    gates = clc.signoff_layout(w / "layout", params_file=bad)
-    assert gates["drc"]["passed"] and gates["lvs"]["passed"], "the faulty copy must still be a clean layout"
-    pex = Path(gates["extraction"]["netlist"])
+    sch.write_text(netlist.spice_subckt(netlist.load_cell("comparator", params_file=params)))
+    gates = clc.signoff_layout(w / "layout", params_file=params)
+    assert gates["drc"]["passed"] and gates["lvs"]["passed"], "a copy must still be a clean layout"
+    duts = {"schematic": sch, "extracted": Path(gates["extraction"]["netlist"])}
     c = spec.typical()
-    runs = {f"{view} {c.name}": cb.offset_mc(dut, c, w / view).offsets_mv for view, dut in (("schematic", sch),
-                                                                                              ("extracted", pex))}
     row = spec.row("comparator_offset")
-    return checks.judge_abs_max(runs, float(row["max_abs_mv"]), required_conditions=list(runs),
-                                required_count=int(row["samples"]))
+    return {view: checks.judge_abs_max({c.name: cb.offset_mc(dut, c, w / view).offsets_mv},
+                                       float(row["max_abs_mv"]), required_conditions=[c.name],
+                                       required_count=int(row["samples"]), unit="mV")
+            for view, dut in duts.items()}
 
 
-def test_offset_capacitor_shrunk_fails_the_offset_row():
+@pytest.fixture(scope="module")
+def control() -> dict[str, checks.Verdict]:
+    """The unpatched copy, judged exactly as each patched copy is."""
+    return offset_row_on_a_copy(None)
+
+
+def listed_misses(fault: str) -> list[str]:
+    status = yaml.safe_load((paths.ROOT / "status.yaml").read_text())
+    return list((status["faults"][fault] or {}).get("misses") or [])
+
+
+def test_every_patch_says_it_is_a_deliberate_bug_and_applies(tmp_path: Path):
+    patches = sorted(CASES.glob("*.patch"))
+    assert {p.stem for p in patches} >= set(FAULTS)
+    for p in patches:
+        patch_file(p.stem)                       # the header is there
+        tree = tmp_path / p.stem / "tree"
+        (tree / "comparator").mkdir(parents=True)
+        (tree / "comparator" / "comparator_params.yaml").write_text(
+            (paths.ROOT / "comparator" / "comparator_params.yaml").read_text())
+        git_apply(p, tree, check=True)           # raises if `git apply --check` rejects it
+
+
+def test_a_patch_that_does_not_apply_fails(tmp_path: Path):
+    import subprocess
+    tree = tmp_path / "tree"
+    (tree / "comparator").mkdir(parents=True)
+    (tree / "comparator" / "comparator_params.yaml").write_text("devices: {}\n")
+    with pytest.raises(subprocess.CalledProcessError):
+        git_apply(patch_file("offset_capacitor_shrunk"), tree, check=True)
+
+
+def judge_fault(fault: str, control: dict[str, checks.Verdict]) -> None:
+    bad = offset_row_on_a_copy(fault)
+    for view in VIEWS:  # the control must pass where the fault is judged
+        assert control[view].passed, f"control fails on the {view}: {control[view].reasons}"
+    caught = [v for v in VIEWS if not bad[v].passed]
+    assert caught, f"{fault} meets the row on every view: " + ", ".join(
+        f"{v} worst {bad[v].worst} mV" for v in VIEWS)
+    for v in VIEWS:
+        if v not in caught:  # not caught here: it must stand on the list of misses
+            assert any(m.startswith(f"{v} view") for m in listed_misses(fault)), (
+                f"{fault} is not caught on the {v} (worst {bad[v].worst} mV) and status.yaml does not list it")
+
+
+def test_offset_capacitor_shrunk_fails_the_offset_row(control):
     """Planted fault offset_capacitor_shrunk (specification, section planted_faults): C1 at 2x2 um."""
-    v = offset_row_on_a_faulty_copy("offset_capacitor_shrunk")
-    assert not v.passed, f"shrunk offset capacitor still meets the row: worst {v.worst} mV at {v.worst_condition}"
+    judge_fault("offset_capacitor_shrunk", control)
 
 
-def test_key_device_mis_sized_fails_the_specification():
+def test_key_device_mis_sized_fails_the_specification(control):
     """Planted fault key_device_mis_sized, first term (the specification): MRN 4x wide, its
     dummy unchanged. The second term (LVS) is tests/test_comparator_layout.py."""
-    v = offset_row_on_a_faulty_copy("key_device_mis_sized")
-    assert not v.passed, f"mis-sized MRN still meets the row: worst {v.worst} mV at {v.worst_condition}"
+    judge_fault("key_device_mis_sized", control)

@@ -16,7 +16,7 @@ from pathlib import Path
 import pytest
 
 from yokeshift import drc, guardring, lvs, magic, netlist
-from yokeshift.paths import ROOT, run_dir
+from yokeshift.paths import ROOT
 from yokeshift.tools import ToolMissing
 
 sys.path.insert(0, str(ROOT / "comparator"))
@@ -31,29 +31,26 @@ PORTS = list(CELL.ports)
 
 
 @pytest.fixture(scope="module")
-def work() -> Path:
-    """This file's run folder under runs/, emptied once per module."""
-    d = run_dir("test_comparator_layout")
-    shutil.rmtree(d)
-    d.mkdir(parents=True)
-    return d
+def work(comparator_work: Path) -> Path:
+    """This file's run folder (shared with the other comparator layout tests, tests/conftest.py)."""
+    return comparator_work
 
 
 @pytest.fixture(scope="module")
-def signoff(work: Path) -> dict:
-    """The good layout, built from the device table and signed off once (shared by all tests)."""
-    return clc.signoff_layout(work / "good")
+def signoff(comparator_signoff: dict) -> dict:
+    """The good layout, built from the device table and signed off once per session."""
+    return comparator_signoff
 
 
 @pytest.fixture(scope="module")
-def good_gds(signoff: dict) -> Path:
-    return Path(signoff["drc"]["gds"])
+def good_gds(comparator_gds: Path) -> Path:
+    return comparator_gds
 
 
 @pytest.fixture(scope="module")
-def good_lvs(signoff: dict) -> tuple[Path, Path]:
+def good_lvs(comparator_lvs: tuple[Path, Path]) -> tuple[Path, Path]:
     """(extracted layout netlist, schematic netlist) of the good layout."""
-    return Path(signoff["lvs"]["layout_netlist"]), Path(signoff["lvs"]["schematic_netlist"])
+    return comparator_lvs
 
 
 def damaged(good: Path, work: Path, kind: str) -> Path:
@@ -62,6 +59,15 @@ def damaged(good: Path, work: Path, kind: str) -> Path:
     bad.parent.mkdir(parents=True, exist_ok=True)
     shutil.copy(good.with_suffix(".json"), bad.with_suffix(".json"))
     guardring.run_klayout_python(CASE / "damage.py", [str(good), str(bad), kind])
+    assert bad.is_file()
+    return bad
+
+
+def damaged_drc(good: Path, work: Path, kind: str) -> Path:
+    """A copy of the good GDS with one fault that only one DRC deck sees (damage_drc.py)."""
+    bad = work / f"bad_drc_{kind}" / f"{TOP}.gds"
+    bad.parent.mkdir(parents=True, exist_ok=True)
+    guardring.run_klayout_python(CASE / "damage_drc.py", [str(good), str(bad), kind])
     assert bad.is_file()
     return bad
 
@@ -77,6 +83,8 @@ def test_layout_is_drc_clean_in_both_decks(signoff: dict) -> None:
     d = signoff["drc"]
     assert (d["magic"], d["klayout"]) == (0, 0), d["rules"]
     assert d["passed"]
+    # the clean KLayout report proves every rule group ran (an empty one raises)
+    assert drc.parse_lyrdb(Path(d["reports"]["klayout"]), TOP).groups == drc.RULE_GROUPS
 
 
 def test_layout_is_lvs_clean_in_schematic_port_order(signoff: dict) -> None:
@@ -85,9 +93,12 @@ def test_layout_is_lvs_clean_in_schematic_port_order(signoff: dict) -> None:
 
 
 def test_guard_rings(signoff: dict, good_gds: Path) -> None:
+    """The gate checks every planned ring (tests/test_comparator_rings.py); the older per-gate
+    check with the input pair as a group passes too."""
     gr = signoff["layout_check"]
     fingers = sum(d.m for d in CELL.devices if not d.is_cap)
     assert gr["passed"] and gr["gates"] == fingers and not gr["offending"], gr
+    assert set(gr["rings"].values()) == {"ok"} and gr["rings_good"] == gr["rings_planned"], gr
     meta = clc.input_pair_group(json.loads(good_gds.with_suffix(".json").read_text()))
     pair = meta["input_pair"]
     assert len(pair) == sum(CELL.device(n).m for n in ("M1", "M2", "MD1"))
@@ -121,36 +132,80 @@ def test_spacing_cut_fails_both_decks(good_gds: Path, work: Path) -> None:
     assert not drc.verdict([m, k])
 
 
-def test_device_size_past_tolerance_fails_lvs_alone(good_lvs: tuple[Path, Path], work: Path) -> None:
+@pytest.mark.parametrize("kind, dirty, rule", [("capm_not_rectangular", "magic", "capm.7"),
+                                              ("offgrid_met3", "klayout", "m3_OFFGRID")])
+def test_one_deck_dirty_fails_drc_gate(kind: str, dirty: str, rule: str, good_gds: Path, work: Path) -> None:
+    """A fault only one deck sees (measured): that deck counts it, the other reports 0 with its
+    checks proved run, and the gate fails."""
+    bad = damaged_drc(good_gds, work, kind)
+    clean, results = drc.run_both(bad, TOP, work / f"drc_{kind}")
+    counts = {r.tool: r for r in results}
+    other = counts["klayout" if dirty == "magic" else "magic"]
+    assert other.count == 0 and other.groups, other
+    assert counts[dirty].count > 0 and any(rule in r for r in counts[dirty].rules), counts[dirty]
+    assert not clean
+
+
+@pytest.mark.parametrize("param", ["w", "l"])
+@pytest.mark.parametrize("side", ["wide", "narrow"])
+def test_device_size_past_tolerance_fails_lvs_alone(param: str, side: str, good_lvs: tuple[Path, Path],
+                                                    work: Path) -> None:
+    """Every nvt finger (M1, M2, MD1 share one generator cell) just past the kit set-up's
+    tolerance: a property error, found by LVS alone (only a copy of the extracted netlist is
+    edited; the ports, the layout and so DRC and the figures are untouched). The same edit
+    inside the tolerance passes: the gate is no stricter than the kit."""
     lay, sch = good_lvs
-    nvt = cell_of("M1")
-    w = CELL.device("M1").w
-    # every nvt finger (M1, M2, MD1 share the cell) 1.02 % wide: a property error
-    bad = nf.set_cell_param(lay, work / "lvs_w" / "bad.spice", nvt, "w", f"{round(w * 1.0102, 4):g}")
-    r = lvs.lvs(bad, sch, TOP, work / "lvs_w")
+    m1 = CELL.device("M1")
+    tol = nf.kit_tolerance(f"sky130_fd_pr__{m1.model}", param)
+    value = getattr(m1, param)
+    d = work / f"lvs_{param}_{side}"
+    bad = nf.set_cell_param(lay, d / "bad.spice", cell_of("M1"), param, nf.size_off_by(value, tol, side, True))
+    r = lvs.lvs(bad, sch, TOP, d / "bad")
     assert not r.match and any("Property errors" in p for p in r.problems), r.problems
     assert not lvs.compare_ports(bad, sch, TOP)  # ports untouched: LVS alone catches it
-    ok = nf.set_cell_param(lay, work / "lvs_w_ok" / "ok.spice", nvt, "w", f"{round(w * 1.008, 4):g}")
-    assert lvs.lvs(ok, sch, TOP, work / "lvs_w_ok").match  # 0.8 %: inside netgen's 1 %
-    # a one-finger device (MRN) past tolerance on its own
-    mrn = cell_of("MRN")
-    wm = CELL.device("MRN").w
-    bad1 = nf.set_cell_param(lay, work / "lvs_mrn" / "bad.spice", mrn, "w", f"{round(wm * 1.0102, 4):g}")
-    assert not lvs.lvs(bad1, sch, TOP, work / "lvs_mrn").match
+    ok = nf.set_cell_param(lay, d / "ok.spice", cell_of("M1"), param, nf.size_off_by(value, tol, side, False))
+    r_ok = lvs.lvs(ok, sch, TOP, d / "ok")
+    assert r_ok.match, r_ok.problems
+
+
+def test_one_finger_device_past_tolerance_fails_lvs(good_lvs: tuple[Path, Path], work: Path) -> None:
+    """A one-finger device (MRN) just past the tolerance on its own."""
+    lay, sch = good_lvs
+    mrn = CELL.device("MRN")
+    tol = nf.kit_tolerance(f"sky130_fd_pr__{mrn.model}", "w")
+    bad = nf.set_cell_param(lay, work / "lvs_mrn" / "bad.spice", cell_of("MRN"), "w",
+                            nf.size_off_by(mrn.w, tol, "wide", True))
+    assert not lvs.lvs(bad, sch, TOP, work / "lvs_mrn").match
+
+
+def test_black_box_in_both_netlists_fails_lvs(good_lvs: tuple[Path, Path], work: Path) -> None:
+    """An undefined subcircuit instanced in both netlists (same name, same pins): netgen
+    matches it as a black box; the gate refuses it (specification, section signoff)."""
+    lay, sch = good_lvs
+    d = work / "lvs_black_box"
+    line = "Xbb inp inn out comparator_black_box"
+    r = lvs.lvs(nf.add_instance(lay, d / "lay.spice", TOP, line),
+                nf.add_instance(sch, d / "sch.spice", TOP, line), TOP, d)
+    assert lvs.FINAL_MATCH in r.report.read_text()  # netgen alone passes it
+    assert not r.match and any("black box in layout: comparator_black_box" in p for p in r.problems), r.problems
 
 
 def test_key_device_mis_sized_fails_lvs(good_lvs: tuple[Path, Path], work: Path) -> None:
     """Planted fault key_device_mis_sized, second term: LVS. The schematic's sizes patched
     (tests/cases/comparator/key_device_mis_sized.patch, MRN 4x wide) against the unchanged
-    layout: a property error."""
+    layout: a property error. The control beside it: the unpatched copy, netlisted and
+    compared the same way, matches."""
     sys.path.insert(0, str(ROOT))
     from tests.comparator_faults import patched_params
     lay, _ = good_lvs
-    bad_params = patched_params(ROOT / "comparator" / "comparator_params.yaml", "key_device_mis_sized",
-                                work / "lvs_key" / "comparator_params.yaml")
-    sch = work / "lvs_key" / "schematic.spice"
-    sch.write_text(netlist.spice_subckt(netlist.load_cell(TOP, params_file=bad_params)))
-    r = lvs.lvs(lay, sch, TOP, work / "lvs_key")
+    verdicts = {}
+    for name, patch in (("control", None), ("fault", "key_device_mis_sized")):
+        params = patched_params(patch, work / f"lvs_key_{name}")
+        sch = work / f"lvs_key_{name}" / "schematic.spice"
+        sch.write_text(netlist.spice_subckt(netlist.load_cell(TOP, params_file=params)))
+        verdicts[name] = lvs.lvs(lay, sch, TOP, work / f"lvs_key_{name}")
+    assert verdicts["control"].match, verdicts["control"].problems
+    r = verdicts["fault"]
     assert not r.match and any("Property errors" in p for p in r.problems), r.problems
 
 
@@ -186,8 +241,14 @@ def test_net_short_or_open_in_layout_fails_lvs(kind: str, good_gds: Path, good_l
 
 
 def test_input_pair_ring_removed_fails_guard_ring_check(good_gds: Path, work: Path) -> None:
+    """Planted fault guard_ring_removed: the layout_check gate fails on ring A (the input
+    pair's) alone; the per-gate check with the pair as a group fails too."""
     bad = damaged(good_gds, work, "no_pair_ring")
     meta = json.loads(bad.with_suffix(".json").read_text())
+    gate = clc.layout_check(bad, meta)
+    assert not gate["passed"]
+    assert gate["rings"]["A"].startswith("missing"), gate["rings"]
+    assert [n for n, v in gate["rings"].items() if v != "ok"] == ["A"], gate["rings"]
     r = guardring.check(bad, TOP, clc.input_pair_group(meta))
     assert not r.ok
     assert any("group input_pair" in o["why"] for o in r.offending), r.offending

@@ -1,17 +1,28 @@
-"""The comparator's CI sign-off: layout gates, benches at the specification's ci_conditions
-on the schematic and at tt on the extracted netlist; each step fails CI on a miss.
+"""The comparator's CI sign-off (mode "ci"): layout gates, then the benches at the
+specification's ci_conditions on the schematic and on the extracted netlist.
 
-The offset row fails CI only once met (met_rows.yaml); until then it stands on the unmet
-list with its best figure. The run is shared by every test here (one module fixture).
+CI's figures are written to runs/ci/comparator/comparator_figures.yaml, where the unmet list
+reads them: they must reproduce the committed sign-off figures for the same seeds, and they are
+judged against the limits. A miss fails CI only for a row (or budget) once met (met_rows.yaml);
+before that it must stand on the unmet list. A crash of any step fails every test here.
 """
 from __future__ import annotations
+
+import math
+import re
+import subprocess
 
 import pytest
 import yaml
 
+from comparator import comparator_benches as cb
 from comparator import comparator_signoff as cs
-from comparator.comparator_checks import decision_in_time, methods_agree
-from yokeshift import paths, spec, unmet
+from yokeshift import checks, paths, spec, unmet
+
+COMMITTED = paths.ROOT / "comparator" / "comparator_figures.yaml"
+CI_FIGURES = paths.RUNS / "ci" / "comparator" / "comparator_figures.yaml"
+# one step of the first method's search (16 mV / 2**12), in mV: CI reproduces sign-off within it
+SEARCH_STEP_MV = 2 * cb.SEARCH_BOUND_V / 2 ** cb.SEARCH_ITERATIONS * 1e3
 
 
 @pytest.fixture(scope="module")
@@ -19,10 +30,36 @@ def doc() -> dict:
     return cs.run("ci")
 
 
+@pytest.fixture(scope="module")
+def committed() -> dict:
+    return unmet.load_figures(COMMITTED, "comparator")
+
+
+def _conds(doc: dict, section: str, name: str, view: str) -> dict:
+    return doc[section][name]["views"][view]["conditions"]
+
+
 def test_ci_conditions_are_the_specifications(doc):
-    conds = doc["rows"]["comparator_offset"]["views"]
-    assert list(conds["schematic"]["conditions"]) == [c.name for c in spec.ci_conditions()]
-    assert list(conds["extracted"]["conditions"]) == [spec.typical().name]
+    want = [c.name for c in spec.ci_conditions()]
+    for view in cs.VIEWS:
+        assert list(_conds(doc, "rows", "comparator_offset", view)) == want
+        assert list(_conds(doc, "budgets", "comparator_decision", view)) == want
+
+
+def test_ci_figures_file_is_written_and_valid(doc):
+    assert yaml.safe_load(CI_FIGURES.read_text())["figures"]["run"] == doc["figures"]["run"]
+    unmet.load_figures(CI_FIGURES, "comparator")  # the unmet list can read it
+
+
+def test_run_names_carry_the_design_commit(doc):
+    rid = doc["figures"]["run"]
+    files = [f"comparator/{f}" for f in cs.DESIGN_FILES]
+    head = subprocess.run(["git", "log", "-1", "--format=%h", "--", *files], cwd=paths.ROOT, check=True,
+                          capture_output=True, text=True).stdout.strip()
+    assert re.fullmatch(rf"ci@{head}(\+changes)?", rid), rid
+    for view in cs.VIEWS:
+        for c, e in _conds(doc, "rows", "comparator_offset", view).items():
+            assert e["run"] == f"{rid} {view} {c}"
 
 
 def test_layout_gates_pass(doc):
@@ -30,34 +67,99 @@ def test_layout_gates_pass(doc):
         assert doc["gates"][gate]["passed"], f"{gate} failed: {doc['figures']['layout'].get(gate)}"
 
 
-def test_every_sample_measured_and_inside_the_search(doc):
-    for view, v in doc["rows"]["comparator_offset"]["views"].items():
-        for c, e in v["conditions"].items():
+def test_every_sample_measured(doc):
+    for view in cs.VIEWS:
+        for c, e in _conds(doc, "rows", "comparator_offset", view).items():
             assert len(e["offset_mv"]) == spec.mc_samples(), (view, c)
-            assert all(abs(x) < cs.benches.SEARCH_BOUND_V * 1e3 * 0.999 for x in e["offset_mv"]), (view, c)
+            assert all(math.isfinite(x) for x in e["offset_mv"]), (view, c)
 
 
-def test_second_method_agrees(doc):
-    """Each reported offset against an independent search (on the other input)."""
-    sch = doc["rows"]["comparator_offset"]["views"]["schematic"]["conditions"][spec.typical().name]["offset_mv"]
-    second = doc["figures"]["schematic"][spec.typical().name]["offset_inn_mv"]
-    assert methods_agree(sch, second)
+@pytest.mark.parametrize("view", cs.VIEWS)
+def test_ci_reproduces_the_committed_signoff_offsets(doc, committed, view):
+    """Same design, same seeds: every sample within one search step of the sign-off figure."""
+    ci = _conds(doc, "rows", "comparator_offset", view)
+    so = _conds(committed, "rows", "comparator_offset", view)
+    for c, e in ci.items():
+        assert c in so, f"the committed sign-off has no {view} {c}"
+        diff = [abs(a - b) for a, b in zip(e["offset_mv"], so[c]["offset_mv"])]
+        assert len(diff) == spec.mc_samples()
+        assert max(diff) <= SEARCH_STEP_MV, (
+            f"{view} {c}: CI run {e['run']} differs from sign-off run {so[c]['run']} by up to {max(diff):.4f} mV "
+            f"(sample {diff.index(max(diff))}); re-run `make signoff` on this design")
 
 
-def test_decision_within_one_bit_cycle(doc):
-    for view in ("schematic", "extracted"):
+@pytest.mark.parametrize("view", cs.VIEWS)
+def test_ci_reproduces_the_committed_decision_times_and_current(doc, committed, view):
+    """Deterministic benches (nominal models): the same figures to their written resolution."""
+    ci = _conds(doc, "budgets", "comparator_decision", view)
+    so = _conds(committed, "budgets", "comparator_decision", view)
+    for c, e in ci.items():
+        for k in ("decision_time_rise_s", "decision_time_fall_s"):
+            a, b = e[k], so[c][k]
+            assert (math.isnan(a) and math.isnan(b)) or abs(a - b) <= 2e-9, (view, c, k, a, b)
+        ia, ib = doc["figures"][view][c]["idd_a"], committed["figures"][view][c]["idd_a"]
+        assert abs(ia - ib) <= 1e-3 * ib, (view, c, ia, ib)
+
+
+def test_power_counts_each_source_once(doc):
+    vdda = spec.supply_v("vdda")
+    for view in cs.VIEWS:
         for c, f in doc["figures"][view].items():
-            t = {"rise": f["decision_time_rise_s"], "fall": f["decision_time_fall_s"]}
-            assert decision_in_time(t, doc["figures"]["bit_time_s"]), (view, c, t)
+            assert f["power_w"] == pytest.approx(vdda * f["idd_a"], rel=1e-6), (view, c)
+            assert f["idd_a"] == max(f["idd_by_input_a"].values())
+            assert f["idd_by_input_a"][f["idd_largest_input"]] == f["idd_a"]
 
 
-def test_offset_row_once_met_is_held_or_listed(doc):
-    """Once met (met_rows.yaml), a miss fails CI; before that the row must be on the unmet list."""
-    met = yaml.safe_load((paths.ROOT / "met_rows.yaml").read_text()) or {}
-    if "comparator_offset" not in met:
-        rep = unmet.collect(paths.ROOT)
-        assert "comparator_offset" in {i.name for i in rep.unmet if i.kind == "row"}
-        return
-    for view, v in doc["rows"]["comparator_offset"]["views"].items():
-        for c, e in v["conditions"].items():
-            assert max(abs(x) for x in e["offset_mv"]) < spec.row("comparator_offset")["max_abs_mv"], (view, c)
+def test_second_method_ran_on_the_short_monte_carlo(doc):
+    f = doc["figures"]["schematic"][spec.typical().name]
+    assert len(f["offset_second_mv"]) == cs.CI_SECOND_METHOD_SAMPLES
+    assert set(doc["cross_checks"]) == {"offset_second_method", "offset_search_bound"}
+
+
+def _met() -> dict:
+    return unmet.load_met_rows(paths.ROOT / "met_rows.yaml")
+
+
+def test_ci_offset_row_judged_held_once_met_or_listed(doc):
+    """Judged against the limit at the ci_conditions on both views; once met (met_rows.yaml) a
+    miss fails CI, before that a miss must stand on the unmet list (CI's own item)."""
+    row = spec.row("comparator_offset")
+    conds = [c.name for c in spec.ci_conditions()]
+    for view in cs.VIEWS:
+        v = checks.judge_abs_max({c: e["offset_mv"] for c, e in _conds(doc, "rows", "comparator_offset", view).items()},
+                                 float(row["max_abs_mv"]), conds, int(row["samples"]), unit="mV")
+        if v.passed:
+            continue
+        assert "comparator_offset" not in _met(), f"row once met is missed in CI: {view} {v.where('mV')}"
+        listed = unmet.collect(paths.ROOT)
+        assert any(i.name == "comparator_offset" and "ci" in i.kind for i in listed.unmet), \
+            [i.line() for i in listed.unmet]
+
+
+def test_ci_decision_budget_judged_held_once_met_or_listed(doc):
+    lim = cs.decision_budget_s()
+    conds = [c.name for c in spec.ci_conditions()]
+    for view in cs.VIEWS:
+        for edge in ("rise", "fall"):
+            by = {c: e[f"decision_time_{edge}_s"] for c, e in _conds(doc, "budgets", "comparator_decision", view).items()}
+            v = checks.judge_max(by, lim, conds, unit="s")
+            if v.passed:
+                continue
+            assert "comparator_decision" not in _met(), f"budget once met is missed in CI: {view} {edge}"
+            listed = unmet.collect(paths.ROOT)
+            assert any(i.name == "comparator_decision" and "ci" in i.kind for i in listed.unmet), \
+                [i.line() for i in listed.unmet]
+
+
+def test_ci_cross_checks_failing_are_listed(doc):
+    listed = unmet.collect(paths.ROOT)
+    for name, c in doc["cross_checks"].items():
+        if not c["passed"]:
+            assert any(name in i.name and "ci" in i.kind for i in listed.unmet), [i.line() for i in listed.unmet]
+
+
+def test_rerunning_the_figures_document_gives_the_same_text(doc):
+    """The figures file is written rounded: writing it again from the same figures is byte-equal."""
+    a = yaml.safe_dump(doc, sort_keys=False, width=120, default_flow_style=None)
+    b = yaml.safe_dump(yaml.safe_load(a), sort_keys=False, width=120, default_flow_style=None)
+    assert a == b == CI_FIGURES.read_text()

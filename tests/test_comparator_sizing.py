@@ -16,7 +16,9 @@ from comparator import comparator_sizing as S
 from yokeshift import spec
 from yokeshift.paths import ROOT
 
-LIM = 1.17e-3
+LIM = float(spec.row("comparator_offset")["max_abs_mv"]) * 1e-3                   # V
+T_CLK = spec.bit_cycle_s()          # one clock: a bit cycle, and the reset (sample) phase
+OVERDRIVE_V = float(spec.cell_budget("comparator_decision")["overdrive_mv"]) * 1e-3   # half an LSB
 
 
 def test_offset_limit_and_times_come_from_the_spec():
@@ -41,7 +43,7 @@ def test_ktc_bound_refuses_a_capacitor_below_it():
 
 
 def test_settling_bound_refuses_a_capacitor_above_it():
-    args = dict(t_reset=4.545e-6, start_error_v=0.06, a1=10.0, r_on=1e6, r_out1=5e6, c_out1=50e-15,
+    args = dict(t_reset=T_CLK, start_error_v=0.06, a1=10.0, r_on=1e6, r_out1=5e6, c_out1=50e-15,
                 allowed_in_v=0.1 * LIM)
     cmax = S.c_max_settling(**args)
     assert cmax > 0
@@ -53,7 +55,7 @@ def test_settling_bound_refuses_a_capacitor_above_it():
 
 
 def test_settling_bound_grows_with_switch_and_output_resistance_shrinking():
-    base = dict(t_reset=4.545e-6, start_error_v=0.06, a1=10.0, r_on=1e6, r_out1=5e6, c_out1=50e-15,
+    base = dict(t_reset=T_CLK, start_error_v=0.06, a1=10.0, r_on=1e6, r_out1=5e6, c_out1=50e-15,
                 allowed_in_v=0.1 * LIM)
     c0 = S.c_max_settling(**base)
     assert S.c_max_settling(**{**base, "r_on": 1e7}) < c0
@@ -69,7 +71,7 @@ def test_injection_bound():
 
 
 def test_tail_current_bounds_scale_with_load_and_gain():
-    kw = dict(a1=10.0, c_out1=50e-15, n=1.2, vt=0.0259, t_bit=4.545e-6, swing_v=0.3, od_v=1.17e-3)
+    kw = dict(a1=10.0, c_out1=50e-15, n=1.2, vt=0.0259, t_bit=T_CLK, swing_v=0.3, od_v=OVERDRIVE_V)
     i0 = S.tail_current_min(**kw)
     assert S.tail_current_min(**{**kw, "c_out1": 100e-15}) == pytest.approx(2 * i0)
     assert S.tail_current_min(**{**kw, "t_bit": 2 * kw["t_bit"]}) == pytest.approx(i0 / 2)

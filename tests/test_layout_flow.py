@@ -8,6 +8,8 @@ from __future__ import annotations
 
 import re
 import shutil
+import subprocess
+import xml.etree.ElementTree as ET
 from pathlib import Path
 
 import pytest
@@ -60,6 +62,23 @@ def damaged(good: Path, work: Path, kind: str) -> Path:
     return bad
 
 
+@pytest.fixture(scope="session")
+def toy_drc(toy_gds: Path, work: Path) -> tuple[bool, list[drc.DrcResult]]:
+    """Both DRC decks on the good toy: (clean, [magic, klayout])."""
+    return drc.run_both(toy_gds, TOP, work / "drc_good")
+
+
+def without_categories(src: Path, dst: Path, names: set[str] | None) -> Path:
+    """A copy of a KLayout report with the rule categories `names` (None: all) taken out."""
+    tree = ET.parse(src)
+    cats = tree.getroot().find("categories")
+    for c in list(cats):
+        if names is None or c.findtext("name").strip("'") in names:
+            cats.remove(c)
+    tree.write(dst)
+    return dst
+
+
 def edited_netlist(src: Path, dst: Path, pattern: str, repl: str) -> Path:
     """Copy a netlist with exactly one regex substitution (the test fails if none happens)."""
     text, n = re.subn(pattern, repl, src.read_text(), count=1, flags=re.M)
@@ -71,10 +90,12 @@ def edited_netlist(src: Path, dst: Path, pattern: str, repl: str) -> Path:
 
 # --- the good cell -----------------------------------------------------------------------------
 
-def test_toy_is_drc_clean_in_both_decks(toy_gds: Path, work: Path) -> None:
-    clean, results = drc.run_both(toy_gds, TOP, work / "drc_good")
+def test_toy_is_drc_clean_in_both_decks(toy_drc: tuple[bool, list[drc.DrcResult]]) -> None:
+    clean, results = toy_drc
     assert clean, [(r.tool, r.count, r.rules) for r in results]
     assert [r.count for r in results] == [0, 0]
+    # each report proves its checks ran: Magic's full style, every KLayout rule group
+    assert [r.groups for r in results] == [(drc.MAGIC_STYLE,), drc.RULE_GROUPS]
 
 
 def test_toy_is_lvs_clean(toy_lvs_netlist: Path, work: Path) -> None:
@@ -133,6 +154,92 @@ def test_missing_or_garbled_drc_report_fails(tmp_path: Path) -> None:
         drc.verdict([drc.DrcResult("magic", 0, {}, tmp_path)])
 
 
+def test_klayout_report_without_categories_fails(toy_drc: tuple[bool, list[drc.DrcResult]],
+                                                 tmp_path: Path) -> None:
+    """A report with the rule groups off lists no categories and 0 items: no verdict."""
+    good = toy_drc[1][1].report
+    assert drc.parse_lyrdb(good, TOP).clean
+    with pytest.raises(ValueError, match="no rule categories"):
+        drc.parse_lyrdb(without_categories(good, tmp_path / "none.lyrdb", None), TOP)
+
+
+@pytest.mark.parametrize("group", drc.RULE_GROUPS)
+def test_klayout_report_missing_one_group_fails(group: str, toy_drc: tuple[bool, list[drc.DrcResult]],
+                                                tmp_path: Path) -> None:
+    good = toy_drc[1][1].report
+    names = drc.deck_groups()[group]
+    bad = without_categories(good, tmp_path / f"no_{group}.lyrdb", set(names))
+    with pytest.raises(ValueError, match=f"rule group {group} did not run"):
+        drc.parse_lyrdb(bad, TOP)
+    # one category of the group missing, the rest there: still no proof the group ran whole
+    one = without_categories(good, tmp_path / f"one_{group}.lyrdb", {sorted(names)[0]})
+    with pytest.raises(ValueError, match=f"rule group {group} did not run"):
+        drc.parse_lyrdb(one, TOP)
+
+
+def test_klayout_run_with_feol_off_fails(toy_gds: Path, work: Path) -> None:
+    """A real KLayout run on the toy with the FEOL group off (the gate's command, copied with
+    feol=0) writes a report that the gate refuses."""
+    d = work / "drc_feol_off"
+    d.mkdir(parents=True, exist_ok=True)
+    report = d / "klayout_drc.lyrdb"
+    cmd = [a.replace("feol=1", "feol=0") for a in drc.klayout_command(toy_gds.resolve(), TOP, report)]
+    assert "feol=0" in cmd
+    proc = subprocess.run(cmd, cwd=d, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                          timeout=600)
+    assert proc.returncode == 0 and report.is_file(), proc.stderr
+    with pytest.raises(ValueError, match="rule group feol did not run"):
+        drc.parse_lyrdb(report, TOP)
+
+
+def test_klayout_time_out_is_a_gate_error(toy_gds: Path, work: Path) -> None:
+    with pytest.raises(drc.DrcError, match="timed out after 0.1 s"):
+        drc.klayout_drc(toy_gds, TOP, work / "drc_time_out", timeout=0.1)
+
+
+def test_magic_drc_style_must_show_in_log(toy_drc: tuple[bool, list[drc.DrcResult]], tmp_path: Path) -> None:
+    log = toy_drc[1][0].report.parent / "drc.log"
+    assert drc.magic_style(log) == drc.MAGIC_STYLE
+    with pytest.raises(FileNotFoundError):
+        drc.magic_style(tmp_path / "none.log")
+    no_style = tmp_path / "no_style.log"
+    no_style.write_text(re.sub(r"^DRC style is now.*$", "", log.read_text(), flags=re.M))
+    with pytest.raises(ValueError, match="no DRC style"):
+        drc.magic_style(no_style)
+    fast = tmp_path / "fast.log"
+    fast.write_text(log.read_text().replace('"drc(full)"', '"drc(fast)"'))
+    assert drc.magic_style(fast) == "drc(fast)"
+
+
+def test_magic_drc_of_another_style_fails(toy_gds: Path, work: Path, monkeypatch: pytest.MonkeyPatch) -> None:
+    """A real Magic run whose log is then rewritten to say drc(fast): the gate refuses it."""
+    real = magic.run_drc
+
+    def run_then_fake_style(gds: Path, top: str, workdir: Path) -> magic.MagicDrc:
+        r = real(gds, top, workdir)
+        log = Path(workdir).resolve() / "drc.log"
+        log.write_text(log.read_text().replace('"drc(full)"', '"drc(fast)"'))
+        return r
+
+    monkeypatch.setattr(magic, "run_drc", run_then_fake_style)
+    with pytest.raises(ValueError, match="drc.fast."):
+        drc.magic_drc(toy_gds, TOP, work / "drc_fast_style")
+
+
+def test_drc_verdict_needs_proof_from_both_decks(toy_drc: tuple[bool, list[drc.DrcResult]]) -> None:
+    m, k = toy_drc[1]
+    assert drc.verdict([m, k])
+    for r in (m, k):  # a result that does not show its checks ran is no verdict
+        unproved = drc.DrcResult(r.tool, 0, {}, r.report)
+        with pytest.raises(ValueError, match="ran: no verdict"):
+            drc.verdict([unproved, k if r is m else m])
+    k_two = drc.DrcResult("klayout", 0, {}, k.report, drc.RULE_GROUPS[:2])
+    with pytest.raises(ValueError, match="offgrid"):
+        drc.verdict([m, k_two])
+    with pytest.raises(ValueError):  # the same deck twice is not both decks
+        drc.verdict([k, k])
+
+
 def test_device_size_past_tolerance_fails_lvs_alone(toy_lvs_netlist: Path, work: Path) -> None:
     nvt = r"(sky130_fd_pr__nfet_03v3_nvt .*)w=4 "
     bad = edited_netlist(toy_lvs_netlist, work / "lvs_w" / "bad.spice", nvt, r"\1w=4.0405 ")
@@ -174,6 +281,24 @@ def test_missing_or_garbled_netgen_report_fails(toy_lvs_netlist: Path, work: Pat
     garbled.write_text(js.read_text()[: len(js.read_text()) // 2])
     with pytest.raises(lvs.LvsReportError):
         lvs.judge(report, garbled, TOP)
+
+
+def test_netgen_time_out_is_a_gate_error(toy_lvs_netlist: Path, work: Path) -> None:
+    with pytest.raises(lvs.LvsReportError, match="timed out after 0.01 s"):
+        lvs.run_netgen(toy_lvs_netlist, SCHEMATIC, TOP, work / "lvs_time_out", timeout=0.01)
+
+
+@pytest.mark.parametrize("box", ["mystery_block", "sky130_fd_pr__mystery"])
+def test_black_box_in_both_netlists_fails_lvs(box: str, toy_lvs_netlist: Path, work: Path) -> None:
+    """An undefined subcircuit, instanced in both netlists with the same pins: netgen matches
+    it as a black box ("Circuits match uniquely."); the gate refuses it, even with a kit-like name."""
+    d = work / f"lvs_black_box_{box}"
+    lay = edited_netlist(toy_lvs_netlist, d / "lay.spice", r"^(\.subckt toy .*)$", rf"\1\nXbb IN OUT {box}")
+    sch = edited_netlist(SCHEMATIC, d / "sch.spice", r"^(\.subckt toy .*)$", rf"\1\nXbb IN OUT {box}")
+    r = lvs.lvs(lay, sch, TOP, d)
+    assert lvs.FINAL_MATCH in r.report.read_text()  # netgen itself passes it
+    assert not r.match and any(f"black box in layout: {box}" in p for p in r.problems), r.problems
+    assert any(f"black box in schematic: {box}" in p for p in r.problems), r.problems
 
 
 def test_guard_ring_removed_fails(toy_gds: Path, work: Path) -> None:

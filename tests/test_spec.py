@@ -8,6 +8,7 @@ import pytest
 from yokeshift import paths, spec, unmet
 
 CASES = Path(__file__).parent / "cases" / "spec"
+S = spec.load()
 
 
 def test_missing_spec_file_raises():
@@ -27,8 +28,16 @@ def test_other_document_is_not_the_spec():
 
 @pytest.mark.parametrize("name", ["xx", "TT", "sf", ""])
 def test_unknown_corner_raises(name):
-    with pytest.raises(spec.SpecError, match="unknown process corner"):
+    with pytest.raises(spec.SpecError, match="unknown corner"):
         spec.Corner.parse(name)
+
+
+def test_corners_are_the_process_and_capacitor_corners():
+    c = S["conditions"]
+    assert [k.value for k in spec.Corner] == c["process_corners"] + c["capacitor_corners"]["sections"]
+    assert spec.Corner.parse("hh") is spec.Corner.hh
+    with pytest.raises(spec.SpecError, match="no mismatch model section"):
+        spec.Corner.hh.mc_section   # the specification names none for a capacitor corner
 
 
 @pytest.mark.parametrize("text", ["xx_27C", "tt27C", "tt_27", "tt_hotC"])
@@ -42,6 +51,9 @@ def test_condition_not_in_spec_or_not_canonical_raises():
         with pytest.raises(spec.SpecError):
             spec.parse_known_condition(text)
     assert spec.parse_known_condition("ss_0C") == spec.Condition(spec.Corner.ss, 0.0)
+    assert spec.parse_known_condition("ll_27C") == spec.Condition(spec.Corner.ll, 27.0)
+    with pytest.raises(spec.SpecError):
+        spec.parse_known_condition("hh_0C")   # the capacitor corners are at 27 C only
 
 
 def test_project_refuses_wrong_kit():
@@ -58,27 +70,51 @@ def test_conditions_match_spec():
     assert [c.name for c in spec.ci_conditions()] == ["tt_27C", "ss_0C", "ff_70C"]
     assert spec.typical().name == "tt_27C" and spec.power_condition().name == "tt_37C"
     assert [c.name for c in spec.row_conditions("power")] == ["tt_37C"]
-    for r in ("dnl", "inl", "comparator_offset", "conversion", "level_shifter"):
+    for r in ("comparator_offset", "conversion", "level_shifter"):
         assert [c.name for c in spec.row_conditions(r)] == names
-    assert spec.mc_samples() == 40
+    for r in ("dnl", "inl"):   # and at the capacitor corners (conditions.capacitor_corners)
+        assert [c.name for c in spec.row_conditions(r)] == names + ["hh_27C", "ll_27C"]
+    assert [c.name for c in spec.budget_conditions("comparator_decision")] == names
+    assert spec.mc_samples() == S["conditions"]["monte_carlo"]["samples"]
+
+
+def test_cell_budgets_and_capacitor_corners_read_as_written():
+    assert spec.cell_budgets() == S["cell_budgets"]
+    assert spec.cell_budget("comparator_decision") is S["cell_budgets"]["comparator_decision"]
+    with pytest.raises(spec.SpecError, match="no cell budget"):
+        spec.cell_budget("comparator_speed")
+    raw = S["conditions"]["capacitor_corners"]
+    cc = spec.capacitor_corners()
+    assert (list(cc.sections), cc.temperature_c, list(cc.rows)) == (raw["sections"], raw["temperature_c"], raw["rows"])
+    assert spec.bit_cycle_s() == pytest.approx(1 / S["architecture"]["clock_hz"])
 
 
 def test_limits_the_project_uses_match_spec():
-    """Every limit and count unmet.py judges with, against the spec's written values."""
+    """Every limit and count unmet.py judges with, against the spec's written values
+    (strict where the row writes '<', inclusive where it writes '>=', '<=' or 'within')."""
+    rows, budget = S["binding_rows"], S["cell_budgets"]["comparator_decision"]
+    period = 1 / S["architecture"]["sample_rate_sps"]
     got = {(r, m.key): (m.judge, m.limit, m.strict, m.count)
            for r in spec.binding_rows() + spec.stretch_rows() for m in unmet.row_measures(r)}
+    got |= {(b, m.key): (m.judge, m.limit, m.strict, m.count)
+            for b in spec.cell_budgets() for m in unmet.budget_measures(b)}
+    half_bit = pytest.approx(budget["max_fraction_of_bit_cycle"] / S["architecture"]["clock_hz"])
     assert got == {
-        ("dnl", "dnl_lsb"): ("abs_max", 1.0, True, None),
-        ("inl", "inl_lsb"): ("abs_max", 1.0, True, None),
-        ("comparator_offset", "offset_mv"): ("abs_max", 1.17, True, 40),
-        ("power", "power_uw"): ("max", 1.0, True, None),
-        ("conversion", "conversion_time_s"): ("max", pytest.approx(50e-6), False, None),
-        ("level_shifter", "high_fraction"): ("min", 0.9, False, None),
-        ("level_shifter", "low_fraction"): ("max", 0.1, False, None),
-        ("level_shifter", "settle_s"): ("max", 2.27e-6, False, None),
-        ("enob", "enob_bits"): ("min", 7.0, False, None),
-        ("low_voltage", "dnl_lsb"): ("abs_max", 1.0, True, None),
-        ("low_voltage", "conversion_time_s"): ("max", pytest.approx(50e-6), False, None),
+        ("dnl", "dnl_lsb"): ("abs_max", rows["dnl"]["max_abs_lsb"], True, None),
+        ("inl", "inl_lsb"): ("abs_max", rows["inl"]["max_abs_lsb"], True, None),
+        ("comparator_offset", "offset_mv"): ("abs_max", rows["comparator_offset"]["max_abs_mv"], True,
+                                             rows["comparator_offset"]["samples"]),
+        ("power", "power_uw"): ("max", rows["power"]["max_uw"], True, None),
+        ("conversion", "conversion_time_s"): ("max", pytest.approx(1 / rows["conversion"]["sample_rate_sps"]),
+                                              False, None),
+        ("level_shifter", "high_fraction"): ("min", rows["level_shifter"]["min_high_fraction"], False, None),
+        ("level_shifter", "low_fraction"): ("max", rows["level_shifter"]["max_low_fraction"], False, None),
+        ("level_shifter", "settle_s"): ("max", rows["level_shifter"]["max_settle_s"], False, None),
+        ("enob", "enob_bits"): ("min", S["stretch_rows"]["enob"]["min_bits"], False, None),
+        ("low_voltage", "dnl_lsb"): ("abs_max", rows["dnl"]["max_abs_lsb"], True, None),
+        ("low_voltage", "conversion_time_s"): ("max", pytest.approx(period), False, None),
+        ("comparator_decision", "decision_time_rise_s"): ("max", half_bit, False, None),
+        ("comparator_decision", "decision_time_fall_s"): ("max", half_bit, False, None),
     }
     # 11 clocks of 220 kHz is the 50 us conversion period
     a = spec.load()["architecture"]
@@ -90,4 +126,5 @@ def test_spec_names():
     assert spec.views() == ["symbol", "lef", "verilog_a", "datasheet"]
     assert len(spec.planted_faults()) == 10
     assert spec.signoff_gates() == ["drc", "lvs", "extraction", "layout_check"]
-    assert spec.lsb_v() == pytest.approx(0.6 / 256)
+    a = S["architecture"]
+    assert spec.lsb_v() == pytest.approx(S["conditions"]["supplies_v"]["vref"] / 2 ** a["resolution_bits"])

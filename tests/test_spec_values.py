@@ -2,6 +2,7 @@
 yokeshift ADC specification (read from ../shared/spec)."""
 from __future__ import annotations
 
+import inspect
 import re
 from pathlib import Path
 
@@ -9,7 +10,7 @@ import pytest
 
 from comparator import comparator_benches as cb
 from comparator import comparator_signoff as cs
-from yokeshift import netlist, ngspice, paths, spec
+from yokeshift import magic, netlist, ngspice, paths, spec, unmet
 
 S = spec.load()
 
@@ -22,26 +23,68 @@ def test_kit_and_models_are_the_specifications():
 
 
 def test_model_sections_for_mismatch_are_the_specifications():
-    for c in spec.Corner:
+    for name in S["conditions"]["process_corners"]:
+        c = spec.Corner.parse(name)
         assert ngspice.lib_line(spec.Condition(c, 27), True).endswith(" " + S["conditions"]["monte_carlo"]["model_sections"][c.value])
         assert ngspice.lib_line(spec.Condition(c, 27), False).endswith(" " + c.value)
+
+
+def test_capacitor_corners_are_the_specifications_and_the_kit_has_them():
+    """Revision 2: conditions.capacitor_corners (sections hh and ll at 27 C, rows dnl and inl)."""
+    raw = S["conditions"]["capacitor_corners"]
+    cc = spec.capacitor_corners()
+    assert list(cc.sections) == raw["sections"] and list(cc.rows) == raw["rows"]
+    assert cc.temperature_c == float(raw["temperature_c"])
+    assert set(cc.rows) <= set(S["binding_rows"])
+    models = ngspice.model_lib().read_text()
+    for section, cond in zip(cc.sections, cc.conditions):
+        assert re.search(rf"^\.lib\s+{section}\s*$", models, re.M), f"no .lib {section} in {ngspice.model_lib()}"
+        assert (cond.corner.value, cond.temp_c) == (section, float(raw["temperature_c"]))
+        assert ngspice.lib_line(cond, False).endswith(" " + section)
+    for r in cc.rows:
+        assert set(cc.conditions) <= set(spec.row_conditions(r))
+
+
+def test_decision_budget_is_the_specifications():
+    """Revision 2: cell_budgets.comparator_decision, judged on the unmet list."""
+    raw = S["cell_budgets"]
+    assert spec.cell_budgets() == raw
+    b = spec.cell_budget("comparator_decision")
+    assert b == raw["comparator_decision"]
+    half_bit = b["max_fraction_of_bit_cycle"] / S["architecture"]["clock_hz"]
+    for m in unmet.budget_measures("comparator_decision"):
+        assert m.limit == pytest.approx(half_bit) and (m.judge, m.strict) == ("max", False)
+    assert {m.key for m in unmet.budget_measures("comparator_decision")} == {
+        "decision_time_rise_s", "decision_time_fall_s"}
+    # the overdrive is half an LSB, written to two decimals
+    assert round(spec.lsb_v() / 2 * 1e3, 2) == b["overdrive_mv"]
+    assert [c.name for c in spec.budget_conditions("comparator_decision")] == [
+        c.name for c in spec.all_conditions()] and b["at"] == spec.EVERY_PAIR
+
+
+def test_one_thread_per_ngspice_run():
+    want = S["conditions"]["threads_per_ngspice_run"]
+    for module in (ngspice, magic):
+        found = re.findall(r"^set num_threads=(\d+)$", module.SPICEINIT, re.M)
+        assert found == [str(want)], (module.__name__, module.SPICEINIT)
 
 
 def test_conditions_used_are_the_specifications():
     ci = [(d["corner"], float(d["temperature_c"])) for d in S["conditions"]["ci_conditions"]]
     assert [(c.corner.value, c.temp_c) for c in cs.conditions("ci", "schematic")] == ci
-    assert [(c.corner.value, c.temp_c) for c in cs.conditions("ci", "extracted")] == [
-        (S["conditions"]["typical"]["corner"], float(S["conditions"]["typical"]["temperature_c"]))]
+    assert [(c.corner.value, c.temp_c) for c in cs.conditions("ci", "extracted")] == ci
     six = {(k, float(t)) for k in S["conditions"]["process_corners"] for t in S["conditions"]["temperatures_c"]}
-    assert {(c.corner.value, c.temp_c) for c in cs.conditions("signoff", "schematic")} == six
-    assert {(c.corner.value, c.temp_c) for c in cs.conditions("signoff", "extracted")} == six
+    for view in ("schematic", "extracted"):
+        # sign-off: every pair the rows hold at; beyond them only the ci_conditions CI reproduces
+        got = {(c.corner.value, c.temp_c) for c in cs.conditions("signoff", view)}
+        assert six <= got <= six | set(ci), (view, got - six)
     with pytest.raises(ValueError):
         cs.conditions("nomode", "schematic")
 
 
 def test_bench_frame_uses_the_specifications_supplies_and_clock():
     f = cb._frame(Path("x.spice"), spec.typical(), False)
-    assert f["vdda"] == S["conditions"]["supplies_v"]["vdda"] == 0.6
+    assert f["vdda"] == S["conditions"]["supplies_v"]["vdda"]
     assert f["t_clk"] == pytest.approx(1 / S["architecture"]["clock_hz"])
     assert S["architecture"]["clock_hz"] == S["architecture"]["sample_rate_sps"] * S["architecture"]["clocks_per_conversion"]
 
@@ -49,18 +92,25 @@ def test_bench_frame_uses_the_specifications_supplies_and_clock():
 def test_bench_phases_span_one_conversion():
     """The offset and current benches run 11 clocks: precharge, reset (sample), hold, 8 bits."""
     n = S["architecture"]["clocks_per_conversion"]
-    assert n == S["architecture"]["resolution_bits"] + 3 == 11
-    for t in ("comparator_offset.spice.j2", "comparator_current.spice.j2"):
-        assert f"{n} * t_clk" in (cs.HERE / t).read_text()
+    assert n == S["architecture"]["resolution_bits"] + 3
+    assert f"{n} * t_clk" in (cs.HERE / "comparator_offset.spice.j2").read_text()
+    # the current bench runs to t_conv over an input that steps once a clock for n clocks
+    current = (cs.HERE / "comparator_current.spice.j2").read_text()
+    assert "tran {{ t_step }} {{ t_conv }}" in current and "to={{ t_conv }}" in current
+    assert 'clocks_per_conversion") * f["t_clk"]' in inspect.getsource(cb.supply_current)
+    f = cb._frame(Path("x.spice"), spec.typical(), False)
+    pwl = cb.conversion_input_pwl(0.01, f["t_clk"], f["t_edge"])
+    assert pwl[-1][0] == pytest.approx((n - 1) * f["t_clk"] + f["t_edge"])
 
 
 def test_offset_limit_count_and_overdrive():
     row = S["binding_rows"]["comparator_offset"]
-    assert row["max_abs_mv"] == 1.17 and row["samples"] == S["conditions"]["monte_carlo"]["samples"] == 40
+    assert row["samples"] == S["conditions"]["monte_carlo"]["samples"] == spec.mc_samples()
     per, seeds = cb.seeds()
     assert per * len(seeds) == row["samples"]
-    # the decision-time overdrive is half an LSB: the same 1.17 mV the offset row names
-    assert spec.lsb_v() / 2 * 1e3 == pytest.approx(row["max_abs_mv"], abs=0.002)
+    # the decision-time overdrive is half an LSB: the same figure the offset row names
+    assert round(spec.lsb_v() / 2 * 1e3, 2) == row["max_abs_mv"]
+    assert S["cell_budgets"]["comparator_decision"]["overdrive_mv"] == row["max_abs_mv"]
 
 
 def test_devices_are_the_kits_and_the_input_pair_is_the_specifications():

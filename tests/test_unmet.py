@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import copy
+import math
 import os
 import subprocess
 import sys
@@ -9,24 +10,43 @@ from pathlib import Path
 from typing import Any
 
 import pytest
+import yaml
 
 from yokeshift import paths, spec, unmet
 
 CASES = Path(__file__).parent / "cases" / "unmet"
 SIX = [c.name for c in spec.all_conditions()]
+CI = [c.name for c in spec.ci_conditions()]
+CAP = [c.name for c in spec.capacitor_corners().conditions]
+N = spec.mc_samples()
+OFFSET_MV = float(spec.row("comparator_offset")["max_abs_mv"])
+DECISION = "comparator_decision"
+# half a bit cycle, as the specification writes it (section cell_budgets)
+DECISION_S = float(spec.cell_budget(DECISION)["max_fraction_of_bit_cycle"]) / spec.clock_hz()
+EDGES = ("rise", "fall")
 
 
 # --- a project where everything is built and met, in memory ------------------
 
-def _conds(conds: list[str], **measures: Any) -> dict[str, Any]:
-    return {c: {"run": f"runs/case/{c}", **copy.deepcopy(measures)} for c in conds}
+def _conds(conds: list[str], run: str = "runs/case", **measures: Any) -> dict[str, Any]:
+    return {c: {"run": f"{run}/{c}", **copy.deepcopy(measures)} for c in conds}
 
 
-def _row(conds: list[str], **measures: Any) -> dict[str, Any]:
-    return {"views": {v: {"conditions": _conds(conds, **measures)} for v in unmet.NETLIST_VIEWS}}
+def _row(conds: list[str], run: str = "runs/case", **measures: Any) -> dict[str, Any]:
+    return {"views": {v: {"conditions": _conds(conds, run, **measures)} for v in unmet.NETLIST_VIEWS}}
+
+
+def _offsets() -> list[float]:
+    return ([0.5 * OFFSET_MV, -0.8 * OFFSET_MV] * N)[:N]
+
+
+def _decision(conds: list[str], run: str = "runs/case") -> dict[str, Any]:
+    return _row(conds, run, decision_time_rise_s=0.5 * DECISION_S, decision_time_fall_s=0.7 * DECISION_S)
 
 
 GATES = {g: {"passed": True, "run": f"runs/case/{g}"} for g in spec.signoff_gates()}
+CROSS = {"offset_second_method": {"passed": True, "run": "runs/case/second",
+                                  "detail": "every sample within the agreement tolerance"}}
 
 
 def all_met() -> tuple[dict[str, Any], dict[str, dict[str, Any]]]:
@@ -36,15 +56,18 @@ def all_met() -> tuple[dict[str, Any], dict[str, dict[str, Any]]]:
         "rows": {"comparator_offset": "comparator", "dnl": "adc_top", "inl": "adc_top", "power": "adc_top",
                  "conversion": "adc_top", "level_shifter": "level_shifter", "enob": "adc_top",
                  "low_voltage": "adc_top"},
+        "budgets": {DECISION: "comparator"},
         "faults": {f: {"built": True, "test": "proof.py::test_fault_proved"} for f in spec.planted_faults()},
         "views": {v: {"built": True, "file": "proof.py"} for v in spec.views()},
         "later_releases": {r: {"done": True} for r in spec.later_releases()},
     }
     figures: dict[str, dict[str, Any]] = {c: {"block": c, "rows": {}, "gates": GATES} for c in spec.cells()}
-    figures["comparator"]["rows"]["comparator_offset"] = _row(SIX, offset_mv=[0.5, -0.9] * 20)
+    figures["comparator"]["rows"]["comparator_offset"] = _row(SIX, offset_mv=_offsets())
+    figures["comparator"]["budgets"] = {DECISION: _decision(SIX)}
+    figures["comparator"]["cross_checks"] = copy.deepcopy(CROSS)
     top = figures["adc_top"]["rows"]
-    top["dnl"] = _row(SIX, dnl_lsb=[0.2, -0.3, 0.1])
-    top["inl"] = _row(SIX, inl_lsb=[0.4, -0.2])
+    top["dnl"] = _row(SIX + CAP, dnl_lsb=[0.2, -0.3, 0.1])
+    top["inl"] = _row(SIX + CAP, inl_lsb=[0.4, -0.2])
     top["power"] = _row(["tt_37C"], power_uw=0.8)
     top["conversion"] = _row(SIX, conversion_time_s=[49e-6])
     figures["level_shifter"]["rows"]["level_shifter"] = _row(
@@ -54,8 +77,21 @@ def all_met() -> tuple[dict[str, Any], dict[str, dict[str, Any]]]:
     return unmet.check_status(status), figures
 
 
-def report(status: dict[str, Any], figures: dict[str, dict[str, Any]]) -> unmet.Report:
-    return unmet.build_report(status, figures, CASES / "all_met")
+def ci_doc() -> dict[str, Any]:
+    """CI's figures of the comparator, all met, at the ci_conditions on both views."""
+    doc = {"block": "comparator", "rows": {"comparator_offset": _row(CI, "ci-run", offset_mv=_offsets())},
+           "budgets": {DECISION: _decision(CI, "ci-run")},
+           "cross_checks": {"offset_second_method": {"passed": True, "run": "ci-run", "detail": "agree"}}}
+    return unmet.check_figures(doc, "comparator")
+
+
+def report(status: dict[str, Any], figures: dict[str, dict[str, Any]],
+           ci: dict[str, dict[str, Any]] | None = None) -> unmet.Report:
+    return unmet.build_report(status, figures, CASES / "all_met", ci)
+
+
+def decision_conds(figures: dict[str, Any], view: str) -> dict[str, Any]:
+    return figures["comparator"]["budgets"][DECISION]["views"][view]["conditions"]
 
 
 def test_everything_built_and_met_gives_an_empty_list():
@@ -66,13 +102,13 @@ def test_everything_built_and_met_gives_an_empty_list():
 
 
 @pytest.mark.parametrize("view", unmet.NETLIST_VIEWS)
-@pytest.mark.parametrize("bad", [1.1701, -1.1701])
+@pytest.mark.parametrize("bad", [OFFSET_MV * (1 + 1e-4), -OFFSET_MV * (1 + 1e-4)])
 def test_offset_row_fails_on_either_view_and_side(view, bad):
     status, figures = all_met()
     figures["comparator"]["rows"]["comparator_offset"]["views"][view]["conditions"]["ff_70C"]["offset_mv"][7] = bad
     r = report(status, figures)
     assert [i.name for i in r.unmet] == ["comparator_offset"]
-    assert f"{view}: worst {bad:g} mV at ff_70C sample 7" in r.unmet[0].figure
+    assert f"{view}: worst {bad:.6g} mV at ff_70C sample 7 (run runs/case/ff_70C)" in r.unmet[0].figure
 
 
 def test_offset_row_needs_both_views_all_six_conditions_and_forty_samples():
@@ -87,14 +123,23 @@ def test_offset_row_needs_both_views_all_six_conditions_and_forty_samples():
     assert "measured at 3 of 6 conditions" in report(status, figures).unmet[0].reason
     status, figures = all_met()
     figures["comparator"]["rows"]["comparator_offset"]["views"]["schematic"]["conditions"]["tt_0C"]["offset_mv"].pop()
-    assert "39 samples, 40 required" in report(status, figures).unmet[0].reason
+    assert f"{N - 1} samples, {N} required" in report(status, figures).unmet[0].reason
+
+
+def test_dnl_and_inl_hold_at_the_capacitor_corners_too():
+    for row in spec.capacitor_corners().rows:
+        for cap in CAP:
+            status, figures = all_met()
+            del figures["adc_top"]["rows"][row]["views"]["extracted"]["conditions"][cap]
+            (item,) = report(status, figures).unmet
+            assert item.name == row and f"measured at {len(SIX + CAP) - 1} of {len(SIX + CAP)}" in item.reason
 
 
 def test_row_of_a_cell_not_marked_built_is_unmet():
     status, figures = all_met()
     status["cells"]["comparator"]["built"] = False
     names = {(i.kind, i.name) for i in report(status, figures).unmet}
-    assert names == {("row", "comparator_offset"), ("cell", "comparator")}
+    assert names == {("row", "comparator_offset"), ("budget", DECISION), ("cell", "comparator")}
 
 
 def test_built_cell_with_a_failed_gate_is_listed():
@@ -113,7 +158,8 @@ def test_power_is_strict_at_its_single_condition():
 def test_list_holds_every_cell_fault_view_row_and_later_release_not_built():
     r = unmet.build_report(unmet.check_status({}), {}, paths.ROOT)
     got = {(i.kind, i.name) for i in r.unmet}
-    want = ({("row", n) for n in spec.binding_rows()} | {("cell", n) for n in spec.cells()}
+    want = ({("row", n) for n in spec.binding_rows()} | {("budget", n) for n in spec.cell_budgets()}
+            | {("cell", n) for n in spec.cells()}
             | {("fault", n) for n in spec.planted_faults()} | {("view", n) for n in spec.views()}
             | {("later", n) for n in spec.later_releases()})
     assert got == want and len(r.unmet) == len(want)
@@ -122,7 +168,8 @@ def test_list_holds_every_cell_fault_view_row_and_later_release_not_built():
 
 def test_committed_status_lists_everything_it_has_not_built():
     status = unmet.load_status(paths.ROOT / unmet.STATUS_FILE)
-    listed = {(i.kind, i.name) for i in unmet.collect(paths.ROOT).unmet}
+    assert set(status.get("budgets") or {}) == set(spec.cell_budgets())   # every budget has its cell
+    listed = {(i.kind, i.name) for i in unmet.collect(paths.ROOT, ci_figures=False).unmet}
     for kind, section, names in (("cell", "cells", spec.cells()), ("fault", "faults", spec.planted_faults()),
                                  ("view", "views", spec.views())):
         for n in names:
@@ -141,6 +188,9 @@ def test_committed_status_lists_everything_it_has_not_built():
     ("bad_condition", "tt_50C"),
     ("wrong_kit", "nokit"),
     ("fault_test_missing", "test_spacing_cut"),
+    ("unknown_budget", "unknown budget 'comparator_speed'"),
+    ("cross_check_no_detail", "cross check offset_second_method: detail"),
+    ("cross_check_passed_not_bool", "cross check offset_search_bound: passed"),
 ])
 def test_errors_in_project_files(case, message):
     with pytest.raises(unmet.UnmetError, match=message):
@@ -159,12 +209,13 @@ def test_row_once_met_and_now_missed_is_reported():
     assert unmet.missed_rows(r, unmet.load_met_rows(root / "met_rows.yaml")) == ["comparator_offset"]
     row = next(i for i in r.unmet if i.name == "comparator_offset")
     assert "measured at 3 of 6 conditions" in row.reason
-    assert "worst -1.4 mV at ss_0C sample 17" in row.figure
+    assert "worst -1.4 mV at ss_0C sample 17 (run runs/case/mc_ss_0C)" in row.figure
     assert "rows once met and now missed: comparator_offset" in unmet.format_report(r, ["comparator_offset"])
 
 
 def test_rows_once_met_are_still_met():
-    """Section ci, rows_once_met: a row in the committed met_rows.yaml that is missed now fails CI."""
+    """Section ci, rows_once_met: a row or budget in the committed met_rows.yaml that is missed
+    now, in the committed figures or in CI's (runs/ci), fails CI."""
     r = unmet.collect(paths.ROOT)
     assert unmet.missed_rows(r, unmet.load_met_rows(paths.ROOT / unmet.MET_ROWS_FILE)) == []
 
@@ -173,7 +224,8 @@ def test_record_met_adds_and_never_removes(tmp_path):
     status, figures = all_met()
     met = tmp_path / "met_rows.yaml"
     met.write_text("{}\n")
-    assert sorted(unmet.record_met(report(status, figures), met)) == sorted(spec.binding_rows())
+    assert sorted(unmet.record_met(report(status, figures), met)) == sorted(
+        spec.binding_rows() + list(spec.cell_budgets()))
     assert unmet.load_met_rows(met)["power"]["runs"] == ["runs/case/tt_37C"]
     figures["adc_top"]["rows"]["power"] = _row(["tt_37C"], power_uw=2.0)
     r = report(status, figures)
@@ -200,3 +252,271 @@ def test_module_prints_the_list_and_exits_0():
 def test_module_exits_nonzero_on_an_error():
     p = _run("--root", str(CASES / "unknown_cell"))
     assert p.returncode == 2 and "unknown cell 'nocell'" in p.stderr
+
+
+# --- the comparator's decision budget (section cell_budgets) ----------------
+
+@pytest.mark.parametrize("view", unmet.NETLIST_VIEWS)
+@pytest.mark.parametrize("edge", EDGES)
+@pytest.mark.parametrize("factor,passes", [(1 + 1e-4, False), (1.0, True), (1 - 1e-4, True)])
+def test_decision_budget_edges_of_the_limit(view, edge, factor, passes):
+    """Just past half a bit cycle fails, at it and just inside pass: each edge, each view,
+    at one condition while the other five pass."""
+    status, figures = all_met()
+    decision_conds(figures, view)["ss_70C"][f"decision_time_{edge}_s"] = DECISION_S * factor
+    r = report(status, figures)
+    if passes:
+        assert r.unmet == [], [i.line() for i in r.unmet]
+        return
+    (item,) = r.unmet
+    assert (item.kind, item.name) == ("budget", DECISION)
+    assert item.reason.startswith(f"{view} decision_time_{edge}_s: ss_70C: 1 of 1 samples fail")
+    assert not any(c in item.reason for c in SIX if c != "ss_70C")
+    assert (f"{view} decision_time_{edge}_s: worst {DECISION_S * factor:.6g} s at ss_70C "
+            f"(run runs/case/ss_70C)") in item.figure
+
+
+@pytest.mark.parametrize("order", [("tt_0C", "ff_70C"), ("ff_70C", "tt_0C")])
+@pytest.mark.parametrize("scale", [0.5, 2.0])   # both inside, and both past the limit
+def test_decision_budget_reports_the_greatest_time_in_either_order(order, scale):
+    status, figures = all_met()
+    times = {"tt_0C": 0.6 * scale * DECISION_S, "ff_70C": 0.9 * scale * DECISION_S}
+    conds = decision_conds(figures, "schematic")
+    rest = {c: {**e, "decision_time_rise_s": 0.1 * DECISION_S} for c, e in conds.items() if c not in times}
+    conds.clear()
+    for c in order:   # the two unequal figures first, in the order given
+        conds[c] = {"run": f"runs/case/{c}", "decision_time_rise_s": times[c],
+                    "decision_time_fall_s": 0.5 * DECISION_S}
+    conds.update(rest)
+    item = next(i for i in report(status, figures).items if i.name == DECISION)
+    assert f"schematic decision_time_rise_s: worst {times['ff_70C']:.6g} s at ff_70C (run runs/case/ff_70C)" \
+        in item.figure
+    assert item.met is (scale < 1)
+    if not item.met:
+        assert "tt_0C: 1 of 1" in item.reason and "ff_70C: 1 of 1" in item.reason
+
+
+@pytest.mark.parametrize("failing", EDGES)
+def test_decision_budget_names_the_edge_that_fails(failing):
+    """The same two values, swapped between the edges: the item names the edge past the limit."""
+    other = "fall" if failing == "rise" else "rise"
+    status, figures = all_met()
+    for c, e in decision_conds(figures, "extracted").items():
+        e[f"decision_time_{failing}_s"] = 1.01 * DECISION_S
+        e[f"decision_time_{other}_s"] = 0.5 * DECISION_S
+    (item,) = report(status, figures).unmet
+    assert f"decision_time_{failing}_s" in item.reason and f"decision_time_{other}_s" not in item.reason
+
+
+@pytest.mark.parametrize("edge", EDGES)
+def test_no_decision_fails_and_says_so(edge):
+    status, figures = all_met()
+    decision_conds(figures, "schematic")["ff_0C"][f"decision_time_{edge}_s"] = math.nan
+    (item,) = report(status, figures).unmet
+    assert item.name == DECISION
+    assert f"decision_time_{edge}_s: ff_0C: {unmet.NO_DECISION} (NaN) (run runs/case/ff_0C)" in item.reason
+
+
+def test_decision_budget_needs_every_condition_both_views_and_both_edges():
+    status, figures = all_met()
+    del decision_conds(figures, "extracted")["ss_0C"]
+    (item,) = report(status, figures).unmet
+    assert item.name == DECISION and f"measured at {len(SIX) - 1} of {len(SIX)} conditions" in item.reason
+    status, figures = all_met()
+    del decision_conds(figures, "schematic")["tt_70C"]["decision_time_fall_s"]
+    (item,) = report(status, figures).unmet
+    assert "schematic decision_time_fall_s: measured at 5 of 6" in item.reason
+    status, figures = all_met()
+    del figures["comparator"]["budgets"][DECISION]["views"]["schematic"]
+    assert "schematic: not measured" in report(status, figures).unmet[0].reason
+    status, figures = all_met()
+    del figures["comparator"]["budgets"]
+    assert "not measured" in report(status, figures).unmet[0].reason
+    status, figures = all_met()
+    del status["budgets"]
+    assert "no cell holds it" in report(status, figures).unmet[0].reason
+
+
+def test_budget_in_a_figures_file_is_checked_for_shape():
+    status, figures = all_met()
+    doc = copy.deepcopy(figures["comparator"])
+    doc["budgets"]["comparator_speed"] = doc["budgets"][DECISION]
+    with pytest.raises(unmet.UnmetError, match="comparator_speed"):
+        unmet.check_figures(doc, "comparator")
+    doc = copy.deepcopy(figures["comparator"])
+    decision_conds({"comparator": doc}, "schematic")["tt_0C"]["decision_time_s"] = 1e-6
+    with pytest.raises(unmet.UnmetError, match="decision_time_s"):
+        unmet.check_figures(doc, "comparator")
+    doc = copy.deepcopy(figures["comparator"])
+    del decision_conds({"comparator": doc}, "schematic")["tt_0C"]["run"]
+    with pytest.raises(unmet.UnmetError, match="no run named"):
+        unmet.check_figures(doc, "comparator")
+
+
+def test_met_rows_may_hold_a_budget_and_a_missed_one_is_listed():
+    status, figures = all_met()
+    met = {DECISION: {"runs": ["runs/case/tt_0C"]}, "power": {"runs": ["runs/case/tt_37C"]}}
+    assert unmet.missed_rows(report(status, figures), met) == []
+    decision_conds(figures, "schematic")["tt_0C"]["decision_time_rise_s"] = 2 * DECISION_S
+    assert unmet.missed_rows(report(status, figures), met) == [DECISION]
+
+
+# --- every figure beside the run that made it -----------------------------
+
+def test_every_worst_figure_names_its_run():
+    status, figures = all_met()
+    figures["comparator"]["rows"]["comparator_offset"]["views"]["extracted"]["conditions"]["ss_0C"]["run"] = "mc@abc ss"
+    figures["comparator"]["rows"]["comparator_offset"]["views"]["extracted"]["conditions"]["ss_0C"]["offset_mv"][3] = \
+        -2 * OFFSET_MV
+    r = report(status, figures)
+    line = next(i.line() for i in r.unmet if i.name == "comparator_offset")
+    assert f"extracted: worst {-2 * OFFSET_MV:.6g} mV at ss_0C sample 3 (run mc@abc ss)" in line
+    for i in r.items + r.stretch:
+        for fig in filter(None, i.figure.split("; ")):
+            assert "(run " in fig or fig.startswith("run "), (i.name, fig)
+    assert "(run runs/case/" in unmet.format_report(r, [])
+
+
+# --- cross-checks and listed misses ------------------------------------------
+
+def test_cross_check_not_passed_is_listed_with_detail_and_run():
+    status, figures = all_met()
+    figures["cdac"]["cross_checks"] = {"weights_second_method": {
+        "passed": False, "run": "signoff@3f2a1bc", "detail": "bit 5 weight differs by 0.4 %"}}
+    (item,) = report(status, figures).unmet
+    assert (item.kind, item.name) == ("check", "cdac.weights_second_method")
+    assert "bit 5 weight differs by 0.4 %" in item.line() and "run signoff@3f2a1bc" in item.line()
+
+
+@pytest.mark.parametrize("entry,message", [
+    ({"passed": "no", "run": "r", "detail": "d"}, "passed"),
+    ({"passed": 1, "run": "r", "detail": "d"}, "passed"),
+    ({"run": "r", "detail": "d"}, "passed"),
+    ({"passed": False, "detail": "d"}, "run"),
+    ({"passed": False, "run": "", "detail": "d"}, "run"),
+    ({"passed": False, "run": "r"}, "detail"),
+    ({"passed": True, "run": "r", "detail": "  "}, "detail"),
+    ({"passed": True, "run": "r", "detail": "d", "waived": True}, "waived"),
+    (None, "passed"),
+    ("passed", "expected a mapping"),
+])
+def test_malformed_cross_check_is_an_error(entry, message):
+    _, figures = all_met()
+    figures["comparator"]["cross_checks"]["offset_second_method"] = entry
+    with pytest.raises(unmet.UnmetError, match=message):
+        unmet.check_figures(figures["comparator"], "comparator")
+
+
+def test_listed_misses_are_items_and_the_fault_stays_built():
+    status, figures = all_met()
+    text = "schematic view: the shrunk capacitor still meets the row (0.37 mV at tt_27C, run x)"
+    status["faults"]["offset_capacitor_shrunk"]["misses"] = [text, "extracted view: also met"]
+    unmet.check_status(status)
+    r = report(status, figures)
+    assert [(i.kind, i.name, i.reason) for i in r.unmet] == [
+        ("miss", "offset_capacitor_shrunk", text), ("miss", "offset_capacitor_shrunk", "extracted view: also met")]
+    assert next(i for i in r.items if i.kind == "fault" and i.name == "offset_capacitor_shrunk").met
+    assert unmet.missed_rows(r, {"comparator_offset": {"runs": ["r"]}}) == []   # a miss does not fail CI
+
+
+@pytest.mark.parametrize("misses", ["one text", [], [""], [3], [None]])
+def test_malformed_misses_are_an_error(misses):
+    status, _ = all_met()
+    status["faults"]["spacing_cut"]["misses"] = misses
+    with pytest.raises(unmet.UnmetError, match="misses"):
+        unmet.check_status(status)
+
+
+# --- CI's own figures (runs/ci/<cell>/<cell>_figures.yaml) --------------------
+
+def test_ci_figures_all_met_add_nothing_unmet():
+    status, figures = all_met()
+    r = report(status, figures, {"comparator": ci_doc()})
+    assert r.unmet == [], [i.line() for i in r.unmet]
+    assert {(i.kind, i.name) for i in r.items if i.kind.startswith("ci-")} == {
+        ("ci-row", "comparator_offset"), ("ci-budget", DECISION), ("ci-check", "comparator.offset_second_method")}
+
+
+@pytest.mark.parametrize("view", unmet.NETLIST_VIEWS)
+def test_ci_miss_is_listed_as_cis_with_its_run(view):
+    status, figures = all_met()
+    ci = ci_doc()
+    ci["budgets"][DECISION]["views"][view]["conditions"]["ff_70C"]["decision_time_fall_s"] = DECISION_S * (1 + 1e-4)
+    ci["rows"]["comparator_offset"]["views"][view]["conditions"]["ss_0C"]["offset_mv"][0] = OFFSET_MV * (1 + 1e-4)
+    ci["cross_checks"]["offset_second_method"] = {"passed": False, "run": "ci-run", "detail": "3 samples differ"}
+    r = report(status, figures, {"comparator": ci})
+    got = {(i.kind, i.name): i for i in r.unmet}
+    assert set(got) == {("ci-row", "comparator_offset"), ("ci-budget", DECISION),
+                        ("ci-check", "comparator.offset_second_method")}
+    budget = got[("ci-budget", DECISION)]
+    assert budget.reason.startswith("CI's figures of comparator: ") and "decision_time_fall_s: ff_70C" in budget.reason
+    assert f"worst {DECISION_S * (1 + 1e-4):.6g} s at ff_70C (run ci-run/ff_70C)" in budget.figure
+    assert "(run ci-run/ss_0C)" in got[("ci-row", "comparator_offset")].figure
+    assert "3 samples differ" in got[("ci-check", "comparator.offset_second_method")].line()
+
+
+def test_ci_figures_are_held_at_every_ci_condition():
+    status, figures = all_met()
+    ci = ci_doc()
+    del ci["rows"]["comparator_offset"]["views"]["extracted"]["conditions"][CI[-1]]
+    del ci["budgets"][DECISION]["views"]["schematic"]
+    r = report(status, figures, {"comparator": ci})
+    got = {i.name: i.reason for i in r.unmet}
+    assert f"measured at {len(CI) - 1} of {len(CI)} conditions" in got["comparator_offset"]
+    assert "schematic: not measured" in got[DECISION]
+    ci = ci_doc()
+    del ci["budgets"]
+    assert "not measured (no figures for it)" in report(status, figures, {"comparator": ci}).unmet[0].reason
+
+
+def test_ci_figures_of_a_cell_not_built_are_not_judged():
+    status, figures = all_met()
+    status["cells"]["comparator"]["built"] = False
+    ci = ci_doc()
+    ci["rows"]["comparator_offset"]["views"]["schematic"]["conditions"]["ss_0C"]["offset_mv"][0] = 2 * OFFSET_MV
+    assert not [i for i in report(status, figures, {"comparator": ci}).items if i.kind.startswith("ci-")]
+
+
+@pytest.mark.parametrize("name,damage", [
+    ("comparator_offset", lambda ci: ci["rows"]["comparator_offset"]["views"]["extracted"]["conditions"]
+     ["ss_0C"]["offset_mv"].__setitem__(5, -OFFSET_MV * (1 + 1e-4))),
+    (DECISION, lambda ci: ci["budgets"][DECISION]["views"]["schematic"]["conditions"]
+     ["tt_27C"].__setitem__("decision_time_rise_s", math.nan)),
+])
+def test_row_or_budget_once_met_and_missed_in_ci_is_missed(name, damage):
+    status, figures = all_met()
+    met = {"comparator_offset": {"runs": ["r"]}, DECISION: {"runs": ["r"]}}
+    ci = ci_doc()
+    damage(ci)
+    r = report(status, figures, {"comparator": ci})
+    assert name in r.met_rows()                       # met in the committed figures ...
+    assert unmet.missed_rows(r, met) == [name]        # ... missed in CI's
+    assert f"rows once met and now missed: {name}" in unmet.format_report(r, unmet.missed_rows(r, met))
+
+
+def test_garbled_ci_figures_are_an_error_and_can_be_left_out():
+    root = CASES / "ci_garbled"
+    runs = root / "ci_runs"          # (a folder named runs/ is not committed)
+    with pytest.raises(unmet.UnmetError, match="CI's figures file of comparator garbled"):
+        unmet.collect(root, runs=runs)
+    assert unmet.main(["--root", str(root), "--runs", str(runs)]) == 2
+    assert unmet.collect(root, ci_figures=False, runs=runs).unmet
+    assert unmet.main(["--root", str(root), "--runs", str(runs), "--no-ci-figures"]) == 0
+    assert unmet.main(["--root", str(root)]) == 0       # <root>/runs by default: no CI figures there
+
+
+def test_ci_figures_are_read_from_the_runs_folder(tmp_path):
+    root = CASES / "ci_garbled"
+    ci = unmet.ci_figures_path(tmp_path, "comparator")
+    ci.parent.mkdir(parents=True)
+    ci.write_text(yaml.safe_dump({**ci_doc(), "block": "cdac"}))
+    with pytest.raises(unmet.UnmetError, match="block is 'cdac'"):
+        unmet.collect(root, runs=tmp_path)
+    ci.write_text(yaml.safe_dump(ci_doc()))
+    r = unmet.collect(root, runs=tmp_path)
+    assert {("ci-row", "comparator_offset"), ("ci-budget", DECISION)} <= {(i.kind, i.name) for i in r.items}
+    assert not any(i.kind.startswith("ci-") for i in unmet.collect(root, runs=tmp_path, ci_figures=False).items)
+
+
+def test_ci_figures_path_is_where_ci_writes():
+    assert unmet.ci_figures_path(paths.RUNS, "comparator") == paths.RUNS / "ci" / "comparator" / "comparator_figures.yaml"

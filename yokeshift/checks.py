@@ -12,6 +12,9 @@ or a sample count other than the one required.
 The worst sample is the one farthest on the failing side: greatest |x| for
 judge_abs_max, greatest x for judge_max, least x for judge_min. Ties keep the first
 found (conditions in the order given, samples in order).
+
+Where a NaN has a meaning (a decision time or a conversion that never ended), the judge
+is given it as `nan_means` and the reason says so ("ss_0C: no decision within the cycle (NaN)").
 """
 from __future__ import annotations
 
@@ -25,6 +28,7 @@ class Verdict:
     """The outcome of one judge.
 
     worst is the signed sample value at the worst place (None if nothing was judged);
+    worst_index is its place in the sample list (None where the figure was a bare number);
     per_condition holds each judged condition's worst signed value.
     """
 
@@ -40,11 +44,13 @@ class Verdict:
     judged: int = 0                           # conditions with at least one clean sample
 
     def where(self, unit: str = "") -> str:
-        """'worst -1.4 mV at ss_0C sample 17', or '' when nothing was judged."""
+        """'worst -1.4 mV at ss_0C sample 17' ('... at ss_0C' for a bare number), or ''
+        when nothing was judged."""
         if self.worst is None:
             return ""
         u = f" {unit}" if unit else ""
-        return f"worst {self.worst:.6g}{u} at {self.worst_condition} sample {self.worst_index}"
+        sample = "" if self.worst_index is None else f" sample {self.worst_index}"
+        return f"worst {self.worst:.6g}{u} at {self.worst_condition}{sample}"
 
 
 def _is_number(x: Any) -> bool:
@@ -70,6 +76,7 @@ def _judge(
     ok: Callable[[float], bool],
     test: str,
     unit: str,
+    nan_means: str | None,
 ) -> Verdict:
     v = Verdict(passed=False, limit=limit, test=test)
     u = f" {unit}" if unit else ""
@@ -81,6 +88,7 @@ def _judge(
     # every condition given is judged, required or not: a failing extra figure is still a failure
     for cond, raw in samples_by_condition.items():
         samples = _as_list(raw)
+        bare = not isinstance(raw, (list, tuple))
         if samples is None:
             v.reasons.append(f"{cond}: not a list of samples ({type(raw).__name__})")
             continue
@@ -91,8 +99,12 @@ def _judge(
             v.reasons.append(f"{cond}: {len(samples)} samples, {required_count} required")
         cond_bad, cond_worst, failing = -math.inf, None, 0
         for i, x in enumerate(samples):
+            place = cond if bare else f"{cond} sample {i}"
+            if nan_means and isinstance(x, float) and math.isnan(x):
+                v.reasons.append(f"{place}: {nan_means} (NaN)")
+                continue
             if not _is_number(x):
-                v.reasons.append(f"{cond} sample {i}: not a finite number ({x!r})")
+                v.reasons.append(f"{place}: not a finite number ({x!r})")
                 continue
             # each sample is tested on its own, so the verdict never rests on the worst alone
             failing += not ok(float(x))
@@ -101,7 +113,7 @@ def _judge(
                 cond_bad, cond_worst = b, float(x)
             if b > worst_bad:
                 worst_bad = b
-                v.worst, v.worst_condition, v.worst_index = float(x), cond, i
+                v.worst, v.worst_condition, v.worst_index = float(x), cond, None if bare else i
         if cond_worst is not None:
             v.per_condition[cond] = cond_worst
             v.judged += 1
@@ -120,10 +132,12 @@ def judge_abs_max(
     required_conditions: Sequence[str] | None = None,
     required_count: int | None = None,
     unit: str = "",
+    nan_means: str | None = None,
 ) -> Verdict:
     """Pass when every sample has |x| < limit at every condition (and all required are there)."""
     return _judge(samples_by_condition, limit, required_conditions, required_count,
-                  badness=abs, ok=lambda x: abs(x) < limit, test=f"|x| < {limit:g}", unit=unit)
+                  badness=abs, ok=lambda x: abs(x) < limit, test=f"|x| < {limit:g}", unit=unit,
+                  nan_means=nan_means)
 
 
 def judge_max(
@@ -133,11 +147,13 @@ def judge_max(
     required_count: int | None = None,
     strict: bool = False,
     unit: str = "",
+    nan_means: str | None = None,
 ) -> Verdict:
     """Pass when every value is <= limit (< with strict), e.g. decision time, power."""
     ok = (lambda x: x < limit) if strict else (lambda x: x <= limit)
     return _judge(values_by_condition, limit, required_conditions, required_count,
-                  badness=lambda x: x, ok=ok, test=f"x {'<' if strict else '<='} {limit:g}", unit=unit)
+                  badness=lambda x: x, ok=ok, test=f"x {'<' if strict else '<='} {limit:g}", unit=unit,
+                  nan_means=nan_means)
 
 
 def judge_min(
@@ -147,8 +163,10 @@ def judge_min(
     required_count: int | None = None,
     strict: bool = False,
     unit: str = "",
+    nan_means: str | None = None,
 ) -> Verdict:
     """Pass when every value is >= limit (> with strict), e.g. ENOB, output high level."""
     ok = (lambda x: x > limit) if strict else (lambda x: x >= limit)
     return _judge(values_by_condition, limit, required_conditions, required_count,
-                  badness=lambda x: -x, ok=ok, test=f"x {'>' if strict else '>='} {limit:g}", unit=unit)
+                  badness=lambda x: -x, ok=ok, test=f"x {'>' if strict else '>='} {limit:g}", unit=unit,
+                  nan_means=nan_means)

@@ -4,6 +4,9 @@ netgen exits 0 on a mismatch and can print "Circuits match uniquely." as the fin
 with "Property errors were found." after it, so the verdict reads the whole report and the
 JSON. netgen matches top-level pins by name; the port order of the .subckt line is checked
 separately by compare_ports (a symbol, a LEF and every parent instance depend on it).
+netgen treats a subcircuit defined in neither netlist as a black box and matches it by name,
+so the top cell may hold only devices that the kit's set-up knows (no black box: yokeshift
+ADC specification, section signoff).
 """
 from __future__ import annotations
 
@@ -11,6 +14,7 @@ import json
 import re
 import subprocess
 from dataclasses import dataclass, field
+from functools import lru_cache
 from pathlib import Path
 
 from .magic import subckt_ports
@@ -29,8 +33,24 @@ BAD_TEXT = (
 )
 
 
+KIT_PREFIX = "sky130_fd_pr__"
+
+
 class LvsReportError(ValueError):
-    """A netgen report or JSON that is missing, empty or garbled."""
+    """A netgen report or JSON that is missing, empty or garbled, or a run that wrote none."""
+
+
+@lru_cache(maxsize=None)
+def kit_devices(setup: Path | None = None) -> frozenset[str]:
+    """The sky130_fd_pr__ device classes that the kit's netgen set-up configures
+    (its `lappend devices ...` lines); raises LvsReportError if it names none."""
+    setup = Path(setup) if setup else pdk_path("libs.tech", "netgen", "sky130A_setup.tcl")
+    names = {w.lower() for line in setup.read_text(errors="replace").splitlines()
+             if line.split()[:2] == ["lappend", "devices"] for w in line.split()[2:]
+             if w.lower().startswith(KIT_PREFIX)}
+    if not names:
+        raise LvsReportError(f"{setup} names no {KIT_PREFIX} devices: cannot tell kit devices")
+    return frozenset(names)
 
 
 @dataclass(frozen=True)
@@ -47,7 +67,8 @@ def run_netgen(layout: Path, schematic: Path, top: str, workdir: Path,
                schematic_top: str | None = None, timeout: float = 900) -> tuple[Path, Path]:
     """Run `netgen -batch lvs ... sky130A_setup.tcl out.txt -json`; returns (report, json).
 
-    Old reports are removed first; raises LvsReportError if netgen wrote neither file.
+    Old reports are removed first; raises LvsReportError if netgen runs past `timeout`
+    seconds or did not write both files.
     """
     netgen = require("netgen")
     setup = pdk_path("libs.tech", "netgen", "sky130A_setup.tcl")
@@ -61,8 +82,11 @@ def run_netgen(layout: Path, schematic: Path, top: str, workdir: Path,
     js.unlink(missing_ok=True)
     cmd = [netgen, "-batch", "lvs", f"{Path(layout).resolve()} {top}",
            f"{Path(schematic).resolve()} {schematic_top or top}", str(setup), str(report), "-json"]
-    proc = subprocess.run(cmd, cwd=workdir, stdin=subprocess.DEVNULL, capture_output=True,
-                          text=True, timeout=timeout)
+    try:
+        proc = subprocess.run(cmd, cwd=workdir, stdin=subprocess.DEVNULL, capture_output=True,
+                              text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as e:
+        raise LvsReportError(f"netgen timed out after {timeout:g} s in {workdir}: no verdict") from e
     (workdir / "netgen.log").write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr)
     if not report.is_file() or not js.is_file():
         raise LvsReportError(f"netgen (exit {proc.returncode}) wrote no report/JSON in {workdir}")
@@ -116,6 +140,10 @@ def _judge_json(data: list[dict], top: str) -> list[str]:
         problems.append(f"device counts differ: layout {lay_dev} schematic {sch_dev}")
     if not sum(sch_dev.values()):
         problems.append("schematic top has no devices (black box?)")
+    kit = kit_devices()  # SPICE names are case-blind
+    for side, devs in (("layout", lay_dev), ("schematic", sch_dev)):
+        problems += [f"black box in {side}: {name} is not a kit device" for name in sorted(devs)
+                     if name.lower() not in kit]
     if t["nets"][0] != t["nets"][1]:
         problems.append(f"net counts differ: {t['nets']}")
     if sorted(map(str.lower, t["pins"][0])) != sorted(map(str.lower, t["pins"][1])):

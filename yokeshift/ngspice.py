@@ -21,6 +21,9 @@ from .spec import Condition
 from .tools import require
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+# a generous fixed time-out a run (the longest deck, 5 samples of a 12-step search on the
+# extracted netlist at ss 0 C, takes a few minutes on one core): a hung run fails its gate
+RUN_TIMEOUT_S = 3600.0
 
 
 class SimError(RuntimeError):
@@ -82,14 +85,22 @@ def parse_results(text: str, source: str = "ngspice") -> dict[str, dict[int, flo
     return res
 
 
-def run(deck: Path, expect: tuple[str, ...] = ()) -> Run:
-    """Run one deck in its own folder (which gets the .spiceinit), single-threaded."""
+def run(deck: Path, expect: tuple[str, ...] = (), timeout: float | None = None) -> Run:
+    """Run one deck in its own folder (which gets the .spiceinit), single-threaded.
+
+    A run still going after `timeout` seconds (default RUN_TIMEOUT_S) is killed and raises
+    SimError: a hung run is never a pass."""
     ng = require("ngspice")
     if not deck.is_file():
         raise SimError(f"deck not found: {deck}")
     (deck.parent / ".spiceinit").write_text(SPICEINIT)
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    p = subprocess.run([ng, "-b", deck.name], cwd=deck.parent, capture_output=True, text=True, env=env)
+    limit = RUN_TIMEOUT_S if timeout is None else timeout
+    try:
+        p = subprocess.run([ng, "-b", deck.name], cwd=deck.parent, capture_output=True, text=True, env=env,
+                           stdin=subprocess.DEVNULL, timeout=limit)
+    except subprocess.TimeoutExpired:
+        raise SimError(f"ngspice still running after {limit:g} s on {deck}: killed, the run fails") from None
     (deck.parent / (deck.stem + ".out.txt")).write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
     if p.returncode != 0:
         raise SimError(f"ngspice exited {p.returncode} on {deck}: {p.stderr.strip()[-400:]}")
@@ -100,12 +111,17 @@ def run(deck: Path, expect: tuple[str, ...] = ()) -> Run:
 
 
 def jobs() -> int:
-    """Worker count: YOKESHIFT_JOBS, else the machine's cores."""
-    return max(1, int(os.environ.get("YOKESHIFT_JOBS", os.cpu_count() or 2)))
+    """Worker count: YOKESHIFT_JOBS, else the cores this process may run on (so that a run
+    pinned with taskset to two cores runs two ngspice processes at a time)."""
+    try:
+        cores = len(os.sched_getaffinity(0))
+    except AttributeError:  # not on Linux
+        cores = os.cpu_count() or 2
+    return max(1, int(os.environ.get("YOKESHIFT_JOBS", cores)))
 
 
-def run_many(decks: list[Path], expect: tuple[str, ...] = ()) -> list[Run]:
+def run_many(decks: list[Path], expect: tuple[str, ...] = (), timeout: float | None = None) -> list[Run]:
     """Run decks in parallel, one folder each; any failure raises after all have ended."""
     with ThreadPoolExecutor(jobs()) as ex:
-        futures = [ex.submit(run, d, expect) for d in decks]
+        futures = [ex.submit(run, d, expect, timeout) for d in decks]
     return [f.result() for f in futures]

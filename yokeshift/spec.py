@@ -20,21 +20,28 @@ class SpecError(ValueError):
 
 
 class Corner(str, enum.Enum):
+    """A model section a condition runs at: the process corners (section conditions,
+    process_corners) and the capacitor corners (conditions.capacitor_corners.sections)."""
     tt = "tt"
     ss = "ss"
     ff = "ff"
+    hh = "hh"
+    ll = "ll"
 
     @classmethod
     def parse(cls, name: str) -> "Corner":
         try:
             return cls(name)
         except ValueError:
-            raise SpecError(f"unknown process corner {name!r}; the specification has {[c.value for c in cls]}") from None
+            raise SpecError(f"unknown corner {name!r}; the specification has {[c.value for c in cls]}") from None
 
     @property
     def mc_section(self) -> str:
         """The model section with mismatch (tt -> tt_mm), from the specification."""
-        return load()["conditions"]["monte_carlo"]["model_sections"][self.value]
+        sections = load()["conditions"]["monte_carlo"]["model_sections"]
+        if self.value not in sections:
+            raise SpecError(f"the specification names no mismatch model section for corner {self.value}")
+        return sections[self.value]
 
 
 @dataclass(frozen=True, order=True)
@@ -111,6 +118,11 @@ def clock_hz() -> float:
     return float(load()["architecture"]["clock_hz"])
 
 
+def bit_cycle_s() -> float:
+    """One bit cycle: one clock period (section architecture, clock_hz)."""
+    return 1.0 / clock_hz()
+
+
 def lsb_v() -> float:
     """One LSB of the 8-bit converter at vref."""
     return supply_v("vref") / 2 ** int(load()["architecture"]["resolution_bits"])
@@ -173,14 +185,61 @@ def power_condition() -> Condition:
     return Condition(Corner.parse(p["corner"]), float(p["temperature_c"]))
 
 
-def row_conditions(name: str) -> list[Condition]:
-    """The conditions a row must hold at: all six pairs, or the single one it names."""
-    at = any_row(name)["at"]
-    if at == "every process corner x temperature":
+EVERY_PAIR = "every process corner x temperature"   # the `at` of rows and budgets held at all six
+
+
+def conditions_at(at: Any, what: str) -> list[Condition]:
+    """An `at` of the specification: all six pairs, or the single condition it names."""
+    if at == EVERY_PAIR:
         return all_conditions()
     if isinstance(at, dict) and set(at) == {"corner", "temperature_c"}:
         return [Condition(Corner.parse(at["corner"]), float(at["temperature_c"]))]
-    raise SpecError(f"row {name!r}: unreadable 'at': {at!r}")
+    raise SpecError(f"{what}: unreadable 'at': {at!r}")
+
+
+@dataclass(frozen=True)
+class CapacitorCorners:
+    """Section conditions, capacitor_corners: the kit's capacitor spread (tt devices)."""
+    sections: tuple[str, ...]     # model sections of the kit's combined file (hh, ll)
+    temperature_c: float
+    rows: tuple[str, ...]         # binding rows that hold here too
+
+    @property
+    def conditions(self) -> list[Condition]:
+        return [Condition(Corner.parse(s), self.temperature_c) for s in self.sections]
+
+
+def capacitor_corners() -> CapacitorCorners:
+    c = load()["conditions"]["capacitor_corners"]
+    cc = CapacitorCorners(tuple(str(s) for s in c["sections"]), float(c["temperature_c"]),
+                          tuple(str(r) for r in c["rows"]))
+    for r in cc.rows:
+        row(r)   # a binding row, or an error
+    return cc
+
+
+def row_conditions(name: str) -> list[Condition]:
+    """The conditions a row must hold at: all six pairs or the single one it names, and the
+    capacitor corners for the rows that section names (dnl, inl)."""
+    conds = conditions_at(any_row(name)["at"], f"row {name!r}")
+    cc = capacitor_corners()
+    return conds + cc.conditions if name in cc.rows else conds
+
+
+def cell_budgets() -> dict[str, dict[str, Any]]:
+    """Section cell_budgets: each holds like a binding row, on both netlist views."""
+    return dict(load().get("cell_budgets") or {})
+
+
+def cell_budget(name: str) -> dict[str, Any]:
+    budgets = cell_budgets()
+    if name not in budgets:
+        raise SpecError(f"no cell budget {name!r} in the specification; it has {sorted(budgets)}")
+    return budgets[name]
+
+
+def budget_conditions(name: str) -> list[Condition]:
+    return conditions_at(cell_budget(name)["at"], f"cell budget {name!r}")
 
 
 def known_conditions() -> list[Condition]:
@@ -188,6 +247,8 @@ def known_conditions() -> list[Condition]:
     found = set(all_conditions()) | set(ci_conditions()) | {typical(), power_condition()}
     for r in binding_rows() + stretch_rows():
         found |= set(row_conditions(r))
+    for b in cell_budgets():
+        found |= set(budget_conditions(b))
     return sorted(found)
 
 

@@ -1,15 +1,19 @@
 """The unmet list: one list of everything release 1 still lacks.
 
-    python -m yokeshift.unmet [--root DIR] [--record-met]
+    python -m yokeshift.unmet [--root DIR] [--record-met] [--no-ci-figures] [--runs DIR]
 
 Prints, as one list (yokeshift ADC specification, section ci, unmet_list):
-  (a) every binding row (section binding_rows) not met, with its figure and reason;
-  (b) every cell (section cells) not built; (c) every planted fault (section
-  planted_faults) not built; (d) every hand-over view (section views) not built;
-  (e) the later releases (section later_releases) not done.
+  (a) every binding row (section binding_rows) and every cell budget (section
+  cell_budgets) not met, with its worst figures, each beside the run that made it;
+  (b) every cross-check of a figures file not passed; (c) every miss of CI's own figures
+  (below), marked ci-row, ci-budget or ci-check; (d) every cell (section cells) not built;
+  (e) every planted fault (section planted_faults) not built, and every miss a fault lists
+  (a view that does not catch it); (f) every hand-over view (section views) not built;
+  (g) the later releases (section later_releases) not done.
 Stretch rows (section stretch_rows) follow separately under "stretch (gates nothing)".
-Then the rows of met_rows.yaml that are missed now. Exit 0 whatever is unmet; exit 2
-on an error in the project's own files (unknown name, missing or garbled file).
+Then the rows and budgets of met_rows.yaml that are missed now, in the committed figures
+or in CI's. Exit 0 whatever is unmet; exit 2 on an error in the project's own files
+(unknown name, missing or garbled file, malformed entry).
 
 status.yaml (repo root, committed) -- the project's own account:
 
@@ -17,8 +21,13 @@ status.yaml (repo root, committed) -- the project's own account:
       comparator: {built: false, figures: comparator/comparator_figures.yaml}
     rows:                     # which cell's figures file holds each binding or stretch row
       comparator_offset: comparator
+    budgets:                  # which cell's figures file holds each cell budget
+      comparator_decision: comparator
     faults:                   # built: true needs the pytest node id that proves it
-      offset_capacitor_shrunk: {built: true, test: "tests/test_faults.py::test_offset_cap"}
+      offset_capacitor_shrunk:
+        built: true
+        test: "tests/test_faults.py::test_offset_cap"      # or a list of node ids
+        misses: ["schematic view: ..."]  # optional: views that do not catch it, each listed
     views:                    # built: true needs the committed file
       symbol: {built: true, file: adc_top/adc_top.sym}
     later_releases:
@@ -40,6 +49,16 @@ status.yaml (repo root, committed) -- the project's own account:
               tt_0C: {run: "runs/comparator/mc_tt_0C", offset_mv: [0.12, -0.4, ...]}
           extracted:
             conditions: {...}
+    budgets:                              # shaped like rows
+      comparator_decision:
+        views:
+          schematic:
+            conditions:
+              tt_0C: {run: "signoff@3f2a1bc schematic tt_0C", decision_time_rise_s: 1.2e-06,
+                      decision_time_fall_s: .nan}
+          extracted: {conditions: {...}}
+    cross_checks:                         # optional; each needs passed (true/false), run, detail
+      offset_second_method: {passed: false, run: "signoff@3f2a1bc", detail: "16 of 40 samples differ"}
     gates:                                # one per sign-off gate
       drc: {passed: true, run: "runs/comparator/drc"}
       lvs: {passed: true, run: "..."}
@@ -48,8 +67,8 @@ status.yaml (repo root, committed) -- the project's own account:
     figures: {...}                        # free-form, printed nowhere, judged never
     notes: "..."                          # optional
 
-  Each condition entry holds `run` (the run that made it) and the row's measures, unit
-  in the key (a bare number counts as one sample):
+  Each condition entry holds `run` (the run that made it) and the measures, unit in the
+  key (a bare number counts as one sample):
       comparator_offset  offset_mv           |x| < max_abs_mv, exactly `samples` samples
       dnl                dnl_lsb             |x| < max_abs_lsb (one value a code)
       inl                inl_lsb             |x| < max_abs_lsb
@@ -59,11 +78,25 @@ status.yaml (repo root, committed) -- the project's own account:
                          settle_s <= max_settle_s
       enob (stretch)     enob_bits >= min_bits
       low_voltage (str.) dnl_lsb |x| < dnl max_abs_lsb, conversion_time_s <= 1/sample_rate_sps
-  A row is met only when its cell is marked built and the row passes on BOTH netlist
+      comparator_decision (budget)
+                         decision_time_rise_s and decision_time_fall_s, each
+                         <= max_fraction_of_bit_cycle / clock_hz (NaN: no decision in the cycle)
+  A row or budget is met only when its cell is marked built and it passes on BOTH netlist
   views at every condition its `at` requires (section conditions): all six process
-  corner x temperature pairs, or the single condition it names.
+  corner x temperature pairs, or the single condition it names; rows dnl and inl also at
+  the capacitor corners (conditions.capacitor_corners). A cross-check not passed is
+  listed as <cell>.<name> with its detail and run.
 
-met_rows.yaml (committed): rows once met, never removed; CI fails when one is missed:
+CI's figures: runs/ci/<cell>/<cell>_figures.yaml under the runs folder (paths.RUNS for the
+project root, <root>/runs for another root, or --runs), written by CI in the same format at
+the specification's ci_conditions on both views. When it exists for a built cell, every
+binding row and budget that cell holds is judged from it too -- at the ci_conditions where
+the row holds at every corner x temperature, else at the condition the row names -- with
+its cross_checks; each miss is its own item. A garbled CI figures file is an error.
+--no-ci-figures (collect(..., ci_figures=False)) leaves CI's figures out.
+
+met_rows.yaml (committed): binding rows and cell budgets once met, never removed; CI
+fails when one is missed (in the committed figures or in CI's):
 
     comparator_offset: {runs: ["runs/comparator/mc_tt_0C", ...]}
 """
@@ -83,13 +116,21 @@ from . import checks, paths, spec
 NETLIST_VIEWS = ("schematic", "extracted")
 STATUS_FILE = "status.yaml"
 MET_ROWS_FILE = "met_rows.yaml"
+CROSS_CHECK_KEYS = ("passed", "run", "detail")
+NO_DECISION = "no decision within the cycle"
+NEVER_ENDS = "the conversion never ended"
 
 
 class UnmetError(ValueError):
     """The project's own status, figures or met-rows file is wrong: the list cannot be made."""
 
 
-# --- how each row is judged --------------------------------------------------
+def ci_figures_path(runs: Path, cell: str) -> Path:
+    """Where CI writes a cell's figures file."""
+    return runs / "ci" / cell / f"{cell}_figures.yaml"
+
+
+# --- how each row and budget is judged ------------------------------------------
 
 @dataclass(frozen=True)
 class Measure:
@@ -99,12 +140,15 @@ class Measure:
     strict: bool
     unit: str
     count: int | None = None  # samples required at each condition, if any
+    nan_means: str | None = None   # what a NaN stands for, where it has a meaning
 
     def run(self, by_cond: dict[str, Any], required: list[str]) -> checks.Verdict:
         if self.judge == "abs_max":
-            return checks.judge_abs_max(by_cond, self.limit, required, self.count, unit=self.unit)
+            return checks.judge_abs_max(by_cond, self.limit, required, self.count, unit=self.unit,
+                                        nan_means=self.nan_means)
         fn = checks.judge_max if self.judge == "max" else checks.judge_min
-        return fn(by_cond, self.limit, required, self.count, strict=self.strict, unit=self.unit)
+        return fn(by_cond, self.limit, required, self.count, strict=self.strict, unit=self.unit,
+                  nan_means=self.nan_means)
 
 
 def row_measures(name: str) -> list[Measure]:
@@ -121,7 +165,8 @@ def row_measures(name: str) -> list[Measure]:
     if name == "power":
         return [Measure("power_uw", "max", float(r["max_uw"]), True, "uW")]
     if name == "conversion":
-        return [Measure("conversion_time_s", "max", 1.0 / float(r["sample_rate_sps"]), False, "s")]
+        return [Measure("conversion_time_s", "max", 1.0 / float(r["sample_rate_sps"]), False, "s",
+                        nan_means=NEVER_ENDS)]
     if name == "level_shifter":
         return [Measure("high_fraction", "min", float(r["min_high_fraction"]), False, ""),
                 Measure("low_fraction", "max", float(r["max_low_fraction"]), False, ""),
@@ -130,8 +175,19 @@ def row_measures(name: str) -> list[Measure]:
         return [Measure("enob_bits", "min", float(r["min_bits"]), False, "bits")]
     if name == "low_voltage":
         return [Measure("dnl_lsb", "abs_max", float(spec.row("dnl")["max_abs_lsb"]), True, "LSB"),
-                Measure("conversion_time_s", "max", period, False, "s")]
+                Measure("conversion_time_s", "max", period, False, "s", nan_means=NEVER_ENDS)]
     raise spec.SpecError(f"row {name!r}: the project has no rule to judge it")
+
+
+def budget_measures(name: str) -> list[Measure]:
+    """The measures of a cell budget, limits read from the specification."""
+    b = spec.cell_budget(name)
+    if name == "comparator_decision":
+        # "within half a bit cycle, rising and falling": each edge on its own
+        limit = float(b["max_fraction_of_bit_cycle"]) / spec.clock_hz()
+        return [Measure(f"decision_time_{edge}_s", "max", limit, False, "s", nan_means=NO_DECISION)
+                for edge in ("rise", "fall")]
+    raise spec.SpecError(f"cell budget {name!r}: the project has no rule to judge it")
 
 
 # --- reading the project's files ---------------------------------------------
@@ -163,6 +219,12 @@ def _bool(x: Any, where: str) -> bool:
     return x
 
 
+def _text(x: Any, where: str) -> str:
+    if not isinstance(x, str) or not x.strip():
+        raise UnmetError(f"{where}: expected a non-empty text, found {x!r}")
+    return x
+
+
 def load_status(path: Path) -> dict[str, Any]:
     """status.yaml, loaded and checked."""
     return check_status(_load_yaml(path, "status file"), path)
@@ -170,10 +232,11 @@ def load_status(path: Path) -> dict[str, Any]:
 
 def check_status(doc: Any, path: Path | str = STATUS_FILE) -> dict[str, Any]:
     """A status document, checked: every name must be one the specification has."""
-    doc = _mapping(doc, str(path), {"cells", "rows", "faults", "views", "later_releases"})
+    doc = _mapping(doc, str(path), {"cells", "rows", "budgets", "faults", "views", "later_releases"})
     known = {
         "cells": set(spec.cells()),
         "rows": set(spec.binding_rows()) | set(spec.stretch_rows()),
+        "budgets": set(spec.cell_budgets()),
         "faults": set(spec.planted_faults()),
         "views": set(spec.views()),
         "later_releases": set(spec.later_releases()),
@@ -188,13 +251,19 @@ def check_status(doc: Any, path: Path | str = STATUS_FILE) -> dict[str, Any]:
         e = _mapping(e, f"{path}: cell {name}", {"built", "figures"})
         if _bool(e.get("built"), f"{path}: cell {name}: built") and not e.get("figures"):
             raise UnmetError(f"{path}: cell {name} is marked built but names no figures file")
-    for name, cell in _mapping(doc.get("rows"), "rows").items():
-        if cell not in known["cells"]:
-            raise UnmetError(f"{path}: row {name} is held by unknown cell {cell!r}")
+    for section in ("rows", "budgets"):
+        for name, cell in _mapping(doc.get(section), section).items():
+            if cell not in known["cells"]:
+                raise UnmetError(f"{path}: {section[:-1]} {name} is held by unknown cell {cell!r}")
     for name, e in _mapping(doc.get("faults"), "faults").items():
-        e = _mapping(e, f"{path}: fault {name}", {"built", "test"})
+        e = _mapping(e, f"{path}: fault {name}", {"built", "test", "misses"})
         if _bool(e.get("built"), f"{path}: fault {name}: built") and not e.get("test"):
             raise UnmetError(f"{path}: fault {name} is marked built but names no test")
+        if "misses" in e:
+            if not isinstance(e["misses"], list) or not e["misses"]:
+                raise UnmetError(f"{path}: fault {name}: misses must be a list of texts, found {e['misses']!r}")
+            for m in e["misses"]:
+                _text(m, f"{path}: fault {name}: misses")
     for name, e in _mapping(doc.get("views"), "views").items():
         e = _mapping(e, f"{path}: view {name}", {"built", "file"})
         if _bool(e.get("built"), f"{path}: view {name}: built") and not e.get("file"):
@@ -210,10 +279,31 @@ def load_figures(path: Path, cell: str) -> dict[str, Any]:
     return check_figures(_load_yaml(path, f"figures file of {cell}"), cell, path)
 
 
+def _check_measured(section: Any, where: str, measures_of: dict[str, list[Measure]]) -> None:
+    """The `rows` or `budgets` section of a figures file: names, views, conditions, keys, runs."""
+    for name, body in _mapping(section, where).items():
+        if name not in measures_of:
+            raise UnmetError(f"{where}: unknown name {name!r}; known {sorted(measures_of)}")
+        keys = {m.key for m in measures_of[name]} | {"run", "notes"}
+        body = _mapping(body, f"{where}: {name}", {"views"})
+        for view, vb in _mapping(body.get("views"), f"{where}: {name}: views").items():
+            if view not in NETLIST_VIEWS:
+                raise UnmetError(f"{where}: {name}: unknown netlist view {view!r}; known {list(NETLIST_VIEWS)}")
+            vb = _mapping(vb, f"{where}: {name}: {view}", {"conditions"})
+            for cond, entry in _mapping(vb.get("conditions"), f"{where}: {name}: {view}: conditions").items():
+                try:
+                    spec.parse_known_condition(str(cond))
+                except spec.SpecError as e:
+                    raise UnmetError(f"{where}: {name}: {view}: {e}") from None
+                entry = _mapping(entry, f"{where}: {name}: {view}: {cond}", keys)
+                if not isinstance(entry.get("run"), str) or not entry["run"]:
+                    raise UnmetError(f"{where}: {name}: {view}: {cond}: no run named")
+
+
 def check_figures(doc: Any, cell: str, path: Path | str = "figures") -> dict[str, Any]:
     """A figures document, checked for shape and names (values are judged later)."""
     doc = _mapping(doc, str(path),
-                   {"block", "kit", "rows", "gates", "figures", "notes"})
+                   {"block", "kit", "rows", "budgets", "cross_checks", "gates", "figures", "notes"})
     if doc.get("block") != cell:
         raise UnmetError(f"{path}: block is {doc.get('block')!r}, expected {cell!r}")
     if "kit" in doc:
@@ -221,24 +311,16 @@ def check_figures(doc: Any, cell: str, path: Path | str = "figures") -> dict[str
             spec.check_kit(str(doc["kit"]))
         except spec.SpecError as e:
             raise UnmetError(f"{path}: {e}") from None
-    known_rows = set(spec.binding_rows()) | set(spec.stretch_rows())
-    for row, body in _mapping(doc.get("rows"), f"{path}: rows").items():
-        if row not in known_rows:
-            raise UnmetError(f"{path}: unknown row {row!r}")
-        keys = {m.key for m in row_measures(row)} | {"run", "notes"}
-        body = _mapping(body, f"{path}: {row}", {"views"})
-        for view, vb in _mapping(body.get("views"), f"{path}: {row}: views").items():
-            if view not in NETLIST_VIEWS:
-                raise UnmetError(f"{path}: {row}: unknown netlist view {view!r}; known {list(NETLIST_VIEWS)}")
-            vb = _mapping(vb, f"{path}: {row}: {view}", {"conditions"})
-            for cond, entry in _mapping(vb.get("conditions"), f"{path}: {row}: {view}: conditions").items():
-                try:
-                    spec.parse_known_condition(str(cond))
-                except spec.SpecError as e:
-                    raise UnmetError(f"{path}: {row}: {view}: {e}") from None
-                entry = _mapping(entry, f"{path}: {row}: {view}: {cond}", keys)
-                if not isinstance(entry.get("run"), str) or not entry["run"]:
-                    raise UnmetError(f"{path}: {row}: {view}: {cond}: no run named")
+    _check_measured(doc.get("rows"), f"{path}: rows",
+                    {r: row_measures(r) for r in spec.binding_rows() + spec.stretch_rows()})
+    _check_measured(doc.get("budgets"), f"{path}: budgets",
+                    {b: budget_measures(b) for b in spec.cell_budgets()})
+    for name, e in _mapping(doc.get("cross_checks"), f"{path}: cross_checks").items():
+        where = f"{path}: cross check {name}"
+        e = _mapping(e, where, set(CROSS_CHECK_KEYS))
+        _bool(e.get("passed"), f"{where}: passed")
+        _text(e.get("run"), f"{where}: run")
+        _text(e.get("detail"), f"{where}: detail")
     gates = set(spec.signoff_gates())
     for g, e in _mapping(doc.get("gates"), f"{path}: gates").items():
         if g not in gates:
@@ -249,11 +331,11 @@ def check_figures(doc: Any, cell: str, path: Path | str = "figures") -> dict[str
 
 
 def load_met_rows(path: Path) -> dict[str, Any]:
-    """met_rows.yaml: {row: {runs: [...]}}; binding rows only."""
+    """met_rows.yaml: {row or budget: {runs: [...]}}; binding rows and cell budgets only."""
     doc = _mapping(_load_yaml(path, "met-rows file"), str(path))
     for row, e in doc.items():
-        if row not in spec.binding_rows():
-            raise UnmetError(f"{path}: unknown binding row {row!r}")
+        if row not in spec.binding_rows() and row not in spec.cell_budgets():
+            raise UnmetError(f"{path}: unknown binding row or cell budget {row!r}")
         e = _mapping(e, f"{path}: {row}", {"runs"})
         if not isinstance(e.get("runs"), list) or not e["runs"]:
             raise UnmetError(f"{path}: {row}: no runs named")
@@ -274,21 +356,22 @@ def _check_node_id(root: Path, node: str, where: str) -> None:
 
 @dataclass
 class Item:
-    kind: str                 # row, cell, fault, view, later, stretch
+    # row, budget, check, ci-row, ci-budget, ci-check, cell, fault, miss, view, later, stretch
+    kind: str
     name: str
     met: bool
     reason: str = ""
-    figure: str = ""          # the deciding figure found, '' when none
+    figure: str = ""          # the deciding figures found, each with its run; '' when none
     runs: list[str] = field(default_factory=list)
 
     def line(self) -> str:
-        s = f"  {self.kind:<7} {self.name:<34} {self.reason}"
+        s = f"  {self.kind:<9} {self.name:<34} {self.reason}"
         return s + (f"  [{self.figure}]" if self.figure else "")
 
 
 @dataclass
 class Report:
-    items: list[Item]         # binding rows, cells, faults, views, later releases
+    items: list[Item]         # rows, budgets, cross-checks, CI's, cells, faults, misses, views, later
     stretch: list[Item]
 
     @property
@@ -296,22 +379,29 @@ class Report:
         return [i for i in self.items if not i.met]
 
     def met_rows(self) -> dict[str, Item]:
-        return {i.name: i for i in self.items if i.kind == "row" and i.met}
+        """Binding rows and cell budgets met now in the committed figures."""
+        return {i.name: i for i in self.items if i.kind in ("row", "budget") and i.met}
+
+    def ci_missed(self) -> set[str]:
+        """Binding rows and cell budgets that CI's figures miss."""
+        return {i.name for i in self.items if i.kind in ("ci-row", "ci-budget") and not i.met}
 
 
-def judge_row(name: str, rows_doc: dict[str, Any] | None, cell: str | None, built: bool,
-              kind: str = "row") -> Item:
-    """Judge one row from the `rows` mapping of its cell's figures file."""
-    body = (rows_doc or {}).get(name)
+def _with_run(reason: str, conds: dict[str, Any]) -> str:
+    """A judge's reason ('ss_0C: ...', 'ss_0C sample 3: ...') with the run of its condition."""
+    cond = reason.split(":")[0].split(" ")[0]
+    return f"{reason} (run {conds[cond]['run']})" if cond in conds else reason
+
+
+def judge(name: str, kind: str, body: Any, measures: list[Measure], required: list[spec.Condition],
+          unbuilt_why: str = "", not_built_note: str = "") -> Item:
+    """Judge one row or budget from its entry in a figures file (None if it has none).
+
+    unbuilt_why is the reason when there is no entry; not_built_note, if given, keeps an
+    entry that passes from counting as met (its cell is not marked built)."""
     if body is None:
-        if not cell:
-            why = "not built (no cell holds it in status.yaml)"
-        elif not built:
-            why = f"not built (cell {cell} not built)"
-        else:
-            why = f"not measured (no figures for it in {cell}'s figures file)"
-        return Item(kind, name, False, why)
-    required = [c.name for c in spec.row_conditions(name)]
+        return Item(kind, name, False, unbuilt_why)
+    names = [c.name for c in required]
     views = _mapping(body.get("views"), name)
     reasons, figures, runs = [], [], set()
     for view in NETLIST_VIEWS:
@@ -320,36 +410,84 @@ def judge_row(name: str, rows_doc: dict[str, Any] | None, cell: str | None, buil
             reasons.append(f"{view}: not measured")
             continue
         runs |= {e["run"] for e in conds.values() if isinstance(e, dict) and e.get("run")}
-        for m in row_measures(name):
-            by_cond = {c: e[m.key] for c, e in conds.items() if m.key in e}
-            v = m.run(by_cond, required)
-            tag = view if len(row_measures(name)) == 1 else f"{view} {m.key}"
+        for m in measures:
+            v = m.run({c: e[m.key] for c, e in conds.items() if m.key in e}, names)
+            tag = view if len(measures) == 1 else f"{view} {m.key}"
             if v.worst is not None:
-                figures.append(f"{tag}: {v.where(m.unit)}")
+                figures.append(f"{tag}: {v.where(m.unit)} (run {conds[v.worst_condition]['run']})")
             if not v.passed:
-                have = len(required) - len(v.missing)
-                bits = [f"measured at {have} of {len(required)} conditions"] if v.missing else []
-                bits += [r for r in v.reasons if not r.startswith("missing condition")][:2]
+                have = len(names) - len(v.missing)
+                bits = [f"measured at {have} of {len(names)} conditions"] if v.missing else []
+                bits += [_with_run(r, conds) for r in v.reasons if not r.startswith("missing condition")][:2]
                 reasons.append(f"{tag}: " + "; ".join(bits))
-    if not reasons and not built:
-        reasons.append(f"figures pass but cell {cell} is not marked built")
+    if not reasons and not_built_note:
+        reasons.append(not_built_note)
     return Item(kind, name, not reasons, "; ".join(reasons) or "met", "; ".join(figures), sorted(runs))
 
 
-def build_report(status: dict[str, Any], figures: dict[str, dict[str, Any]], root: Path) -> Report:
-    """The list from a checked status and the loaded figures files (by cell)."""
+def _cross_check_items(cell: str, doc: dict[str, Any], kind: str, prefix: str = "") -> list[Item]:
+    return [Item(kind, f"{cell}.{n}", e["passed"], prefix + ("passed: " if e["passed"] else "not passed: ")
+                 + e["detail"], f"run {e['run']}", [e["run"]])
+            for n, e in _mapping(doc.get("cross_checks"), cell).items()]
+
+
+def _ci_items(cell: str, doc: dict[str, Any], holder: dict[str, str], budget_holder: dict[str, str]) -> list[Item]:
+    """The rows and budgets a built cell holds, and its cross-checks, judged from CI's figures."""
+    def ci_required(at: Any, own: list[spec.Condition]) -> list[spec.Condition]:
+        # CI holds at the ci_conditions what holds at every pair; a single-condition row at its own
+        return spec.ci_conditions() if at == spec.EVERY_PAIR else own
+
+    prefix = f"CI's figures of {cell}: "
+    missing = "not measured (no figures for it)"
+    items = []
+    for r in spec.binding_rows():
+        if holder.get(r) == cell:
+            items.append(judge(r, "ci-row", (doc.get("rows") or {}).get(r), row_measures(r),
+                               ci_required(spec.row(r)["at"], spec.row_conditions(r)), missing))
+    for b in spec.cell_budgets():
+        if budget_holder.get(b) == cell:
+            items.append(judge(b, "ci-budget", (doc.get("budgets") or {}).get(b), budget_measures(b),
+                               ci_required(spec.cell_budget(b)["at"], spec.budget_conditions(b)), missing))
+    for it in items:
+        it.reason = prefix + it.reason
+    return items + _cross_check_items(cell, doc, "ci-check", prefix)
+
+
+def build_report(status: dict[str, Any], figures: dict[str, dict[str, Any]], root: Path,
+                 ci_figures: dict[str, dict[str, Any]] | None = None) -> Report:
+    """The list from a checked status, the loaded figures files (by cell) and CI's loaded
+    figures files (by cell; only those of built cells are judged)."""
     cells = _mapping(status.get("cells"), "cells")
     holder = _mapping(status.get("rows"), "rows")
+    budget_holder = _mapping(status.get("budgets"), "budgets")
 
-    def row(name: str, kind: str) -> Item:
-        cell = holder.get(name)
-        built = bool(cell and (cells.get(cell) or {}).get("built"))
-        rows_doc = (figures.get(cell) or {}).get("rows") if cell else None
-        return judge_row(name, rows_doc, cell, built, kind)
+    def built(cell: str | None) -> bool:
+        return bool(cell and (cells.get(cell) or {}).get("built"))
 
-    items = [row(r, "row") for r in spec.binding_rows()]
+    def measured(name: str, kind: str, section: str, cell: str | None, measures: list[Measure],
+                 required: list[spec.Condition]) -> Item:
+        if not cell:
+            why = "not built (no cell holds it in status.yaml)"
+        elif not built(cell):
+            why = f"not built (cell {cell} not built)"
+        else:
+            why = f"not measured (no figures for it in {cell}'s figures file)"
+        body = ((figures.get(cell) or {}).get(section) or {}).get(name) if cell else None
+        note = "" if built(cell) else f"figures pass but cell {cell} is not marked built"
+        return judge(name, kind, body, measures, required, why, note)
+
+    items = [measured(r, "row", "rows", holder.get(r), row_measures(r), spec.row_conditions(r))
+             for r in spec.binding_rows()]
+    items += [measured(b, "budget", "budgets", budget_holder.get(b), budget_measures(b),
+                       spec.budget_conditions(b)) for b in spec.cell_budgets()]
     for c in spec.cells():
-        if not (cells.get(c) or {}).get("built"):
+        if c in figures:
+            items += _cross_check_items(c, figures[c], "check")
+    for c in spec.cells():
+        if built(c) and c in (ci_figures or {}):
+            items += _ci_items(c, ci_figures[c], holder, budget_holder)
+    for c in spec.cells():
+        if not built(c):
             items.append(Item("cell", c, False, "not built"))
             continue
         if c not in figures:
@@ -368,6 +506,7 @@ def build_report(status: dict[str, Any], figures: dict[str, dict[str, Any]], roo
                 _check_node_id(root, t, f"fault {f}")
         items.append(Item("fault", f, bool(e.get("built")),
                           f"built, proved by {', '.join(tests)}" if e.get("built") else "not built"))
+        items += [Item("miss", f, False, m) for m in e.get("misses") or []]
     views = _mapping(status.get("views"), "views")
     for v in spec.views():
         e = views.get(v) or {}
@@ -378,14 +517,21 @@ def build_report(status: dict[str, Any], figures: dict[str, dict[str, Any]], roo
     for r in spec.later_releases():
         done = bool((later.get(r) or {}).get("done"))
         items.append(Item("later", r, done, "done" if done else "later release, not started"))
-    stretch = [row(r, "stretch") for r in spec.stretch_rows()]
+    stretch = [measured(r, "stretch", "rows", holder.get(r), row_measures(r), spec.row_conditions(r))
+               for r in spec.stretch_rows()]
     return Report(items, stretch)
 
 
-def collect(root: Path = paths.ROOT, status_path: Path | None = None) -> Report:
-    """Read status.yaml and every figures file it names, then judge."""
+def collect(root: Path = paths.ROOT, status_path: Path | None = None, ci_figures: bool = True,
+            runs: Path | None = None) -> Report:
+    """Read status.yaml, every figures file it names and (unless ci_figures is False) CI's
+    figures of each built cell from `runs` (default: paths.RUNS for the project root,
+    <root>/runs for another root), then judge."""
     status = load_status(status_path or root / STATUS_FILE)
+    if runs is None:
+        runs = paths.RUNS if Path(root).resolve() == paths.ROOT else Path(root) / "runs"
     figures: dict[str, dict[str, Any]] = {}
+    ci: dict[str, dict[str, Any]] = {}
     for cell, e in _mapping(status.get("cells"), "cells").items():
         e = e or {}
         f = root / e["figures"] if e.get("figures") else None
@@ -394,17 +540,21 @@ def collect(root: Path = paths.ROOT, status_path: Path | None = None) -> Report:
             if f is None:
                 raise UnmetError(f"cell {cell}: no figures file named")
             figures[cell] = load_figures(f, cell)
-    return build_report(status, figures, root)
+        ci_path = ci_figures_path(runs, cell)
+        if ci_figures and e.get("built") and ci_path.exists():
+            ci[cell] = check_figures(_load_yaml(ci_path, f"CI's figures file of {cell}"), cell, ci_path)
+    return build_report(status, figures, root, ci)
 
 
 def missed_rows(report: Report, met: dict[str, Any]) -> list[str]:
-    """Rows in met_rows.yaml that are not met now (section ci, rows_once_met: fail CI)."""
-    now = report.met_rows()
-    return [r for r in met if r not in now]
+    """Rows and budgets in met_rows.yaml not met now, in the committed figures or in CI's
+    (section ci, rows_once_met: fail CI)."""
+    now, ci_missed = report.met_rows(), report.ci_missed()
+    return [r for r in met if r not in now or r in ci_missed]
 
 
 def record_met(report: Report, path: Path) -> list[str]:
-    """Add rows met now to met_rows.yaml (never removes one); returns the rows added."""
+    """Add rows and budgets met now to met_rows.yaml (never removes one); returns those added."""
     met = load_met_rows(path) if path.exists() else {}
     added = [r for r, i in report.met_rows().items() if r not in met]
     for r in added:
@@ -419,7 +569,8 @@ def format_report(report: Report, missed: list[str]) -> str:
     out = [f"yokeshift unmet list ({d['title']}, revision {d['revision']}, section ci: unmet_list)"]
     out += [i.line() for i in report.unmet]
     n = len(report.unmet)
-    out.append(f"{n} unmet" if n else "nothing unmet: every row met, every cell, fault and view built")
+    out.append(f"{n} unmet" if n else
+               "nothing unmet: every row and budget met, every cell, fault and view built")
     out.append("stretch (gates nothing):")
     out += [i.line() for i in report.stretch]
     out.append("rows once met and now missed: " + (", ".join(missed) if missed else "none"))
@@ -429,10 +580,13 @@ def format_report(report: Report, missed: list[str]) -> str:
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m yokeshift.unmet", description=__doc__.split("\n")[0])
     ap.add_argument("--root", type=Path, default=paths.ROOT, help="project root (status.yaml, met_rows.yaml)")
-    ap.add_argument("--record-met", action="store_true", help="add rows met now to met_rows.yaml")
+    ap.add_argument("--record-met", action="store_true", help="add rows and budgets met now to met_rows.yaml")
+    ap.add_argument("--no-ci-figures", action="store_true", help="leave CI's figures (runs/ci/<cell>/) out")
+    ap.add_argument("--runs", type=Path, default=None,
+                    help="runs folder holding CI's figures (default: the root's runs folder)")
     a = ap.parse_args(argv)
     try:
-        report = collect(a.root)
+        report = collect(a.root, ci_figures=not a.no_ci_figures, runs=a.runs)
         met_path = a.root / MET_ROWS_FILE
         missed = missed_rows(report, load_met_rows(met_path))
         print(format_report(report, missed))

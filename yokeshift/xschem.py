@@ -41,8 +41,11 @@ def netlist(sch: Path, workdir: Path, lvs: bool = True, timeout: float = 120) ->
            "--rcfile", str(pdk_path("libs.tech", "xschem", "xschemrc")),
            "--tcl", tcl, "--preinit", f"set XSCHEM_TMP_DIR {{{workdir}}}",
            "-o", str(workdir), "-N", out.name, str(sch)]
-    proc = subprocess.run(cmd, cwd=workdir, stdin=subprocess.DEVNULL, capture_output=True,
-                          text=True, timeout=timeout, env={**os.environ, "HOME": str(home)})
+    try:
+        proc = subprocess.run(cmd, cwd=workdir, stdin=subprocess.DEVNULL, capture_output=True,
+                              text=True, timeout=timeout, env={**os.environ, "HOME": str(home)})
+    except subprocess.TimeoutExpired:
+        raise XschemError(f"xschem still running after {timeout:g} s on {sch}: killed, no netlist") from None
     (workdir / f"{sch.stem}.xschem.log").write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr)
     if proc.returncode != 0:
         raise XschemError(f"xschem exit {proc.returncode} on {sch} (log in {workdir})")

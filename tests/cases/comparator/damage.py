@@ -1,12 +1,19 @@
 """DELIBERATE TEST BUG: this file plants faults in a COPY of the comparator layout, for the tests.
-It is never part of the product flow; tests/test_comparator_layout.py runs it on copies only.
+It is never part of the product flow; tests/test_comparator_layout.py and
+tests/test_comparator_rings.py run it on copies only.
 
 Usage: python damage.py GOOD.gds BAD.gds KIND   (klayout.db; reads GOOD.json, the layout metadata)
 KIND:
   spacing        a met1 block 0.13 um from the global ring's vssa tie pad (met1.2 / m1.2: 0.14 um)
   short          a met2 bridge between the vmir and out1 tracks (the input pair's drains)
   open           a 0.3 um gap in the tail1 met2 track between two input-pair sources
-  no_pair_ring   the input pair's own p-tap ring (tap and its psdm) removed
+  no_pair_ring   the input pair's own p-tap ring (row A: tap and its psdm) removed
+  no_outer_ring  the outer p-tap ring around everything removed (tap, psdm, licon, li)
+  no_ring_B1     row B1's p-tap ring removed (tap, psdm, licon, li)
+  open_ring_B2   row B2's ring opened: the tap of its left side removed (li, licon, psdm left)
+  no_psdm_B1     row B1's ring without its psdm (tap, licon, li left)
+  no_ring_D      row D's n-tap ring removed (tap, nsdm, licon, li; the nwell stays)
+  no_tie_C       row C's n-tap ring untied: the mcon of its tie to the vdda riser removed
 Targets are found from the metadata, so the faults follow the layout when sizes change.
 """
 from __future__ import annotations
@@ -19,6 +26,12 @@ import klayout.db as db
 
 TOP = "comparator"
 TAP, MET1, MET2, PSDM = (65, 44), (68, 20), (69, 20), (94, 20)
+NSDM, LICON, LI, MCON = (93, 44), (66, 44), (67, 20), (67, 44)
+# ring faults: kind -> (ring: a row name or 'outer', layers whose ring shapes go)
+RING_REMOVED = {"no_outer_ring": ("outer", (TAP, PSDM, LICON, LI)),
+                "no_ring_B1": ("B1", (TAP, PSDM, LICON, LI)),
+                "no_psdm_B1": ("B1", (PSDM,)),
+                "no_ring_D": ("D", (TAP, NSDM, LICON, LI))}
 
 
 def _track(meta: dict, net: str, sc: int | None = None) -> dict:
@@ -27,6 +40,15 @@ def _track(meta: dict, net: str, sc: int | None = None) -> dict:
         if t["net"] == net and (sc is None or t["sc"] == sc):
             return t
     raise ValueError(f"no track of {net} in the metadata")
+
+
+def _erase(shapes: "db.Shapes", inside: "db.DBox", outside: "db.DBox | None" = None) -> int:
+    """Erase the shapes whose bbox lies in `inside` and not in `outside`; return how many."""
+    doomed = [s for s in shapes.each()
+              if s.dbbox().inside(inside) and not (outside and s.dbbox().inside(outside))]
+    for s in doomed:
+        shapes.erase(s)
+    return len(doomed)
 
 
 def plant(good: Path, bad: Path, kind: str) -> None:
@@ -68,6 +90,22 @@ def plant(good: Path, bad: Path, kind: str) -> None:
                 raise ValueError(f"no {layer} shapes of the input pair's ring found")
             for s in doomed:
                 shapes.erase(s)
+    elif kind in RING_REMOVED:
+        name, layers = RING_REMOVED[kind]
+        box = db.DBox(*(meta["global_ring"] if name == "outer" else meta["rows"][name]["ring"]))
+        w = meta["ring_tap_width"]
+        for layer in layers:  # the ring's shapes: near its box, not inside its hole
+            if not _erase(top.shapes(ly.layer(*layer)), box.enlarged(0.2, 0.2), box.enlarged(-w, -w)):
+                raise ValueError(f"no {layer} shapes of ring {name} found")
+    elif kind == "open_ring_B2":
+        x1, y1, x2, y2 = meta["rows"]["B2"]["ring"]
+        left = db.DBox(x1, y1, x1 + meta["ring_tap_width"], y2).enlarged(0.001, 0.001)
+        if not _erase(top.shapes(ly.layer(*TAP)), left):
+            raise ValueError("no tap on the left side of ring B2 found")
+    elif kind == "no_tie_C":
+        x, y = meta["rows"]["C"]["tie"]
+        if not _erase(top.shapes(ly.layer(*MCON)), db.DBox(x - 0.2, y - 0.2, x + 0.2, y + 0.2)):
+            raise ValueError("no mcon at ring C's tie found")
     else:
         sys.exit(f"unknown damage {kind!r}")
     ly.write(str(bad))

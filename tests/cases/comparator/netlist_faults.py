@@ -46,6 +46,52 @@ def set_one_finger_param(src: Path, dst: Path, cell: str, gate_net: str, param: 
     return _edit_first_line(text, dst, retarget, f"no instance of {cell} on net {gate_net}")
 
 
+def add_instance(src: Path, dst: Path, top: str, line: str) -> Path:
+    """`line` (e.g. an instance of an undefined subcircuit) added as the last line of
+    `.subckt top`; works on Magic's and xschem's netlists alike."""
+    text = Path(src).read_text()
+    m = re.search(rf"^\.subckt {re.escape(top)} .*?^\.ends", text, flags=re.M | re.S | re.I)
+    if not m:
+        raise ValueError(f"no .subckt {top} ... .ends in {src}")
+    end = m.end() - len(".ends")
+    Path(dst).parent.mkdir(parents=True, exist_ok=True)
+    Path(dst).write_text(text[:end] + line + "\n" + text[end:])
+    return Path(dst)
+
+
+def kit_tolerance(device: str, param: str) -> float:
+    """The relative tolerance of `param` (w, l) that the kit's netgen set-up gives `device`
+    (its `property "-circuit1 $dev" tolerance {w 0.01} {l 0.01}` for the device list it is in)."""
+    from yokeshift.paths import pdk_path
+    setup = pdk_path("libs.tech", "netgen", "sky130A_setup.tcl").read_text()
+    devices: list[str] = []
+    found = None
+    for line in setup.splitlines():
+        w = line.split()
+        if w[:2] == ["set", "devices"]:
+            devices = []
+        elif w[:2] == ["lappend", "devices"]:
+            devices += w[2:]
+        elif device in devices and '"-circuit1 $dev" tolerance' in line:
+            found = dict(re.findall(r"\{(\w+) ([\d.]+)\}", line))
+    if not found or param not in found:
+        raise ValueError(f"no {param} tolerance for {device} in the netgen set-up")
+    return float(found[param])
+
+
+def size_off_by(value: float, tol: float, side: str, past: bool) -> str:
+    """`value` moved to just past (2 % beyond) or well inside (at 80 % of) netgen's tolerance
+    `tol`, on the wide or narrow side, as a netlist number. netgen flags a property when
+    2|a-b|/(a+b) > tol; the rounded result is checked to land on the side asked for."""
+    r = tol * (1.02 if past else 0.8)
+    k = (2 + r) / (2 - r) if side == "wide" else (2 - r) / (2 + r)
+    out = f"{round(value * k, 4):g}"
+    got = 2 * abs(float(out) - value) / (float(out) + value)
+    if (got > tol) != past or (float(out) > value) != (side == "wide"):
+        raise ValueError(f"{value} -> {out} is not {'past' if past else 'inside'} {tol} on the {side} side")
+    return out
+
+
 def swap_ports(src: Path, dst: Path, top: str, a: str, b: str) -> Path:
     """Swap two port names on the `.subckt top` line."""
     def swap(w: list[str]) -> list[str] | None:

@@ -1,4 +1,7 @@
-"""Write a damaged copy of the toy GDS (klayout.db): one planted fault per run.
+"""DELIBERATE TEST BUG: this file plants faults in a COPY of the toy layout, for the tests.
+It is never part of the product flow; tests/test_layout_flow.py runs it on copies only.
+
+Write a damaged copy of the toy GDS (klayout.db): one planted fault per run.
 
 Usage: python damage.py GOOD.gds BAD.gds KIND
 KIND: spacing (a met1 block 0.13 um from the VSS rail; rule met1.2 is 0.14 um),

@@ -1,0 +1,2 @@
+# test case: no row met yet
+{}

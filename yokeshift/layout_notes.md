@@ -7,7 +7,7 @@ The modules and what each gate judges:
 | `magic.py` | Magic in batch, device generation, extraction | exit != 0, a Tcl error (the script runs in `catch`, `exit 2`), a promised output missing or empty |
 | `drc.py` | Magic `drc(full)` and KLayout `sky130A_mr.drc` (feol, beol, offgrid) | count != 0 on either deck; a missing/garbled report raises |
 | `lvs.py` | netgen with `sky130A_setup.tcl`, `-json`, plus a port name+order compare | anything but "Final result: Circuits match uniquely." with no property, pin, net or device problem in the report and the JSON; a port list that differs in name or order |
-| `guardring.py` | every gate (poly over diff) inside the hole of a closed tap ring of the right kind with licon and a closed li ring; named groups in a ring of their own | a gate outside such a ring, a group that shares a ring or is split |
+| `guardring.py` | `check_rings`: every ring of the layout's plan (each row's own ring and the outer ring) closed on all four sides in tap under its implant (and nwell for an n-tap), licon on each side, a closed li loop, tied through mcon/via1/via2 to its supply's labelled met3, holding its own row's gates and no other; `check`: every gate inside some ring of the right kind | a ring missing, open (side named), without implant or well, without licon or li, untied, or holding another row's gates |
 
 A missing tool raises `ToolMissing` (tools.require); a missing layout raises `FileNotFoundError`.
 `guardring.py` needs klayout.db: the project venv has none, so it runs itself in `$PYTHON_EXE`.
