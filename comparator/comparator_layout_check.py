@@ -8,11 +8,12 @@ Steps (each raises on a missing tool or file; nothing passes on missing output):
 2. build_layout: comparator_layout.py (klayout.db, in $PYTHON_EXE or KLayout's Python) places and
    wires every finger into WORKDIR/comparator.gds (+ comparator.json: size, input-pair gates).
 3. signoff_layout: Magic drc(full) and KLayout sky130A_mr.drc (feol, beol, offgrid) must both
-   count 0; LVS (netgen, kit set-up, judged strictly) against the schematic's netlist
+   count 0, each report proving its deck ran (yokeshift/drc.py); LVS (netgen, kit set-up, judged strictly) against the schematic's netlist
    (xschem, comparator.sch) plus the .subckt port order; the guard-ring check ring by ring
    against the metadata's ring plan (each row's ring, the input pair's row A included, and the
    outer ring: present, closed, implanted, contacted, tied, holding its own gates); Magic parasitic
-   extraction into comparator_pex.spice with ports in schematic order.
+   extraction into comparator_pex.spice, judged by yokeshift/extraction.py (ports in schematic
+   order, every finger a kit device, parasitic capacitance present).
 Sizes are never written here: a size change in comparator_params.yaml needs only a re-run.
 """
 from __future__ import annotations

@@ -284,8 +284,11 @@ def run(mode: str) -> dict:
     dec = decision_verdicts(meas)
     # section signoff: "figures met again on the extracted netlist": the offset row and the
     # decision budget (held like a binding row, section cell_budgets)
-    gates["extraction"]["passed"] = bool(gates["extraction"]["passed"] and verdicts["extracted"].passed
-                                         and dec["extracted rise"].passed and dec["extracted fall"].passed)
+    again = {"offset row": verdicts["extracted"].passed,
+             "decision budget": dec["extracted rise"].passed and dec["extracted fall"].passed}
+    gates["extraction"]["netlist_passed"] = bool(gates["extraction"]["passed"])
+    gates["extraction"]["figures_met_again"] = ", ".join(f"{k} {'met' if ok else 'not met'}" for k, ok in again.items())
+    gates["extraction"]["passed"] = bool(gates["extraction"]["passed"] and all(again.values()))
     doc = figures_doc(mode, meas, gates, rid)
     doc["figures"]["layout"] = layout_figures(gates)
     text = yaml.safe_dump(doc, sort_keys=False, width=120, default_flow_style=None)
@@ -379,8 +382,8 @@ def _layout_detail(gate: str, v: dict) -> str:
     if gate == "layout_check" and isinstance(v.get("rings"), dict):
         out.append("guard-ring check (yokeshift/guardring.py), rings: "
                    + ", ".join(f"{n} {s}" for n, s in v["rings"].items()))
-    if gate == "drc" and v.get("groups"):
-        out.append(f"KLayout rule groups seen: {v['groups']}")
+    if gate == "drc" and isinstance(v.get("groups"), dict):
+        out.append("decks proven to run: " + ", ".join(f"{tool} {' '.join(g)}" for tool, g in v["groups"].items()))
     return ("; " + "; ".join(out)) if out else ""
 
 
