@@ -121,15 +121,22 @@ def _check_in_klayout_python(gds: Path, top: str, groups: dict[str, Group] | Non
         raise RuntimeError(f"guard-ring check gave garbled output: {out[-500:]!r}") from e
 
 
-def _check(gds: Path, top: str, groups: dict[str, Group]) -> GuardRingResult:
-    """The check itself, in a Python that has klayout.db (see `check`)."""
+def _read_top(gds: Path, top: str):
+    """(layout, top cell) of a GDS, in a Python that has klayout.db; a missing top cell raises."""
     import klayout.db as db
 
     ly = db.Layout()
     ly.read(str(gds))
     if not ly.has_cell(top):
         raise ValueError(f"no cell {top} in {gds}")
-    cell = ly.cell(top)
+    return ly, ly.cell(top)
+
+
+def _check(gds: Path, top: str, groups: dict[str, Group]) -> GuardRingResult:
+    """The check itself, in a Python that has klayout.db (see `check`)."""
+    import klayout.db as db
+
+    ly, cell = _read_top(gds, top)
     um = ly.dbu
 
     def region(name: str) -> "db.Region":
@@ -321,11 +328,7 @@ def _check_rings(gds: Path, top: str, plan: list[PlannedRing]) -> RingsResult:
     """The ring-by-ring check itself, in a Python that has klayout.db (see `check_rings`)."""
     import klayout.db as db
 
-    ly = db.Layout()
-    ly.read(str(gds))
-    if not ly.has_cell(top):
-        raise ValueError(f"no cell {top} in {gds}")
-    cell = ly.cell(top)
+    ly, cell = _read_top(gds, top)
     um = ly.dbu
 
     def region(layer: tuple[int, int]) -> "db.Region":

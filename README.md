@@ -32,7 +32,15 @@ Then:
 `make signoff` needs ngspice, Magic, netgen, KLayout and xschem on `PATH`; `make apt`
 checks them and installs a missing one from the Debian packages if it can (it never
 builds an EDA tool). The sky130A kit is found under `PDK_ROOT`. CI runs `.ci/run`:
-`make test`, then `make unmet`.
+`make test`, then `make unmet`. The benches run as many ngspice processes at a time as the
+cores the process may use (`YOKESHIFT_JOBS` overrides it).
+
+Times: the comparator's full sign-off (`make signoff`, run `signoff@200d44e`) took 24 min 32 s
+on 8 cores. `.ci/run` on a clean clone with shared/ beside it and an empty HOME,
+pinned to two cores (`taskset -c 0,1`, so the benches run two ngspice processes at a time),
+took 35 min 54 s for the tests of commit 47e0ae1 (338 passed, 1 failed: a fault's schematic
+miss not yet listed in status.yaml, listed since), within the specification's 60 minutes
+(section ci). A sign-off ran on the other six cores at the same time.
 
 The Python packages are named as in `requirements.txt`: numpy, scipy, spicelib,
 jinja2, pytest, PyYAML.
@@ -76,33 +84,70 @@ specification, sections architecture, binding_rows.comparator_offset, signoff):
   Stage 3 is a PMOS replica of M8 with an NMOS current source, then an inverter gives
   0.6 V logic. `ibias` is a reference-current pin driven by the bench (20 nA); the
   comparator's power figure counts it.
-- **Benches** (`comparator_*.spice.j2`, run by `comparator_benches.py`): corrected offset by
-  bisection on the input at the 8th bit cycle with the real precharge/reset/hold phases,
-  40 fixed-seed Monte Carlo samples (`comparator_seeds.yaml`, `*_mm` model sections); the
-  same search on the other input as the second method; decision time for half an LSB of
-  overdrive after a vref/4 input of the other sign; supply current over one conversion.
+- **Benches** (`comparator_*.spice.j2`, run by `comparator_benches.py`), each in run folders of
+  its own, one thread a ngspice run, every run ended by a fixed time-out:
+  - corrected offset, first method (the row is judged on it): bisection on inp at the 8th bit
+    cycle with the real precharge/reset/hold phases, 12 steps over +-8 mV (3.9 uV), 40
+    fixed-seed Monte Carlo samples (`comparator_seeds.yaml`, `*_mm` model sections);
+  - corrected offset, second method (`comparator_offset_sweep.spice.j2`, its own template,
+    sources and parser): a level sweep with interpolation at the same decision instant (9
+    levels over +-8 mV, then three zooms of 5 levels, 9.3 uV), on the same samples. Sign-off
+    judges the two per sample within 11.2 uV (half the first method's last bracket plus the
+    sweep's last spacing, `comparator_checks.py`); a sample either method cannot measure (at
+    the search bound, or an output that does not cross once) never agrees;
+  - decision time for half an LSB of overdrive after a vref/4 input of the other sign, rising
+    and falling;
+  - supply current over whole conversions of six stated inputs (mid-scale, +0.5 LSB, both
+    ends, +37 mV and -123 mV at the first decision), each decision's input the residue an ideal
+    SAR presents; the largest is reported. Power is vdda x i(vdd): the 20 nA reference source
+    hangs on vdda, so it is counted once, in i(vdd).
+  Each bench is also run on a DUT whose answer is known (`tests/cases/comparator/known_duts.spice`,
+  behavioural, bench-only): a comparator with +0.40 or -0.70 mV offset (both methods return
+  it), a dead one (both methods fail, never agree), a resistor (the current within 1 %), and
+  one with 1.0 us rising and 2.0 us falling delay (a swapped edge fails).
 - **Layout** (`comparator_devices.tcl`: Magic's device generators, one finger a cell;
   `comparator_layout.py`: klayout.db placement and wiring; input pair interdigitated in a
-  common-centroid row with dummies in its own guard ring, every row in its own ring, one
-  ring around the whole cell). `comparator_layout_check.py` runs both DRC decks, netgen LVS
-  against the xschem netlist plus the port-order compare, the guard-ring check and the
-  parasitic extraction.
+  common-centroid row with dummies, every row in its own guard ring, one ring around the
+  whole cell). `comparator_layout_check.py` runs both DRC decks (each report must prove its
+  deck ran: Magic's drc(full) style, KLayout's FEOL, BEOL and offgrid categories), netgen LVS
+  against the xschem netlist (strict: no property error, no device that is not a kit device)
+  plus the port-order compare, the guard-ring check (`yokeshift/guardring.py check_rings`:
+  each ring of the row plan closed on all four sides in tap under its implant, with licon,
+  a closed li loop and a tie to its supply, holding its own row's gates; it names each ring)
+  and the parasitic extraction (judged by `yokeshift/extraction.py`).
 - **Sign-off** (`comparator_signoff.py`): `make signoff` runs all six corner x temperature
-  pairs on the schematic and the extracted netlist and writes `comparator_figures.yaml`
-  and `comparator_report.md` (each figure with the run that made it); the tests run the
-  specification's ci_conditions on the schematic and tt on the extracted netlist.
+  pairs and the typical condition on the schematic and the extracted netlist, prints each
+  step as it starts, and writes `comparator_figures.yaml` and `comparator_report.md` (each
+  figure with the run that made it; a run is named by the design's commit, e.g.
+  `signoff@200d44e`; figures are written rounded, so a second sign-off of the same design
+  writes the same file). The tests (`make test`) run the specification's ci_conditions on
+  both views (the second method on a 10-sample Monte Carlo at typical on the schematic),
+  write CI's own figures file under `runs/ci/comparator/`, check that they reproduce the
+  committed sign-off figures (offsets within one search step), and judge them: the unmet
+  list prints CI's misses with their run.
+- **Planted faults**: patches in `tests/cases/comparator/*.patch` (each applies with `git
+  apply`; a test checks it), applied to a copy of the sizes, and judged beside the
+  unpatched copy the same way on both views (typical condition, 40 samples). The shrunk
+  offset capacitor and the 4x reset switch are each caught only on the extracted view; on
+  the schematic both still meet the row (0.42 and 1.135 mV), and those misses are listed
+  (status.yaml, printed on the unmet list). The reset switch's LVS term is caught.
 - **Sizing** (`comparator_sizing.py`): the sizing equations and the committed sizes.
 
-Figures of the sign-off run "signoff 2026-12-17" (`comparator_report.md`): corrected offset,
-worst of 40 samples, 0.475 mV on the schematic over all six corner x temperature pairs; on the
-extracted layout 0.67 to 1.09 mV at five of them and 2.40 mV at ss 0 C, so the
-comparator_offset row is **not met** and stands on the unmet list with that figure; decisions
-with half an LSB of overdrive take 1.2 to 3.6 us on the schematic and 2.0 to 4.2 us on the
-extracted netlist at five conditions (bit cycle 4.545 us); at ss 0 C on the extracted netlist
-no decision comes within the cycle; supply 330 to 625 nA plus
-the 20 nA reference. DRC (Magic and KLayout) 0 and 0, LVS match with the schematic's port
-order, guard rings present. The attempts and what limits the extracted figure are in
-`comparator_attempts.md`.
+Figures of the sign-off run `signoff@200d44e` (`comparator_report.md`, design of commit
+200d44e): corrected offset, worst of 40 samples, 0.475 mV on the schematic over all seven
+conditions; on the extracted layout 0.67 to 1.09 mV at six of them and 2.40 mV at ss 0 C, so
+the comparator_offset row is **not met** and stands on the unmet list with that figure. The
+second method agrees with the first on every one of the 560 samples (14 view-conditions)
+within 11.2 uV; no sample at the search bound. The decision budget (specification, section
+cell_budgets.comparator_decision: 2.273 us, half the 4.545 us bit cycle) is **not met**: on the
+schematic 1.24 to 3.54 us (ss 0 C and ss 70 C miss it), on the extracted netlist 2.03 to 4.19
+us at six conditions and no decision at ss 0 C. Supply current over whole conversions: largest
+442 nA (ss 0 C) to 2198 nA (ff 70 C) on the schematic, always for the input near the bottom
+end (inp about 0.3 V below vssa), so 265 nW to 1.32 uW; 1097 nA (658 nW) at tt 27 C. (The
+earlier figures, 330 to 625 nA plus the reference counted a second time, came from a +-10 mV
+input.) DRC (Magic and KLayout) 0 and 0, LVS match with the schematic's port order, 6 of 6
+guard rings. The attempts and what limits the extracted figures are in
+`comparator_attempts.md`; issue 6 changes the arrangement.
 
 ## Documents cited
 

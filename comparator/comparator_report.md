@@ -74,9 +74,9 @@ Power is vdda x i(vdd). The bench's sources on vdda are the DUT's supply pin and
 
 ## Layout gates
 
-- drc: pass: magic 0; klayout 0; gds runs/signoff/comparator/layout/comparator.gds; KLayout rule groups seen: {'magic': ['drc(full)'], 'klayout': ['feol', 'beol', 'offgrid']}
+- drc: pass: magic 0; klayout 0; gds runs/signoff/comparator/layout/comparator.gds; decks proven to run: magic drc(full), klayout feol beol offgrid
 - lvs: pass: report runs/signoff/comparator/layout/lvs/lvs.out; layout_netlist runs/signoff/comparator/layout/extract/comparator_lvs.spice; schematic_netlist runs/signoff/comparator/layout/xschem/comparator.spice
-- extraction: FAIL: netlist runs/signoff/comparator/layout/pex/comparator_pex.spice; parasitic_caps 118; parasitic_res 0
+- extraction: FAIL: netlist runs/signoff/comparator/layout/pex/comparator_pex.spice; parasitic_caps 118; parasitic_res 0; netlist_passed True; figures_met_again offset row not met, decision budget not met
 - layout_check: pass: count 6 of 6 rings; rings_good 6; rings_planned 6; gates 56; guard-ring check (yokeshift/guardring.py), rings: A ok, B1 ok, B2 ok, C ok, D ok, outer ok
 
 ## What was run and what was not
