@@ -38,9 +38,9 @@ cores the process may use (`YOKESHIFT_JOBS` overrides it).
 Times: the comparator's full sign-off (`make signoff`, run `signoff@200d44e`) took 24 min 32 s
 on 8 cores. `.ci/run` on a clean clone with shared/ beside it and an empty HOME,
 pinned to two cores (`taskset -c 0,1`, so the benches run two ngspice processes at a time),
-took 35 min 54 s for the tests of commit 47e0ae1 (338 passed, 1 failed: a fault's schematic
-miss not yet listed in status.yaml, listed since), within the specification's 60 minutes
-(section ci). A sign-off ran on the other six cores at the same time.
+took 27 min 56 s for commit fe01337 (339 passed, then the unmet list), within the
+specification's 60 minutes (section ci). An earlier run of commit 47e0ae1, with a sign-off on
+the other six cores at the same time, took 35 min 54 s.
 
 The Python packages are named as in `requirements.txt`: numpy, scipy, spicelib,
 jinja2, pytest, PyYAML.
