@@ -51,6 +51,16 @@ def seeds() -> tuple[int, list[int]]:
     return per, s
 
 
+def seed_split(samples: int | None = None) -> list[tuple[int, int]]:
+    """(seed, samples drawn after it) for the first `samples` of the 40 (None: all), one deck a
+    seed: both offset methods draw sample i from the same seed, in the same order."""
+    per, seed_list = seeds()
+    n = samples or per * len(seed_list)
+    if n > per * len(seed_list):
+        raise ValueError(f"{n} samples asked; the seed list gives {per * len(seed_list)}")
+    return [(seed, min(per, n - j * per)) for j, seed in enumerate(seed_list) if n - j * per > 0]
+
+
 def _architecture(key: str) -> int:
     return int(spec.load()["architecture"][key])
 
@@ -72,13 +82,10 @@ class OffsetRun:
 def offset_mc(dut: Path, cond: Condition, workdir: Path, samples: int | None = None) -> OffsetRun:
     """Corrected offset (inp - inn at the trip, mV) of each Monte Carlo sample by bisection on
     inp (method 1, the one the row is judged on; offset_sweep is the second method)."""
-    per, seed_list = seeds()
-    n = samples or per * len(seed_list)
+    split = seed_split(samples)
+    n = sum(k for _, k in split)
     decks = []
-    for j, seed in enumerate(seed_list):
-        k = min(per, n - j * per)
-        if k <= 0:
-            break
+    for seed, k in split:
         d = workdir / f"offset_{cond.name}_s{seed}" / "offset.spice"
         ngspice.render(HERE / "comparator_offset.spice.j2", d, **_frame(dut, cond, True), seed=seed,
                        samples=k, bound=SEARCH_BOUND_V, iterations=SEARCH_ITERATIONS)
@@ -171,17 +178,10 @@ def offset_sweep(dut: Path, cond: Condition, workdir: Path, samples: int | None 
     A sample whose output never crosses vdda/2 over the window, or crosses more than once or
     the wrong way, is flagged: NaN, and listed.
     """
-    per, seed_list = seeds()
-    n = samples or per * len(seed_list)
-    if n > per * len(seed_list):
-        raise ValueError(f"{n} samples asked; the seed list gives {per * len(seed_list)}")
     f = _frame(dut, cond, True)
     t_read = _architecture("clocks_per_conversion") * f["t_clk"] - f["t_edge"]
     decks = []
-    for j, seed in enumerate(seed_list):
-        k = min(per, n - j * per)
-        if k <= 0:
-            break
+    for seed, k in seed_split(samples):
         d = workdir / f"offset_sweep_{cond.name}_s{seed}" / "offset_sweep.spice"
         ngspice.render(HERE / "comparator_offset_sweep.spice.j2", d, **f, seed=seed, samples=k,
                        bound=SEARCH_BOUND_V, first_levels=SWEEP_FIRST_LEVELS, zoom_levels=SWEEP_ZOOM_LEVELS,

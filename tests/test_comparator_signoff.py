@@ -17,7 +17,7 @@ import yaml
 
 from comparator import comparator_benches as cb
 from comparator import comparator_signoff as cs
-from yokeshift import checks, paths, spec, unmet
+from yokeshift import paths, spec, unmet
 
 COMMITTED = paths.ROOT / "comparator" / "comparator_figures.yaml"
 CI_FIGURES = paths.RUNS / "ci" / "comparator" / "comparator_figures.yaml"
@@ -120,35 +120,27 @@ def _met() -> dict:
     return unmet.load_met_rows(paths.ROOT / "met_rows.yaml")
 
 
-def test_ci_offset_row_judged_held_once_met_or_listed(doc):
-    """Judged against the limit at the ci_conditions on both views; once met (met_rows.yaml) a
-    miss fails CI, before that a miss must stand on the unmet list (CI's own item)."""
-    row = spec.row("comparator_offset")
+def _held_or_listed(doc: dict, section: str, name: str, measures: list[unmet.Measure]) -> None:
+    """Each measure judged by the unmet list's own rule at the ci_conditions on both views; once
+    met (met_rows.yaml) a miss fails CI, before that it must stand on the unmet list as CI's."""
     conds = [c.name for c in spec.ci_conditions()]
     for view in cs.VIEWS:
-        v = checks.judge_abs_max({c: e["offset_mv"] for c, e in _conds(doc, "rows", "comparator_offset", view).items()},
-                                 float(row["max_abs_mv"]), conds, int(row["samples"]), unit="mV")
-        if v.passed:
-            continue
-        assert "comparator_offset" not in _met(), f"row once met is missed in CI: {view} {v.where('mV')}"
-        listed = unmet.collect(paths.ROOT)
-        assert any(i.name == "comparator_offset" and "ci" in i.kind for i in listed.unmet), \
-            [i.line() for i in listed.unmet]
+        entries = _conds(doc, section, name, view)
+        for m in measures:
+            v = m.run({c: e[m.key] for c, e in entries.items()}, conds)
+            if v.passed:
+                continue
+            assert name not in _met(), f"{name} once met is missed in CI: {view} {m.key} {v.where(m.unit)}"
+            listed = unmet.collect(paths.ROOT)
+            assert any(i.name == name and "ci" in i.kind for i in listed.unmet), [i.line() for i in listed.unmet]
+
+
+def test_ci_offset_row_judged_held_once_met_or_listed(doc):
+    _held_or_listed(doc, "rows", "comparator_offset", unmet.row_measures("comparator_offset"))
 
 
 def test_ci_decision_budget_judged_held_once_met_or_listed(doc):
-    lim = cs.decision_budget_s()
-    conds = [c.name for c in spec.ci_conditions()]
-    for view in cs.VIEWS:
-        for edge in ("rise", "fall"):
-            by = {c: e[f"decision_time_{edge}_s"] for c, e in _conds(doc, "budgets", "comparator_decision", view).items()}
-            v = checks.judge_max(by, lim, conds, unit="s")
-            if v.passed:
-                continue
-            assert "comparator_decision" not in _met(), f"budget once met is missed in CI: {view} {edge}"
-            listed = unmet.collect(paths.ROOT)
-            assert any(i.name == "comparator_decision" and "ci" in i.kind for i in listed.unmet), \
-                [i.line() for i in listed.unmet]
+    _held_or_listed(doc, "budgets", "comparator_decision", unmet.budget_measures("comparator_decision"))
 
 
 def test_ci_cross_checks_failing_are_listed(doc):
