@@ -1,4 +1,4 @@
-# yokeshift: make venv | test | unmet | signoff | apt
+# yokeshift: make venv | test | unmet | signoff | sizing | apt
 # Set-up is two commands: `make signoff` and `make test` (each makes the venv first).
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -16,13 +16,14 @@ APT_netgen := netgen-lvs
 APT_klayout := klayout
 APT_xschem := xschem
 
-.PHONY: venv test unmet signoff apt help
+.PHONY: venv test unmet signoff sizing apt help
 
 help:
 	@echo "make venv     create $(VENV) from requirements.txt (once; again when it changes)"
 	@echo "make test     run the tests (pytest -q tests)"
 	@echo "make unmet    print the unmet list"
 	@echo "make signoff  run the sign-off flow (needs the EDA tools: make apt)"
+	@echo "make sizing   re-run the comparator's sizing module (writes comparator/comparator_params.yaml)"
 	@echo "make apt      check the EDA tools; apt-get install any that is missing"
 
 venv: $(STAMP)
@@ -43,6 +44,9 @@ unmet: venv
 
 signoff: venv apt
 	$(PY) -m yokeshift.signoff
+
+sizing: venv apt
+	$(PY) -m comparator.comparator_sizing
 
 # Only installs what is missing; EDA tools are never built from source here.
 apt:

@@ -8,9 +8,11 @@ from dataclasses import dataclass
 from .comparator_benches import BISECTION_RESOLUTION_MV, SWEEP_RESOLUTION_MV
 
 # Margin for the simulator's numerical noise near the trip: none needed. Measured on the
-# device-table netlist at tt 27 C: reltol 1e-5 and a 10 ns step (against 1e-3 and 50 ns) move
-# method 2's trips by at most 0.63 uV (5 samples); over 40 samples, the 37 whose output
-# crosses vdda/2 once differ by at most 4.6 uV, inside the 11.2 uV the resolutions allow.
+# previous arrangement (pre/pre_b clocks) at tt 27 C: reltol 1e-5 and a 10 ns step (against
+# 1e-3 and 50 ns) moved method 2's trips by at most 0.63 uV (5 samples). On the present
+# arrangement (100 ns step): 100 ns and 50 ns give the same method 1 offsets to the digit on
+# 5 samples at ss 0 C and ff 70 C, both signs (comparator_benches.T_STEP); the reltol test is
+# not yet repeated on it.
 NUMERICAL_MARGIN_MV = 0.0
 
 
@@ -72,3 +74,36 @@ def methods_agree(first_mv: Sequence[float], second_mv: Sequence[float], failed:
     """Every sample agrees (agreement, at method 2's resolution); an empty list never agrees."""
     return agreement(first_mv, second_mv, failed=failed).passed
 
+
+
+@dataclass(frozen=True)
+class SignedAgreement:
+    """The two methods compared after each previous-decision sign: +2 LSB and -2 LSB."""
+    plus: Agreement
+    minus: Agreement
+
+    @property
+    def passed(self) -> bool:
+        return self.plus.passed and self.minus.passed
+
+    @property
+    def disagreeing(self) -> list[int]:
+        """Samples that disagree after either sign."""
+        return sorted(set(self.plus.disagreeing) | set(self.minus.disagreeing))
+
+
+def agreement_both_signs(first, second) -> SignedAgreement:
+    """Method 1 against method 2 (comparator_benches.BothSigns of each), sign by sign: the
+    worse-of-two values are not compared, since the two methods may pick different signs for
+    a sample whose two offsets are nearly equal in size. A sample failed by either method
+    after a sign never agrees for that sign."""
+    out = []
+    for sign in ("plus", "minus"):
+        a, b = getattr(first, sign), getattr(second, sign)
+        if a.prev_lsb != b.prev_lsb:
+            raise ValueError(f"{sign}: previous decisions differ ({a.prev_lsb} and {b.prev_lsb} LSB)")
+        failed = set(getattr(a, "at_bound", [])) | set(getattr(a, "flagged", [])) \
+            | set(getattr(b, "at_bound", [])) | set(getattr(b, "flagged", []))
+        resolution = getattr(b, "resolution_mv", SWEEP_RESOLUTION_MV)
+        out.append(agreement(a.offsets_mv, b.offsets_mv, resolution, failed=sorted(failed)))
+    return SignedAgreement(*out)

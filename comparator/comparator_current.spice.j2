@@ -1,8 +1,9 @@
 * comparator supply current over one whole conversion of a stated input: {{ input_name }},
 * {{ vin }} V differential (inp - inn as the comparator sees it at the first decision).
-* Clock 0 (precharge) and clock 1 (reset) with the input at 0; clock 2 (hold) and the eight
-* decisions (clocks 3..10) with the residues an ideal SAR presents (comparator_benches.sar_residues):
-* stage 2 has no tail, so its current follows the input and a fixed swing would not show it.
+* Reset (clocks 0-1) with the input at 0; from the first eq half (2.5T) the residues an ideal
+* SAR presents, each stepped in as eq rises before its decision (comparator_benches.
+* conversion_input_pwl, sar_residues): stage 2's current follows the input and the decisions,
+* so a fixed swing would not show it.
 * Which sources count: Vdd alone. The reference source Ib hangs on vdda (vdda -> ibias), so
 * i(vdd) already holds the reference current: the cell's power is vdda x the mean of -i(vdd),
 * with nothing added. The clock, input and vcm sources only drive gates and switch terminals

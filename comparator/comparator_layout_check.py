@@ -30,13 +30,18 @@ HERE = Path(__file__).resolve().parent
 if str(HERE.parent) not in sys.path:  # run as a script from anywhere
     sys.path.insert(0, str(HERE.parent))
 
-from yokeshift import drc, extraction, guardring, lvs, magic, netlist  # noqa: E402
+from yokeshift import drc, extraction, guardring, lvs, magic, netlist, shield  # noqa: E402
 from yokeshift.paths import run_dir  # noqa: E402
 from yokeshift.tools import require  # noqa: E402
 
 TOP = "comparator"
 LAYOUT_SCRIPT = HERE / "comparator_layout.py"
 DEVICES_TCL = HERE / "comparator_devices.tcl"
+# Clock coupling onto the storage nodes (extracted): what differs between store_a and store_b is
+# an offset. 0.6 V x 0.1 fF on about 110 fF at store_* is 0.55 mV at stage 2's gate, about
+# 0.1 mV at the input with stage-1 gain 5 (the sizing module's clock_coupling share uses the
+# same figures).
+CLOCK_COUPLING_DIFFERENCE_MAX_F = 0.1e-15
 
 
 def layout_module() -> ModuleType:
@@ -117,15 +122,57 @@ def ring_plan(meta: dict) -> list[dict]:
     return plan
 
 
+def shield_plan(meta: dict) -> list[dict]:
+    """Every shield the layout metadata plans (shield.PlannedShield fields): each storage track
+    with a vssa shield below and above it. ValueError if the metadata has no usable plan."""
+    try:
+        plan = [{k: s[k] for k in ("name", "net", "side", "run", "supply")} for s in meta["shields"]]
+        nets = set(meta["storage"]["nets"])
+    except (KeyError, TypeError, AttributeError) as e:
+        raise ValueError(f"layout metadata has no usable shield plan: {e!r}") from e
+    if not plan or {s["net"] for s in plan} != nets:
+        raise ValueError(f"layout metadata's shield plan does not cover the storage nets {sorted(nets)}")
+    return plan
+
+
 def layout_check(gds: Path, meta: dict) -> dict:
-    """The layout_check gate: every ring of the metadata's plan checked from the geometry
-    (guardring.check_rings). `rings` gives each ring's verdict by name ('ok' or its faults),
-    `count` the rings found good against the plan; raises when the check cannot run."""
+    """The layout_check gate: every ring of the metadata's plan (guardring.check_rings) and every
+    shield of its shield plan (shield.check_shields) checked from the geometry. `rings` and
+    `shields` give each one's verdict by name ('ok' or its faults), `count` the rings found good
+    against the plan, `shield_count` the shields; raises when a check cannot run."""
     t0 = time.monotonic()
     rings = guardring.check_rings(gds, TOP, ring_plan(meta))
-    return {"passed": bool(rings.ok), "rings": rings.rings, "count": rings.count,
+    shields = shield.check_shields(gds, TOP, shield_plan(meta))
+    return {"passed": bool(rings.ok and shields.ok), "rings": rings.rings, "count": rings.count,
             "rings_good": rings.good, "rings_planned": rings.planned, "gates": rings.gates,
-            "offending": rings.offending, "seconds": round(time.monotonic() - t0, 1)}
+            "offending": rings.offending,
+            "shields": shields.shields, "shield_count": shields.count, "shields_good": shields.good,
+            "shields_planned": shields.planned, "shield_offending": shields.offending,
+            "seconds": round(time.monotonic() - t0, 1)}
+
+
+def clock_coupling(pex: Path, meta: dict) -> dict:
+    """The extraction's clock-coupling check: each clock's parasitic coupling to the two storage
+    nets, their difference within CLOCK_COUPLING_DIFFERENCE_MAX_F (a garbled or missing netlist
+    raises, a net missing from it fails)."""
+    try:
+        clocks, nets = meta["storage"]["clocks"], meta["storage"]["nets"]
+    except (KeyError, TypeError) as e:
+        raise ValueError(f"layout metadata names no storage nets and clocks: {e!r}") from e
+    return extraction.clock_coupling(pex, TOP, clocks, sorted(nets), CLOCK_COUPLING_DIFFERENCE_MAX_F)
+
+
+def layout_png(gds: Path, png: Path, width_px: int = 1200) -> Path:
+    """A PNG picture of the layout (KLayout in batch, every layer in the kit's colours)."""
+    gds, png = Path(gds).resolve(), Path(png).resolve()
+    if not gds.is_file():
+        raise FileNotFoundError(f"layout not found: {gds}")
+    png.parent.mkdir(parents=True, exist_ok=True)
+    png.unlink(missing_ok=True)
+    guardring.run_klayout_python(LAYOUT_SCRIPT, ["--png", str(gds), str(png), str(int(width_px))], timeout=300)
+    if not png.is_file() or png.stat().st_size == 0:
+        raise FileNotFoundError(f"no picture written: {png}")
+    return png
 
 
 def signoff_layout(workdir: Path, gds: Path | None = None, meta: dict | None = None,
@@ -138,7 +185,9 @@ def signoff_layout(workdir: Path, gds: Path | None = None, meta: dict | None = N
     (PEX netlist with ports in schematic order and every finger) and layout_check (every ring of
     the layout's ring plan checked from geometry: each row in a closed, implanted, contacted and
     tied ring of its own kind, the input pair's row A included, and the outer ring around all;
-    `rings` gives each ring's verdict by name). Raises ToolMissing,
+    `rings` gives each ring's verdict by name; and each storage track shielded by vssa on both
+    sides, `shields` by name) and the extraction's clock coupling (`clock_coupling`: each clock
+    to store_a and store_b in fF, their difference within 0.1 fF). Raises ToolMissing,
     FileNotFoundError or the flow's own errors when something cannot run.
     """
     for tool in ("magic", "klayout", "netgen"):
@@ -161,6 +210,11 @@ def signoff_layout(workdir: Path, gds: Path | None = None, meta: dict | None = N
     rings = layout_check(gds, meta)
     pex = magic.extract_pex(gds, TOP, workdir / "pex", port_order=ports)
     cell = netlist.load_cell(TOP, params_file)
+    judged = extraction.judge(pex, TOP, ports, extraction.expected_devices(cell.devices))
+    coupled = clock_coupling(pex, meta)
+    judged["clock_coupling"] = coupled
+    judged["problems"] = judged["problems"] + coupled["problems"]
+    judged["passed"] = bool(judged["passed"] and coupled["passed"])
     # one entry per sign-off gate of the specification (section signoff), each with `passed`
     out = {
         "drc": {"passed": bool(clean), **{r.tool: r.count for r in results},
@@ -171,8 +225,9 @@ def signoff_layout(workdir: Path, gds: Path | None = None, meta: dict | None = N
         "lvs": {"passed": bool(lv.match), "problems": lv.problems, "report": str(lv.report),
                 "layout_netlist": str(lay), "schematic_netlist": str(schematic),
                 "ports": magic.subckt_ports(lay, TOP)},
-        # ports in schematic order, every finger a kit device, parasitic capacitance present
-        "extraction": extraction.judge(pex, TOP, ports, extraction.expected_devices(cell.devices)),
+        # ports in schematic order, every finger a kit device, parasitic capacitance present,
+        # clock coupling onto the storage nets matched
+        "extraction": judged,
         "layout_check": rings,
     }
     (workdir / "signoff_layout.json").write_text(json.dumps(out, indent=1))

@@ -1,9 +1,10 @@
 * comparator corrected offset, method 2: a level sweep with interpolation, Monte Carlo.
-* Its own bench: the phases of one conversion (yokeshift ADC specification, section
-* architecture: clock 0 precharge, clock 1 reset (sample), clock 2 hold, clocks 3..10 the
-* eight bit decisions) as PULSE sources. The decision instant is method 1's: inp steps from
-* vcm by the level at the start of the 8th bit cycle (10T) while inn stays at vcm, and the
-* output is read at 11T - tr: each transient ends there and its last point is the reading.
+* Its own bench: the clocks of one conversion (yokeshift ADC specification, section
+* architecture: 11 clocks of T) as PULSE sources: rst high over clocks 0-1 (falls at 2T), eq high
+* over the second half of every clock from clock 2 on. The decision instant is method 1's:
+* inp = inn = vcm until 8.5T; inp at vcm + prev ({{ prev }} V, the previous decision) from 8.5T,
+* at vcm + the level from 9.5T (the LSB decision, clock 10); out read at t_read = 10.5T - 2 tr:
+* each transient ends there and its last point is the reading.
 * Per sample: {{ first_levels }} levels over +-{{ bound }} V; then {{ stages - 1 }} zooms, each into the
 * pair of levels whose outputs straddle vdda/2, with {{ zoom_levels }} new levels between its ends.
 * A stage without exactly one rising crossing ends the sample's sweep (Python flags it).
@@ -17,12 +18,14 @@ Vdd vdda 0 {{ vdda }}
 Vss vssa 0 0
 Vcm vcm 0 {{ vcm }}
 Ib vdda ibias {{ ibias }}
-* precharge until T (falls over the last tr), reset from T to 2T; the level steps in at 10T
-Vpre pre 0 pulse({{ vdda }} 0 {T-tr} {tr} {tr} 1 1)
-Vpreb pre_b 0 pulse(0 {{ vdda }} {T-tr} {tr} {tr} 1 1)
-Vrst rst 0 pulse(0 {{ vdda }} {T} {tr} {tr} {T-tr} 1)
-Vrstb rst_b 0 pulse({{ vdda }} 0 {T} {tr} {tr} {T-tr} 1)
-Vlevel inp vcm pulse(0 0 {10*T} {tr} {tr} 1 1)
+* reset until 2T (falls over tr); eq rises at (k+1/2)T and falls at (k+1)T, k = 2, 3, ...
+Vrst rst 0 pulse({{ vdda }} 0 {2*T} {tr} {tr} 1 1)
+Vrstb rst_b 0 pulse(0 {{ vdda }} {2*T} {tr} {tr} 1 1)
+Veq eq 0 pulse(0 {{ vdda }} {2.5*T} {tr} {tr} {T/2-tr} {T})
+Veqb eq_b 0 pulse({{ vdda }} 0 {2.5*T} {tr} {tr} {T/2-tr} {T})
+* the previous decision's input over [8.5T, 9.5T], then the level (in series)
+Vprev nprev vcm pulse(0 {{ prev }} {8.5*T} {tr} {tr} {T-tr} 1)
+Vlevel inp nprev pulse(0 0 {9.5*T} {tr} {tr} 1 1)
 Vinn inn vcm 0
 X1 {{ ports }} comparator
 .control
@@ -85,7 +88,7 @@ while k < {{ samples }}
         let reuse = 1
       end
       if reuse = 0
-        alter @vlevel[pulse] = [ 0 $&x {{ 10 * t_clk }} {{ t_edge }} {{ t_edge }} 1 1 ]
+        alter @vlevel[pulse] = [ 0 $&x {{ 9.5 * t_clk }} {{ t_edge }} {{ t_edge }} 1 1 ]
         tran {{ t_step }} {{ t_read }}
         let vo = v(out)[length(v(out)) - 1]
         let tend = time[length(time) - 1]

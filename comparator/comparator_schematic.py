@@ -3,15 +3,29 @@
     python comparator/comparator_schematic.py      # re-writes both views next to this file
 
 One instance per device of comparator_topology.yaml, sized from comparator_params.yaml, with
-the kit's symbols (sky130_fd_pr/<model>.sym). Every terminal carries a net label (lab_pin), so
-the schematic has no drawn wire. The .subckt port order that xschem writes is fixed by
-comparator.sym, whose pins are written in the topology's port order (xschem takes the pin order
-of a symbol found next to the schematic); the port pins of the .sch also carry sim_pinnumber in
-that order, which xschem uses when the symbol is absent. The views are committed; a test checks
-they are up to date with the two YAML files.
+the kit's symbols (sky130_fd_pr/<model>.sym), drawn as a designer would: signal flow left to
+right (bias and stage 1, offset storage, stage 2, stage 3, stage 4, output inverter), vdda a
+wire along the top, vssa one along the bottom, each differential pair mirrored about a vertical
+axis of its stage. PLACE puts each device (x, y, rotation, mirror); ROUTES draws each net's
+wires between pins; labels name a net only where it travels between stages (ports, ibias,
+the clocks, store_a/b, out2a/b) or where a local net needs its name (a lab_wire on the wire).
+The sizes come from the params file, so a size change re-draws the same picture.
+
+Before writing, connected() recomputes every terminal's net from the drawing with xschem's
+rules (a pin or a wire end touching a wire joins it, crossings do not) and the drawing is
+refused unless it gives the device table's nets exactly: a misplaced wire that shorts two
+nets or leaves a pin open stops the script. The test netlists the .sch with xschem and
+compares again.
+
+The .subckt port order that xschem writes is fixed by comparator.sym, whose pins are written
+in the topology's port order (xschem takes the pin order of a symbol found next to the
+schematic); the port pins of the .sch also carry sim_pinnumber in that order, which xschem
+uses when the symbol is absent. The views are committed; a test checks they are up to date
+with the two YAML files.
 """
 from __future__ import annotations
 
+import functools
 import re
 import sys
 from pathlib import Path
@@ -23,37 +37,159 @@ from yokeshift.netlist import Cell, Device, load_cell  # noqa: E402
 from yokeshift.paths import pdk_path  # noqa: E402
 
 CELL = "comparator"
-HEADER = "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+HEADER = "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}"
 SUPPLIES = ("vdda", "vssa")
 OUTPUTS = ("out",)
-# drawing groups, left to right; a device not named here lands in a last group, "other"
-GROUPS = {
-    "bias": ("MB1", "MT1"),
-    "stage 1": ("M1", "M2", "MD1", "M3", "M4"),
-    "offset storage and switches": ("C1", "MPN", "MPP", "MRN", "MRP", "MRD"),
-    "stage 2": ("M7", "M8", "M10", "M11"),
-    "stage 3": ("M14", "M15"),
-    "output": ("M16", "M17"),
+CLOCKS = ("rst", "rst_b", "eq", "eq_b")
+TOP, BOTTOM = 0, 580  # y of the vdda and vssa rails
+RAIL_X = (-40, 3640)  # their extent
+
+# device -> (x, y, rotation, mirror). Transistor pins of the kit's symbols at rotation 0, no
+# mirror: gate (-20, 0), bulk (20, 0), top (20, -30) = nfet drain / pfet source, bottom
+# (20, 30); mirror puts the gate on the right. A PMOS of a transmission gate is turned by 180
+# degrees so its drain sits on top, beside its NMOS. Capacitor: c0 (0, -30), c1 (0, 30),
+# turned by 180 degrees here (top plate c0 down to the stored node).
+PLACE = {
+    # bias and stage 1 (the pair's axis is x = 520)
+    "MB1": (100, 480, 0, 1), "MFB": (210, 480, 0, 0), "MF1": (250, 180, 0, 1),
+    "M3": (440, 100, 0, 1), "M4": (600, 100, 0, 0),
+    "M1": (400, 320, 0, 0), "M2": (640, 320, 0, 1),
+    "MT1": (500, 480, 0, 0), "MD1": (660, 480, 0, 0),
+    # offset storage (axis x = 1120): C1 and its switch, mirrored by C2 and its switch
+    "C1": (930, 240, 2, 0), "MS1N": (860, 380, 0, 0), "MS1P": (1000, 380, 2, 0),
+    "C2": (1310, 240, 2, 0), "MS2P": (1240, 380, 2, 1), "MS2N": (1380, 380, 0, 1),
+    # stage 2 (axis x = 2110): M5 on M7, the diode M9, M11 of the cross pair; mirrored
+    "M5": (1560, 100, 0, 0), "M6": (2660, 100, 0, 1),
+    "MEN": (2040, 280, 0, 0), "MEP": (2180, 280, 2, 0),
+    "M7": (1560, 480, 0, 0), "M9": (1740, 480, 0, 0), "M11": (2030, 480, 0, 1),
+    "M12": (2190, 480, 0, 0), "M10": (2480, 480, 0, 1), "M8": (2660, 480, 0, 1),
+    # stage 3 (axis x = 3000)
+    "M13": (2860, 100, 0, 0), "M14": (3140, 100, 0, 1),
+    "M15": (2900, 480, 0, 1), "M16": (3100, 480, 0, 0),
+    # stage 4 and the output inverter
+    "M18": (3340, 100, 0, 0), "M17": (3340, 480, 0, 0),
+    "M20": (3540, 230, 0, 0), "M19": (3540, 350, 0, 0),
 }
-KINDS = ("pfet", "cap", "nfet")  # row order inside a group, top to bottom
-GROUP_DX, DEV_DX, ROW_DY = 520, 240, 170  # grid of the drawing (xschem units)
-NOTE = """Phases of one conversion (comparator_bench.j2):
-precharge (pre=1, pre_b=0): MPN/MPP tie vstore to vmir, the stage-1 mirror node.
-reset (the sample clock; rst=1, rst_b=0): MRN/MRP tie vstore to out2 while both inputs
-  sit at the common mode: M8 becomes a diode and C1 stores the gate voltage that balances
-  stage 2 against out1 (stage 1's output offset and stage 2's own). MRD cancels MRN's injection.
-compare (pre=rst=0): C1 holds vstore; stage 2 compares out1 with vstore,
-  stage 3 amplifies and the inverter M16/M17 drives out.
-ibias is a reference-current input: the bench drives {ibias} into the diode MB1.
+
+# a transmission gate's two devices face each other's bulk: their texts go to the gate side
+TEXT_ON_GATE_SIDE = {"MS1N", "MS1P", "MS2N", "MS2P", "MEN", "MEP"}
+
+# port -> (symbol, x, y, mirror): the port pins, at the end of a wire or alone (clocks)
+PORTS = {
+    "vdda": ("iopin", RAIL_X[0], TOP, 1), "vssa": ("iopin", RAIL_X[0], BOTTOM, 1),
+    "inp": ("ipin", 340, 320, 0), "inn": ("ipin", 700, 320, 1),
+    "ibias": ("ipin", 40, 400, 0),
+    "rst": ("ipin", 60, 680, 0), "rst_b": ("ipin", 60, 720, 0),
+    "eq": ("ipin", 60, 760, 0), "eq_b": ("ipin", 60, 800, 0),
+    "out": ("opin", 3640, 290, 0),
+}
+
+# net -> polylines. A point is "DEV.PIN" (a device pin, or "<port>.p"), or (x, y) where
+# either coordinate may be "DEV.PIN" to take that coordinate of the pin.
+ROUTES = {
+    "ibias": [["ibias.p", (80, 400), "MB1.D"], [(80, 400), (140, 400), (140, 480)],
+              ["MB1.G", (140, 480), (160, 480), "MFB.G"],
+              [(160, 480), (160, 540), (460, 540), (460, 480), "MT1.G"]],
+    "vload": [["MF1.S", (230, 250), "MFB.D"], [(230, 250), (520, 250), (520, 100)],
+              ["M3.G", (520, 100), "M4.G"]],
+    "vmir": [["M3.D", ("M3.D", 180), "M1.D"], ["MF1.G", ("M3.D", 180)]],
+    "out1": [["M4.D", ("M4.D", 210), "M2.D"], [("M4.D", 210), "C1.c1"]],
+    "inp": [["inp.p", "M1.G"]],
+    "inn": [["M2.G", "inn.p"]],
+    "tail1": [["M1.S", ("M1.S", 390), ("MT1.D", 390), ("M2.S", 390), "M2.S"],
+              [("MT1.D", 390), "MT1.D"]],
+    "vssa": [[(RAIL_X[0], BOTTOM), (RAIL_X[1], BOTTOM)],
+             ["MD1.G", ("MD1.G", 540), ("MD1.S", 540)],
+             ["MD1.D", ("MD1.D", 430), (740, 430), (740, BOTTOM)]],
+    "vdda": [[(RAIL_X[0], TOP), (RAIL_X[1], TOP)]],
+    # offset storage: each switch's two devices side by side, drains joined on top
+    "store_a": [["MS1N.D", ("MS1N.D", 320), ("C1.c0", 320), ("MS1P.D", 320), "MS1P.D"],
+                ["C1.c0", ("C1.c0", 320)]],
+    "out2a": [["MS1N.S", ("MS1N.S", 440), ("MS1P.S", 440), "MS1P.S"],
+              # stage 2, left half: M5 on M7, the diode M9 and M11 of the cross pair
+              ["M5.D", ("M5.D", 220), ("M5.D", 410), "M7.D"],
+              [("M5.D", 410), (1700, 410), ("M9.D", 410), ("M11.D", 410), "M11.D"],
+              ["M9.D", ("M9.D", 410)], ["M9.G", (1700, 480), (1700, 410)],
+              [("M5.D", 220), ("MEN.D", 220), ("MEP.D", 220), "MEP.D"], ["MEN.D", ("MEN.D", 220)],
+              ["M12.G", ("M11.D", 410)]],
+    "store_b": [["MS2N.D", ("MS2N.D", 320), ("C2.c0", 320), ("MS2P.D", 320), "MS2P.D"],
+                ["C2.c0", ("C2.c0", 320)]],
+    "out2b": [["MS2N.S", ("MS2N.S", 440), ("MS2P.S", 440), "MS2P.S"],
+              ["M6.D", ("M6.D", 340), ("M6.D", 410), "M8.D"],
+              [("M6.D", 410), (2520, 410), ("M10.D", 410), ("M12.D", 410), "M12.D"],
+              ["M10.D", ("M10.D", 410)], ["M10.G", (2520, 480), (2520, 410)],
+              ["MEN.S", ("MEN.S", 340), ("MEP.S", 340), ("M6.D", 340)], ["MEP.S", ("MEP.S", 340)],
+              ["M11.G", ("M12.D", 410)]],
+    # stage 3: M15 a diode, its gate line shared with M16
+    "n3": [["M13.D", ("M13.D", 410), "M15.D"], [("M13.D", 410), (3000, 410), (3000, 480)],
+           ["M15.G", (3000, 480), "M16.G"]],
+    "out3": [["M14.D", ("M14.D", 300), "M16.D"], [("M14.D", 300), (3280, 300), (3280, 480), "M17.G"]],
+    "out4": [["M18.D", ("M18.D", 290), "M17.D"], [("M18.D", 290), (3480, 290)],
+             ["M20.G", (3480, "M20.G"), (3480, 290), (3480, "M19.G"), "M19.G"]],
+    "out": [["M20.D", ("M20.D", 290), "M19.D"], [("M20.D", 290), "out.p"]],
+}
+
+# labels: (point, net, kind) with kind "l"/"r" (lab_pin, text left/right of the point) or
+# "w" (lab_wire, on a wire: the name of a local net). Bulks get theirs from bulk_labels().
+LABELS = [
+    ("M7.G", "ibias", "l"), ("M8.G", "ibias", "r"),
+    ("MS1N.G", "rst", "l"), ("MS1P.G", "rst_b", "r"), ("MS2P.G", "rst_b", "l"), ("MS2N.G", "rst", "r"),
+    ("MEN.G", "eq", "l"), ("MEP.G", "eq_b", "r"),
+    ("C2.c1", "vssa", "r"),
+    ((975, 320), "store_a", "w"), ((975, 440), "out2a", "w"),
+    ((1345, 320), "store_b", "w"), ((1345, 440), "out2b", "w"),
+    ("M5.G", "store_a", "l"), ("M6.G", "store_b", "r"),
+    ((1760, 220), "out2a", "w"), ((2600, 340), "out2b", "w"),
+    ("M13.G", "out2b", "l"), ("M14.G", "out2a", "r"), ("M18.G", "out2b", "l"),
+    ((400, 180), "vmir", "w"), ((360, 250), "vload", "w"), ((600, 390), "tail1", "w"),
+    ((800, 210), "out1", "w"), ((2990, 410), "n3", "w"), ((3260, 300), "out3", "w"),
+    ((3460, 290), "out4", "w"),
+]
+
+# the stages left to right (a title over each); the test checks their order and that each
+# pair named in PAIRS is mirrored about one vertical axis of its stage
+STAGES = {
+    "bias and stage 1": ("MB1", "MFB", "MF1", "M3", "M4", "M1", "M2", "MT1", "MD1"),
+    "offset storage": ("C1", "MS1N", "MS1P", "C2", "MS2P", "MS2N"),
+    "stage 2": ("M5", "M6", "MEN", "MEP", "M7", "M9", "M11", "M12", "M10", "M8"),
+    "stage 3": ("M13", "M14", "M15", "M16"),
+    "stage 4": ("M18", "M17"),
+    "output": ("M20", "M19"),
+}
+PAIRS = {
+    "bias and stage 1": (("M1", "M2"), ("M3", "M4")),
+    "offset storage": (("C1", "C2"), ("MS1N", "MS2N"), ("MS1P", "MS2P")),
+    "stage 2": (("M5", "M6"), ("M7", "M8"), ("M9", "M10"), ("M11", "M12")),
+    "stage 3": (("M13", "M14"), ("M15", "M16")),
+}
+NOTE = """Phases of one conversion (comparator_bench.j2 plays the clocks; T = one clock):
+reset (rst=1, rst_b=0 over clocks 0 and 1, both inputs at the common mode): MS1N/MS1P tie M5's
+  gate to its drain and MS2N/MS2P tie M6's, each PMOS a diode on its own load. C1 stores out1's
+  level (stage 1's output offset included) against store_a; store_a - store_b cancels stage 2's.
+equalize (eq=1, eq_b=0 over the second half of every clock from the hold clock on): MEN/MEP
+  short out2a to out2b while the DAC switches and settles.
+compare (the first half of the next clock): a change of out1 moves store_a through C1 against
+  store_b; stage 2 amplifies it (the diodes M9/M10 hold its common mode, the cross pair
+  M11/M12 cancels their differential conductance); stages 3 and 4 and the inverter M19/M20
+  drive out.
+ibias is a reference-current input: the bench drives {ibias} into the diode MB1. MF1 (an nvt
+follower biased by MFB) shifts vmir down to vload, the gate of the mirror M3/M4.
 Generated by comparator/comparator_schematic.py from comparator_topology.yaml and
 comparator_params.yaml: do not edit, re-run the script."""
+
+Point = tuple[float, float]
+
+
+class DrawingError(ValueError):
+    """The drawing does not give the device table's circuit."""
 
 
 def fmt(x: float) -> str:
     return f"{x:g}"
 
 
-def kit_pins(model: str) -> dict[str, tuple[float, float]]:
+@functools.lru_cache(maxsize=None)
+def kit_pins(model: str) -> dict[str, Point]:
     """Pin name -> centre of the pin box in the kit's symbol sky130_fd_pr/<model>.sym."""
     text = pdk_path("libs.tech", "xschem", "sky130_fd_pr", f"{model}.sym").read_text()
     pins = {}
@@ -63,90 +199,234 @@ def kit_pins(model: str) -> dict[str, tuple[float, float]]:
     return pins
 
 
+def turn(px: float, py: float, rot: int, flip: int) -> Point:
+    """xschem's transform of a symbol point: mirror x first, then rotate by rot * 90 degrees."""
+    x = -px if flip else px
+    return [(x, py), (-py, x), (-x, -py), (py, -x)][rot]
+
+
 def port_kind(port: str) -> str:
     if port in SUPPLIES:
         return "iopin"
     return "opin" if port in OUTPUTS else "ipin"
 
 
-def instance(d: Device, x: int, y: int) -> list[str]:
-    """The device at (x, y) and one lab_pin per terminal (label text away from the body)."""
-    if d.is_cap:
-        attrs = f"name={d.name} model={d.model} W={fmt(d.w)} L={fmt(d.l)} MF={d.m} spiceprefix=X"
-        pin_names = ("c0", "c1")
-    else:
-        # the kit symbol's own texts would sit under the bulk label: hide them, write our own
-        attrs = (f"name={d.name} model={d.model} W={fmt(d.w)} L={fmt(d.l)} nf=1 mult={d.m} "
-                 f"spiceprefix=X hide_texts=true")
-        pin_names = ("D", "G", "S", "B")
-    lines = [f"C {{sky130_fd_pr/{d.model}.sym}} {x} {y} 0 0 {{{attrs}}}"]
-    if not d.is_cap:
-        lines.append(f"T {{{d.name} {d.model}\n{d.m} x {fmt(d.w)} / {fmt(d.l)}}} {x - 20} {y - 70} "
-                     f"0 1 0.22 0.22 {{}}")
-    pins = kit_pins(d.model)
-    for pin, net in zip(pin_names, d.nets):
-        px, py = pins[pin]
-        flip = 1 if px > 0 else 0  # right-hand pins get their text on the right
-        lines.append(f"C {{lab_pin.sym}} {fmt(x + px)} {fmt(y + py)} 0 {flip} "
-                     f"{{name=l_{d.name}_{pin} sig_type=std_logic lab={net}}}")
-    return lines
+def pin_names(d: Device) -> tuple[str, ...]:
+    return ("c0", "c1") if d.is_cap else ("D", "G", "S", "B")
 
 
-def placement(c: Cell) -> list[tuple[str, list[list[Device]]]]:
-    """Groups in drawing order; in each, rows of two: PMOS, then capacitors, then NMOS."""
-    here = {d.name for d in c.devices}
-    named = {n for names in GROUPS.values() for n in names}
-    groups = [(g, [c.device(n) for n in names if n in here]) for g, names in GROUPS.items()]
-    groups.append(("other", [d for d in c.devices if d.name not in named]))
+def pin_points_of(d: Device) -> dict[str, Point]:
+    """Pin -> absolute position of one placed device."""
+    x, y, rot, flip = PLACE[d.name]
+    kp = kit_pins(d.model)
+    return {pin: (x + turn(*kp[pin], rot, flip)[0], y + turn(*kp[pin], rot, flip)[1])
+            for pin in pin_names(d)}
+
+
+def pin_points(c: Cell) -> dict[str, Point]:
+    """'DEV.PIN' -> absolute position, for every device pin and every port pin ('<port>.p')."""
+    missing = sorted({d.name for d in c.devices} - set(PLACE))
+    if missing:
+        raise DrawingError(f"no place in PLACE for {missing}")
+    pts = {}
     for d in c.devices:
-        if not d.model.startswith(KINDS):
-            raise ValueError(f"{d.name}: no drawing rule for model {d.model}")
+        pts.update({f"{d.name}.{pin}": p for pin, p in pin_points_of(d).items()})
+    missing = sorted(set(c.ports) - set(PORTS))
+    if missing:
+        raise DrawingError(f"no place in PORTS for ports {missing}")
+    for port in c.ports:
+        _, x, y, _ = PORTS[port]
+        pts[f"{port}.p"] = (x, y)
+    return pts
+
+
+def resolve(p, pts: dict[str, Point]) -> Point:
+    def coord(v, i):
+        return pts[v][i] if isinstance(v, str) else float(v)
+    if isinstance(p, str):
+        return pts[p]
+    return coord(p[0], 0), coord(p[1], 1)
+
+
+def wires(c: Cell) -> list[tuple[Point, Point, str]]:
+    """Every drawn wire segment (start, end, net), rail drops included."""
+    pts = pin_points(c)
     out = []
-    for title, devs in groups:
-        rows = []
-        for kind in KINDS:
-            same = [d for d in devs if d.model.startswith(kind)]
-            rows += [same[i:i + 2] for i in range(0, len(same), 2)]
-        if rows:
-            out.append((title, rows))
+    for net, lines in ROUTES.items():
+        for line in lines:
+            ps = [resolve(p, pts) for p in line]
+            out += [(a, b, net) for a, b in zip(ps, ps[1:]) if a != b]
+    # each source (or MF1's drain) on a rail: a straight drop to that rail, away from the body
+    for d in c.devices:
+        if d.is_cap:
+            continue
+        x0, y0 = PLACE[d.name][:2]
+        for pin, net in zip(pin_names(d), d.nets):
+            px, py = pts[f"{d.name}.{pin}"]
+            if pin in "DS" and (net, py < y0) in (("vdda", True), ("vssa", False)):
+                out.append(((px, py), (px, TOP if net == "vdda" else BOTTOM), net))
     return out
 
 
+def bulk_labels(c: Cell) -> list[tuple[Point, str, str]]:
+    """A lab_pin on every bulk, its text on the side away from the gate."""
+    pts = pin_points(c)
+    out = []
+    for d in c.devices:
+        if not d.is_cap:
+            bx, _ = pts[f"{d.name}.B"]
+            out.append((pts[f"{d.name}.B"], d.nets[3], "r" if bx > pts[f"{d.name}.G"][0] else "l"))
+    return out
+
+
+def labels(c: Cell) -> list[tuple[Point, str, str]]:
+    pts = pin_points(c)
+    return [(resolve(p, pts), net, kind) for p, net, kind in LABELS] + bulk_labels(c)
+
+
+def _on(p: Point, a: Point, b: Point) -> bool:
+    """p on the segment a-b, ends included (xschem joins a pin or a wire end there)."""
+    (x, y), (x1, y1), (x2, y2) = p, a, b
+    if abs((x2 - x1) * (y - y1) - (y2 - y1) * (x - x1)) > 1e-6:
+        return False
+    return min(x1, x2) - 1e-6 <= x <= max(x1, x2) + 1e-6 and min(y1, y2) - 1e-6 <= y <= max(y1, y2) + 1e-6
+
+
+def connected(c: Cell) -> dict[str, str]:
+    """'DEV.PIN' -> net name, found from the drawing alone (pins, wires, labels, port pins)
+    with xschem's rules; DrawingError on a short (two names on one net) or an unnamed net."""
+    pts = pin_points(c)
+    ws = wires(c)
+    points = [(k, p) for k, p in pts.items()]
+    names = [(p, net) for p, net, _ in labels(c)] + [(pts[f"{q}.p"], q) for q in c.ports]
+    parent = list(range(len(ws) + len(points) + len(names)))
+
+    def find(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+
+    def join(i, j):
+        parent[find(i)] = find(j)
+
+    for i, (a, b, _) in enumerate(ws):
+        for j, (a2, b2, _) in enumerate(ws):
+            if i != j and (_on(a2, a, b) or _on(b2, a, b)):
+                join(i, j)
+    nodes = [p for _, p in points] + [p for p, _ in names]  # things with one connection point
+    for k, p in enumerate(nodes):
+        n = len(ws) + k
+        for i, (a, b, _) in enumerate(ws):
+            if _on(p, a, b):
+                join(n, i)
+        for k2 in range(k):
+            if nodes[k2] == p:
+                join(n, len(ws) + k2)
+    net_of_root: dict[int, set[str]] = {}
+    for k, (_, net) in enumerate(names):
+        net_of_root.setdefault(find(len(ws) + len(points) + k), set()).add(net)
+    for root, nets in net_of_root.items():
+        if len(nets) > 1:
+            raise DrawingError(f"nets shorted in the drawing: {sorted(nets)}")
+    out = {}
+    for k, (key, _) in enumerate(points):
+        nets = net_of_root.get(find(len(ws) + k))
+        if not nets:
+            raise DrawingError(f"{key}: its net has no name (no label or port on it)")
+        out[key] = next(iter(nets))
+    for i, (a, b, net) in enumerate(ws):  # a wire's lab= must say the net it joins
+        got = net_of_root.get(find(i), {"(none)"})
+        if net not in got:
+            raise DrawingError(f"wire {a}-{b} drawn for {net} joins {sorted(got)}")
+    return out
+
+
+def check_drawing(c: Cell) -> None:
+    """The drawing's nets must be the device table's, pin by pin."""
+    got = connected(c)
+    wrong = [f"{d.name}.{pin}: drawn {got[f'{d.name}.{pin}']}, table {net}"
+             for d in c.devices for pin, net in zip(pin_names(d), d.nets)
+             if got[f"{d.name}.{pin}"] != net]
+    if wrong:
+        raise DrawingError("the drawing differs from the device table: " + "; ".join(wrong))
+
+
+def device_text(d: Device) -> list[str]:
+    """Name, model and size beside the device, on the side away from the gate."""
+    x, y, rot, flip = PLACE[d.name]
+    if d.is_cap:
+        # combined models: 2 fF/um2 x (W+0.15)(L+0.15) (toolchain facts)
+        cap = 2e-15 * (d.w + 0.15) * (d.l + 0.15) * d.m
+        size = ("" if d.m == 1 else f"{d.m} x ") + f"{fmt(d.w)} x {fmt(d.l)} um, {cap * 1e15:.0f} fF"
+        return [f"T {{{d.name} {d.model}\n{size}}} {x + 12} {y - 22} 0 0 0.2 0.2 {{}}"]
+    pts = pin_points_of(d)
+    right = (pts["B"][0] > pts["G"][0]) != (d.name in TEXT_ON_GATE_SIDE)
+    tx = x + 30 if right else x - 30
+    return [f"T {{{d.name} {d.model}\n{d.m} x {fmt(d.w)} / {fmt(d.l)}}} {tx} {y - 44} "
+            f"0 {0 if right else 1} 0.2 0.2 {{}}"]
+
+
+def instance(d: Device) -> list[str]:
+    x, y, rot, flip = PLACE[d.name]
+    if d.is_cap:
+        attrs = (f"name={d.name} model={d.model} W={fmt(d.w)} L={fmt(d.l)} MF={d.m} "
+                 f"spiceprefix=X hide_texts=true")
+    else:
+        # the kit symbol's own texts would sit under the labels: hide them, write our own
+        attrs = (f"name={d.name} model={d.model} W={fmt(d.w)} L={fmt(d.l)} nf=1 mult={d.m} "
+                 f"spiceprefix=X hide_texts=true")
+    return [f"C {{sky130_fd_pr/{d.model}.sym}} {x} {y} {rot} {flip} {{{attrs}}}"] + device_text(d)
+
+
+def label_line(p: Point, net: str, kind: str, i: int) -> str:
+    x, y = p
+    if kind == "w":
+        return f"C {{lab_wire.sym}} {fmt(x)} {fmt(y)} 0 0 {{name=w{i} sig_type=std_logic lab={net}}}"
+    return (f"C {{lab_pin.sym}} {fmt(x)} {fmt(y)} 0 {1 if kind == 'r' else 0} "
+            f"{{name=l{i} sig_type=std_logic lab={net}}}")
+
+
 def schematic_text(c: Cell) -> str:
-    lines = [HEADER.rstrip("\n")]
+    check_drawing(c)
+    lines = [HEADER]
     ibias = c.params.get("ibias_a")
     note = NOTE.format(ibias=f"{ibias * 1e9:g} nA (ibias_a)" if ibias else "the reference current")
-    lines.append(f"T {{{note}}} -520 -420 0 0 0.3 0.3 {{}}")
-    lines.append("T {ports (in .subckt order)} -520 -60 0 0 0.35 0.35 {}")
+    lines.append(f"T {{{note}}} 200 650 0 0 0.3 0.3 {{}}")
+    lines.append("T {clocks (to the switch gates, by name)} 0 630 0 0 0.25 0.25 {}")
+    for title, names in STAGES.items():
+        x = min(PLACE[n][0] for n in names) - 60
+        lines.append(f"T {{{title}}} {x} -80 0 0 0.45 0.45 {{}}")
+    for a, b, net in wires(c):
+        lines.append(f"N {fmt(a[0])} {fmt(a[1])} {fmt(b[0])} {fmt(b[1])} {{lab={net}}}")
     for i, port in enumerate(c.ports):
-        kind = port_kind(port)
-        x = -300 if kind == "opin" else -360
-        lines.append(f"C {{{kind}.sym}} {x} {i * 40} 0 0 {{name=p{i + 1} lab={port} sim_pinnumber={i + 1}}}")
-    for gi, (title, rows) in enumerate(placement(c)):
-        x0 = gi * GROUP_DX
-        lines.append(f"T {{{title}}} {x0 - 40} -100 0 0 0.45 0.45 {{}}")
-        for ri, row in enumerate(rows):
-            for di, d in enumerate(row):
-                lines += instance(d, x0 + di * DEV_DX, ri * ROW_DY)
+        sym, x, y, flip = PORTS[port]
+        lines.append(f"C {{{sym}.sym}} {x} {y} 0 {flip} {{name=p{i + 1} lab={port} sim_pinnumber={i + 1}}}")
+    for d in c.devices:
+        lines += instance(d)
+    for i, (p, net, kind) in enumerate(labels(c)):
+        lines.append(label_line(p, net, kind, i + 1))
     return "\n".join(lines) + "\n"
 
 
 def symbol_text(c: Cell) -> str:
-    """The cell's symbol: pins in port order; inputs left, outputs right, supplies top/bottom."""
-    left = [p for p in c.ports if port_kind(p) == "ipin"]
-    right = [p for p in c.ports if port_kind(p) == "opin"]
-    half = 20 * max(len(left), len(right), 2) // 2 + 20
-    w = 100
+    """The cell's symbol, pins in port order: on the left the inputs, ibias and the clocks
+    (gaps between), out right, vdda top, vssa bottom."""
+    ins = [p for p in c.ports if port_kind(p) == "ipin"]
+    signals = [p for p in ins if p in ("inp", "inn")]
+    clocks = [p for p in ins if p in CLOCKS]
+    rest = [p for p in ins if p not in signals + clocks]
+    left = signals + [None] + rest + [None] + clocks  # None: a gap between groups
+    w, half = 100, 20 * (len(left) + 1) // 2 + 10
     pos = {}
     for i, p in enumerate(left):
-        pos[p] = (-w - 20, -half + 20 + 20 * i, "in")
-    for i, p in enumerate(right):
-        pos[p] = (w + 20, -half + 20 + 20 * i, "out")
-    top = [p for p in c.ports if port_kind(p) == "iopin" and p.startswith("vdd")]
-    bottom = [p for p in c.ports if port_kind(p) == "iopin" and p not in top]
-    for side, y in ((top, -half - 20), (bottom, half + 20)):
-        for i, p in enumerate(side):
-            pos[p] = (40 * i, y, "inout")
+        if p:
+            pos[p] = (-w - 20, -half + 20 + 20 * i, "in")
+    for p in c.ports:
+        if port_kind(p) == "opin":
+            pos[p] = (w + 20, 0, "out")
+        elif port_kind(p) == "iopin":
+            pos[p] = (0, -half - 20 if p.startswith("vdd") else half + 20, "inout")
     head = ("v {xschem version=3.4.7 file_version=1.2}\nG {}\n"
             'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}')
     body = [f"L 4 {-w} {-half} {w} {-half} {{}}", f"L 4 {w} {-half} {w} {half} {{}}",

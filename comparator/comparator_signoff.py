@@ -38,6 +38,8 @@ DESIGN_FILES = ("comparator_topology.yaml", "comparator_params.yaml", "comparato
                 "comparator_layout.py", "comparator_devices.tcl")
 # samples of the second offset method in CI (a short fixed-seed Monte Carlo: the first of the seeds)
 CI_SECOND_METHOD_SAMPLES = 10
+# conditions measured at once (each bench runs its decks on all cores: yokeshift.ngspice.jobs)
+CONDITIONS_AT_ONCE = 3
 # resolution each figure is written to (below each bench's own resolution)
 ROUND_MV = 4        # offsets: 0.1 uV (the search step is 3.9 uV)
 ROUND_S = 9         # decision times: 1 ns (the .tran step is 50 ns, crossings interpolated)
@@ -90,6 +92,21 @@ def second_method_plan(mode: str, view: str) -> tuple[list[Condition], int | Non
     return ([spec.typical()], CI_SECOND_METHOD_SAMPLES) if view == "schematic" else ([], None)
 
 
+def extras_plan(mode: str, view: str) -> list[Condition]:
+    """Where the kickback bench runs: the ci_conditions (typical among them) on both views."""
+    if mode not in MODES or view not in VIEWS:
+        raise ValueError(f"unknown mode/view {mode!r}/{view!r}")
+    return spec.ci_conditions() if mode == "signoff" else [spec.typical()]
+
+
+def noise_plan(mode: str, view: str) -> int | None:
+    """Samples of the noise bench at tt 27 C: all 40 on both views in sign-off; CI a short
+    fixed-seed run on the schematic (0: not run on that view in that mode)."""
+    if mode == "signoff":
+        return None
+    return CI_SECOND_METHOD_SAMPLES if view == "schematic" else 0
+
+
 def schematic_netlist(workdir: Path) -> Path:
     """The schematic's netlist for the benches (xschem, with mult for mismatch scaling)."""
     from yokeshift import xschem
@@ -109,23 +126,38 @@ def progress(text: str) -> None:
 
 
 def measure_view(dut: Path, view: str, conds: list[Condition], workdir: Path, second_at: list[Condition],
-                 second_samples: int | None = None) -> dict:
-    """Offset (both methods where asked), decision time and current at each condition."""
-    out: dict = {}
-    for i, c in enumerate(conds, 1):
+                 second_samples: int | None = None, extras_at: list[Condition] | None = None) -> dict:
+    """Offset after both previous-decision signs (both methods where asked), decision time and
+    current at each condition; kickback (and, at typical on the schematic, noise) where asked.
+
+    The conditions run in a small pool of their own (each bench fills the cores with its decks),
+    so that the cores do not wait on one condition's slowest deck."""
+    extras_at = extras_at or []
+
+    def one(i_c):
+        i, c = i_c
         w = workdir / c.name
-        progress(f"{view} {c.name} ({i} of {len(conds)}): offset search, 40 samples")
-        first = benches.offset_mc(dut, c, w)
-        entry = {"offset_mv": first.offsets_mv, "at_bound": first.at_bound}
+        progress(f"{view} {c.name} ({i} of {len(conds)}): offset search after +-2 LSB, 40 samples each")
+        first = benches.offset_both_signs(dut, c, w)
+        entry = {"offset_mv": first.worst_mv, "offset_plus_mv": first.plus.offsets_mv,
+                 "offset_minus_mv": first.minus.offsets_mv, "at_bound": first.failed, "first": first}
+        progress(f"{view} {c.name}: offset search done ({len(first.worst_mv)} samples)")
         if c in second_at:
-            progress(f"{view} {c.name}: second offset method (level sweep)"
+            progress(f"{view} {c.name}: second offset method (level sweep), both signs"
                      f"{'' if second_samples is None else f', {second_samples} samples'}")
-            entry["second"] = benches.offset_sweep(dut, c, w, second_samples)
+            entry["second"] = benches.offset_both_signs(dut, c, w, second_samples, method="sweep")
         progress(f"{view} {c.name}: decision time and supply current")
         entry["decision_time_s"] = benches.decision_time(dut, c, w)
         entry["current"] = benches.supply_current(dut, c, w)
-        out[c.name] = entry
-    return out
+        if c in extras_at:
+            progress(f"{view} {c.name}: kickback onto the DAC's top plate")
+            entry["kickback"] = benches.kickback(dut, c, w)
+        progress(f"{view} {c.name}: done")
+        return c.name, entry
+
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=CONDITIONS_AT_ONCE) as ex:
+        return dict(ex.map(one, enumerate(conds, 1)))
 
 
 def layout_gates(workdir: Path) -> dict:
@@ -172,29 +204,34 @@ def decision_verdicts(meas: dict[str, dict]) -> dict[str, checks.Verdict]:
 
 
 def second_method_check(meas: dict[str, dict], rid: str) -> dict:
-    """Per sample, the first method against the second wherever both ran (tolerance from the
-    two search resolutions, comparator_checks); a flagged or missing sample disagrees."""
+    """Per sample and per previous-decision sign, the first method against the second wherever
+    both ran (tolerance from the two search resolutions, comparator_checks); a flagged or
+    missing sample disagrees."""
     bad, places, n = [], 0, 0
     tol = None
     for view, per in meas.items():
         for c, e in per.items():
             if "second" not in e:
                 continue
-            s = e["second"]
-            first = e["offset_mv"][:len(s.offsets_mv)]
-            # a sample either method could not measure never agrees
-            failed = set(s.flagged) | {i for i in e["at_bound"] if i < len(first)}
-            a = comparator_checks.agreement(first, s.offsets_mv, s.resolution_mv, failed=failed)
-            tol = a.tolerance_mv
-            places += 1
-            n += len(first)
-            if not a.passed:
-                bad.append(f"{view} {c}: {len(a.disagreeing)} of {len(first)} samples differ by more than "
-                           f"{a.tolerance_mv:.4f} mV (worst {a.worst_mv:.4f} mV at sample {a.worst_index})")
+            for sign in ("plus", "minus"):
+                s = getattr(e["second"], sign)
+                f = getattr(e["first"], sign)
+                k = len(s.offsets_mv)
+                first = f.offsets_mv[:k]
+                # a sample either method could not measure never agrees
+                failed = set(s.flagged) | {i for i in f.at_bound if i < k}
+                a = comparator_checks.agreement(first, s.offsets_mv, s.resolution_mv, failed=sorted(failed))
+                tol = a.tolerance_mv
+                places += 1
+                n += k
+                if not a.passed:
+                    bad.append(f"{view} {c} after {s.prev_lsb:+g} LSB: {len(a.disagreeing)} of {k} samples differ "
+                               f"by more than {a.tolerance_mv:.4f} mV (worst {a.worst_mv:.4f} mV at sample "
+                               f"{a.worst_index})")
     if not places:
         return {"passed": False, "run": rid, "detail": "the second method ran nowhere"}
     detail = "; ".join(bad) if bad else (f"agree sample by sample within {tol:.4f} mV at {places} "
-                                         f"view-condition(s), {n} samples")
+                                         f"view-condition-sign(s), {n} samples")
     return {"passed": not bad, "run": rid, "detail": detail}
 
 
@@ -235,9 +272,20 @@ def figures_doc(mode: str, meas: dict[str, dict], gates: dict, rid: str) -> dict
             f["power_w"] = _r(vdda * cur["idd_a"], ROUND_A)
             if e["at_bound"]:
                 f["at_bound"] = list(e["at_bound"])
+            f["offset_after_plus_2lsb_mv"] = [_r(x, ROUND_MV) for x in e["offset_plus_mv"]]
+            f["offset_after_minus_2lsb_mv"] = [_r(x, ROUND_MV) for x in e["offset_minus_mv"]]
             if "second" in e:
-                f["offset_second_mv"] = [_r(x, ROUND_MV) for x in e["second"].offsets_mv]
-                f["offset_second_flagged"] = list(e["second"].flagged)
+                for sign, key in (("plus", "offset_second_after_plus_2lsb_mv"), ("minus", "offset_second_after_minus_2lsb_mv")):
+                    sr = getattr(e["second"], sign)
+                    f[key] = [_r(x, ROUND_MV) for x in sr.offsets_mv]
+                    if sr.flagged:
+                        f[key.replace("_mv", "_flagged")] = list(sr.flagged)
+            dt = e["decision_time_s"]
+            f["decision_time_why"] = {edge: dt.get(f"{edge}_why") for edge in ("rise", "fall")}
+            if "kickback" in e:
+                k = e["kickback"]
+                f["kickback"] = {"c_top_f": _r(k["c_top_f"], 18), "peak_lsb": _r(k["peak_lsb"], 4),
+                                 "residual_lsb": _r(k["residual_lsb"], 4)}
     figs["mode"], figs["run"] = mode, rid
     figs["bit_time_s"] = _r(spec.bit_cycle_s(), 15)
     figs["decision_budget_s"] = _r(decision_budget_s(), 15)
@@ -277,9 +325,16 @@ def run(mode: str) -> dict:
         progress(f"layout gate {g}: {'pass' if v['passed'] else 'FAIL'}")
     pex = Path(gates["extraction"]["netlist"])
     meas = {}
+    noise = {}
     for view, dut in (("schematic", sch), ("extracted", pex)):
         second_at, second_n = second_method_plan(mode, view)
-        meas[view] = measure_view(dut, view, conditions(mode, view), root / view[:3], second_at, second_n)
+        meas[view] = measure_view(dut, view, conditions(mode, view), root / view[:3], second_at, second_n,
+                                  extras_at=extras_plan(mode, view))
+        samples = noise_plan(mode, view)
+        if samples != 0:
+            progress(f"{view} tt_27C: noise played from a fixed-seed file in the offset bench"
+                     f"{'' if samples is None else f', {samples} samples'}")
+            noise[view] = benches.noise_offset_spread(dut, root / view[:3] / "noise", samples)
     verdicts = offset_verdicts(meas)
     dec = decision_verdicts(meas)
     # section signoff: "figures met again on the extracted netlist": the offset row and the
@@ -291,6 +346,14 @@ def run(mode: str) -> dict:
     gates["extraction"]["passed"] = bool(gates["extraction"]["passed"] and all(again.values()))
     doc = figures_doc(mode, meas, gates, rid)
     doc["figures"]["layout"] = layout_figures(gates)
+    doc["figures"]["noise"] = {view: {"run": f"{rid} {view} {n.condition} noise", "condition": n.condition,
+                                      "samples": len(n.diff_mv), "prev_lsb": n.prev_lsb,
+                                      "input_noise_rms_mv": _r(n.input_noise_rms_v * 1e3, ROUND_MV),
+                                      "spread_rms_mv": _r(n.rms_mv, ROUND_MV),
+                                      "spread_largest_mv": _r(n.largest_mv, ROUND_MV),
+                                      "noisy_worst_abs_mv": _r(max(abs(x) for x in n.noisy_mv), ROUND_MV),
+                                      "failed": list(n.failed)}
+                               for view, n in noise.items()}
     text = yaml.safe_dump(doc, sort_keys=False, width=120, default_flow_style=None)
     (root / "comparator_figures.yaml").write_text(text)
     (root / "comparator_report.md").write_text(report(doc, meas, verdicts, dec))
@@ -317,23 +380,34 @@ def report(doc: dict, meas: dict[str, dict], verdicts: dict[str, checks.Verdict]
          "an LSB of overdrive within half a bit cycle, rising and falling: "
          f"{figs['decision_budget_s'] * 1e6:.3f} us of the {figs['bit_time_s'] * 1e6:.3f} us cycle).", "",
          "## Corrected offset", "",
-         "First method: bisection on inp at the 8th bit cycle (12 steps over +-8 mV), 40 fixed-seed samples. "
-         "Second method (its own bench): a level sweep with interpolation at the same instant, on the same "
-         "samples where it ran.", "",
-         "| view | condition | max abs (mV) | mean (mV) | std (mV) | 2nd method: samples, max diff (mV) | verdict |",
-         "|---|---|---|---|---|---|---|"]
+         f"First method: bisection on inp for the LSB decision ({benches.SEARCH_ITERATIONS} steps over "
+         f"+-{benches.SEARCH_BOUND_V * 1e3:g} mV), 40 fixed-seed samples, each searched after a previous decision "
+         "on +2 LSB and on -2 LSB; the row is judged on the worse of the two per sample. Second method (its own "
+         "bench): a level sweep with interpolation at the same instant, on the same samples and signs where it ran, "
+         "compared sign by sign.", "",
+         "| view | condition | max abs, worse sign (mV) | after +2 LSB: max abs (mV) | after -2 LSB: max abs (mV) | "
+         "mean (mV) | std (mV) | 2nd method: samples, max diff (mV) | verdict |",
+         "|---|---|---|---|---|---|---|---|---|"]
     for view, per in meas.items():
         for c, e in per.items():
-            a = np.array(e["offset_mv"])
+            a = np.array(e["offset_mv"], dtype=float)
             ok = bool(np.all(np.abs(a) < lim))
             if "second" in e:
-                s = np.array(e["second"].offsets_mv, dtype=float)
-                d = np.abs(a[:len(s)] - s)
-                sec = f"{len(s)}, {np.max(d):.4f}" if np.all(np.isfinite(d)) else f"{len(s)}, flagged {e['second'].flagged}"
+                diffs, flagged = [], []
+                for sign in ("plus", "minus"):
+                    sr = getattr(e["second"], sign)
+                    s2 = np.array(sr.offsets_mv, dtype=float)
+                    f1 = np.array(getattr(e["first"], sign).offsets_mv[:len(s2)], dtype=float)
+                    diffs.append(np.abs(f1 - s2))
+                    flagged += sr.flagged
+                d = np.concatenate(diffs)
+                sec = (f"{len(diffs[0])} x 2, {np.max(d):.4f}" if np.all(np.isfinite(d))
+                       else f"{len(diffs[0])} x 2, flagged {sorted(set(flagged))}")
             else:
                 sec = "-"
-            L.append(f"| {view} | {c} | {np.max(np.abs(a)):.3f} | {a.mean():.3f} | {a.std():.3f} | {sec} | "
-                     f"{'pass' if ok else 'FAIL'} |")
+            p_, m_ = np.array(e["offset_plus_mv"], dtype=float), np.array(e["offset_minus_mv"], dtype=float)
+            L.append(f"| {view} | {c} | {np.max(np.abs(a)):.3f} | {np.max(np.abs(p_)):.3f} | {np.max(np.abs(m_)):.3f} | "
+                     f"{np.nanmean(a):.3f} | {np.nanstd(a):.3f} | {sec} | {'pass' if ok else 'FAIL'} |")
     L += ["", "Row verdict per view: " + ", ".join(
               f"{v}: {'met' if r.passed else 'not met'} ({r.where('mV')})" for v, r in verdicts.items()), "",
           f"- Second method, judged per sample: {'pass' if cross['offset_second_method']['passed'] else 'FAIL'}: "
@@ -341,7 +415,11 @@ def report(doc: dict, meas: dict[str, dict], verdicts: dict[str, checks.Verdict]
           f"- Search bound, judged per sample: {'pass' if cross['offset_search_bound']['passed'] else 'FAIL'}: "
           f"{cross['offset_search_bound']['detail']}.", "",
           "## Decision time (half-LSB overdrive after a vref/4 input of the other sign; nominal models)", "",
-          f"Budget {figs['decision_budget_s'] * 1e6:.3f} us (half a bit cycle).", "",
+          f"Budget {figs['decision_budget_s'] * 1e6:.3f} us (half a bit cycle), from the release of the equalizer "
+          "(comparator_benches.decision_time states the timing: the input of the other sign is decided in clock 3 "
+          "and held through its equalizing half; the half-LSB input arrives at the release, as from a DAC that "
+          "used its whole half to settle). No decision (output not at a clean level the right way at the read "
+          "instant, or the previous decision not clean the other way) fails.", "",
           "| view | condition | rising | falling | verdict |", "|---|---|---|---|---|"]
     lim_t = figs["decision_budget_s"]
     for view, per in meas.items():
@@ -363,6 +441,27 @@ def report(doc: dict, meas: dict[str, dict], verdicts: dict[str, checks.Verdict]
             f = figs[view][c]
             L.append(f"| {view} | {c} | {f['idd_a'] * 1e9:.1f} nA | {f['idd_largest_input']} | "
                      f"{f['power_w'] * 1e9:.1f} nW |")
+    kick = [(view, c, figs[view][c]["kickback"]) for view, per in meas.items() for c in per
+            if "kickback" in figs[view][c]]
+    if kick:
+        L += ["", "## Kickback onto the DAC's top plate (nominal models)", "",
+              "The top plate floats on an assumed "
+              f"{kick[0][2]['c_top_f'] * 1e12:g} pF (comparator_sizing.KICK_TOP_PLATE_F, until the cdac exists); "
+              "the comparator clocked against the same conversion held in equalization "
+              "(comparator_kickback.spice.j2).", "",
+              "| view | condition | peak (LSB) | residual at a read instant (LSB) |", "|---|---|---|---|"]
+        for view, c, k in kick:
+            L.append(f"| {view} | {c} | {k['peak_lsb']:.4f} | {k['residual_lsb']:.4f} |")
+    if figs.get("noise"):
+        L += ["", "## Noise played in the offset bench (tt 27 C)", "",
+              "The comparator's input-referred noise density (.noise) drawn into fixed-seed records and played "
+              "through a filesource in series with inp (comparator_benches.noise_offset_spread); the spread is the "
+              "noisy offset minus the noiseless one, per sample (after +2 LSB).", "",
+              "| view | samples | input noise rms (mV) | spread rms (mV) | spread largest (mV) | worst noisy abs (mV) |",
+              "|---|---|---|---|---|---|"]
+        for view, n in figs["noise"].items():
+            L.append(f"| {view} | {n['samples']} | {n['input_noise_rms_mv']:.4f} | {n['spread_rms_mv']:.4f} | "
+                     f"{n['spread_largest_mv']:.4f} | {n['noisy_worst_abs_mv']:.4f} |")
     L += ["", "## Layout gates", ""]
     for k, v in figs["layout"].items():
         L.append(f"- {k}: {'pass' if doc['gates'].get(k, {}).get('passed') else 'FAIL'}: "
@@ -371,7 +470,8 @@ def report(doc: dict, meas: dict[str, dict], verdicts: dict[str, checks.Verdict]
     L += ["", "## What was run and what was not", "",
           "- Run: every step above at the conditions listed ("
           + "; ".join(f"{v}: " + ", ".join(per) for v, per in meas.items()) + ").",
-          "- Not run here: conditions not listed above; noise (budgeted in comparator_sizing.py); the comparator "
+          "- Not run here: conditions not listed above; kickback away from the conditions listed in its table; "
+          "noise away from tt 27 C; the comparator "
           "inside the ADC (adc_top is not built).", ""]
     return "\n".join(L)
 
@@ -382,9 +482,29 @@ def _layout_detail(gate: str, v: dict) -> str:
     if gate == "layout_check" and isinstance(v.get("rings"), dict):
         out.append("guard-ring check (yokeshift/guardring.py), rings: "
                    + ", ".join(f"{n} {s}" for n, s in v["rings"].items()))
+    if gate == "layout_check" and isinstance(v.get("shields"), dict):
+        out.append(f"shield check (yokeshift/shield.py), {v.get('shield_count', '')}: "
+                   + ", ".join(f"{n} {s}" for n, s in v["shields"].items()))
+    if gate == "extraction" and isinstance(v.get("clock_coupling"), dict):
+        cc = v["clock_coupling"]
+        out.append("clock coupling to the storage nodes (fF, store_a/store_b): "
+                   + ", ".join(f"{k} {x['store_a'] * 1e15 if x['store_a'] < 1e-9 else x['store_a']:.4g}/"
+                               f"{x['store_b'] * 1e15 if x['store_b'] < 1e-9 else x['store_b']:.4g}"
+                               for k, x in cc.get("clocks", {}).items())
+                   + f" (bound on the difference {cc.get('bound_fF')} fF)")
     if gate == "drc" and isinstance(v.get("groups"), dict):
         out.append("decks proven to run: " + ", ".join(f"{tool} {' '.join(g)}" for tool, g in v["groups"].items()))
     return ("; " + "; ".join(out)) if out else ""
+
+
+def write_views(root: Path) -> list[Path]:
+    """The small committed views beside the report: an SVG of the schematic, a PNG of the layout."""
+    from yokeshift import xschem
+    from . import comparator_layout_check
+    progress("views: schematic SVG, layout PNG")
+    svg = xschem.svg(HERE / "comparator.sch", HERE / "comparator_schematic.svg", root / "views")
+    png = comparator_layout_check.layout_png(root / "layout" / "comparator.gds", HERE / "comparator_layout.png")
+    return [svg, png]
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -397,6 +517,7 @@ def main(argv: list[str] | None = None) -> int:
     if a.mode == "signoff":
         (HERE / "comparator_figures.yaml").write_text((root / "comparator_figures.yaml").read_text())
         (HERE / "comparator_report.md").write_text((root / "comparator_report.md").read_text())
+        write_views(root)
     print((root / "comparator_report.md").read_text())
     return 0
 

@@ -1,37 +1,41 @@
-"""Comparator sizing: the chosen sizes (the design decisions, as constants) checked against the
-equations that bound them, with every model-dependent quantity measured by small ngspice runs
-at the specification's ci_conditions. Writes comparator/comparator_params.yaml.
+"""Comparator sizing: the chosen sizes (SIZES, the one place a size is set) and the budget they
+are checked against, as code. Every model-dependent figure is measured by small ngspice decks
+(comparator_sizing.spice.j2, nominal models) at every condition of the specification: the six
+process corner x temperature pairs and typical tt 27 C. Writes comparator/comparator_params.yaml.
 
-    python -m comparator.comparator_sizing           measure, check every bound, write the yaml
-    python -m comparator.comparator_sizing --check   measure, check, and fail if the committed
-                                                     yaml differs from what would be written
+    python -m comparator.comparator_sizing                 measure, check every bound, write the yaml
+    python -m comparator.comparator_sizing --check         the same, but fail if the yaml differs
+    python -m comparator.comparator_sizing --extracted F   clock coupling from an extracted netlist
 
-A chosen size that violates a bound is an error (exit 1, the bound named), never a warning.
+A bound violated is listed plainly (printed, and under sizing.violations in the yaml) and the
+run exits 1; a figure that cannot be measured is a SizingError (exit 1, no file written).
 
-The circuit (comparator_topology.yaml) follows the offset-storage comparator of the
-specification (yokeshift ADC specification, section architecture, key comparator): a
-sub-threshold nfet_03v3_nvt pair with a PMOS mirror load (stage 1); its output offset is stored
-on C1 (node vstore) in the reset phase, one clock long (clock 1 of the 11, section architecture);
-stage 2 compares out1 with vstore, so the stored offset cancels. Two storage schemes are known
-(read from the topology: where the reset switch MRN/MRP takes vstore):
-  out1  vstore samples out1 (the thesis' scheme): stage 2's offset is not stored and reaches
-        the input divided by A1 (a Pelgrom bound here); out1 must stay in its window.
-  out2  the switch closes the loop vstore -> M8 -> out2: M8 is a diode in reset and C1 stores
-        the gate voltage that balances stage 2 against out1 (stage-1 and stage-2 offsets
-        together); the storage node is driven by about 1/gm8, not by rout1.
+The arrangement (comparator_topology.yaml): stage 1 (nvt pair, PMOS mirror with an nvt
+follower level shift) drives out1; C1 couples out1 onto store_a, C2 holds store_b against vssa.
+In reset (rst) each switch ties a stage-2 PMOS gate (M5: store_a, M6: store_b) to its own
+drain, so stage 2 balances itself and C1 stores out1 against store_a: stage 1's and stage 2's
+offsets are stored. After reset, stage 2 amplifies store_a - store_b; the equalizer (eq)
+shorts out2a/out2b while the DAC settles; stages 3 and 4 and an inverter make the logic level.
 
-What is measured (nominal models, one ngspice deck per condition, comparator_sizing.spice.j2):
-  A1       stage-1 gain vin -> out1 at low frequency (reset configuration)
-  gm, ID   of the input device M2 at the reset operating point -> slope factor n = ID/(gm VT)
-  rout1    out1's small-signal resistance (current into out1, decision configuration)
-  C_out1   out1's capacitance (admittance at f_cap), C_vstore likewise (C1 + M8 gate + switches)
-  Ron      the reset TG (MRN || MRP) at this condition's out1 voltage; the precharge TG at vmir
-  BW       the reset-phase bandwidth vin -> vstore (a cross-check of the settling equation)
-  noise    stage-1 output noise at vstore in the reset configuration (.noise, read with wrdata)
-  dV_inj   the step of v(vstore) - v(out1) when the reset switch opens (charge injection)
-  kick     the disturbance on a floating DAC top plate (kickback estimate)
-and with the mismatch models (section conditions.monte_carlo: 40 samples, fixed seeds):
-  e        the start error of the storage, out1 - vmir, per sample (what vstore must settle over)
+What is measured per condition (nominal models):
+  op      reset operating point (out1, vmir, vload, tail1, out2a/out2b, store_a/store_b), the
+          margins (M2 Vds, M4 Vsd, M7/M8 Vds, M5 Vsd), device gm and gate capacitances;
+          A1 = d out1 / d inp at the stored point; A2 = d(out2a - out2b) / d(store_a - store_b)
+          with the switches open and the storage nodes held at their reset levels
+  tran    reset released at 2T: the injection step at store_a, store_b (and out1) at the end of
+          the first eq half; with an input step, the C1 coupling ratio kc = d store_a / d out1
+  settle  a conversion of wide input swings, then the next reset: the residual of the stored
+          levels at its end against the reset op
+  memory  the offset after a previous decision of +2 LSB and of -2 LSB (bisection, the offset
+          bench's timing): their difference
+  decide  the decision time with half an LSB of overdrive after vref/4 of the other sign,
+          against the comparator's half of the bit cycle (section cell_budgets)
+  kick    kickback onto a floating DAC top plate of KICK_TOP_PLATE_F (assumed), own deck
+
+Input-referred, an error d at the stage-2 gates (store_a - store_b) is d / (A1 kc): out1 must
+move it back through C1. Stage 2's mismatch is stored but leaves out2a - out2b about Vos2 apart
+(each side a diode in reset), and stages 3/4 trip on out2a - out2b: both reach the input
+divided by A1 kc A2. Random terms are taken at K_SIGMA sigma (Pelgrom coefficients of the kit).
 """
 from __future__ import annotations
 
@@ -45,7 +49,7 @@ from pathlib import Path
 import numpy as np
 import yaml
 
-from yokeshift import netlist, ngspice, paths, spec
+from yokeshift import extraction, netlist, ngspice, paths, spec
 from yokeshift.spec import Condition
 
 HERE = Path(__file__).resolve().parent
@@ -58,101 +62,132 @@ K_B = 1.380649e-23
 Q_E = 1.602176634e-19
 
 # ---------------------------------------------------------------------------------------------
-# Design decisions (the chosen sizes). Units: um; m = parallel fingers (w is one finger's width).
+# Design decisions: the chosen sizes (from the exploration runs of the new arrangement).
+# Units: um; w is one finger's width, m = parallel fingers (nf = 1).
 # ---------------------------------------------------------------------------------------------
 IBIAS_A = 20e-9          # reference current into MB1 (from the bench / the ADC's bias)
-VCM_V = 0.0              # input common mode: the ADC's analog ground is 0 V; the nvt pair
-#                          conducts at Vgs = 0 (native device), so the pair works from 0 V inputs.
-TAIL_MULT = 12           # MT1 = TAIL_MULT x MB1: stage-1 tail current = TAIL_MULT * IBIAS_A
+VCM_V = 0.0              # input common mode: the ADC's analog ground; the nvt pair conducts at
+#                          Vgs = 0 (native device), so it works from 0 V inputs
 SIZES: dict[str, dict] = {
     "MB1": {"model": "nfet_01v8", "w": 2.0, "l": 4.0, "m": 1},
-    "MT1": {"model": "nfet_01v8", "w": 2.0, "l": 4.0, "m": TAIL_MULT},
-    "M1": {"model": "nfet_03v3_nvt", "w": 5.0, "l": 0.9, "m": 8},
-    "M2": {"model": "nfet_03v3_nvt", "w": 5.0, "l": 0.9, "m": 8},
-    "MD1": {"model": "nfet_03v3_nvt", "w": 5.0, "l": 0.9, "m": 2},
-    "M3": {"model": "pfet_01v8_lvt", "w": 8.0, "l": 2.0, "m": 4},
-    "M4": {"model": "pfet_01v8_lvt", "w": 8.0, "l": 2.0, "m": 4},
-    "C1": {"model": "cap_mim_m3_1", "w": 12.0, "l": 12.0, "m": 1},
-    "MPN": {"model": "nfet_01v8_lvt", "w": 2.0, "l": 0.5, "m": 1},
-    "MPP": {"model": "pfet_01v8_hvt", "w": 2.0, "l": 0.15, "m": 1},
-    "MRN": {"model": "nfet_01v8_lvt", "w": 4.0, "l": 0.5, "m": 1},
-    "MRP": {"model": "pfet_01v8_lvt", "w": 2.0, "l": 1.0, "m": 1},
-    "MRD": {"model": "nfet_01v8_lvt", "w": 2.0, "l": 0.5, "m": 1},
-    "M7": {"model": "pfet_01v8_lvt", "w": 8.0, "l": 2.0, "m": 2},
-    "M8": {"model": "pfet_01v8_lvt", "w": 8.0, "l": 2.0, "m": 2},
-    "M10": {"model": "nfet_01v8_lvt", "w": 2.0, "l": 2.0, "m": 2},
-    "M11": {"model": "nfet_01v8_lvt", "w": 2.0, "l": 2.0, "m": 2},
-    "M14": {"model": "pfet_01v8_lvt", "w": 4.0, "l": 2.0, "m": 1},
-    "M15": {"model": "nfet_01v8", "w": 1.5, "l": 4.0, "m": 1},
-    "M16": {"model": "nfet_01v8_lvt", "w": 1.0, "l": 0.5, "m": 1},
-    "M17": {"model": "pfet_01v8_lvt", "w": 2.0, "l": 0.35, "m": 1},
+    "MT1": {"model": "nfet_01v8", "w": 2.0, "l": 4.0, "m": 12},
+    "M1": {"model": "nfet_03v3_nvt", "w": 2.5, "l": 0.9, "m": 4},
+    "M2": {"model": "nfet_03v3_nvt", "w": 2.5, "l": 0.9, "m": 4},
+    "MD1": {"model": "nfet_03v3_nvt", "w": 2.5, "l": 0.9, "m": 2},
+    "M3": {"model": "pfet_01v8_lvt", "w": 6.0, "l": 1.0, "m": 4},
+    "M4": {"model": "pfet_01v8_lvt", "w": 6.0, "l": 1.0, "m": 4},
+    "MF1": {"model": "nfet_03v3_nvt", "w": 0.42, "l": 0.9, "m": 1},
+    "MFB": {"model": "nfet_01v8", "w": 2.0, "l": 4.0, "m": 6},
+    "C1": {"model": "cap_mim_m3_1", "w": 7.0, "l": 7.0, "m": 1},
+    "C2": {"model": "cap_mim_m3_1", "w": 7.0, "l": 7.0, "m": 1},
+    "MS1N": {"model": "nfet_01v8", "w": 2.0, "l": 0.5, "m": 1},
+    "MS1P": {"model": "pfet_01v8", "w": 2.0, "l": 0.5, "m": 1},
+    "MS2N": {"model": "nfet_01v8", "w": 2.0, "l": 0.5, "m": 1},
+    "MS2P": {"model": "pfet_01v8", "w": 2.0, "l": 0.5, "m": 1},
+    "M5": {"model": "pfet_01v8_lvt", "w": 12.0, "l": 1.0, "m": 1},
+    "M6": {"model": "pfet_01v8_lvt", "w": 12.0, "l": 1.0, "m": 1},
+    "M7": {"model": "nfet_01v8", "w": 2.0, "l": 4.0, "m": 3},
+    "M8": {"model": "nfet_01v8", "w": 2.0, "l": 4.0, "m": 3},
+    "M9": {"model": "nfet_01v8_lvt", "w": 0.42, "l": 4.0, "m": 1},
+    "M10": {"model": "nfet_01v8_lvt", "w": 0.42, "l": 4.0, "m": 1},
+    "M11": {"model": "nfet_01v8_lvt", "w": 0.42, "l": 4.0, "m": 1},
+    "M12": {"model": "nfet_01v8_lvt", "w": 0.42, "l": 4.0, "m": 1},
+    "MEN": {"model": "nfet_01v8_lvt", "w": 4.0, "l": 0.15, "m": 1},
+    "MEP": {"model": "pfet_01v8_lvt", "w": 4.0, "l": 0.35, "m": 1},
+    "M13": {"model": "pfet_01v8_lvt", "w": 12.0, "l": 1.0, "m": 1},
+    "M14": {"model": "pfet_01v8_lvt", "w": 12.0, "l": 1.0, "m": 1},
+    "M15": {"model": "nfet_01v8_lvt", "w": 2.0, "l": 1.0, "m": 3},
+    "M16": {"model": "nfet_01v8_lvt", "w": 2.0, "l": 1.0, "m": 3},
+    "M17": {"model": "nfet_01v8_lvt", "w": 2.0, "l": 1.0, "m": 3},
+    "M18": {"model": "pfet_01v8_lvt", "w": 12.0, "l": 1.0, "m": 1},
+    "M19": {"model": "nfet_01v8_lvt", "w": 1.0, "l": 0.5, "m": 1},
+    "M20": {"model": "pfet_01v8_lvt", "w": 2.0, "l": 0.35, "m": 1},
 }
 
-# Budget of the corrected offset (yokeshift ADC specification, section binding_rows,
-# comparator_offset.max_abs_mv), split among the mechanisms this module bounds. The rest
-# (0.40) is left to the stage-2 mismatch divided by A1, which only the Monte Carlo bench
-# (comparator_benches.offset_mc) measures; stage-1 noise is not in that bench at all.
-SHARE_SETTLE = 0.10      # incomplete settling of vstore in the reset phase, worst of 40 samples
-SHARE_KTC = 0.10         # kT/C on the storage node alone, K_SIGMA sigma, input-referred
-SHARE_INJ = 0.15         # charge-injection step at reset release, input-referred
-SHARE_NOISE = 0.35       # all stage-1 noise sampled on vstore (reset configuration, includes
-#                          the kT/C above), K_SIGMA sigma, input-referred
-K_SIGMA = 3.0            # sigmas a random term is taken at (40 samples: 3 sigma is not reached
-#                          by chance more than about once in 10 sets)
-SHARE_STAGE2 = 0.40      # stage-2 mismatch (M7/M8, M10/M11: not cancelled by the storage) / A1
-# With the reset switch closing the stage-2 loop (vstore to out2) stage 2's offset is stored
-# too: its share goes to charge injection (the reset switch's PMOS has no dummy) and settling.
-SHARES_STAGE2_STORED = {"settle": 0.15, "ktc": SHARE_KTC, "inj": 0.35, "noise": SHARE_NOISE, "stage2": 0.0,
-                        "other": 0.15}   # other: what no bound here covers (gain non-linearity)
+# Pairs that must be sized alike (a name, why): matched halves, and the replicas the topology
+# names (stage 3 replicates M5/M6; stage 4 replicates M16 and M14; the cross pair M11/M12 is
+# the size of the diodes M9/M10 so that it cancels their differential conductance)
+MATCHED = (("M1", "M2"), ("M3", "M4"), ("C1", "C2"), ("MS1N", "MS2N"), ("MS1P", "MS2P"), ("M5", "M6"),
+           ("M7", "M8"), ("M9", "M10"), ("M11", "M12"), ("M9", "M11"), ("M13", "M14"), ("M5", "M13"),
+           ("M15", "M16"), ("M17", "M16"), ("M18", "M14"))
+# Devices whose gate is ibias: unit copies of MB1 (the current follows the reference)
+MIRRORS_OF_MB1 = ("MT1", "MFB", "M7", "M8")
+NVT_DEVICES = ("M1", "M2", "MD1", "MF1")
 
-
-def budget(stores_stage2: bool) -> dict[str, float]:
-    """Shares of the offset limit per mechanism, by the storage scheme of the topology."""
-    if stores_stage2:
-        return dict(SHARES_STAGE2_STORED)
-    return {"settle": SHARE_SETTLE, "ktc": SHARE_KTC, "inj": SHARE_INJ, "noise": SHARE_NOISE,
-            "stage2": SHARE_STAGE2, "other": 0.0}
-
-
-SAT_VT = 3.0            # a sub-threshold device is in saturation above about 3 VT of Vds
-SHARE_DECIDE = 0.5       # fraction of the bit time stage 1 may use to cross over (stages 2, 3
-#                          and the inverter get the rest)
-KICK_TOP_PLATE_F = 0.3e-12   # assumed DAC top-plate capacitance: the MSB half of the split
-#                          array (16 units of about 18 fF) with the bridge; replace by the
-#                          extracted cdac figure when that cell exists
-KICK_SWING_FRACTION = 0.25   # inn swings by +-vref/4 around vcm (as the decision-time bench)
+# ---------------------------------------------------------------------------------------------
+# The offset budget: shares of the limit (yokeshift ADC specification, section binding_rows,
+# comparator_offset.max_abs_mv). Each mechanism's input-referred figure must stay within its
+# share; the shares add up to at most 1 (the rest is margin for what no share names, e.g. the
+# samples' spread of A1 and kc). Worst figures of the sizes below over the seven conditions (run
+# of this module, nominal models) are given for each; the clock-coupling share is kept for
+# the layout's wiring, which only an extracted netlist shows.
+# ---------------------------------------------------------------------------------------------
+SHARES: dict[str, float] = {
+    "injection": 0.01,            # measured step difference store_a - store_b at release (< 1 uV)
+    "injection_mismatch": 0.05,   # switch threshold mismatch, K_SIGMA sigma (48 uV, ff 70 C)
+    "clock_coupling": 0.03,       # rst/rst_b wiring onto store_a/store_b (extracted; 0 on the schematic)
+    "ktc": 0.23,                  # kT/C on C1 and C2, K_SIGMA sigma (220 uV, ff 70 C)
+    "settling": 0.03,             # residual of the stored levels at the end of reset (30 uV, ff 70 C)
+    "stage2": 0.26,               # stage 2's mismatch left after the storage, K_SIGMA sigma (255 uV, ff 70 C)
+    "stage3": 0.30,               # stage 3's and stage 4's mismatch, K_SIGMA sigma (299 uV, ff 70 C)
+    "memory": 0.06,               # offset after +2 LSB less offset after -2 LSB, nominal (64 uV, ss 70 C)
+}
+K_SIGMA = 3.0            # sigmas a random term is taken at (the row holds for all 40 samples)
+SAT_VT = 3.0             # a sub-threshold device is in saturation above about 3 VT of Vds
+PREV_LSB = 2             # the previous decision's input in the memory figure (timing brief)
+KICK_TOP_PLATE_F = 0.3e-12   # ASSUMED DAC top-plate capacitance until the cdac cell exists: the
+#                              MSB half of the split array with its bridge
+KICK_MAX_LSB = 0.25      # kickback residual at the next decision: a quarter of the 1 LSB of the
+#                          dnl/inl rows (section binding_rows), the rest left to the DAC
 
 # Bench settings (counts and frequencies, not design figures)
 F_LOW = 1.0              # Hz: "DC" of the ac runs
-F_HIGH = 1e8             # Hz: top of the ac / noise sweeps
-F_CAP = 1e6              # Hz: frequency at which C(out1), C(vstore) are read from the admittance
-DV_RON = 1e-3            # V across a switch for Ron
-T_STEP = 10e-9
+R_OPEN = 1e15            # ohm: the hold drivers' resistor while open (op deck)
+T_STEP = 10e-9           # .tran step of the short decks (tran, settle, decide, kick)
+T_STEP_MEMORY = 50e-9    # .tran step of the memory search (the offset bench's step)
+T_EDGE = 10e-9           # clock and input edges (timing brief)
+SEARCH_BOUND_V = 4e-3    # memory search window +-4 mV (3.4 x the offset limit)
+SEARCH_ITERATIONS = 13   # 8 mV / 2**13 = 1 uV resolution
 MIM_F_PER_UM2 = 2.0e-15  # cap_mim_m3_1: C = 2.0 fF/um^2 (W+0.15)(L+0.15) (model, toolchain notes)
 MIM_DW_UM = 0.15
+OP_NODES = ("out1", "vmir", "vload", "tail1", "out2a", "out2b", "store_a", "store_b", "out3", "out4", "out")
+TRAN_NODES = ("out1", "store_a", "store_b", "dab", "out2a", "out2b")   # dab: store_a - store_b
+CLOCK_NETS = ("rst", "rst_b", "eq", "eq_b")
+STORE_NETS = ("store_a", "store_b")
 
 
 class SizingError(RuntimeError):
-    """A chosen size violates a bound, or a measurement could not be made."""
+    """A figure could not be measured, an input is garbled, or a size is refused before simulation."""
 
 
 # ---------------------------------------------------------------------------------------------
 # Spec-derived figures
 # ---------------------------------------------------------------------------------------------
 def bit_time_s() -> float:
-    """One bit decision takes one clock (yokeshift ADC specification, section architecture:
-    clock_hz, clocks_per_conversion = n + 3 with one decision a clock)."""
+    """One bit decision takes one clock (yokeshift ADC specification, section architecture)."""
     return 1.0 / spec.clock_hz()
 
 
 def reset_time_s() -> float:
-    """The offset is stored during one clock, the sample clock (section architecture)."""
-    return 1.0 / spec.clock_hz()
+    """rst is high over clock 0 and clock 1 (the previous conversion's output clock and the
+    sample clock): two clocks."""
+    return 2.0 / spec.clock_hz()
+
+
+def decision_budget_s() -> float:
+    """The comparator's share of the bit cycle (section cell_budgets, comparator_decision)."""
+    return float(spec.cell_budget("comparator_decision")["max_fraction_of_bit_cycle"]) * bit_time_s()
 
 
 def offset_limit_v() -> float:
     """yokeshift ADC specification, section binding_rows, comparator_offset.max_abs_mv."""
     return float(spec.row("comparator_offset")["max_abs_mv"]) * 1e-3
+
+
+def conditions() -> list[Condition]:
+    """Every process corner x temperature pair, then typical (section conditions)."""
+    conds = spec.all_conditions()
+    return conds + [c for c in [spec.typical()] if c not in conds]
 
 
 def mim_cap_f(w: float, l: float, m: int = 1) -> float:
@@ -174,22 +209,18 @@ def mismatch_coefficient_v_um(model: str) -> float:
     return float(m.group(1))
 
 
+def device_vth_sigma_v(size: dict) -> float:
+    """One device's Vth sigma: A / sqrt(W L m)."""
+    return mismatch_coefficient_v_um(size["model"]) / math.sqrt(size["w"] * size["l"] * size["m"])
+
+
 def pair_offset_sigma_v(a_vt: float, w: float, l: float, m: int) -> float:
     """sigma of the Vth difference of a matched pair: sqrt(2) A / sqrt(W L m)."""
     return math.sqrt(2.0) * a_vt / math.sqrt(w * l * m)
 
 
-def stage2_offset_sigma_v(sizes: dict) -> float:
-    """Stage-2 offset at the M7/M8 gates: the PMOS pair and the NMOS mirror M10/M11 (its current
-    error referred to the PMOS gates by gm10/gm7 = n7/n10, about 1 in weak inversion)."""
-    p, n = sizes["M7"], sizes["M10"]
-    sp = pair_offset_sigma_v(mismatch_coefficient_v_um(p["model"]), p["w"], p["l"], p["m"])
-    sn = pair_offset_sigma_v(mismatch_coefficient_v_um(n["model"]), n["w"], n["l"], n["m"])
-    return math.hypot(sp, sn)
-
-
 # ---------------------------------------------------------------------------------------------
-# Bounds (pure functions of numbers: the tests feed them synthetic values)
+# Pure budget functions (the tests feed them known numbers)
 # ---------------------------------------------------------------------------------------------
 @dataclass
 class Bound:
@@ -199,6 +230,12 @@ class Bound:
     high: float | None
     unit: str
     why: str
+
+    def __post_init__(self):
+        for x in (self.value, self.low, self.high):
+            if (x is None and x is self.value) or \
+                    (x is not None and (not isinstance(x, (int, float)) or isinstance(x, bool) or math.isnan(x))):
+                raise SizingError(f"bound {self.name}: not a number: {x!r}")
 
     @property
     def ok(self) -> bool:
@@ -210,68 +247,197 @@ class Bound:
         return f"{self.name}: {self.value:.4g} {self.unit} in [{lo}, {hi}] ({self.why})"
 
 
-def c_max_settling(t_reset: float, start_error_v: float, a1: float, r_on: float, r_out1: float,
-                   c_out1: float, allowed_in_v: float, r_drive: float | None = None) -> float:
-    """Largest capacitance on vstore that settles in the reset phase.
-
-    vstore starts at vmir, the final value is out1; the start error e = out1 - vmir is A1 times
-    the stage-1 offset. One pole, BW = 1/((Rn||Rp + rout1) C) for the storage node plus
-    rout1*C_out1 for out1 itself: tau = (Ron + rout1) C + rout1 C_out1 (r_drive replaces rout1
-    in the first term when the switch closes onto another node, e.g. the M8 diode). The error left after
-    t_reset, referred to the input through A1, must be below allowed_in_v:
-        |e| exp(-t_reset/tau) / A1 <= allowed_in_v
-    """
-    ratio = abs(start_error_v) / (a1 * allowed_in_v)
-    if ratio <= 1.0:
-        return math.inf                 # the start error is already within the budget
-    tau_max = t_reset / math.log(ratio)
-    return (tau_max - r_out1 * c_out1) / (r_on + (r_out1 if r_drive is None else r_drive))
+def check_shares(shares: dict[str, float]) -> float:
+    """Sum of the budget shares; a negative, non-finite or missing share, or a sum past 1, is an error."""
+    if set(shares) != set(SHARES):
+        raise SizingError(f"budget shares {sorted(shares)} are not the mechanisms {sorted(SHARES)}")
+    for k, v in shares.items():
+        if not isinstance(v, (int, float)) or not math.isfinite(v) or v < 0:
+            raise SizingError(f"budget share {k}: {v!r} is not a fraction >= 0")
+    total = sum(shares.values())
+    if total > 1.0 + 1e-12:
+        raise SizingError(f"budget shares add up to {total:.3g} > 1 of the offset limit")
+    return total
 
 
-def c_min_ktc(temp_c: float, a1: float, allowed_in_v: float, k_sigma: float = K_SIGMA) -> float:
-    """Smallest capacitance on vstore whose kT/C noise, referred to the input through A1 and
-    taken at k_sigma, stays within allowed_in_v:  k sqrt(kT/C) / A1 <= allowed."""
-    return K_B * (temp_c + 273.15) * (k_sigma / (a1 * allowed_in_v)) ** 2
+def ktc_sigma_v(temp_c: float, c_a: float, c_b: float) -> float:
+    """Differential kT/C noise of the two storage nodes: sqrt(kT/C_a + kT/C_b)."""
+    if c_a <= 0 or c_b <= 0:
+        raise SizingError(f"storage capacitances must be > 0: {c_a}, {c_b}")
+    kt = K_B * (temp_c + 273.15)
+    return math.sqrt(kt / c_a + kt / c_b)
 
 
-def c_min_injection(q_inj_c: float, a1: float, allowed_in_v: float) -> float:
-    """Smallest capacitance on vstore for which the injected charge (after the dummy's
-    cancellation), referred to the input through A1, stays within allowed_in_v."""
-    return abs(q_inj_c) / (a1 * allowed_in_v)
+def to_input(v_store: float, a1: float, kc: float) -> float:
+    """A differential error at the stage-2 gates (store_a - store_b), referred to the input:
+    out1 must move it back through C1 (ratio kc), and the input moves out1 by A1."""
+    if not (a1 > 0 and 0 < kc <= 1):
+        raise SizingError(f"gain A1 {a1!r} and coupling ratio kc {kc!r}: A1 > 0 and 0 < kc <= 1 needed")
+    return v_store / (a1 * kc)
 
 
-def tail_current_min(a1: float, c_out1: float, n: float, vt: float, t_bit: float, swing_v: float,
-                     od_v: float, share: float = SHARE_DECIDE) -> float:
-    """Smallest stage-1 tail current for a decision in the bit time.
-
-    Stage 1 is one pole, tau1 = rout1 C_out1 = A1 C_out1 / gm with gm = ID/(n VT) in weak
-    inversion. After a large input of the other sign out1 sits swing_v away; with an overdrive
-    od_v it heads for A1*od_v on the right side and crosses the stored level after
-    t = tau1 ln((swing + A1 od)/(A1 od)). That must take at most share * t_bit:
-        gm >= A1 C_out1 ln(...) / (share t_bit),  I_tail = 2 ID = 2 n VT gm.
-    """
-    t_cross = share * t_bit
-    gm_min = a1 * c_out1 * math.log((swing_v + a1 * od_v) / (a1 * od_v)) / t_cross
-    return 2.0 * n * vt * gm_min
+def injection_offset_v(d_a: float, d_b: float, d_out1: float, a1: float, kc: float) -> float:
+    """Input offset from the steps at release (store_a by d_a, store_b by d_b, out1 by d_out1).
+    The trip is where store_a - store_b is back at its reset difference; store_a follows out1
+    by kc, so out1 must move by -(d_a - d_b)/kc from where it is, i.e. the input by
+    (d_out1 - (d_a - d_b)/kc) / A1."""
+    to_input(1.0, a1, kc)                       # refuses an unphysical A1 or kc
+    return (d_out1 - (d_a - d_b) / kc) / a1
 
 
-def tail_current_min_settle(a1: float, c_out1: float, c_vstore: float, r_on: float, n: float, vt: float,
-                            tau_max: float) -> float:
-    """Smallest tail current for the reset-phase settling: rout1 = A1/gm, so
-    tau = (Ron + A1/gm) C_vs + (A1/gm) C_out1 <= tau_max  ->  gm >= A1 (C_vs + C_out1)/(tau_max - Ron C_vs)."""
-    room = tau_max - r_on * c_vstore
-    if room <= 0:
-        return math.inf
-    return 2.0 * n * vt * a1 * (c_vstore + c_out1) / room
+def injection_mismatch_sigma_v(cgg_sigma: dict[str, list[tuple[float, float]]], c_side: dict[str, float]) -> float:
+    """sigma of the difference of the switches' channel charge at release, store_a - store_b.
+    Per side, each device's charge varies by Cgg sigma(Vth); half of it goes to the storage
+    node (the other half to out2a/out2b, which stage 2 drives). cgg_sigma maps a side to
+    [(Cgg, sigma Vth) of its devices], c_side to the side's total capacitance."""
+    var = 0.0
+    for side, devs in cgg_sigma.items():
+        if c_side[side] <= 0:
+            raise SizingError(f"capacitance of {side} must be > 0")
+        var += sum((0.5 * c * s / c_side[side]) ** 2 for c, s in devs)
+    return math.sqrt(var)
 
 
-def noise_rms(freq: np.ndarray, density: np.ndarray) -> float:
-    """Integrated rms of a noise density (V/sqrt(Hz)) over the swept frequencies (trapezoids)."""
-    return float(math.sqrt(np.trapezoid(density ** 2, freq)))
+def clock_coupling_v(caps: dict[tuple[str, str], float], c_side: dict[str, float], vdda: float) -> float:
+    """Differential step on store_a - store_b from the clock nets' coupling at rst release: rst
+    falls by vdda, rst_b rises by vdda (eq and eq_b toggle back every clock: no lasting step).
+    caps[(store, clock)] is the coupling capacitance in F."""
+    step = {}
+    for side in STORE_NETS:
+        c_rst, c_rstb = caps.get((side, "rst"), 0.0), caps.get((side, "rst_b"), 0.0)
+        step[side] = vdda * (c_rstb - c_rst) / c_side[side]
+    return step["store_a"] - step["store_b"]
+
+
+def settling_offset_v(start_a: float, end_a: float, start_b: float, end_b: float) -> float:
+    """Residual of the stored differential: (store_a - out1) and store_b at the end of reset
+    against their settled (op) values; arguments are those two quantities at the end and at op."""
+    return (start_a - end_a) - (start_b - end_b)
+
+
+def decision_time(t: np.ndarray, v: np.ndarray, sign: int, t_clk: float, t_edge: float,
+                  vdda: float, from_input_step: bool = False) -> float | None:
+    """Decision time of clock 4 (timing brief): from the release of the equalizer at 4T (or,
+    for information, from the input step at 3.5T) to the last crossing of vdda/2 toward the
+    correct side (sign +1: high); 0 if `out` is on the correct side over the whole window.
+    None ("no decision") unless `out` was clean on the other side at 3.5T - 2tr and is clean
+    on the right side at 4.5T - 2tr."""
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 10 or not np.all(np.isfinite(v)):
+        raise SizingError("decision waveform garbled")
+    t0 = (3.5 if from_input_step else 4.0) * t_clk
+    t_read, t_prev = 4.5 * t_clk - 2 * t_edge, 3.5 * t_clk - 2 * t_edge
+    if t[0] > t_prev or t[-1] < t_read:
+        raise SizingError("decision waveform does not cover 3.5T..4.5T")
+    v_prev = float(np.interp(t_prev, t, v))
+    v_read = float(np.interp(t_read, t, v))
+    prev_ok = v_prev < 0.1 * vdda if sign > 0 else v_prev > 0.9 * vdda
+    read_ok = v_read > 0.9 * vdda if sign > 0 else v_read < 0.1 * vdda
+    if not (prev_ok and read_ok):
+        return None
+    m = (t >= t0) & (t <= t_read)
+    tw, vw = t[m], v[m]
+    good = vw > vdda / 2 if sign > 0 else vw < vdda / 2
+    bad = np.where(~good)[0]
+    if len(bad) == 0:
+        return 0.0
+    i = bad[-1]                      # last sample on the wrong side: interpolate the crossing
+    y0, y1 = vw[i] - vdda / 2, vw[i + 1] - vdda / 2
+    return float(tw[i] + (tw[i + 1] - tw[i]) * (-y0) / (y1 - y0) - t0)
+
+
+def extracted_clock_caps(path: Path) -> tuple[dict[tuple[str, str], float], dict[str, float]]:
+    """From an extracted netlist (Magic PEX): coupling capacitance between each storage node and
+    each clock net, and every parasitic capacitance on each storage node. A net is matched by its
+    last path part (X1/store_a and store_a alike). A file that is missing, has no C line, names
+    no storage node, or holds an unreadable C line is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"extracted netlist not found: {path}")
+    try:
+        statements = extraction._statements(path)
+    except extraction.ExtractionError as e:
+        raise SizingError(str(e)) from None
+    caps: dict[tuple[str, str], float] = {}
+    total = {s: 0.0 for s in STORE_NETS}
+    seen: set[str] = set()
+    n_caps = 0
+    for s in statements:
+        w = s.split()
+        for tok in w[1:]:
+            seen.add(re.split(r"[/.]", tok)[-1])
+        if not w[0][0] in "Cc":
+            continue
+        if len(w) < 4:
+            raise SizingError(f"{path}: capacitor without two nets and a value: {s!r}")
+        try:
+            value = extraction.spice_value(w[3])
+        except extraction.ExtractionError as e:
+            raise SizingError(f"{path}: {e}") from None
+        n_caps += 1
+        a, b = (re.split(r"[/.]", x)[-1] for x in w[1:3])
+        for x, y in ((a, b), (b, a)):
+            if x in STORE_NETS:
+                total[x] += value
+                if y in CLOCK_NETS:
+                    caps[(x, y)] = caps.get((x, y), 0.0) + value
+    if not n_caps:
+        raise SizingError(f"{path}: no capacitor line: not a parasitic extraction")
+    missing = [n for n in STORE_NETS + ("rst", "rst_b") if n not in seen]
+    if missing:
+        raise SizingError(f"{path}: nets {missing} not found (labels missing in the layout?)")
+    return caps, total
 
 
 # ---------------------------------------------------------------------------------------------
-# Measurements
+# Sizes refused before any simulation
+# ---------------------------------------------------------------------------------------------
+def check_sizes(topology_file: Path = TOPOLOGY_FILE, sizes: dict | None = None) -> None:
+    sizes = SIZES if sizes is None else sizes
+    topo = yaml.safe_load(Path(topology_file).read_text())
+    if not isinstance(topo, dict) or not isinstance(topo.get("devices"), dict):
+        raise SizingError(f"topology {topology_file} is garbled")
+    if set(topo["devices"]) != set(sizes):
+        raise SizingError(f"SIZES and the topology {topology_file} name different devices: "
+                          f"{sorted(set(topo['devices']) ^ set(sizes))}")
+    for net in STORE_NETS + ("out1", "out2a", "out2b"):
+        if not any(net in d.values() for d in topo["devices"].values()):
+            raise SizingError(f"topology {topology_file} has no net {net}: not the arrangement this module budgets")
+    allowed = {"nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt", "pfet_01v8_hvt", "nfet_03v3_nvt"}
+    input_model = spec.load()["process"]["devices"]["comparator_input"].replace("sky130_fd_pr__", "")
+    for name, d in sizes.items():
+        if set(d) != {"model", "w", "l", "m"}:
+            raise SizingError(f"{name}: size entry {d!r} needs exactly model, w, l, m")
+        model, w, l, m = d["model"], d["w"], d["l"], d["m"]
+        if not all(isinstance(x, (int, float)) and not isinstance(x, bool) and x > 0 for x in (w, l)) \
+                or not isinstance(m, int) or isinstance(m, bool) or m < 1:
+            raise SizingError(f"{name}: w, l must be numbers > 0 and m an integer >= 1, not {d!r}")
+        if name in ("M1", "M2") and model != input_model:
+            raise SizingError(f"{name}: the input pair must be the specification's comparator_input device")
+        if name in ("C1", "C2"):
+            if model != "cap_mim_m3_1" or not (2 <= w <= 30 and 2 <= l <= 30):
+                raise SizingError(f"{name}: cap_mim_m3_1 with W, L in 2..30 um, not {model} {w} x {l}")
+        elif model == "nfet_03v3_nvt":
+            if name not in NVT_DEVICES:
+                raise SizingError(f"{name}: nfet_03v3_nvt is for {NVT_DEVICES} only")
+            if not 0.5 <= l <= 0.908 or w < 0.42:
+                raise SizingError(f"{name}: nfet_03v3_nvt L {l} um outside its model bin 0.5..0.908 um (W >= 0.42)")
+        elif model not in allowed:
+            raise SizingError(f"{name}: model {model} not among {sorted(allowed)}")
+        else:
+            lmin = 0.35 if model == "pfet_01v8_lvt" else 0.15
+            if not lmin <= l <= 20.2 or w < 0.42:
+                raise SizingError(f"{name}: L {l} um outside the {model} bins ({lmin}..20.2) or W {w} < 0.42")
+    for a, b in MATCHED:
+        if sizes[a] != sizes[b]:
+            raise SizingError(f"{a} and {b} are a matched pair (or a replica) and must be sized alike")
+    unit = {k: sizes["MB1"][k] for k in ("model", "w", "l")}
+    for name in MIRRORS_OF_MB1:
+        if {k: sizes[name][k] for k in ("model", "w", "l")} != unit:
+            raise SizingError(f"{name} must be unit copies of MB1 (gate ibias)")
+
+
+# ---------------------------------------------------------------------------------------------
+# Decks
 # ---------------------------------------------------------------------------------------------
 def params_doc(sizing: dict | None = None) -> dict:
     doc = {"ibias_a": IBIAS_A, "vcm_v": VCM_V, "devices": {k: dict(v) for k, v in SIZES.items()}}
@@ -286,289 +452,314 @@ def _body(cell: netlist.Cell) -> str:
     return "\n".join(lines[1:-1])
 
 
-def _switch_lines(cell: netlist.Cell) -> str:
-    """Copies of the two on-state TGs between nodes ta_x/tb_x with gates tied on (vdda/vssa)."""
-    out = []
-    for tag, n_dev, p_dev in (("r", "MRN", "MRP"), ("p", "MPN", "MPP")):
-        out.append(f"Vta_{tag} ta_{tag} 0 0")
-        out.append(f"Vtb_{tag} tb_{tag} 0 0")
-        for name, gate, bulk in ((n_dev, "vdda", "vssa"), (p_dev, "vssa", "vdda")):
-            d = cell.device(name)
-            out.append(f"XT{name} tb_{tag} {gate} ta_{tag} {bulk} sky130_fd_pr__{d.model} L={d.l:g} W={d.w:g} "
-                       f"nf=1 mult={d.m} m={d.m}")
-    return "\n".join(out)
+def _op_params(cell: netlist.Cell) -> list[tuple[str, str, str]]:
+    gm = ("M2", "M5", "M7", "M9", "M11", "M13", "M14", "M15", "M16")
+    out = [(n, cell.device(n).model, p) for n in gm for p in ("gm", "id")]
+    out += [(n, cell.device(n).model, "cgg") for n in ("MS1N", "MS1P", "MS2N", "MS2P")]
+    return out
 
 
-def _frame(cell: netlist.Cell, cond: Condition, mismatch: bool) -> dict:
-    return dict(lib_line=ngspice.lib_line(cond, mismatch), temp_c=cond.temp_c, body=_body(cell),
-                t_clk=1.0 / spec.clock_hz(), t_edge=10e-9, vdda=spec.supply_v("vdda"),
-                vcm=VCM_V, ibias=IBIAS_A)
+def _frame(cell: netlist.Cell, cond: Condition) -> dict:
+    return dict(lib_line=ngspice.lib_line(cond, False), temp_c=cond.temp_c, body=_body(cell),
+                t_clk=bit_time_s(), t_edge=T_EDGE, vdda=spec.supply_v("vdda"), vcm=VCM_V, ibias=IBIAS_A)
 
 
-def _seeds() -> tuple[int, list[int]]:
-    from . import comparator_benches
-    return comparator_benches.seeds()
+def render_decks(cell: netlist.Cell, cond: Condition, workdir: Path) -> dict[str, Path]:
+    """Every deck of one condition, each in its own folder."""
+    f = _frame(cell, cond)
+    lsb, vdda = spec.lsb_v(), spec.supply_v("vdda")
+    big, od = spec.supply_v("vref") / 4, float(spec.cell_budget("comparator_decision")["overdrive_mv"]) * 1e-3
+    d = {}
+
+    def deck(key: str, **kw) -> None:
+        d[key] = ngspice.render(TEMPLATE, workdir / cond.name / key / "sizing.spice", mode=kw.pop("mode"), **f, **kw)
+
+    deck("op", mode="op", op_nodes=OP_NODES, op_params=_op_params(cell), f_low=F_LOW, r_open=R_OPEN)
+    deck("tran", mode="tran", tran_nodes=TRAN_NODES, delta=lsb / 2, t_step=T_STEP)
+    deck("settle", mode="settle", eq_pwl=_pwl(eq_points(10, vdda, 0.0)), eqb_pwl=_pwl(eq_points(10, 0.0, vdda)),
+         in_pwl=[_pwl(conversion_inputs(s)) for s in (1, -1)], t_step=T_STEP)
+    for tag, sign in (("plus", 1), ("minus", -1)):
+        deck(f"memory_{tag}", mode="memory", prev=sign * PREV_LSB * lsb, bound=SEARCH_BOUND_V,
+             iterations=SEARCH_ITERATIONS, t_step=T_STEP_MEMORY)
+    deck("decide", mode="decide", big=big, od=od, t_step=T_STEP, wave_rise="rise.txt", wave_fall="fall.txt")
+    deck("kick", mode="kick", big=big, od=od, c_top=KICK_TOP_PLATE_F, t_step=T_STEP)
+    return d
 
 
-def measure(cell: netlist.Cell, cond: Condition, workdir: Path, pre_node: str = "vmir") -> dict:
-    """Run the three decks of one condition; return the measured quantities (SI units)."""
-    f = dict(_frame(cell, cond, False), pre_node=pre_node)
-    d_small = workdir / cond.name / "small" / "sizing.spice"
-    noise_file = "noise.txt"
-    ngspice.render(TEMPLATE, d_small, mode="small", **f, switch_lines=_switch_lines(cell), dv_ron=DV_RON,
-                   f_low=F_LOW, f_high=F_HIGH, f_cap=F_CAP, noise_file=noise_file, t_step=T_STEP,
-                   t_rel=2e-6, t_after=2e-6)
-    swing = KICK_SWING_FRACTION * spec.supply_v("vref")
-    d_kick = workdir / cond.name / "kick" / "sizing.spice"
-    ngspice.render(TEMPLATE, d_kick, mode="kick", **f, c_top=KICK_TOP_PLATE_F, swing=swing, t_step=50e-9)
-    per, seed_list = _seeds()
-    decks_mc = []
-    for seed in seed_list:
-        d = workdir / cond.name / f"mc_s{seed}" / "sizing.spice"
-        ngspice.render(TEMPLATE, d, mode="mc", **_frame(cell, cond, True), seed=seed, samples=per, f_low=F_LOW,
-                       pre_node=pre_node)
-        decks_mc.append(d)
-    runs = ngspice.run_many([d_small, d_kick] + decks_mc)
-    small, kick = runs[0], runs[1]
-    m = {k: small.values(k)[0] for k in ("vout1", "vmir", "gm2", "id2", "idd", "ron_reset", "ron_pre", "a1",
-                                         "bw_reset", "rout1", "c_out1", "c_vstore", "dv_inj", "onoise_total", "tail1",
-                                         "vstore", "r_store", "a_store")}
-    m["kick_peak"], m["kick_end"] = kick.values("kick_peak")[0], kick.values("kick_end")[0]
-    e = [v for r in runs[2:] for v in r.values("start_error")]
-    if len(e) != spec.mc_samples():
-        raise SizingError(f"{cond.name}: start-error Monte Carlo gave {len(e)} samples, expected {spec.mc_samples()}")
-    m["start_error_max"] = float(np.max(np.abs(e)))
-    m["start_error_std"] = float(np.std(e))
-    e1 = [v for r in runs[2:] for v in r.values("out1_error")]
-    m["out1_error_max"] = float(np.max(np.abs(e1)))
-    m["samples_e"] = [float(x) for x in e]
-    m["samples_r_store"] = [v for r in runs[2:] for v in r.values("r_store")]
-    nz = np.loadtxt(d_small.parent / noise_file)
-    if nz.ndim != 2 or nz.shape[1] < 4:
-        raise SizingError(f"{cond.name}: noise data garbled in {d_small.parent / noise_file}")
-    m["noise_out_rms"] = noise_rms(nz[:, 0], nz[:, 1])
-    for k, v in m.items():
-        if not isinstance(v, list) and not math.isfinite(v):
-            raise SizingError(f"{cond.name}: measured {k} is not finite")
+def _pwl(points: list[tuple[float, float]]) -> str:
+    return " ".join(f"{t:.9g} {v:.9g}" for t, v in points)
+
+
+def eq_points(k_last: int, low: float, high: float) -> list[tuple[float, float]]:
+    """eq's levels (low, then high over the second half of clocks 2..k_last), as PWL points."""
+    t_clk, pts = bit_time_s(), [(0.0, low)]
+    for k in range(2, k_last + 1):
+        a, b = (k + 0.5) * t_clk, (k + 1) * t_clk
+        pts += [(a, low), (a + T_EDGE, high), (b, high), (b + T_EDGE, low)]
+    return pts
+
+
+def conversion_inputs(sign: int) -> list[tuple[float, float]]:
+    """A conversion's DAC inputs with wide swings: bit b's input sign (-1)**(b+1) vref/2**b,
+    applied at (b + 1.5)T (the eq half before its decision), back to vcm at 10.5T."""
+    t_clk, vref = bit_time_s(), spec.supply_v("vref")
+    levels = [sign * (-1) ** (b + 1) * vref / 2 ** b for b in range(1, 9)] + [0.0]
+    pts, prev = [(0.0, 0.0)], 0.0
+    for i, v in enumerate(levels):
+        t = (i + 2.5) * t_clk
+        pts += [(t, prev), (t + T_EDGE, v)]
+        prev = v
+    return pts
+
+
+def deck_errors(deck: Path) -> None:
+    """ngspice goes on after an error in a .control block (an unknown vector, a failed meas):
+    any such line in the run's output is a failure, never a figure."""
+    log = deck.parent / (deck.stem + ".out.txt")
+    if not log.is_file():
+        raise SizingError(f"no ngspice output for {deck}")
+    bad = [ln.strip() for ln in log.read_text(errors="replace").splitlines()
+           if re.match(r"\s*Error\b", ln) or re.search(r"\bfailed!", ln)]
+    if bad:
+        raise SizingError(f"{deck}: ngspice reported: {bad[:3]}")
+
+
+def _wave(path: Path) -> tuple[np.ndarray, np.ndarray]:
+    try:
+        a = np.loadtxt(path)
+    except (OSError, ValueError) as e:
+        raise SizingError(f"waveform {path} unreadable: {e}") from None
+    if a.ndim != 2 or a.shape[1] < 2:
+        raise SizingError(f"waveform {path} garbled")
+    return a[:, 0], a[:, 1]
+
+
+def collect(cond: Condition, decks: dict[str, Path], runs: dict[str, ngspice.Run]) -> dict:
+    """The raw measured quantities of one condition (SI units)."""
+    m: dict = {}
+    op = runs["op"]
+    for k in OP_NODES + ("idd", "a1", "a2", "a3", "hold_out2a", "hold_out2b"):
+        m[k] = op.values(k)[0]
+    for k in op.results:
+        if re.match(r"^M\w+_(gm|id|cgg)$", k):
+            m[k] = op.values(k)[0]
+    tr = runs["tran"]
+    for node in TRAN_NODES:
+        for when in ("before", "after"):
+            v = tr.values(f"{node}_{when}")
+            if len(v) != 2:
+                raise SizingError(f"{cond.name}: tran deck gave {len(v)} runs of {node}_{when}, expected 2")
+            m[f"{node}_{when}"] = v
+    for key in ("store_a_less_out1", "store_b"):
+        v = runs["settle"].values(key)
+        if len(v) != 2:
+            raise SizingError(f"{cond.name}: settle deck gave {len(v)} runs of {key}, expected 2")
+        m[f"settle_{key}"] = v
+    for tag in ("plus", "minus"):
+        m[f"offset_{tag}"] = runs[f"memory_{tag}"].values("offset")[0]
+    k = runs["kick"]
+    for key in ("kick_start", "kick_end", "kick_max", "kick_min"):
+        v = k.values(key)
+        if len(v) != 2:
+            raise SizingError(f"{cond.name}: kick deck gave {len(v)} runs of {key}, expected 2")
+        m[key] = v
+    runs["decide"].values("done")
+    m["wave_rise"] = _wave(decks["decide"].parent / "rise.txt")
+    m["wave_fall"] = _wave(decks["decide"].parent / "fall.txt")
     return m
 
 
 # ---------------------------------------------------------------------------------------------
-# Checks at one condition
+# Figures and bounds at one condition
 # ---------------------------------------------------------------------------------------------
-def bounds(m: dict, cond: Condition, c1_f: float, tail_a: float, stores_stage2: bool) -> list[Bound]:
-    """Every bound at one condition. stores_stage2: the reset switch closes the loop around
-    stage 2 (vstore to out2), so stage 2's offset is stored too; else it stores out1 only."""
-    lim = offset_limit_v()
-    a1, vt = m["a1"], thermal_v(cond.temp_c)
-    n = m["id2"] / (m["gm2"] * vt)
-    c_par_vs = m["c_vstore"] - c1_f              # M8 gate, switch junctions and overlaps on vstore
-    # What the storage node sees with the switch closed, measured (r_store): Ron + rout1 when
-    # it stores out1; about 1/gm8 when the switch closes the stage-2 loop (M8's gate current
-    # answers vstore directly, Ron drops out). R_drive = r_store - Ron in the equation's form.
-    r_drive = m["r_store"] - m["ron_reset"]
-    shares = budget(stores_stage2)
-    # settling of the storage node in the reset phase (one clock, section architecture):
-    # BW = 1/((Rn||Rp + R_drive) C) (R_drive = rout1 when the offset is stored from out1)
-    c_max = c_max_settling(reset_time_s(), m["start_error_max"], a1, m["ron_reset"], m["rout1"], m["c_out1"],
-                           shares['settle'] * lim, r_drive=r_drive)
-    tau_max = (reset_time_s() / math.log(m["start_error_max"] / (a1 * shares["settle"] * lim))
-               if m["start_error_max"] > a1 * shares["settle"] * lim else math.inf)
-    # the same per sample: each sample's own start error and storage-node resistance (a sample
-    # whose stage-1 offset lifts out1 starves the tail-less stage 2, so 1/gm8 grows with it)
-    resid = [abs(e) * math.exp(-reset_time_s() / (r * m["c_vstore"] + m["rout1"] * m["c_out1"])) / a1
-             for e, r in zip(m["samples_e"], m["samples_r_store"])]
-    worst = int(np.argmax(resid))
-    # kT/C and charge injection on vstore, input-referred through A1 (the error sits at M8's
-    # gate, which M7's gate at out1 faces: section binding_rows.comparator_offset)
-    c_ktc = c_min_ktc(cond.temp_c, a1, shares['ktc'] * lim)
-    q_inj = m["dv_inj"] * m["c_vstore"]
-    c_inj = c_min_injection(q_inj, a1, shares['inj'] * lim)
-    od = spec.lsb_v() / 2        # the decision-time bench's overdrive: half an LSB
-    swing = spec.supply_v("vdda") - m["vmir"]
-    i_dec = tail_current_min(a1, m["c_out1"], n, vt, bit_time_s(), swing, od)
-    noise_in = m["noise_out_rms"] / m["a_store"]
-    # stage-1 output window: out1 must stay in saturation for M2 (above tail1) and M4 (below
-    # vdda) while it carries the worst sample's stage-1 offset times A1 (else A1 collapses on
-    # that sample and the stored level is not reproduced in the compare phase)
-    vdd = spec.supply_v("vdda")
-    room_low = m["vout1"] - m["out1_error_max"] - m["tail1"]
-    room_high = vdd - m["vout1"] - m["out1_error_max"]
-    # With the stage-2 loop closed in reset, the trip point is where out1 returns to its reset
-    # level whatever the local gain there, so the window only costs gain (noise, injection are
-    # referred through it): a figure, not a gate. Storing out1 it is a gate.
-    win_min = None if stores_stage2 else SAT_VT * vt
-    # the bounds above hold for the whole storage node; C1 is that node less its parasitics
-    # (M8's gate, the switches): C1 in [max(kT/C, injection) - C_par, settling - C_par]
-    c1_min = max(c_ktc, c_inj) - c_par_vs
-    c1_max = c_max - c_par_vs
-    out = [
-        Bound("C1 vs settling and kT/C, injection", c1_f, c1_min if c1_min > 0 else None, c1_max, "F",
-              f"storage node = C1 + {c_par_vs:.3g} F of parasitics"),
-        Bound("C(vstore) vs settling", m["c_vstore"], None, c_max, "F",
-              f"R_store {m['r_store']:.3g} (Ron {m['ron_reset']:.3g}) x C + rout1 {m['rout1']:.3g} C_out1 settles |e| "
-              f"{m['start_error_max'] * 1e3:.1f} mV to {shares['settle']:.2f} x limit x A1 in {reset_time_s() * 1e6:.3g} us"),
-        Bound("settling residual, worst sample", resid[worst], None, shares["settle"] * lim, "V",
-              f"sample {worst}: |e| {abs(m['samples_e'][worst]) * 1e3:.1f} mV, R_store "
-              f"{m['samples_r_store'][worst]:.3g} ohm, C(vstore) {m['c_vstore']:.3g} F, input-referred"),
-        Bound("C(vstore) vs kT/C", m["c_vstore"], c_ktc, None, "F",
-              f"{K_SIGMA:g} sqrt(kT/C)/A1 <= {shares['ktc']:.2f} x {lim * 1e3:.2f} mV"),
-        Bound("C(vstore) vs charge injection", m["c_vstore"], c_inj, None, "F",
-              f"Q_inj {q_inj:.3g} C / (A1 C) <= {shares['inj']:.2f} x limit"),
-        Bound("C1 within the MIM generator", c1_f, mim_cap_f(2, 2), mim_cap_f(30, 30), "F", "W, L in 2..30 um"),
-        Bound("tail current vs decision time", tail_a, i_dec, None, "A",
-              f"gm = ID/(n VT), n {n:.2f}: stage 1 crosses in {SHARE_DECIDE:g} x bit time "
-              f"{bit_time_s() * 1e6:.3g} us with half-LSB overdrive"),
-        Bound("out1 window, M2 Vds (low side)", room_low, win_min, None, "V",
-              f"out1 {m['vout1']:.3f} - |A1 Vos1| {m['out1_error_max']:.3f} - tail1 {m['tail1']:.3f}"),
-        Bound("out1 window, M4 Vsd (high side)", room_high, win_min, None, "V",
-              f"vdda - out1 {m['vout1']:.3f} - |A1 Vos1| {m['out1_error_max']:.3f}"),
-        Bound("stage-1 noise, input-referred", K_SIGMA * noise_in, None, shares['noise'] * lim, "V",
-              f"{K_SIGMA:g} sigma of .noise at vstore (reset configuration) / gain vin->vstore"),
-    ]
-    if not stores_stage2:
-        # out1 storage: rout1 = A1/gm is in the settling tau, and stage 2's offset is not
-        # cancelled, it reaches the input divided by A1
-        i_set = tail_current_min_settle(a1, m["c_out1"], m["c_vstore"], m["ron_reset"], n, vt, tau_max)
-        s2 = stage2_offset_sigma_v(SIZES)
-        out += [Bound("tail current vs reset settling", tail_a, i_set, None, "A", "rout1 = A1/gm in the settling tau"),
-                Bound("stage-2 mismatch / A1", K_SIGMA * s2 / a1, None, shares['stage2'] * lim, "V",
-                      f"{K_SIGMA:g} x Pelgrom sigma {s2 * 1e3:.2f} mV of M7/M8 and M10/M11 over A1 {a1:.1f}")]
-    return out
+def _r(x: float | None) -> float | None:
+    """3 significant digits: re-runs write the same text."""
+    return None if x is None else float(f"{x:.3g}")
 
 
-def derived(m: dict, cond: Condition, bl: list[Bound]) -> dict:
-    vt = thermal_v(cond.temp_c)
-    r = lambda x: float(f"{x:.3g}")  # noqa: E731  (3 significant digits: re-runs agree)
-    tau = m["r_store"] * m["c_vstore"] + m["rout1"] * m["c_out1"]
-    out = {
-        "a1": r(m["a1"]), "gm2_s": r(m["gm2"]), "id2_a": r(m["id2"]), "n": r(m["id2"] / (m["gm2"] * vt)),
-        "rout1_ohm": r(m["rout1"]), "c_out1_f": r(m["c_out1"]), "c_vstore_f": r(m["c_vstore"]),
-        "out1_v": r(m["vout1"]), "vmir_v": r(m["vmir"]),
-        "ron_reset_ohm": r(m["ron_reset"]), "ron_precharge_ohm": r(m["ron_pre"]),
-        "r_store_ohm": r(m["r_store"]), "vstore_reset_v": r(m["vstore"]), "a_store": r(m["a_store"]),
-        "out1_error_max_v": r(m["out1_error_max"]),
-        "tau_reset_s": r(tau), "bw_reset_hz_eq": r(1 / (2 * math.pi * tau)), "bw_reset_hz_ac": r(m["bw_reset"]),
-        "start_error_max_v": r(m["start_error_max"]), "start_error_std_v": r(m["start_error_std"]),
-        "settle_residual_in_v": r(m["start_error_max"] * math.exp(-reset_time_s() / tau) / m["a1"]),
-        "dv_injection_v": r(m["dv_inj"]), "injection_in_v": r(m["dv_inj"] / m["a1"]),
-        "ktc_in_v_rms": r(math.sqrt(K_B * (cond.temp_c + 273.15) / m["c_vstore"]) / m["a1"]),
-        "noise_out_v_rms": r(m["noise_out_rms"]), "noise_out_v_rms_ngspice_total": r(m["onoise_total"]), "noise_in_v_rms": r(m["noise_out_rms"] / m["a_store"]),
-        "kickback_peak_v": r(m["kick_peak"]), "kickback_end_v": r(m["kick_end"]),
-        "idd_static_a": r(m["idd"]),
-        "r_store_max_ohm": r(max(m["samples_r_store"])),
-        "bounds": {b.name: {"value": r(b.value), "min": None if b.low is None else r(b.low),
-                            "max": None if b.high is None or math.isinf(b.high) else r(b.high),
-                            "unit": b.unit, "ok": b.ok} for b in bl},
-    }
-    return out
+def evaluate(m: dict, cond: Condition, extracted: tuple | None) -> tuple[dict, list[Bound]]:
+    """Figures (for the yaml) and every bound at one condition."""
+    lim, vdda, lsb, vt = offset_limit_v(), spec.supply_v("vdda"), spec.lsb_v(), thermal_v(cond.temp_c)
+    t_clk = bit_time_s()
+    c1 = mim_cap_f(SIZES["C1"]["w"], SIZES["C1"]["l"], SIZES["C1"]["m"])
+    c2 = mim_cap_f(SIZES["C2"]["w"], SIZES["C2"]["l"], SIZES["C2"]["m"])
+    a1, a2 = m["a1"], m["a2"]
+    # coupling ratio and stage-1 gain over the first eq half: run 1 (input step) less run 0
+    d_o1 = m["out1_after"][1] - m["out1_after"][0]
+    d_st = (m["store_a_after"][1] - m["store_a_after"][0]) - (m["store_b_after"][1] - m["store_b_after"][0])
+    if d_o1 <= 0:
+        raise SizingError(f"{cond.name}: out1 did not rise with the input step ({d_o1:.3g} V)")
+    kc = d_st / d_o1
+    a1_tran = d_o1 / (spec.lsb_v() / 2)
+    to_input(1.0, a1, kc)                       # refuses an unphysical kc or A1
+    c_a = c1 / kc                               # store_a's total capacitance (C1 + parasitics)
+    c_b = c2 + (c_a - c1)                       # store_b: C2 and the same parasitics (matched)
+    c_side = {"store_a": c_a, "store_b": c_b}
+    # injection: the step at release (run 0, inputs at vcm)
+    d_a = m["store_a_after"][0] - m["store_a_before"][0]
+    d_b = m["store_b_after"][0] - m["store_b_before"][0]
+    d_ab = m["dab_after"][0] - m["dab_before"][0]           # d_a - d_b, at the deck's precision
+    d_out1 = m["out1_after"][0] - m["out1_before"][0]
+    inj = injection_offset_v(d_ab, 0.0, d_out1, a1, kc)
+    sig = {n: device_vth_sigma_v(SIZES[n]) for n in ("MS1N", "MS1P", "MS2N", "MS2P")}
+    inj_mm = injection_mismatch_sigma_v(
+        {"store_a": [(m["MS1N_cgg"], sig["MS1N"]), (m["MS1P_cgg"], sig["MS1P"])],
+         "store_b": [(m["MS2N_cgg"], sig["MS2N"]), (m["MS2P_cgg"], sig["MS2P"])]}, c_side)
+    # clock coupling: the wiring's capacitances from an extracted netlist
+    if extracted is None:
+        clk_store, clk_note = 0.0, ("schematic: no wiring; the devices' overlap capacitances are in the models, "
+                                    "so in the injection step (run with --extracted for the layout's coupling)")
+        clk_caps = {}
+    else:
+        caps, par = extracted
+        c_side_x = {s: c_side[s] + par[s] for s in STORE_NETS}
+        clk_store = clock_coupling_v(caps, c_side_x, vdda)
+        clk_note = "extracted"
+        clk_caps = {f"{s}-{c}": _r(v) for (s, c), v in sorted(caps.items())}
+    clk = to_input(clk_store, a1, kc)
+    # what the layout may add: the differential rst/rst_b coupling (C_rst_b - C_rst on store_a,
+    # less the same on store_b) whose step stays within the clock-coupling share
+    clk_allowed_f = SHARES["clock_coupling"] * lim * a1 * kc * c_a / vdda
+    ktc = to_input(ktc_sigma_v(cond.temp_c, c1, c2), a1, kc)
+    # settling: the reset after a conversion of wide swings, worse of the two signs, against the op
+    op_a, op_b = m["store_a"] - m["out1"], m["store_b"]
+    settle = max(abs(settling_offset_v(ea, op_a, eb, op_b))
+                 for ea, eb in zip(m["settle_store_a_less_out1"], m["settle_store_b"]))
+    settle_in = to_input(settle, a1, kc)
+    # stage 2 (stored: its mismatch is left at out2 as a difference of about Vos2, so it reaches
+    # the gates divided by A2) and stages 3/4 (at out2 directly): both / (A1 kc A2)
+    gm = lambda n: m[f"{n}_gm"]          # noqa: E731
+    pel = lambda a, b: math.hypot(device_vth_sigma_v(SIZES[a]), device_vth_sigma_v(SIZES[b]))  # noqa: E731
+    s2 = math.sqrt(pel("M5", "M6") ** 2 + (gm("M7") / gm("M5") * pel("M7", "M8")) ** 2
+                   + (gm("M9") / gm("M5") * pel("M9", "M10")) ** 2 + (gm("M11") / gm("M5") * pel("M11", "M12")) ** 2)
+    # stage 3 balances M14 (out2a) against M13 (out2b) through the mirror M15/M16; stage 4
+    # (M18 on out2b against M17 on out3) trips there if M18 = M13 and M17 = M15: its
+    # mismatch reaches out2 divided by stage 3's gain A3
+    s3 = math.sqrt(pel("M13", "M14") ** 2 + (gm("M15") / gm("M13") * pel("M15", "M16")) ** 2
+                   + (pel("M13", "M18") ** 2 + (gm("M15") / gm("M13") * pel("M15", "M17")) ** 2) / m["a3"] ** 2)
+    st2 = K_SIGMA * to_input(s2 / a2, a1, kc)
+    st3 = K_SIGMA * to_input(s3 / a2, a1, kc)
+    memory = abs(m["offset_plus"] - m["offset_minus"])
+    step = 2 * SEARCH_BOUND_V / 2 ** SEARCH_ITERATIONS
+    for tag in ("plus", "minus"):
+        if abs(m[f"offset_{tag}"]) >= SEARCH_BOUND_V - step:
+            raise SizingError(f"{cond.name}: memory search after {tag} {PREV_LSB} LSB ran to its bound "
+                              f"+-{SEARCH_BOUND_V * 1e3:g} mV: no trip found")
+    figures = {"injection": abs(inj), "injection_mismatch": K_SIGMA * inj_mm / (a1 * kc), "clock_coupling": abs(clk),
+               "ktc": K_SIGMA * ktc, "settling": settle_in, "stage2": st2, "stage3": st3, "memory": memory}
+    # decision time and kickback
+    tdec = {e: decision_time(*m[f"wave_{e}"], sign, t_clk, T_EDGE, vdda) for e, sign in (("rise", 1), ("fall", -1))}
+    tdec_in = {e: decision_time(*m[f"wave_{e}"], sign, t_clk, T_EDGE, vdda, from_input_step=True)
+               for e, sign in (("rise", 1), ("fall", -1))}
+    kick_res = max(abs(e1 - e0) for e0, e1 in zip(m["kick_start"], m["kick_end"])) / lsb
+    kick_peak = max(max(abs(hi - e0), abs(lo - e0)) for e0, hi, lo in zip(m["kick_start"], m["kick_max"], m["kick_min"])) / lsb
 
-
-def precharge_node(topology_file: Path = TOPOLOGY_FILE) -> str:
-    """The node the precharge switch MPN/MPP charges vstore to (vmir, as in the thesis, or out1)."""
-    topo = yaml.safe_load(Path(topology_file).read_text())["devices"]
-    ends = {d["s"] if d["d"] == "vstore" else d["d"] for d in (topo["MPN"], topo["MPP"])}
-    if len(ends) != 1 or not ends <= {"vmir", "out1"}:
-        raise SizingError(f"precharge switch of {topology_file} goes to {sorted(ends)}: vmir or out1 expected")
-    return ends.pop()
-
-
-def storage_node(topology_file: Path = TOPOLOGY_FILE) -> str:
-    """The node the reset switch connects vstore to: out1 (stage-1 output offset stored) or out2
-    (the loop around stage 2 is closed: stage 1's and stage 2's offsets stored together)."""
-    topo = yaml.safe_load(Path(topology_file).read_text())["devices"]
-    ends = []
-    for name in ("MRN", "MRP"):
-        d = topo[name]
-        if "vstore" not in (d["d"], d["s"]):
-            raise SizingError(f"{name} in {topology_file} does not switch vstore")
-        ends.append(d["s"] if d["d"] == "vstore" else d["d"])
-    if ends[0] != ends[1] or ends[0] not in ("out1", "out2"):
-        raise SizingError(f"reset switch of {topology_file} goes to {ends}: this module knows out1 or out2 storage")
-    return ends[0]
-
-
-def check_sizes(topology_file: Path = TOPOLOGY_FILE) -> None:
-    """Sizes the kit and the topology accept, before any simulation."""
-    topo = yaml.safe_load(Path(topology_file).read_text())
-    if set(topo["devices"]) != set(SIZES):
-        raise SizingError(f"SIZES and the topology {topology_file} name different devices: "
-                          f"{sorted(set(topo['devices']) ^ set(SIZES))}")
-    storage_node(topology_file)
-    allowed = {"nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt", "pfet_01v8_hvt"}
-    for name, d in SIZES.items():
-        model, w, l = d["model"], d["w"], d["l"]
-        if name in ("M1", "M2", "MD1"):
-            # section process.devices.comparator_input; the native device's L bin is 0.5..0.908 um
-            if model != spec.load()["process"]["devices"]["comparator_input"].replace("sky130_fd_pr__", ""):
-                raise SizingError(f"{name}: the input pair must be the specification's comparator_input device")
-            if not 0.5 <= l <= 0.908:
-                raise SizingError(f"{name}: nfet_03v3_nvt L {l} um is outside its model bin 0.5..0.908 um")
-        elif name == "C1":
-            if model != "cap_mim_m3_1" or not (2 <= w <= 30 and 2 <= l <= 30):
-                raise SizingError(f"C1: cap_mim_m3_1 with W, L in 2..30 um, not {model} {w} x {l}")
+    sat = SAT_VT * vt
+    margins = {"M2_vds": m["out1"] - m["tail1"], "M4_vsd": vdda - m["out1"], "M7_vds": m["out2a"],
+               "M8_vds": m["out2b"], "M5_vsd": vdda - m["out2a"]}
+    bl = [Bound(f"margin {k}", v, sat, None, "V", f"{SAT_VT:g} VT in saturation") for k, v in margins.items()]
+    bl += [Bound(f"offset share {k}", v, None, SHARES[k] * lim, "V", f"{SHARES[k]:g} x {lim * 1e3:g} mV")
+           for k, v in figures.items()]
+    total = sum(figures.values())
+    bl.append(Bound("offset sum", total, None, lim, "V", "all shares' figures added (random ones at "
+                    f"{K_SIGMA:g} sigma) within the row's limit"))
+    budget_s = decision_budget_s()
+    for e, t in tdec.items():
+        if t is None:
+            bl.append(Bound(f"decision {e}", math.inf, None, budget_s, "s", "no decision (out not clean)"))
         else:
-            if model not in allowed:
-                raise SizingError(f"{name}: model {model} not among {sorted(allowed)}")
-            lmin = 0.35 if model == "pfet_01v8_lvt" else 0.15
-            if not lmin <= l <= 20.2:
-                raise SizingError(f"{name}: L {l} um outside the {model} bins ({lmin}..20.2)")
-    if SIZES["MRD"]["w"] * SIZES["MRD"]["m"] * 2 != SIZES["MRN"]["w"] * SIZES["MRN"]["m"] \
-            or SIZES["MRD"]["l"] != SIZES["MRN"]["l"]:
-        raise SizingError("MRD must be half of MRN (W/2, same L): it cancels MRN's channel charge")
-    for a, b in (("M1", "M2"), ("M3", "M4"), ("M7", "M8"), ("M10", "M11")):
-        if SIZES[a] != SIZES[b]:
-            raise SizingError(f"{a} and {b} are a matched pair and must be sized alike")
-    if SIZES["M7"]["l"] != SIZES["M3"]["l"] or SIZES["M7"]["model"] != SIZES["M3"]["model"]:
-        raise SizingError("M7/M8 replicate the stage-1 load (same model and L as M3/M4)")
-    if SIZES["MT1"]["m"] != TAIL_MULT or {k: SIZES["MT1"][k] for k in ("model", "w", "l")} != \
-            {k: SIZES["MB1"][k] for k in ("model", "w", "l")}:
-        raise SizingError("MT1 must be TAIL_MULT unit copies of MB1")
+            bl.append(Bound(f"decision {e}", t, None, budget_s, "s", "from the eq release at 4T, half a bit cycle"))
+    bl.append(Bound("kickback residual", kick_res, None, KICK_MAX_LSB, "LSB",
+                    f"top plate {KICK_TOP_PLATE_F:g} F assumed; at the next decision's read"))
+
+    fig = {
+        "operating_point_v": {k: _r(m[k]) for k in ("out1", "vmir", "vload", "tail1", "out2a", "out2b", "store_a",
+                                                    "store_b", "out3", "out4", "out")},
+        "hold_out2_v": [_r(m["hold_out2a"]), _r(m["hold_out2b"])],
+        "idd_reset_a": _r(m["idd"]),
+        "margins_v": {k: _r(v) for k, v in margins.items()},
+        "gains": {"a1": _r(a1), "a1_first_eq_half": _r(a1_tran), "kc": _r(kc), "a2": _r(a2), "a3": _r(m["a3"])},
+        "storage_f": {"store_a": _r(c_a), "store_b": _r(c_b)},
+        "injection_steps_v": {"store_a": _r(d_a), "store_b": _r(d_b), "difference": _r(d_ab), "out1": _r(d_out1)},
+        "settling_residual_store_v": _r(settle),
+        "injection_signed_v": _r(inj),
+        "clock_coupling_caps_f": clk_caps,
+        "clock_coupling_source": clk_note,
+        "clock_coupling_allowed_differential_f": _r(clk_allowed_f),
+        "stage2_sigma_v": _r(s2), "stage3_sigma_v": _r(s3),
+        "offset_after_prev_v": {"plus": _r(m["offset_plus"]), "minus": _r(m["offset_minus"])},
+        "offset_budget_v": {k: _r(v) for k, v in figures.items()},
+        "offset_sum_v": _r(total),
+        "decision_s": {e: _r(t) for e, t in tdec.items()},
+        "decision_from_input_step_s": {e: _r(t) for e, t in tdec_in.items()},
+        "kickback_lsb": {"residual": _r(kick_res), "peak": _r(kick_peak)},
+        "bounds": {b.name: {"value": _r(b.value) if math.isfinite(b.value) else None, "min": _r(b.low),
+                            "max": _r(b.high), "unit": b.unit, "ok": b.ok} for b in bl},
+    }
+    return fig, bl
 
 
-def run(workdir: Path, topology_file: Path = TOPOLOGY_FILE) -> tuple[dict, list[str]]:
-    """Measure at every ci condition, check every bound; the params document and any failures."""
+def run(workdir: Path, extracted: Path | None = None, topology_file: Path = TOPOLOGY_FILE,
+        conds: list[Condition] | None = None) -> tuple[dict, list[str]]:
+    """Measure at every condition, check every bound; the params document and the violations."""
     check_sizes(topology_file)
-    stores_stage2 = storage_node(topology_file) == "out2"
+    check_shares(SHARES)
+    caps = None if extracted is None else extracted_clock_caps(extracted)
     tmp = workdir / "candidate_params.yaml"
     tmp.parent.mkdir(parents=True, exist_ok=True)
     tmp.write_text(yaml.safe_dump(params_doc(), sort_keys=False))
-    if Path(topology_file) == TOPOLOGY_FILE:
-        cell = netlist.load_cell(CELL, params_file=tmp)
-    else:
-        cell = netlist.load_cell(CELL, params_file=tmp, topology_file=Path(topology_file))
-    c1 = SIZES["C1"]
-    c1_f = mim_cap_f(c1["w"], c1["l"], c1["m"])
-    tail_a = TAIL_MULT * IBIAS_A
-    failures: list[str] = []
+    cell = netlist.load_cell(CELL, params_file=tmp, topology_file=Path(topology_file))
+    conds = conditions() if conds is None else conds
+    decks = {c.name: render_decks(cell, c, workdir) for c in conds}
+    # longest decks first, so that two workers finish together
+    order = sorted(((c, k) for c in decks for k in decks[c]), key=lambda ck: not ck[1].startswith("memory"))
+    results = ngspice.run_many([decks[c][k] for c, k in order])
+    for r in results:
+        deck_errors(r.deck)
+    runs: dict[str, dict[str, ngspice.Run]] = {}
+    for (c, k), r in zip(order, results):
+        runs.setdefault(c, {})[k] = r
+    violations: list[str] = []
     per_cond = {}
-    for cond in spec.ci_conditions():      # section conditions.ci_conditions
-        m = measure(cell, cond, workdir, precharge_node(topology_file))
-        bl = bounds(m, cond, c1_f, tail_a, stores_stage2)
-        failures += [f"{cond.name}: {b.text()}" for b in bl if not b.ok]
-        per_cond[cond.name] = derived(m, cond, bl)
+    for c in conds:
+        m = collect(c, decks[c.name], runs[c.name])
+        fig, bl = evaluate(m, c, caps)
+        violations += [f"{c.name}: {b.text()}" for b in bl if not b.ok]
+        per_cond[c.name] = fig
+    c1 = SIZES["C1"]
     sizing = {
         "written_by": "comparator/comparator_sizing.py",
-        "bit_time_s": float(f"{bit_time_s():.4g}"),
-        "reset_time_s": float(f"{reset_time_s():.4g}"),
+        "models": "nominal",
+        "bit_cycle_s": _r(bit_time_s()),
+        "bit_cycle_split_s": {"eq_half_dac_and_logic": _r(bit_time_s() - decision_budget_s()),
+                              "decision_half_comparator": _r(decision_budget_s())},
+        "reset_time_s": _r(reset_time_s()),
         "offset_limit_v": offset_limit_v(),
-        "c1_f": float(f"{c1_f:.4g}"),
-        "tail_current_a": tail_a,
-        "reset_switch_to": "out2" if stores_stage2 else "out1",
-        "precharge_to": precharge_node(topology_file),
+        "lsb_v": _r(spec.lsb_v()),
+        "c1_f": _r(mim_cap_f(c1["w"], c1["l"], c1["m"])),
+        "tail_current_a": _r(SIZES["MT1"]["m"] / SIZES["MB1"]["m"] * IBIAS_A),
+        "k_sigma": K_SIGMA,
+        "budget_shares": dict(SHARES),
+        "budget_shares_sum": _r(sum(SHARES.values())),
         "kickback_top_plate_f_assumed": KICK_TOP_PLATE_F,
-        "stage2_offset_sigma_v": float(f"{stage2_offset_sigma_v(SIZES):.3g}"),
-        "budget_shares": {**budget(stores_stage2),
-                          "k_sigma": K_SIGMA},
+        "kickback_note": "own deck: a floating top plate of the assumed capacitance (the MSB half of the split "
+                         "array with its bridge, until the cdac cell exists) driven by the DAC steps",
+        "kickback_max_lsb": KICK_MAX_LSB,
+        "clock_coupling": "extracted netlist" if extracted else "schematic estimate (no wiring)",
+        # the layout's bound: differential rst/rst_b coupling onto store_a less store_b, at the
+        # condition where it is smallest
+        "clock_coupling_allowed_differential_f_min": min(c["clock_coupling_allowed_differential_f"]
+                                                         for c in per_cond.values()),
         "conditions": per_cond,
+        "violations": violations,
     }
-    return params_doc(sizing), failures
+    return params_doc(sizing), violations
 
 
-HEADER = ("# Comparator sizes. Written by comparator_sizing.py (do not edit by hand: run `make sizing`).\n"
-          "# Units: um for w and l (w is the width of one finger, nf = 1), m = parallel fingers;\n"
-          "# amperes and volts elsewhere. The sizing section holds the figures the sizes were checked\n"
-          "# against (measured at the specification's ci_conditions, nominal models).\n")
+HEADER = ("# Comparator sizes. Written by comparator_sizing.py from its SIZES (do not edit by hand: run\n"
+          "# `python -m comparator.comparator_sizing`). Units: um for w and l (w is one finger's width, nf = 1),\n"
+          "# m = parallel fingers; A, V, F, s elsewhere. The sizing section holds the figures and the offset\n"
+          "# budget the sizes were checked against (nominal models, every condition of the specification).\n")
 
 
 def dump(doc: dict) -> str:
@@ -586,38 +777,42 @@ def dump(doc: dict) -> str:
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--check", action="store_true", help="fail if the committed yaml differs")
+    ap.add_argument("--check", action="store_true", help="fail if the params file differs from what is written")
     ap.add_argument("--out", type=Path, default=PARAMS_FILE, help="params file to write or check")
     ap.add_argument("--topology", type=Path, default=TOPOLOGY_FILE, help="topology file (a trial one)")
+    ap.add_argument("--extracted", type=Path, default=None, help="extracted netlist: clock coupling from its capacitors")
     a = ap.parse_args(argv)
     try:
         work = paths.run_dir("sizing", CELL)
-        doc, failures = run(work, a.topology)
-        (work / "last_params.yaml").write_text(dump(doc))   # kept for inspection, pass or fail
-    except (SizingError, ngspice.SimError) as e:
+        doc, violations = run(work, a.extracted, a.topology)
+    except (SizingError, ngspice.SimError, netlist.NetlistError, spec.SpecError) as e:
         print(f"comparator_sizing: FAIL: {e}", file=sys.stderr)
         return 1
+    text = dump(doc)
+    (work / "last_params.yaml").write_text(text)   # kept for inspection, pass or fail
     for cname, c in doc["sizing"]["conditions"].items():
         for bname, b in c["bounds"].items():
-            print(f"{cname:8s} {bname:34s} {b['value']:.4g} {b['unit']} min {b['min']} max {b['max']} "
+            print(f"{cname:8s} {bname:32s} {b['value']} {b['unit']} min {b['min']} max {b['max']} "
                   f"{'ok' if b['ok'] else 'VIOLATED'}")
-    if failures:
-        print("comparator_sizing: FAIL: a chosen size violates its own bound:", file=sys.stderr)
-        for f in failures:
-            print("  " + f, file=sys.stderr)
-        return 1
-    text = dump(doc)
+    rc = 0
     if a.check:
         old = a.out.read_text() if a.out.is_file() else ""
         if old != text:
             print(f"comparator_sizing: FAIL: {a.out} differs from what the sizing writes "
-                  f"(run `python -m comparator.comparator_sizing`)", file=sys.stderr)
-            return 1
-        print(f"comparator_sizing: {a.out} is up to date")
-        return 0
-    a.out.write_text(text)
-    print(f"comparator_sizing: wrote {a.out}")
-    return 0
+                  f"(run `python -m comparator.comparator_sizing`; new text in {work / 'last_params.yaml'})",
+                  file=sys.stderr)
+            rc = 1
+        else:
+            print(f"comparator_sizing: {a.out} is up to date")
+    else:
+        a.out.write_text(text)
+        print(f"comparator_sizing: wrote {a.out}")
+    if violations:
+        print("comparator_sizing: FAIL: bounds violated (listed under sizing.violations too):", file=sys.stderr)
+        for v in violations:
+            print("  " + v, file=sys.stderr)
+        rc = 1
+    return rc
 
 
 if __name__ == "__main__":

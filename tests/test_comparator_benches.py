@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from comparator import comparator_benches as cb
-from comparator.comparator_checks import agreement
+from comparator.comparator_checks import agreement, agreement_both_signs
 from yokeshift import ngspice, netlist, paths, spec
 from yokeshift.tools import ToolMissing
 
@@ -87,70 +87,111 @@ def test_seed_list_gives_the_spec_sample_count():
     assert len(set(seeds)) == len(seeds)
 
 
-def test_crossing_finds_rising_and_falling_and_none():
+def test_last_crossing_finds_rising_and_falling_and_none():
     t = np.linspace(0, 10, 101)
     v = np.clip((t - 4) * 0.3, 0, 0.6)
-    assert cb._crossing(t, v, 0.3, 0.0, rising=True) == pytest.approx(5.0, abs=1e-9)
-    assert cb._crossing(t, 0.6 - v, 0.3, 0.0, rising=False) == pytest.approx(5.0, abs=1e-9)
-    assert cb._crossing(t, v, 0.3, 0.0, rising=False) is None      # starts on the far side
-    assert cb._crossing(t, 0.0 * t, 0.3, 0.0, rising=True) is None   # never crosses
+    assert cb._last_crossing(t, v, 0.3, 0.0, 10.0, rising=True) == pytest.approx(5.0, abs=1e-9)
+    assert cb._last_crossing(t, 0.6 - v, 0.3, 0.0, 10.0, rising=False) == pytest.approx(5.0, abs=1e-9)
+    assert cb._last_crossing(t, v, 0.3, 0.0, 10.0, rising=False) is None      # only the other way
+    assert cb._last_crossing(t, 0.0 * t, 0.3, 0.0, 10.0, rising=True) is None   # never crosses
+    assert cb._last_crossing(t, v, 0.3, 6.0, 10.0, rising=True) is None       # crossed before the window
 
 
 def test_two_offset_methods_agree_sample_by_sample_on_the_circuit(dut):
-    """Method 1 (bisection) and method 2 (level sweep) on the same 5 samples at typical, on the
-    device-table netlist: same circuit, same offset within the tolerance of the two resolutions.
+    """Method 1 (bisection) and method 2 (level sweep) on the same 5 samples at typical, after
+    +2 LSB and after -2 LSB, on the device-table netlist: same circuit, same offset within the
+    tolerance of the two resolutions, sign by sign.
 
     Fixed seeds make method 1 repeatable; a factor of 2 or a swapped sign would not agree.
     """
     w = paths.run_dir("test", "comparator_methods")
-    a = cb.offset_mc(dut, spec.typical(), w, samples=5)
-    b = cb.offset_sweep(dut, spec.typical(), w, samples=5)
-    again = cb.offset_mc(dut, spec.typical(), w / "again", samples=5)
-    assert a.offsets_mv == again.offsets_mv          # fixed seeds: repeatable
-    assert not a.at_bound and not b.flagged
-    agree = agreement(a.offsets_mv, b.offsets_mv, b.resolution_mv, failed=a.at_bound + b.flagged)
-    assert agree.passed, (a.offsets_mv, b.offsets_mv, agree)
+    a = cb.offset_both_signs(dut, spec.typical(), w, samples=5)
+    b = cb.offset_both_signs(dut, spec.typical(), w, samples=5, method="sweep")
+    again = cb.offset_mc(dut, spec.typical(), w / "again", samples=5, prev_lsb=2)
+    assert a.plus.offsets_mv == again.offsets_mv          # fixed seeds: repeatable
+    assert a.plus.prev_lsb == 2 and a.minus.prev_lsb == -2
+    assert not a.failed and not b.failed
+    agree = agreement_both_signs(a, b)
+    assert agree.passed, (a, b, agree)
     # the samples reach far enough past the tolerance for a factor of 2 or a sign to show
-    assert max(map(abs, a.offsets_mv)) > 2 * agree.tolerance_mv
-    assert not agreement(a.offsets_mv, [2 * x for x in b.offsets_mv], b.resolution_mv).passed
-    assert not agreement(a.offsets_mv, [-x for x in b.offsets_mv], b.resolution_mv).passed
+    assert max(map(abs, a.plus.offsets_mv)) > 2 * agree.plus.tolerance_mv
+    assert not agreement(a.plus.offsets_mv, [2 * x for x in b.plus.offsets_mv], b.plus.resolution_mv).passed
+    assert not agreement(a.plus.offsets_mv, [-x for x in b.plus.offsets_mv], b.plus.resolution_mv).passed
+    # the row's value is the worse of the two signs, sample by sample
+    for w_mv, p, m in zip(a.worst_mv, a.plus.offsets_mv, a.minus.offsets_mv):
+        assert abs(w_mv) == max(abs(p), abs(m)) and w_mv in (p, m)
 
 
 # --- known-answer DUTs ----------------------------------------------------------------------
 
 @pytest.mark.parametrize("vos_mv", [0.40, -0.70])
 def test_both_offset_methods_return_a_known_offset(vos_mv):
-    """An ideal comparator with a known offset: each method within its own resolution, the two
-    agree, and a factor of 2 or a swapped sign of the answer would fail. 6 samples: two seeds."""
+    """An ideal comparator with a known offset, after both previous-decision signs: each method
+    within its own resolution, the two agree, and a factor of 2 or a swapped sign of the answer
+    would fail. 6 samples: two seeds."""
     dut = known_dut("known_offset", vos=vos_mv * 1e-3)
     w = known_work(f"offset_{vos_mv:g}")
-    a = cb.offset_mc(dut, spec.typical(), w, samples=6)
-    b = cb.offset_sweep(dut, spec.typical(), w, samples=6)
-    assert len(a.offsets_mv) == len(b.offsets_mv) == 6
-    assert not a.at_bound and not b.flagged
-    for x in a.offsets_mv:
-        assert abs(x - vos_mv) <= cb.BISECTION_RESOLUTION_MV / 2 + PRINT_SLACK_MV, a.offsets_mv
-    for x in b.offsets_mv:
-        assert abs(x - vos_mv) <= b.resolution_mv, b.offsets_mv
-    assert agreement(a.offsets_mv, b.offsets_mv, b.resolution_mv).passed
+    a = cb.offset_both_signs(dut, spec.typical(), w, samples=6)
+    b = cb.offset_both_signs(dut, spec.typical(), w, samples=6, method="sweep")
+    assert not a.failed and not b.failed
+    for run in (a.plus, a.minus):
+        assert len(run.offsets_mv) == 6
+        for x in run.offsets_mv:
+            assert abs(x - vos_mv) <= cb.BISECTION_RESOLUTION_MV / 2 + PRINT_SLACK_MV, run.offsets_mv
+    for run in (b.plus, b.minus):
+        assert len(run.offsets_mv) == 6
+        for x in run.offsets_mv:
+            assert abs(x - vos_mv) <= run.resolution_mv, run.offsets_mv
+    assert agreement_both_signs(a, b).passed
     for wrong in (2 * vos_mv, -vos_mv):
-        assert not agreement(a.offsets_mv, [wrong] * 6, b.resolution_mv).passed
-        assert not agreement([wrong] * 6, b.offsets_mv, b.resolution_mv).passed
+        assert not agreement(a.plus.offsets_mv, [wrong] * 6, b.plus.resolution_mv).passed
+        assert not agreement([wrong] * 6, b.minus.offsets_mv, b.minus.resolution_mv).passed
+
+
+def test_the_previous_decision_reaches_the_offset():
+    """A comparator whose trip moves by gain x the previous decision's input: after +2 LSB the
+    offset is vos + gain * 2 LSB, after -2 LSB vos - gain * 2 LSB, by both methods; the worse of
+    the two is the +2 LSB one, sample by sample. A bench that applied no previous input, the
+    wrong sign, or the searched input during the previous decision would miss these."""
+    vos, gain = 0.2e-3, 0.1
+    shift = gain * 2 * spec.lsb_v()
+    dut = known_dut("known_memory", vos=vos, gain=gain)
+    w = known_work("memory")
+    a = cb.offset_both_signs(dut, spec.typical(), w, samples=2)
+    b = cb.offset_both_signs(dut, spec.typical(), w, samples=2, method="sweep")
+    for both, tol in ((a, cb.BISECTION_RESOLUTION_MV / 2 + PRINT_SLACK_MV), (b, cb.SWEEP_RESOLUTION_MV)):
+        assert not both.failed
+        for x in both.plus.offsets_mv:
+            assert x == pytest.approx((vos + shift) * 1e3, abs=tol), both.plus.offsets_mv
+        for x in both.minus.offsets_mv:
+            assert x == pytest.approx((vos - shift) * 1e3, abs=tol), both.minus.offsets_mv
+        assert both.worst_mv == both.plus.offsets_mv and both.worst_sign == [2.0, 2.0]
+    assert agreement_both_signs(a, b).passed
+    # compared across signs, the methods do not agree: the sign matters
+    assert not agreement(a.plus.offsets_mv, b.minus.offsets_mv).passed
+
+
+def test_prev_lsb_other_than_two_is_refused(tmp_path):
+    with pytest.raises(ValueError):
+        cb.offset_mc(tmp_path / "x.spice", spec.typical(), tmp_path, samples=1, prev_lsb=1.0)
+    with pytest.raises(ValueError):
+        cb.offset_both_signs(tmp_path / "x.spice", spec.typical(), tmp_path, samples=1, method="guess")
 
 
 def test_a_dead_comparator_fails_both_methods():
     """Output stuck low: method 1 runs every sample to its bound, method 2 flags every sample
-    (NaN), and the judge finds no sample agreeing."""
+    (NaN), after both signs; the judge finds no sample agreeing; the worse values are NaN."""
     dut = known_dut("known_dead")
     w = known_work("dead")
-    a = cb.offset_mc(dut, spec.typical(), w, samples=6)
-    b = cb.offset_sweep(dut, spec.typical(), w, samples=6)
-    assert a.at_bound == list(range(6))
-    assert b.flagged == list(range(6)) and all(math.isnan(x) for x in b.offsets_mv)
-    agree = agreement(a.offsets_mv, b.offsets_mv, b.resolution_mv, failed=a.at_bound + b.flagged)
-    assert agree.per_sample == [False] * 6 and not agree.passed
+    a = cb.offset_both_signs(dut, spec.typical(), w, samples=6)
+    b = cb.offset_both_signs(dut, spec.typical(), w, samples=6, method="sweep")
+    assert a.plus.at_bound == a.minus.at_bound == a.failed == list(range(6))
+    assert b.plus.flagged == b.minus.flagged == b.failed == list(range(6))
+    assert all(math.isnan(x) for x in b.plus.offsets_mv + b.worst_mv)
+    agree = agreement_both_signs(a, b)
+    assert agree.plus.per_sample == agree.minus.per_sample == [False] * 6 and not agree.passed
     # without the failure lists, the NaNs alone still never agree
-    assert not agreement(a.offsets_mv, b.offsets_mv, b.resolution_mv).passed
+    assert not agreement(a.plus.offsets_mv, b.plus.offsets_mv, b.plus.resolution_mv).passed
 
 
 @pytest.mark.parametrize("name,params", [("known_band", {}), ("known_offset", {"vos": 0.4e-3, "sense": -1})])
@@ -182,22 +223,146 @@ def test_supply_current_of_a_known_load():
     assert res["idd_a"] != pytest.approx(expected - f["ibias"], rel=0.01)
 
 
-@pytest.mark.parametrize("t_rise,t_fall", [(1.0e-6, 2.0e-6), (2.0e-6, 1.0e-6)])
+# the known DUT's answer is good to the eq edge's half (5 ns) plus the simulator's placement of
+# the ramp's start on its 100 ns maximum step: 15 ns measured; 30 ns allowed, far below the
+# 500 ns between the two edges' delays
+DELAY_TOL_S = 30e-9
+
+
+@pytest.mark.parametrize("t_rise,t_fall", [(0.5e-6, 1.0e-6), (1.0e-6, 0.5e-6)])
 def test_decision_time_of_a_known_delay(t_rise, t_fall):
-    """An ideal decision into a slew-limited output that reaches vdda/2 t_rise after a rising
-    decision and t_fall after a falling one: each edge within 2 % (the 10 ns input edge adds up
-    to 1 %), in the right sense: rise and fall swapped would fail."""
+    """A clocked ideal decision into a slew-limited output that holds while eq is high and
+    reaches vdda/2 t_rise after the release of the equalizer (4T) on a rising decision and t_fall
+    on a falling one: each edge within DELAY_TOL_S, in the right sense (rise and fall swapped
+    would fail); from the input step it is T/2 more."""
     dut = known_dut("known_delay", t_rise=t_rise, t_fall=t_fall)
     res = cb.decision_time(dut, spec.typical(), known_work(f"delay_{t_rise:g}_{t_fall:g}"))
-    assert res["rise"] == pytest.approx(t_rise, rel=0.02)
-    assert res["fall"] == pytest.approx(t_fall, rel=0.02)
-    assert res["rise"] != pytest.approx(t_fall, rel=0.02)
-    assert res["fall"] != pytest.approx(t_rise, rel=0.02)
+    half = 0.5 / spec.clock_hz()
+    assert res["rise"] == pytest.approx(t_rise, abs=DELAY_TOL_S) and res["rise_why"] == "decided"
+    assert res["fall"] == pytest.approx(t_fall, abs=DELAY_TOL_S) and res["fall_why"] == "decided"
+    assert res["rise"] != pytest.approx(t_fall, abs=DELAY_TOL_S)
+    assert res["fall"] != pytest.approx(t_rise, abs=DELAY_TOL_S)
+    assert res["rise_from_step"] == pytest.approx(t_rise + half, abs=DELAY_TOL_S)
+    assert res["fall_from_step"] == pytest.approx(t_fall + half, abs=DELAY_TOL_S)
 
 
 def test_a_dead_comparator_has_no_decision_time():
     res = cb.decision_time(known_dut("known_dead"), spec.typical(), known_work("dead_tdec"))
-    assert res == {"rise": None, "fall": None}
+    assert res["rise"] is None and res["fall"] is None
+    assert res["rise_from_step"] is None and res["fall_from_step"] is None
+    assert "not clean" in res["rise_why"] and "not clean" in res["fall_why"]
+
+
+def test_a_decision_made_while_eq_is_high_counts_from_the_release():
+    """The DUT that moves only while eq is high and holds while eq is low decides during the
+    DAC's half: at the release it is already right and it holds to the read instant, so its
+    decision time is 0 (decided by the release). Its time from the DAC's switching is when
+    the settling input crosses zero plus its own slew to vdda/2 (slews short enough to reach
+    the rail before the release)."""
+    t_rise, t_fall = 0.4e-6, 0.3e-6
+    res = cb.decision_time(known_dut("known_early", t_rise=t_rise, t_fall=t_fall), spec.typical(),
+                           known_work("early_tdec"))
+    assert res["rise"] == 0.0 and res["fall"] == 0.0
+    assert "by the release" in res["rise_why"] and "by the release" in res["fall_why"]
+    t_clk = 1 / spec.clock_hz()
+    big, od = spec.supply_v("vref") / 4, spec.lsb_v() / 2
+    t_zero = cb.dac_settle_tau(big, od, t_clk) * math.log((big + od) / od)   # the input crosses zero
+    assert res["rise_from_step"] == pytest.approx(t_zero + t_rise, abs=3 * DELAY_TOL_S)
+    assert res["fall_from_step"] == pytest.approx(t_zero + t_fall, abs=3 * DELAY_TOL_S)
+
+
+def test_judge_decision_on_drawn_waveforms():
+    """The judge alone: clean before and after, a crossing after the release: its time; a late
+    output (not clean at the read), a previous decision the same way, or a crossing the wrong
+    way: None."""
+    T, vdda = 1 / spec.clock_hz(), spec.supply_v("vdda")
+    t = np.linspace(0, 5 * T, 5001)
+    t_cross = 4 * T + 1e-6
+
+    def ramp(t0: float, up: bool) -> np.ndarray:
+        x = np.clip((t - t0) / 0.2e-6 + 0.5, 0, 1) * vdda
+        return x if up else vdda - x
+    assert cb.judge_decision(t, ramp(t_cross, True), 1, vdda, T)[0] == pytest.approx(1e-6, rel=1e-3)
+    assert cb.judge_decision(t, ramp(t_cross, False), -1, vdda, T)[0] == pytest.approx(1e-6, rel=1e-3)
+    assert cb.judge_decision(t, ramp(t_cross, True), -1, vdda, T)[0] is None      # wrong way
+    assert cb.judge_decision(t, ramp(4.6 * T, True), 1, vdda, T)[0] is None       # too late: not clean
+    assert cb.judge_decision(t, ramp(3.2 * T, True), 1, vdda, T)[0] is None       # previous was the same way
+    dip = ramp(3.7 * T, True) - ramp(4 * T + 0.3e-6, True) + ramp(t_cross, True)  # up, down, up again
+    assert cb.judge_decision(t, dip, 1, vdda, T)[0] == pytest.approx(1e-6, rel=1e-3)   # the last crossing
+
+
+# --- kickback -----------------------------------------------------------------------------------
+
+def test_kickback_of_a_known_capacitor():
+    """A capacitor ck from inp to eq on an ideal comparator: the clocked run's top plate sits
+    vdda * ck / (c_top + ck) below the held run's in every decision half, peak and at the read
+    (within 1 %); ten times the capacitor gives ten times the answer."""
+    c_top, ck, lsb = 0.3e-12, 1e-15, spec.lsb_v()
+    vdda = spec.supply_v("vdda")
+    expected = vdda * ck / (c_top + ck) / lsb
+    res = cb.kickback(known_dut("known_kick", ck=ck), spec.typical(), known_work("kick"), c_top_f=c_top,
+                      inputs=("near_top", "near_zero"))
+    assert res["peak_lsb"] == pytest.approx(expected, rel=0.01)
+    assert res["residual_lsb"] == pytest.approx(expected, rel=0.01)
+    for per_bit in res["by_input"].values():
+        assert sorted(per_bit) == list(range(1, 9))
+        for b in per_bit.values():
+            assert b["at_read_lsb"] == pytest.approx(-expected, rel=0.01)
+    big = cb.kickback(known_dut("known_kick", ck=10 * ck), spec.typical(), known_work("kick10"), c_top_f=c_top,
+                      inputs=("near_zero",))
+    assert big["peak_lsb"] == pytest.approx(vdda * 10 * ck / (c_top + 10 * ck) / lsb, rel=0.01)
+
+
+def test_kickback_of_an_ideal_comparator_is_nothing():
+    res = cb.kickback(known_dut("known_offset", vos=0.0), spec.typical(), known_work("kick0"), c_top_f=0.3e-12,
+                      inputs=("near_top",))
+    assert res["peak_lsb"] < 1e-3 and res["residual_lsb"] < 1e-3
+
+
+def test_kickback_refuses_a_bad_input_or_capacitance(tmp_path):
+    with pytest.raises(ValueError):
+        cb.kickback(tmp_path / "x.spice", spec.typical(), tmp_path, c_top_f=0.3e-12, inputs=("nothing",))
+    with pytest.raises(ValueError):
+        cb.kickback(tmp_path / "x.spice", spec.typical(), tmp_path, c_top_f=0.0)
+
+
+# --- noise --------------------------------------------------------------------------------------
+
+def test_noise_record_has_the_asked_spectrum():
+    """White 100 nV/sqrt(Hz) sampled at 50 ns: rms = 100n * sqrt(fs/2) within 5 %; the same seed
+    gives the same record, another seed another."""
+    freq = np.logspace(3, 8, 101)
+    dens = np.full_like(freq, 100e-9)
+    dt, n = 50e-9, 20000
+    x = cb.noise_record(freq, dens, dt, n, seed=7)
+    assert len(x) == n
+    assert np.sqrt(np.mean(x ** 2)) == pytest.approx(100e-9 * math.sqrt(0.5 / dt), rel=0.05)
+    assert np.array_equal(x, cb.noise_record(freq, dens, dt, n, seed=7))
+    assert not np.array_equal(x, cb.noise_record(freq, dens, dt, n, seed=8))
+    # a density 3x higher above 1 MHz: the power splits as the integral says
+    dens2 = np.where(freq > 1e6, 300e-9, 100e-9)
+    y = cb.noise_record(freq, dens2, dt, n, seed=7)
+    expected = math.sqrt((100e-9) ** 2 * 1e6 + (300e-9) ** 2 * (0.5 / dt - 1e6))
+    assert np.sqrt(np.mean(y ** 2)) == pytest.approx(expected, rel=0.05)
+
+
+def test_a_silent_noise_file_changes_no_offset(tmp_path):
+    """The noisy bench with an all-zero record gives the noiseless offsets exactly: the added
+    sources draw no mismatch and the selection of columns is right; a 1 mV constant in sample
+    1's column moves sample 1's offset by -1 mV and no other (the column reaches its sample)."""
+    dut = known_dut("known_offset", vos=0.3e-3)
+    w = known_work("noise_file")
+    seed, k = cb.seed_split(3)[0]
+    dt = cb.T_STEP
+    n = int(11 / spec.clock_hz() / dt) + 2
+    zero = cb.write_noise_file(w / "zero.txt", dt, [np.zeros(n)] * k)
+    one = cb.write_noise_file(w / "one.txt", dt, [np.zeros(n), np.full(n, 1e-3), np.zeros(n)])
+    clean = cb.offset_mc(dut, spec.typical(), w / "clean", samples=3)
+    silent = cb.offset_mc(dut, spec.typical(), w / "silent", samples=3, noise_files={seed: zero})
+    shifted = cb.offset_mc(dut, spec.typical(), w / "shifted", samples=3, noise_files={seed: one})
+    assert silent.offsets_mv == clean.offsets_mv
+    assert shifted.offsets_mv[0] == clean.offsets_mv[0] and shifted.offsets_mv[2] == clean.offsets_mv[2]
+    assert shifted.offsets_mv[1] == pytest.approx(clean.offsets_mv[1] - 1.0, abs=cb.BISECTION_RESOLUTION_MV)
 
 
 # --- the current bench's inputs ---------------------------------------------------------------
@@ -223,19 +388,27 @@ def test_sar_residues_follow_an_ideal_conversion():
     assert all(x > 0 for x in cb.sar_residues(vref / 2 - lsb / 2))
 
 
-def test_conversion_input_holds_each_clock():
+def test_conversion_input_steps_as_eq_rises():
+    """0 over reset and the hold clock's first half; residue r_b from (b + 3/2) T, the start of
+    the eq half before bit b's decision clock b + 2, held after."""
     t, tr = 1 / spec.clock_hz(), 10e-9
     pts = cb.conversion_input_pwl(0.037, t, tr)
-    clocks = int(spec.load()["architecture"]["clocks_per_conversion"])
-    held = [v for (tp, v) in pts[::2]]       # the level each clock holds (after its edge)
-    assert len(held) == clocks
-    assert held[:3] == [0.0, 0.0, 0.037] and held[3:] == cb.sar_residues(0.037)
+    res = cb.sar_residues(0.037)
+    assert pts[0] == (0.0, 0.0)
+    steps = pts[1:]
+    assert len(steps) == 2 * len(res)
+    for b, r in enumerate(res, 1):
+        before, after = steps[2 * (b - 1)], steps[2 * (b - 1) + 1]
+        assert before[0] == pytest.approx((b + 1.5) * t) and after[0] == pytest.approx((b + 1.5) * t + tr)
+        assert after[1] == r and before[1] == (0.0 if b == 1 else res[b - 2])
     assert all(b[0] > a[0] for a, b in zip(pts, pts[1:]))   # time only moves forward
+    # the LSB's decision is clock 10, read at 10.5 T - 2 tr
+    assert cb.lsb_clock() == 10 and cb.read_instant(10, t) == pytest.approx(10.5 * t - 2 * tr)
 
 
 # --- the sweep's own parser: garbled or incomplete output fails -------------------------------
 
-T_READ = 11 / spec.clock_hz() - 10e-9
+T_READ = 10.5 / spec.clock_hz() - 20e-9
 HALF = spec.supply_v("vdda") / 2
 
 
@@ -289,7 +462,7 @@ def _garbled(lines: list[str], kind: str) -> list[str]:
     elif kind == "sample_missing":
         out = [l for l in out if not l.startswith("SWEEP 1 ")]
     elif kind == "stopped_early":
-        out = [l for l in out if not l.startswith("SWEEP 1 3 ")]
+        out = [l for l in out if not l.startswith(f"SWEEP 1 {cb.SWEEP_STAGES - 1} ")]
     elif kind == "went_on_past_a_flag":
         # sample 1's first stage stuck low, yet its zooms follow
         out = [(" ".join(l.split()[:5] + ["0.0001", l.split()[6]]) if l.startswith("SWEEP 1 0 ") else l)

@@ -2,7 +2,8 @@
 of the sizes, each judged beside the unpatched copy (the control) the same way.
 
 A copy (patched or not) is laid out, signed off and extracted like the real cell, and the
-comparator_offset row is judged at the typical condition, 40 samples, on its schematic (the
+comparator_offset row is judged at the typical condition, 40 samples, each the worse of the
+searches after +2 LSB and after -2 LSB, on its schematic (the
 copy's device table as SPICE) and on its extracted netlist. A fault is caught in a view where
 the patched copy fails the row and the control passes it. A view where it is not caught is a
 listed miss (status.yaml, faults.<name>.misses, printed on the unmet list); this test holds
@@ -37,7 +38,7 @@ def offset_row_on_a_copy(patch: str | None) -> dict[str, checks.Verdict]:
     duts = {"schematic": sch, "extracted": Path(gates["extraction"]["netlist"])}
     c = spec.typical()
     row = spec.row("comparator_offset")
-    return {view: checks.judge_abs_max({c.name: cb.offset_mc(dut, c, w / view).offsets_mv},
+    return {view: checks.judge_abs_max({c.name: cb.offset_both_signs(dut, c, w / view).worst_mv},
                                        float(row["max_abs_mv"]), required_conditions=[c.name],
                                        required_count=int(row["samples"]), unit="mV")
             for view, dut in duts.items()}
@@ -94,6 +95,6 @@ def test_offset_capacitor_shrunk_fails_the_offset_row(control):
 
 
 def test_key_device_mis_sized_fails_the_specification(control):
-    """Planted fault key_device_mis_sized, first term (the specification): MRN 4x wide, its
-    dummy unchanged. The second term (LVS) is tests/test_comparator_layout.py."""
+    """Planted fault key_device_mis_sized, first term (the specification): the stage-1 load M4
+    3x wide, its mirror twin M3 unchanged. The second term (LVS) is tests/test_comparator_layout.py."""
     judge_fault("key_device_mis_sized", control)

@@ -121,6 +121,38 @@ def test_parasitic_netlist(signoff: dict) -> None:
     assert all(g["passed"] for g in signoff.values())
 
 
+def test_clock_coupling_onto_storage_is_matched(signoff: dict) -> None:
+    """The extraction gate's measured check: each clock's coupling to store_a and store_b, in the
+    extracted netlist, differs by at most 0.1 fF (every clock and both nets are there)."""
+    cc = signoff["extraction"]["clock_coupling"]
+    assert cc["passed"] and not cc["problems"], cc
+    assert set(cc["clocks"]) == {"rst", "rst_b", "eq", "eq_b"} and cc["bound_fF"] == 0.1
+    for clock, v in cc["clocks"].items():
+        assert v["difference"] == pytest.approx(abs(v["store_a"] - v["store_b"]), abs=1e-4)
+        assert v["difference"] <= 0.1, (clock, v)
+
+
+def test_storage_is_a_mirrored_pair(good_gds: Path) -> None:
+    """store_b's track, strap and capacitor are store_a's mirrored about the storage axis."""
+    st = json.loads(good_gds.with_suffix(".json").read_text())["storage"]
+    x0 = st["axis_x"]
+    a, b = st["tracks"]["store_a"], st["tracks"]["store_b"]
+    assert a[1:4:2] == b[1:4:2] and a[2] - a[0] == pytest.approx(b[2] - b[0], abs=0.006)
+    assert x0 - b[2] == pytest.approx(a[0] - x0, abs=0.006)
+    assert x0 - st["cap_straps"]["store_b"][0] == pytest.approx(st["cap_straps"]["store_a"][0] - x0, abs=0.006)
+    c1, c2 = st["caps"]["C1"], st["caps"]["C2"]
+    assert (c1["top"], c2["top"], c2["bottom"], c2["mirrored"], c1["mirrored"]) == ("store_a", "store_b", "vssa", True, False)
+    assert x0 - c2["centre"][0] == pytest.approx(c1["centre"][0] - x0, abs=0.006) and c1["centre"][1] == c2["centre"][1]
+
+
+def test_layout_picture(good_gds: Path, work: Path) -> None:
+    png = clc.layout_png(good_gds, work / "picture" / "comparator.png", width_px=1200)
+    data = png.read_bytes()
+    assert data[:8] == b"\x89PNG\r\n\x1a\n" and 10_000 < len(data) < 300_000, len(data)
+    with pytest.raises(FileNotFoundError):
+        clc.layout_png(work / "missing" / "none.gds", work / "picture" / "none.png")
+
+
 # --- planted faults ----------------------------------------------------------------------------
 
 def test_spacing_cut_fails_both_decks(good_gds: Path, work: Path) -> None:
@@ -169,13 +201,15 @@ def test_device_size_past_tolerance_fails_lvs_alone(param: str, side: str, good_
 
 
 def test_one_finger_device_past_tolerance_fails_lvs(good_lvs: tuple[Path, Path], work: Path) -> None:
-    """A one-finger device (MRN) just past the tolerance on its own."""
+    """A one-finger device (MEN, the equalizer, alone in its generator cell) just past the
+    tolerance on its own."""
     lay, sch = good_lvs
-    mrn = CELL.device("MRN")
-    tol = nf.kit_tolerance(f"sky130_fd_pr__{mrn.model}", "w")
-    bad = nf.set_cell_param(lay, work / "lvs_mrn" / "bad.spice", cell_of("MRN"), "w",
-                            nf.size_off_by(mrn.w, tol, "wide", True))
-    assert not lvs.lvs(bad, sch, TOP, work / "lvs_mrn").match
+    men = CELL.device("MEN")
+    assert men.m == 1 and sum(cell_of(d.name) == cell_of("MEN") for d in CELL.devices if not d.is_cap) == 1
+    tol = nf.kit_tolerance(f"sky130_fd_pr__{men.model}", "w")
+    bad = nf.set_cell_param(lay, work / "lvs_men" / "bad.spice", cell_of("MEN"), "w",
+                            nf.size_off_by(men.w, tol, "wide", True))
+    assert not lvs.lvs(bad, sch, TOP, work / "lvs_men").match
 
 
 def test_black_box_in_both_netlists_fails_lvs(good_lvs: tuple[Path, Path], work: Path) -> None:
@@ -192,7 +226,7 @@ def test_black_box_in_both_netlists_fails_lvs(good_lvs: tuple[Path, Path], work:
 
 def test_key_device_mis_sized_fails_lvs(good_lvs: tuple[Path, Path], work: Path) -> None:
     """Planted fault key_device_mis_sized, second term: LVS. The schematic's sizes patched
-    (tests/cases/comparator/key_device_mis_sized.patch, MRN 4x wide) against the unchanged
+    (tests/cases/comparator/key_device_mis_sized.patch, M4 3x wide) against the unchanged
     layout: a property error. The control beside it: the unpatched copy, netlisted and
     compared the same way, matches."""
     sys.path.insert(0, str(ROOT))
@@ -209,10 +243,11 @@ def test_key_device_mis_sized_fails_lvs(good_lvs: tuple[Path, Path], work: Path)
     assert not r.match and any("Property errors" in p for p in r.problems), r.problems
 
 
-def test_one_finger_of_eight_off_by_one_percent_is_within_tolerance(good_lvs: tuple[Path, Path], work: Path) -> None:
-    """netgen merges parallel fingers and sums W: one M1 finger 1 % wide is 0.13 % of M1.
-    This pins the kit's behaviour; a per-finger error needs about 8 % to fail."""
+def test_one_finger_off_by_one_percent_is_within_tolerance(good_lvs: tuple[Path, Path], work: Path) -> None:
+    """netgen merges parallel fingers and sums W: one of M1's m fingers 1 % wide is 1/m % of
+    M1. This pins the kit's behaviour; 10 % on one finger (10/m %, past 1 %) fails."""
     lay, sch = good_lvs
+    assert 1 < CELL.device("M1").m < 10  # 1/m % within the 1 % tolerance, 10/m % past it
     w = CELL.device("M1").w
     one = nf.set_one_finger_param(lay, work / "lvs_one" / "one.spice", cell_of("M1"), "inp", "w",
                                   f"{round(w * 1.0102, 4):g}")

@@ -18,13 +18,19 @@ TOL_MV = cs.comparator_checks.AGREE_TOL_MV
 
 
 def entry(offsets, rise=1e-6, fall=2e-6, second=None, at_bound=(), idd=(3e-7, 4e-7)) -> dict:
-    e = {"offset_mv": list(offsets), "at_bound": list(at_bound),
+    """A condition's measured entry as sign-off keeps it; both previous-decision signs get the
+    same offsets here (the row is judged on the worse of the two, here the same)."""
+    runs = {p: cb.OffsetRun("tt_27C", list(offsets), list(at_bound), p) for p in cb.PREV_LSB}
+    first = cb.BothSigns("tt_27C", runs[2.0], runs[-2.0])
+    e = {"offset_mv": first.worst_mv, "offset_plus_mv": list(offsets), "offset_minus_mv": list(offsets),
+         "at_bound": first.failed, "first": first,
          "decision_time_s": {"rise": rise, "fall": fall},
          "current": {"idd_a": max(idd), "largest_input": "b" if idd[1] >= idd[0] else "a",
                      "by_input_a": {"a": idd[0], "b": idd[1]}, "ibias_a": 2e-8}}
     if second is not None:
-        e["second"] = cb.SweepRun("tt_27C", list(second), [i for i, x in enumerate(second) if math.isnan(x)],
-                                  cb.SWEEP_RESOLUTION_MV)
+        sw = {p: cb.SweepRun("tt_27C", list(second), [i for i, x in enumerate(second) if math.isnan(x)],
+                             cb.SWEEP_RESOLUTION_MV, p) for p in cb.PREV_LSB}
+        e["second"] = cb.BothSigns("tt_27C", sw[2.0], sw[-2.0])
     return e
 
 

@@ -1,5 +1,7 @@
-"""The comparator's guard rings, ring by ring against the layout's ring plan (the layout_check
-gate: comparator_layout_check.layout_check, yokeshift/guardring.py check_rings).
+"""The comparator's guard rings, ring by ring against the layout's ring plan, and the storage
+tracks' shields, shield by shield against its shield plan (the layout_check gate:
+comparator_layout_check.layout_check, yokeshift/guardring.py check_rings, yokeshift/shield.py
+check_shields).
 
 The good layout (built and signed off once per session, tests/conftest.py) must have every
 planned ring ok; each planted fault (tests/cases/comparator/damage.py, on a copy) must fail
@@ -15,7 +17,7 @@ from pathlib import Path
 
 import pytest
 
-from yokeshift import guardring, netlist
+from yokeshift import guardring, netlist, shield
 from yokeshift.paths import ROOT
 
 sys.path.insert(0, str(ROOT / "comparator"))
@@ -26,6 +28,7 @@ CASE = ROOT / "tests" / "cases" / "comparator"
 CELL = netlist.load_cell(TOP)
 ROWS = [name for name, _, _ in clc.layout_module().row_plan(CELL)]
 RINGS = ROWS + ["outer"]  # one ring per row of the floor plan, and the outer ring around all
+SHIELDS = [f"{net} {side}" for net in ("store_b", "store_a") for side in ("below", "above")]
 
 
 @pytest.fixture(scope="module")
@@ -157,3 +160,67 @@ def test_klayout_time_out_is_an_error(comparator_gds: Path, meta: dict) -> None:
     with pytest.raises(RuntimeError, match="timed out"):
         guardring.run_klayout_python("yokeshift.guardring", [str(comparator_gds), TOP, "--rings", plan],
                                      timeout=0.001)
+
+
+# --- the storage tracks' shields -------------------------------------------------------------------
+
+def test_good_layout_has_every_planned_shield(comparator_signoff: dict, meta: dict) -> None:
+    gate = comparator_signoff["layout_check"]
+    assert gate["shields"] == {name: "ok" for name in SHIELDS}, gate["shields"]
+    assert gate["shield_count"] == f"{len(SHIELDS)} of {len(SHIELDS)} shields"
+    assert gate["shield_offending"] == []
+    plan = clc.shield_plan(meta)
+    assert {(s["net"], s["supply"]) for s in plan} == {("store_a", "vssa"), ("store_b", "vssa")}
+
+
+PLANTED_SHIELDS = {  # damage kind: (shield, fault, words its verdict must hold)
+    "no_shield_store_a_above": ("store_a above", "missing", "missing"),
+    "untied_shield_store_a_below": ("store_a below", "untied", "not tied to vssa"),
+}
+
+
+@pytest.mark.parametrize("kind", sorted(PLANTED_SHIELDS))
+def test_planted_shield_fault_fails_that_shield_alone(kind: str, comparator_gds: Path,
+                                                      comparator_work: Path) -> None:
+    name, fault, words = PLANTED_SHIELDS[kind]
+    bad = damaged(comparator_gds, comparator_work, kind)
+    gate = clc.layout_check(bad, json.loads(bad.with_suffix(".json").read_text()))
+    assert not gate["passed"]
+    assert {(o["shield"], o["fault"]) for o in gate["shield_offending"]} == {(name, fault)}, gate["shield_offending"]
+    assert words in gate["shields"][name], gate["shields"]
+    assert {n: v for n, v in gate["shields"].items() if n != name} == {n: "ok" for n in SHIELDS if n != name}
+    assert gate["shield_count"] == f"{len(SHIELDS) - 1} of {len(SHIELDS)} shields"
+    assert set(gate["rings"].values()) == {"ok"}  # the rings are untouched
+
+
+def test_shield_plan_on_the_wrong_net_fails(comparator_gds: Path, meta: dict) -> None:
+    """A plan that says store_b's run is store_a's: those shields' run is not of its net, and
+    store_a's met2 lies outside its planned runs."""
+    plan = copy.deepcopy(clc.shield_plan(meta))
+    run_b = next(s for s in plan if s["net"] == "store_b")["run"]
+    for s in plan:
+        if s["net"] == "store_a":
+            s["run"] = run_b
+    r = shield.check_shields(comparator_gds, TOP, plan)
+    assert not r.ok and r.good == 2, r.shields
+    assert all(r.shields[f"store_a {side}"].startswith("run is not store_a") for side in ("below", "above")), r.shields
+    assert any(o["fault"] == "unplanned" for o in r.offending), r.offending
+
+
+def test_garbled_or_missing_shield_plan_raises(comparator_gds: Path, meta: dict, comparator_work: Path) -> None:
+    with pytest.raises(ValueError, match="empty"):
+        shield.check_shields(comparator_gds, TOP, [])
+    plan = clc.shield_plan(meta)
+    for garble in ({"side": "sideways"}, {"run": plan[0]["run"][:3]}, {"supply": ""}, {"run": [1, 1, 0, 0]}):
+        with pytest.raises(ValueError):
+            shield.check_shields(comparator_gds, TOP, [{**plan[0], **garble}] + plan[1:])
+    with pytest.raises(ValueError, match="twice"):
+        shield.check_shields(comparator_gds, TOP, plan + plan[:1])
+    bad_meta = copy.deepcopy(meta)
+    del bad_meta["shields"]
+    with pytest.raises(ValueError, match="shield plan"):
+        clc.layout_check(comparator_gds, bad_meta)
+    with pytest.raises(FileNotFoundError):
+        shield.check_shields(comparator_work / "rings" / "missing" / f"{TOP}.gds", TOP, plan)
+    with pytest.raises((ValueError, RuntimeError), match="no cell no_such_cell"):
+        shield.check_shields(comparator_gds, "no_such_cell", plan)

@@ -21,7 +21,7 @@ from yokeshift import paths, spec, unmet
 
 COMMITTED = paths.ROOT / "comparator" / "comparator_figures.yaml"
 CI_FIGURES = paths.RUNS / "ci" / "comparator" / "comparator_figures.yaml"
-# one step of the first method's search (16 mV / 2**12), in mV: CI reproduces sign-off within it
+# one step of the first method's search (8 mV / 2**11), in mV: CI reproduces sign-off within it
 SEARCH_STEP_MV = 2 * cb.SEARCH_BOUND_V / 2 ** cb.SEARCH_ITERATIONS * 1e3
 
 
@@ -112,7 +112,8 @@ def test_power_counts_each_source_once(doc):
 
 def test_second_method_ran_on_the_short_monte_carlo(doc):
     f = doc["figures"]["schematic"][spec.typical().name]
-    assert len(f["offset_second_mv"]) == cs.CI_SECOND_METHOD_SAMPLES
+    for key in ("offset_second_after_plus_2lsb_mv", "offset_second_after_minus_2lsb_mv"):
+        assert len(f[key]) == cs.CI_SECOND_METHOD_SAMPLES
     assert set(doc["cross_checks"]) == {"offset_second_method", "offset_search_bound"}
 
 

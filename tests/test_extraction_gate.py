@@ -92,7 +92,7 @@ def test_swapped_ports_fail(good_pex: Path, tmp_path: Path) -> None:
 
 
 def test_one_device_missing_fails(good_pex: Path, tmp_path: Path) -> None:
-    """One finger of the 56 gone (the first input-pair finger): the count by model is off by one."""
+    """One finger gone (the first input-pair finger): the count by model is off by one."""
     one = copy_with(good_pex, tmp_path / "one_gone.spice", r"^X\S+ .* sky130_fd_pr__nfet_03v3_nvt .*\n", "")
     v = judge(one)
     nvt = "sky130_fd_pr__nfet_03v3_nvt"
@@ -145,3 +145,52 @@ def test_garbled_parasitic_raises(good_pex: Path, tmp_path: Path) -> None:
     garbled = copy_with(good_pex, tmp_path / "garbled.spice", r"^(C\S+ \S+ \S+) \S+", r"\1 junk")
     with pytest.raises(extraction.ExtractionError, match="not a SPICE value"):
         judge(garbled)
+
+
+# --- the clock coupling onto the storage nets ------------------------------------------------------
+
+CLOCKS, STORE = ["rst", "rst_b", "eq", "eq_b"], ["store_a", "store_b"]
+
+
+def coupling(pex: Path) -> dict:
+    return extraction.clock_coupling(pex, TOP, CLOCKS, STORE, 0.1e-15)
+
+
+def test_good_clock_coupling_is_matched(good_pex: Path) -> None:
+    v = coupling(good_pex)
+    assert v["passed"] and set(v["clocks"]) == set(CLOCKS), v
+    caps = extraction.coupling(good_pex, TOP)
+    for c in CLOCKS:  # the table is the netlist's C elements summed per pair
+        for n in STORE:
+            assert v["clocks"][c][n] == pytest.approx(caps.get(frozenset((c, n)), 0.0) * 1e15, abs=1e-5)
+
+
+def test_extra_clock_coupling_on_one_side_fails(good_pex: Path, tmp_path: Path) -> None:
+    """0.15 fF more from rst to store_a alone: the difference passes the 0.1 fF bound."""
+    more = copy_with(good_pex, tmp_path / "more.spice", r"^\.ends", "Cplanted rst store_a 0.15f\n.ends")
+    v = coupling(more)
+    assert not v["passed"] and v["worst"]["clock"] == "rst", v
+    assert any("rst" in p and "0.1 fF" in p for p in v["problems"]), v["problems"]
+    same = copy_with(good_pex, tmp_path / "same.spice", r"^\.ends",
+                     "Cplanted1 rst store_a 0.15f\nCplanted2 store_b rst 0.15f\n.ends")
+    assert coupling(same)["passed"]  # the same on both sides is matched
+
+
+def test_clock_coupling_without_a_net_fails(good_pex: Path, tmp_path: Path) -> None:
+    """A storage net that is not in the netlist (renamed away) is no measurement: it fails."""
+    gone = copy_with(good_pex, tmp_path / "gone.spice", r"\bstore_b\b", "stor_x", count=0)
+    v = coupling(gone)
+    assert not v["passed"] and any("store_b is not in" in p for p in v["problems"]), v["problems"]
+
+
+def test_clock_coupling_on_a_bad_netlist_raises(good_pex: Path, tmp_path: Path) -> None:
+    with pytest.raises(FileNotFoundError):
+        coupling(tmp_path / "none.spice")
+    garbled = copy_with(good_pex, tmp_path / "garbled.spice", r"^(C\S+ \S+ \S+) \S+", r"\1 junk")
+    with pytest.raises(extraction.ExtractionError, match="not a SPICE value"):
+        coupling(garbled)
+    lines = good_pex.read_text().splitlines()
+    half = tmp_path / "half.spice"
+    half.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    with pytest.raises(extraction.ExtractionError, match="cut short"):
+        coupling(half)

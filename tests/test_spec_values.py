@@ -90,17 +90,21 @@ def test_bench_frame_uses_the_specifications_supplies_and_clock():
 
 
 def test_bench_phases_span_one_conversion():
-    """The offset and current benches run 11 clocks: precharge, reset (sample), hold, 8 bits."""
+    """The offset and current benches run the 11 clocks of a conversion: output clock and sample
+    clock (reset), hold, 8 bits; the offset bench reads the LSB decision in the last clock."""
     n = S["architecture"]["clocks_per_conversion"]
     assert n == S["architecture"]["resolution_bits"] + 3
-    assert f"{n} * t_clk" in (cs.HERE / "comparator_offset.spice.j2").read_text()
+    assert cb.lsb_clock() == n - 1
+    f0 = cb._frame(Path("x.spice"), spec.typical(), False)
+    assert cb.read_instant(cb.lsb_clock(), f0["t_clk"]) == pytest.approx((n - 0.5) * f0["t_clk"] - 2 * f0["t_edge"])
     # the current bench runs to t_conv over an input that steps once a clock for n clocks
     current = (cs.HERE / "comparator_current.spice.j2").read_text()
     assert "tran {{ t_step }} {{ t_conv }}" in current and "to={{ t_conv }}" in current
     assert 'clocks_per_conversion") * f["t_clk"]' in inspect.getsource(cb.supply_current)
     f = cb._frame(Path("x.spice"), spec.typical(), False)
     pwl = cb.conversion_input_pwl(0.01, f["t_clk"], f["t_edge"])
-    assert pwl[-1][0] == pytest.approx((n - 1) * f["t_clk"] + f["t_edge"])
+    # the last residue arrives with the DAC's step at the start of the last eq half
+    assert pwl[-1][0] == pytest.approx((n - 1.5) * f["t_clk"] + f["t_edge"])
 
 
 def test_offset_limit_count_and_overdrive():

@@ -125,3 +125,81 @@ def judge(netlist: Path, top: str, ports: Sequence[str], want: Mapping[str, int]
         problems.append("no parasitic capacitor of non-zero value")
     return {"passed": not problems, "netlist": str(netlist), "ports": found_ports,
             "devices": devices, "parasitic_caps": caps, "parasitic_res": res, "problems": problems}
+
+
+def coupling(netlist: Path, top: str) -> dict[frozenset, float]:
+    """Parasitic capacitance (F) between each pair of nets of `.subckt top`: the C elements
+    summed by their two nets ({frozenset({a, b}): farads}). Raises like `judge` for a netlist
+    that cannot be read (missing, empty, no `.subckt top`, cut short, a garbled C line)."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise FileNotFoundError(f"PEX netlist missing: {netlist}")
+    statements = _statements(netlist)
+    if not statements:
+        raise ExtractionError(f"PEX netlist {netlist} is empty")
+    starts = [i for i, s in enumerate(statements)
+              if s.split()[0].lower() == ".subckt" and len(s.split()) > 1 and s.split()[1] == top]
+    if len(starts) != 1:
+        raise ExtractionError(f"{netlist} defines .subckt {top} {len(starts)} times, not once")
+    end = next((i for i in range(starts[0] + 1, len(statements))
+                if statements[i].split()[0].lower() == ".ends"), None)
+    if end is None:
+        raise ExtractionError(f"{netlist}: .subckt {top} has no .ends (cut short)")
+    pairs: dict[frozenset, float] = {}
+    for s in statements[starts[0] + 1:end]:
+        w = s.split()
+        if w[0][0].upper() != "C":
+            continue
+        if len(w) < 4:
+            raise ExtractionError(f"{netlist}: parasitic without two nets and a value: {s!r}")
+        key = frozenset((w[1], w[2]))
+        pairs[key] = pairs.get(key, 0.0) + spice_value(w[3])
+    return pairs
+
+
+def nets_of(netlist: Path, top: str) -> set[str]:
+    """Every net named in `.subckt top` (ports, device terminals, parasitic ends)."""
+    names: set[str] = set()
+    inside = False
+    for s in _statements(Path(netlist)):
+        w = s.split()
+        if w[0].lower() == ".subckt" and len(w) > 1 and w[1] == top:
+            inside = True
+            names.update(t for t in w[2:] if "=" not in t)
+        elif inside and w[0].lower() == ".ends":
+            break
+        elif inside and w[0][0].upper() == "X":
+            names.update(t for t in [t for t in w[1:] if "=" not in t][:-1])
+        elif inside and w[0][0].upper() in "CR":
+            names.update(w[1:3])
+    return names
+
+
+def clock_coupling(netlist: Path, top: str, clocks: Sequence[str], pair: Sequence[str],
+                   max_difference_f: float) -> dict:
+    """The parasitic coupling from each clock net to both nets of a matched `pair` (e.g. the two
+    storage nodes), and its difference between the two, judged against `max_difference_f` (F).
+
+    Returns {"passed", "bound_fF", "clocks": {clock: {a: fF, b: fF, "difference": fF}},
+    "worst": {"clock", "difference"}, "problems"}; a clock with no C element to a net couples
+    0 F to it, but every clock and both nets of the pair must be named in the netlist (else a
+    problem: a net that is not there is no measurement). A netlist that cannot be read raises
+    (see `coupling`)."""
+    if len(pair) != 2 or not clocks:
+        raise ValueError(f"need clocks and a pair of nets, got {list(clocks)} / {list(pair)}")
+    caps = coupling(netlist, top)
+    present = nets_of(netlist, top)
+    problems = [f"net {n} is not in the extracted netlist" for n in [*clocks, *pair] if n not in present]
+    a, b = pair
+    table: dict[str, dict[str, float]] = {}
+    diffs: dict[str, float] = {}
+    for c in clocks:
+        ca, cb = caps.get(frozenset((c, a)), 0.0), caps.get(frozenset((c, b)), 0.0)
+        diff = diffs[c] = abs(ca - cb)
+        table[c] = {a: round(ca * 1e15, 5), b: round(cb * 1e15, 5), "difference": round(diff * 1e15, 5)}
+        if diff > max_difference_f:
+            problems.append(f"{c}: coupling to {a} {ca * 1e15:.4f} fF and to {b} {cb * 1e15:.4f} fF "
+                            f"differ by {diff * 1e15:.4f} fF > {max_difference_f * 1e15:g} fF")
+    return {"passed": not problems, "netlist": str(netlist), "bound_fF": round(max_difference_f * 1e15, 6),
+            "clocks": table, "worst": {"clock": max(diffs, key=diffs.get), "difference": table[max(diffs, key=diffs.get)]["difference"]},
+            "problems": problems}

@@ -5,7 +5,8 @@ tests/test_comparator_rings.py run it on copies only.
 Usage: python damage.py GOOD.gds BAD.gds KIND   (klayout.db; reads GOOD.json, the layout metadata)
 KIND:
   spacing        a met1 block 0.13 um from the global ring's vssa tie pad (met1.2 / m1.2: 0.14 um)
-  short          a met2 bridge between the vmir and out1 tracks (the input pair's drains)
+  short          a met2 bridge between the out1 track (M2's drains) and the next track of the
+                 input pair's channel (sub-channel 0) that overlaps it
   open           a 0.3 um gap in the tail1 met2 track between two input-pair sources
   no_pair_ring   the input pair's own p-tap ring (row A: tap and its psdm) removed
   no_outer_ring  the outer p-tap ring around everything removed (tap, psdm, licon, li)
@@ -14,6 +15,10 @@ KIND:
   no_psdm_B1     row B1's ring without its psdm (tap, licon, li left)
   no_ring_D      row D's n-tap ring removed (tap, nsdm, licon, li; the nwell stays)
   no_tie_C       row C's n-tap ring untied: the mcon of its tie to the vdda riser removed
+  no_shield_store_a_above   the vssa shield above store_a's track cut away over store_a's run
+                            (store_b's part of that shield row stays, tied)
+  untied_shield_store_a_below  the vssa shield below store_a cut between the two storage runs:
+                            store_a's part stays in place but no longer reaches the vssa riser
 Targets are found from the metadata, so the faults follow the layout when sizes change.
 """
 from __future__ import annotations
@@ -42,6 +47,26 @@ def _track(meta: dict, net: str, sc: int | None = None) -> dict:
     raise ValueError(f"no track of {net} in the metadata")
 
 
+def _shield(meta: dict, name: str) -> dict:
+    """The planned shield `name` (its run and its shield track boxes)."""
+    for s in meta["shields"]:
+        if s["name"] == name:
+            return s
+    raise ValueError(f"no shield {name} in the metadata")
+
+
+def _cut_met2(ly: "db.Layout", top: "db.Cell", box: "db.DBox") -> None:
+    """Remove the met2 of the top cell inside `box` (raises if there is none)."""
+    li = ly.layer(*MET2)
+    cut = db.Region(box.to_itype(ly.dbu))
+    have = db.Region(top.shapes(li))
+    if (have & cut).is_empty():
+        raise ValueError(f"no met2 to cut at {box}")
+    kept = have - cut
+    top.shapes(li).clear()
+    top.shapes(li).insert(kept)
+
+
 def _erase(shapes: "db.Shapes", inside: "db.DBox", outside: "db.DBox | None" = None) -> int:
     """Erase the shapes whose bbox lies in `inside` and not in `outside`; return how many."""
     doomed = [s for s in shapes.each()
@@ -65,9 +90,13 @@ def plant(good: Path, bad: Path, kind: str) -> None:
         x, y = meta["global_ring_tie"]  # 0.35 um met1 pad centred here
         add(MET1, x + 0.175 + 0.13, y - 0.175, x + 0.175 + 0.13 + 0.5, y + 0.325)
     elif kind == "short":
-        a, b = _track(meta, "vmir", 0), _track(meta, "out1", 0)
-        if abs(a["y"] - b["y"]) > 0.71:
-            raise ValueError("vmir and out1 tracks are not neighbours: pick another short")
+        a = _track(meta, "out1", 0)
+        near = sorted((t for t in meta["tracks"] if t["sc"] == 0 and t["net"] != "out1"
+                       and min(a["x2"], t["x2"]) - max(a["x1"], t["x1"]) > 1.0),
+                      key=lambda t: abs(t["y"] - a["y"]))
+        if not near or abs(near[0]["y"] - a["y"]) > 0.71:
+            raise ValueError("out1 has no neighbouring track: pick another short")
+        b = near[0]
         x = round((max(a["x1"], b["x1"]) + min(a["x2"], b["x2"])) / 2 / 0.005) * 0.005
         add(MET2, x - 0.2, min(a["y"], b["y"]), x + 0.2, max(a["y"], b["y"]))
     elif kind == "open":
@@ -106,6 +135,18 @@ def plant(good: Path, bad: Path, kind: str) -> None:
         x, y = meta["rows"]["C"]["tie"]
         if not _erase(top.shapes(ly.layer(*MCON)), db.DBox(x - 0.2, y - 0.2, x + 0.2, y + 0.2)):
             raise ValueError("no mcon at ring C's tie found")
+    elif kind == "no_shield_store_a_above":
+        s = _shield(meta, "store_a above")
+        x1, _, x2, _ = s["run"]
+        _, y1, _, y2 = s["shield"]
+        _cut_met2(ly, top, db.DBox(x1 - 0.3, y1 - 0.01, x2 + 0.3, y2 + 0.01))
+    elif kind == "untied_shield_store_a_below":
+        s, other = _shield(meta, "store_a below"), _shield(meta, "store_b below")
+        if other["run"][2] >= s["run"][0]:
+            raise ValueError("store_b's run does not end left of store_a's: pick another cut")
+        x = round((other["run"][2] + s["run"][0]) / 2 / 0.005) * 0.005  # between the two runs
+        _, y1, _, y2 = s["shield"]
+        _cut_met2(ly, top, db.DBox(x - 0.2, y1 - 0.01, x + 0.2, y2 + 0.01))
     else:
         sys.exit(f"unknown damage {kind!r}")
     ly.write(str(bad))

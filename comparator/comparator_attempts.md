@@ -34,6 +34,66 @@ Trials after attempt 3, not adopted (extracted ss 0 C / worst schematic):
 - PMOS loads at L 1 um (more headroom at ss 0 C): 0.93 mV / 1.89 mV at ff 70 C;
 - PMOS loads at L 1.5 um: 1.16 mV / 1.29 mV at ff 70 C.
 
+## Changed arrangements (issue 6)
+
+Trial runs of this section: the exploration harness under /tmp (not committed) on the device-table
+netlist (schematic level, no extraction), nominal models for the single-sample figures, `*_mm`
+sections with the fixed seeds 1101..1108 (5 samples each) for the 40-sample figures. "Worse of
+both signs": each sample searched after a previous decision of +2 LSB and of -2 LSB
+(yokeshift ADC specification, section binding_rows.comparator_offset; the issue's offset bench).
+The read instant and clocks changed with the arrangement (attempt 6 states the final timing).
+
+### Attempt 4: symmetric storage on both stage-2 gates; tail-less mirror stage 2, equalized
+(a) C1 couples out1 onto stage 2's gate store_a, a matched C2 holds the other gate store_b; in
+reset each gate is tied to its own drain (each PMOS a diode), so injection and clock coupling
+reach both gates alike. (c, partly) stage 2's output shorted to its mirror node (eq) over the
+second half of each bit cycle. Stage-1 load: the diode mirror, sized between the corners.
+- Nominal, all seven conditions: 0.03 to 0.54 mV (ff 70 C) except ss 0 C: no decision, then
+  1.9 / 0.7 mV with a stronger equalizer: the offset depends on the previous decision.
+- 40 samples (tt 27 C, ss 0 C, ff 70 C): 0.42 mV, search bound (8 mV), 1.65 mV. Not met.
+- Analysis: stage 2 has no tail; its current is whatever the PMOS-lvt/NMOS-lvt stack passes at
+  0.6 V: a few nA at ss 0 C (its mirror node settles in about 0.5 us: memory) and 1.7 uA at
+  ff 70 C. The fixed diode mirror of stage 1 puts out1 at 0.17 V (ss 0 C) to 0.48 V (ff 70 C):
+  no size keeps M2 and M4 both in saturation at both ends (stage-1 gain 3 to 10).
+
+### Attempt 5: stage 2 fully differential on current sources from ibias
+Stage 2's PMOS pair on NMOS current sources (its current set by the bias at every corner),
+its two outputs compared by a stage 3 (PMOS pair, NMOS mirror) and a stage 4 that is a replica
+of stage 3's output branch (it trips where stage 3 balances), then the inverter.
+- Without a common-mode element the outputs drift to a rail after reset (8 of 40 samples stuck
+  at ff 70 C). Weak NMOS diodes hold the common mode but cut stage 2's gain at ff 70 C to about
+  2: 40 samples at ff 70 C 4.5 mV. Diodes with a cross-coupled pair of the same size (their
+  differential conductance cancels): 1.49 mV at ff 70 C (sd 0.49 mV), 0.27 mV at ss 0 C.
+- Stage-2 pair 4x the area: 0.47 mV at ff 70 C but 8 of 40 samples fail at ss 0 C (3.5 to
+  8 mV): out1 rests at 0.11 V in those samples (stage-1 offset times its gain) and stage 2's
+  reset level (0.09 V) leaves its current sources in triode.
+- Tried and dropped: equalizing to a replica of stage 2's half (decisions late at ss 0 C and
+  tt 0 C), a capacitive common-mode feedback (no rising decision at five conditions), PMOS
+  diode/cross loads (outputs stuck at ff 70 C).
+
+### Attempt 6 (adopted): attempt 5 + a stage-1 load that keeps its headroom + clocking
+(b) The stage-1 mirror's gate is level-shifted by an nfet_03v3_nvt follower (MF1, biased by
+MFB): its Vgs moves with the corner and temperature the way the PMOS threshold does, so out1
+rests at 0.26 V at ss 0 C and 0.45 V at ff 70 C with the mirror at W/L 32 (the fixed mirror
+spanned 0.17 to 0.48 V). The common-mode diodes and cross pair are nfet_01v8_lvt (they act at
+ss 0 C too); stage 2's pair and its replicas are pfet_01v8_lvt W 4 um L 1 um, so stage 2's reset
+level stays above 0.1 V at ss 0 C. Clocking: the DAC switches at the start of the second half of
+each clock while eq shorts stage 2's outputs; the comparator decides in the first half of the
+next clock (the logic reads at its middle).
+- 40 samples, all six conditions and tt 27 C, worse of both signs, schematic: 0.107 (ss 0 C),
+  0.162 (ss 70 C), 0.150 (tt 0 C), 0.146 (tt 27 C), 0.178 (tt 70 C), 0.135 (ff 0 C),
+  0.311 mV (ff 70 C).
+- Decisions (half an LSB after a vref/4 input of the other sign, from the equalizer's release):
+  within 1.38 us at every condition (budget 2.273 us).
+- (c) A regenerative latch was weighed and not built: with the one 220 kHz clock its strobe can
+  only fall on a half-clock edge, which leaves no margin inside the half cycle; the equalized
+  stage 2 gives the same clean start each bit and the continuous stages 3 and 4 decide well
+  within it. Stage 3's and stage 4's offsets divided by the gain in front of them are in the
+  sizing module. (d) The storage nodes run on tracks of their own between vssa shields; the
+  layout check confirms each shield; the extracted clock-to-storage coupling is 0.11 fF or less
+  with a store_a/store_b difference of 0.003 fF.
+- The sign-off figures (both views, all conditions) are in comparator_report.md.
+
 ## Where it stands
 Best figure: 2.40 mV (extracted, ss 0 C); the schematic meets the row everywhere with 2.5x
 margin. What limits it: at ss 0 C the PMOS-lvt load needs 0.48 V of Vsg, so out1 rests at
