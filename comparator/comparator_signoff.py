@@ -415,11 +415,13 @@ def report(doc: dict, meas: dict[str, dict], verdicts: dict[str, checks.Verdict]
           f"- Search bound, judged per sample: {'pass' if cross['offset_search_bound']['passed'] else 'FAIL'}: "
           f"{cross['offset_search_bound']['detail']}.", "",
           "## Decision time (half-LSB overdrive after a vref/4 input of the other sign; nominal models)", "",
-          f"Budget {figs['decision_budget_s'] * 1e6:.3f} us (half a bit cycle), from the release of the equalizer "
-          "(comparator_benches.decision_time states the timing: the input of the other sign is decided in clock 3 "
-          "and held through its equalizing half; the half-LSB input arrives at the release, as from a DAC that "
-          "used its whole half to settle). No decision (output not at a clean level the right way at the read "
-          "instant, or the previous decision not clean the other way) fails.", "",
+          f"Budget {figs['decision_budget_s'] * 1e6:.3f} us (half a bit cycle), counted from the release of the "
+          "equalizer (comparator_benches.decision_time and comparator_tdec.spice.j2 state the timing: the input of "
+          "the other sign is decided in clock 3; at the start of clock 3's equalizing half, the DAC's half, the "
+          "input moves exponentially toward the half-LSB input and leaves 1 % of it at the release, as from a DAC "
+          "that uses its whole half to settle). An output already right at the release that holds to the read "
+          "instant was decided by the release (0 us). No decision (output not at a clean level the right way at "
+          "the read instant, or the previous decision not clean the other way) fails.", "",
           "| view | condition | rising | falling | verdict |", "|---|---|---|---|---|"]
     lim_t = figs["decision_budget_s"]
     for view, per in meas.items():

@@ -2,8 +2,8 @@
 of the sizes, each judged beside the unpatched copy (the control) the same way.
 
 A copy (patched or not) is laid out, signed off and extracted like the real cell, and the
-comparator_offset row is judged at the typical condition, 40 samples, each the worse of the
-searches after +2 LSB and after -2 LSB, on its schematic (the
+comparator_offset row is judged at the typical condition, 40 samples, searched after a previous
+decision on +2 LSB (FAULT_PREV_LSB), on its schematic (the
 copy's device table as SPICE) and on its extracted netlist. A fault is caught in a view where
 the patched copy fails the row and the control passes it. A view where it is not caught is a
 listed miss (status.yaml, faults.<name>.misses, printed on the unmet list); this test holds
@@ -23,6 +23,10 @@ from tests.comparator_faults import CASES, git_apply, patch_file, patched_params
 import comparator_layout_check as clc  # noqa: E402  (comparator/ is on sys.path: tests/conftest.py)
 
 FAULTS = ("offset_capacitor_shrunk", "key_device_mis_sized")
+# The row judges each sample on the worse of the searches after +2 LSB and after -2 LSB; a copy
+# that fails after one sign fails the row. Faults and control are both judged after +2 LSB
+# (half the bench time in CI); the unpatched design's row over both signs is the sign-off's.
+FAULT_PREV_LSB = 2.0
 VIEWS = ("schematic", "extracted")
 
 
@@ -38,7 +42,7 @@ def offset_row_on_a_copy(patch: str | None) -> dict[str, checks.Verdict]:
     duts = {"schematic": sch, "extracted": Path(gates["extraction"]["netlist"])}
     c = spec.typical()
     row = spec.row("comparator_offset")
-    return {view: checks.judge_abs_max({c.name: cb.offset_both_signs(dut, c, w / view).worst_mv},
+    return {view: checks.judge_abs_max({c.name: cb.offset_mc(dut, c, w / view, prev_lsb=FAULT_PREV_LSB).offsets_mv},
                                        float(row["max_abs_mv"]), required_conditions=[c.name],
                                        required_count=int(row["samples"]), unit="mV")
             for view, dut in duts.items()}

@@ -280,7 +280,7 @@ def test_sizes_agree_with_the_topology_and_the_kit():
     (("M6", "w", 99.0), "matched pair"),
     (("M12", "l", 2.0), "matched pair"),
     (("M11", "w", 0.84), "matched pair"),       # the cross pair is the diodes' size
-    (("M18", "l", 1.0), "matched pair"),        # stage 4 replicates M14
+    (("M18", "l", 2.0), "matched pair"),        # stage 4 replicates M14
     (("MS2P", "model", "pfet_01v8_lvt"), "matched pair"),
     (("M3", "model", "pfet_01v8"), "matched pair"),
     (("MFB", "l", 2.0), "MB1"),                 # gate ibias: unit copies of MB1

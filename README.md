@@ -35,12 +35,14 @@ builds an EDA tool). The sky130A kit is found under `PDK_ROOT`. CI runs `.ci/run
 `make test`, then `make unmet`. The benches run as many ngspice processes at a time as the
 cores the process may use (`YOKESHIFT_JOBS` overrides it).
 
-Times: the comparator's full sign-off (`make signoff`, run `signoff@200d44e`) took 24 min 32 s
-on 8 cores. `.ci/run` on a clean clone with shared/ beside it and an empty HOME,
-pinned to two cores (`taskset -c 0,1`, so the benches run two ngspice processes at a time),
-took 27 min 56 s for commit fe01337 (339 passed, then the unmet list), within the
-specification's 60 minutes (section ci). An earlier run of commit 47e0ae1, with a sign-off on
-the other six cores at the same time, took 35 min 54 s.
+Times: the comparator's full sign-off (`make signoff`, run `signoff@56ff583`: both views, seven
+conditions, both offset methods after both previous-decision signs, kickback, noise) took
+38 min 23 s on 8 cores (the sizing module's tests ran beside it for its first 4 minutes). The
+issue's aim of 5 minutes is not reached: nearly all of the time is bisection and sweep
+transients, 11 or 19 a sample and sign over 10.5 clocks; 40 DUT instances in one deck with one
+transient a search step were measured slower here (213 s against 134 s for the same 40
+samples one after another) and are not used; the .tran step went from 50 to 100 ns (offsets
+unchanged at ss 0 C and ff 70 C) and the search window from +-8 to +-4 mV. CI_TIME_PLACEHOLDER
 
 The Python packages are named as in `requirements.txt`: numpy, scipy, spicelib,
 jinja2, pytest, PyYAML.
@@ -68,86 +70,108 @@ The formats of status.yaml, the figures files and met_rows.yaml are described in
 ## Comparator
 
 `comparator/` holds the first cell, taken through every step of the flow (yokeshift ADC
-specification, sections architecture, binding_rows.comparator_offset, signoff):
+specification, sections architecture, binding_rows.comparator_offset, cell_budgets, signoff).
+`comparator_attempts.md` records every arrangement tried and its figures.
 
-- **Circuit** (`comparator_topology.yaml`, sizes in `comparator_params.yaml`, drawn into
-  `comparator.sch` / `comparator.sym` by `comparator_schematic.py`). Stage 1 is a
-  sub-threshold `nfet_03v3_nvt` pair (L 0.9 um: the model bin ends at 0.908 um) with a
-  `pfet_01v8_lvt` mirror load; the native device lets the input common mode sit at 0 V,
-  which is what gives stage 1 headroom at ss 0 C. The stage-1 output offset is stored on the
-  MIM capacitor C1 and cancelled by a second, tail-less PMOS differential stage whose devices
-  are replicas of the stage-1 load (so it works at every corner's out1 level). Phases, as in
-  the thesis *Two 8-bit sub-threshold SAR ADCs in 0.13 um CMOS*, section 4.3.4: precharge
-  (C1 to the mirror node vmir), reset (during the sample clock; the reset switch closes the
-  loop vstore -> M8 -> out2, so C1 stores the gate voltage that balances stage 2 against
-  stage 1's output: stage 1's and stage 2's offsets are cancelled together), compare.
-  Stage 3 is a PMOS replica of M8 with an NMOS current source, then an inverter gives
-  0.6 V logic. `ibias` is a reference-current pin driven by the bench (20 nA); the
-  comparator's power figure counts it.
-- **Benches** (`comparator_*.spice.j2`, run by `comparator_benches.py`), each in run folders of
-  its own, one thread a ngspice run, every run ended by a fixed time-out:
-  - corrected offset, first method (the row is judged on it): bisection on inp at the 8th bit
-    cycle with the real precharge/reset/hold phases, 12 steps over +-8 mV (3.9 uV), 40
-    fixed-seed Monte Carlo samples (`comparator_seeds.yaml`, `*_mm` model sections);
+- **Circuit** (`comparator_topology.yaml`, sizes in `comparator_params.yaml` written by
+  `comparator_sizing.py`, drawn into `comparator.sch` / `comparator.sym` by
+  `comparator_schematic.py`; `comparator_schematic.svg` is the picture, written by `make signoff`).
+  - Stage 1: a sub-threshold `nfet_03v3_nvt` pair (inputs at 0 V) with a `pfet_01v8_lvt` mirror
+    whose gate is level-shifted by an nvt follower (MF1): the follower's Vgs moves with the
+    corner and the temperature as the PMOS threshold does, so out1 keeps headroom for the input
+    device at ss 0 C and for the load at ff 70 C.
+  - Symmetric offset storage: stage 2's two PMOS gates sit on matched MIM capacitors with
+    matched transmission-gate switches; C1 couples out1 onto store_a, C2 holds store_b. In
+    reset (over the previous conversion's output clock and the sample clock, rst) each switch
+    ties a gate to its own drain: stage 1's output offset is stored across C1 and stage 2's
+    own offset between store_a and store_b. Injection and clock coupling reach both alike.
+  - Stage 2 is fully differential on NMOS current sources from ibias (its current is the bias's
+    at every corner), with weak NMOS diodes that hold its common mode and a cross-coupled pair
+    of the same size that cancels their differential conductance. An equalizer (eq) shorts its
+    outputs over the second half of every clock, while the DAC settles; the comparator decides
+    in the first half of the next clock.
+  - Stage 3 (PMOS pair, NMOS mirror), stage 4 (replicas of stage 3's output branch, so it trips
+    where stage 3 balances) and an inverter give 0.6 V logic. `ibias` is a reference-current
+    pin driven by the bench (20 nA); the power figure counts it once.
+- **Sizing** (`comparator_sizing.py`, `make sizing`): at every condition the operating points
+  and margins, the stage gains, and the offset budget by mechanism (injection, injection
+  mismatch, clock coupling from the extracted capacitances, kT/C, settling, stage-2 and
+  stage-3 offsets divided by the gain in front of them, previous-decision memory), each share
+  bounded; the split of the bit cycle (the equalizing half for the DAC and the logic, the
+  deciding half for the comparator: section cell_budgets.comparator_decision); kickback onto
+  an assumed 0.3 pF top plate (until the cdac exists). A bound missed is listed and fails.
+- **Benches** (`comparator_*.spice.j2`, run by `comparator_benches.py`; the clock timing is in
+  `comparator_bench.j2`), each in run folders of its own, one thread a ngspice run, every run
+  ended by a fixed time-out:
+  - corrected offset, first method (the row is judged on it): bisection on inp for the LSB
+    decision (clock 10), after a previous decision on +2 LSB and, separately, on -2 LSB;
+    11 steps over +-4 mV (3.9 uV); 40 fixed-seed Monte Carlo samples (`comparator_seeds.yaml`,
+    `*_mm` model sections); each sample is judged on the worse of its two signs;
   - corrected offset, second method (`comparator_offset_sweep.spice.j2`, its own template,
-    sources and parser): a level sweep with interpolation at the same decision instant (9
-    levels over +-8 mV, then three zooms of 5 levels, 9.3 uV), on the same samples. Sign-off
-    judges the two per sample within 11.2 uV (half the first method's last bracket plus the
-    sweep's last spacing, `comparator_checks.py`); a sample either method cannot measure (at
-    the search bound, or an output that does not cross once) never agrees;
-  - decision time for half an LSB of overdrive after a vref/4 input of the other sign, rising
-    and falling;
-  - supply current over whole conversions of six stated inputs (mid-scale, +0.5 LSB, both
-    ends, +37 mV and -123 mV at the first decision), each decision's input the residue an ideal
-    SAR presents; the largest is reported. Power is vdda x i(vdd): the 20 nA reference source
-    hangs on vdda, so it is counted once, in i(vdd).
-  Each bench is also run on a DUT whose answer is known (`tests/cases/comparator/known_duts.spice`,
-  behavioural, bench-only): a comparator with +0.40 or -0.70 mV offset (both methods return
-  it), a dead one (both methods fail, never agree), a resistor (the current within 1 %), and
-  one with 1.0 us rising and 2.0 us falling delay (a swapped edge fails).
+    sources and parser): a level sweep with interpolation at the same read instant, on the same
+    samples and signs; judged against the first sign by sign (`comparator_checks.py`); a sample
+    either method cannot measure never agrees;
+  - decision time: half an LSB of overdrive after a vref/4 input of the other sign, rising and
+    falling; the DAC's step settles exponentially over the equalizing half (1 % of the overdrive
+    left at the release); the time is counted from the release and must end with a clean level
+    at the read instant (`judge_decision`);
+  - kickback onto a floating top plate of the DAC's capacitance (peak, and what is left at a
+    read instant, in LSB); noise: the `.noise` spectrum drawn into fixed-seed records and played
+    through an XSPICE filesource in the offset bench at tt 27 C (ngspice's trnoise does not
+    repeat here), reported as the spread of the noisy offsets from the noiseless ones;
+  - supply current over whole conversions of six stated inputs (the residues an ideal SAR
+    presents); power is vdda x i(vdd), the reference source counted once.
+  Each bench also runs on a DUT whose answer is known (`tests/cases/comparator/known_duts.spice`,
+  behavioural, bench-only): offsets of +0.40 and -0.70 mV, an offset that depends on the previous
+  decision, a dead comparator (both methods fail, never agree), a resistor, known delays, a
+  known kickback capacitor.
 - **Layout** (`comparator_devices.tcl`: Magic's device generators, one finger a cell;
-  `comparator_layout.py`: klayout.db placement and wiring; input pair interdigitated in a
-  common-centroid row with dummies, every row in its own guard ring, one ring around the
-  whole cell). `comparator_layout_check.py` runs both DRC decks (each report must prove its
-  deck ran: Magic's drc(full) style, KLayout's FEOL, BEOL and offgrid categories), netgen LVS
-  against the xschem netlist (strict: no property error, no device that is not a kit device)
-  plus the port-order compare, the guard-ring check (`yokeshift/guardring.py check_rings`:
-  each ring of the row plan closed on all four sides in tap under its implant, with licon,
-  a closed li loop and a tie to its supply, holding its own row's gates; it names each ring)
-  and the parasitic extraction (judged by `yokeshift/extraction.py`).
-- **Sign-off** (`comparator_signoff.py`): `make signoff` runs all six corner x temperature
-  pairs and the typical condition on the schematic and the extracted netlist, prints each
-  step as it starts, and writes `comparator_figures.yaml` and `comparator_report.md` (each
-  figure with the run that made it; a run is named by the design's commit, e.g.
-  `signoff@200d44e`; figures are written rounded, so a second sign-off of the same design
-  writes the same file). The tests (`make test`) run the specification's ci_conditions on
-  both views (the second method on a 10-sample Monte Carlo at typical on the schematic),
-  write CI's own figures file under `runs/ci/comparator/`, check that they reproduce the
-  committed sign-off figures (offsets within one search step), and judge them: the unmet
-  list prints CI's misses with their run.
-- **Planted faults**: patches in `tests/cases/comparator/*.patch` (each applies with `git
-  apply`; a test checks it), applied to a copy of the sizes, and judged beside the
-  unpatched copy the same way on both views (typical condition, 40 samples). The shrunk
-  offset capacitor and the 4x reset switch are each caught only on the extracted view; on
-  the schematic both still meet the row (0.42 and 1.135 mV), and those misses are listed
-  (status.yaml, printed on the unmet list). The reset switch's LVS term is caught.
-- **Sizing** (`comparator_sizing.py`): the sizing equations and the committed sizes.
+  `comparator_layout.py`: klayout.db placement and wiring; the input pair interdigitated with
+  dummies, every row in its own guard ring, one ring around the cell; C1/C2 and the storage
+  switches mirrored about one axis; store_a and store_b each on a track of its own between vssa
+  shields; `comparator_layout.png` is the picture). `comparator_layout_check.py` runs both DRC
+  decks (each report must prove its deck ran), netgen LVS against the xschem netlist (strict,
+  with the port order), the guard-ring check (`yokeshift/guardring.py`, each ring by name), the
+  shield check (`yokeshift/shield.py`: each shield present alongside its storage track and tied
+  to vssa), the extraction (judged by `yokeshift/extraction.py`) and the clock coupling onto the
+  storage nodes from the extracted netlist (store_a and store_b alike within 0.1 fF a clock).
+- **Sign-off** (`comparator_signoff.py`): `make signoff` runs the six corner x temperature pairs
+  and typical on the schematic and the extracted netlist, prints each step as it starts and
+  ends, and writes `comparator_figures.yaml`, `comparator_report.md` and the two pictures
+  (each figure with the run that made it; a run is named by the design's commit). `make test`
+  runs the ci_conditions on both views (the second method and the noise bench on 10 samples at
+  typical on the schematic), writes CI's figures under `runs/ci/comparator/`, checks that they
+  reproduce the committed sign-off and judges them (the unmet list prints CI's misses).
+- **Planted faults**: patches in `tests/cases/comparator/*.patch` (each applies with `git apply`),
+  applied to a copy of the sizes and judged beside the unpatched copy the same way on both views
+  (typical, 40 samples, worse of both signs): C1 shrunk to 2 x 2 um (offset_capacitor_shrunk) and
+  the stage-1 load M4 3x wide (key_device_mis_sized; its LVS term is a test of its own).
 
-Figures of the sign-off run `signoff@200d44e` (`comparator_report.md`, design of commit
-200d44e): corrected offset, worst of 40 samples, 0.475 mV on the schematic over all seven
-conditions; on the extracted layout 0.67 to 1.09 mV at six of them and 2.40 mV at ss 0 C, so
-the comparator_offset row is **not met** and stands on the unmet list with that figure. The
-second method agrees with the first on every one of the 560 samples (14 view-conditions)
-within 11.2 uV; no sample at the search bound. The decision budget (specification, section
-cell_budgets.comparator_decision: 2.273 us, half the 4.545 us bit cycle) is **not met**: on the
-schematic 1.24 to 3.54 us (ss 0 C and ss 70 C miss it), on the extracted netlist 2.03 to 4.19
-us at six conditions and no decision at ss 0 C. Supply current over whole conversions: largest
-442 nA (ss 0 C) to 2198 nA (ff 70 C) on the schematic, always for the input near the bottom
-end (inp about 0.3 V below vssa), so 265 nW to 1.32 uW; 1097 nA (658 nW) at tt 27 C. (The
-earlier figures, 330 to 625 nA plus the reference counted a second time, came from a +-10 mV
-input.) DRC (Magic and KLayout) 0 and 0, LVS match with the schematic's port order, 6 of 6
-guard rings. The attempts and what limits the extracted figures are in
-`comparator_attempts.md`; issue 6 changes the arrangement.
+Figures of the sign-off run `signoff@56ff583` (`comparator_report.md`, design of commit 56ff583):
+- corrected offset, worst of 40 samples, each the worse of the searches after +2 LSB and after
+  -2 LSB: 0.127 to 0.361 mV on the schematic and 0.229 to 0.689 mV on the extracted layout
+  over the six corner x temperature pairs and typical (worst: extracted ff 70 C, 0.689 mV):
+  the comparator_offset row (1.17 mV) is **met** on both views and stands in `met_rows.yaml`
+  with its run. The second method agrees with the first on all 1120 sample-signs (28
+  view-condition-signs) within 29.7 uV; no sample at the search bound.
+- decision time (section cell_budgets.comparator_decision, 2.273 us of the 4.545 us bit cycle),
+  counted from the release of the equalizer with the DAC settling over its half: 0 to 0.09 us
+  on the schematic, 0 to 1.14 us on the extracted netlist (ss 0 C rising): **met**, in
+  `met_rows.yaml`.
+- kickback onto an assumed 0.3 pF top plate: peak 0.04 LSB (schematic) and 0.16 LSB
+  (extracted), at most 0.094 LSB left at a read instant.
+- noise played from fixed-seed files at tt 27 C: 0.30 / 0.31 mV rms at the input; the offsets
+  move by 0.10 / 0.11 mV rms, 0.21 / 0.32 mV at most (schematic / extracted), the noisy worst
+  0.28 / 0.31 mV.
+- supply current over whole conversions: 1.25 uA (ss 0 C) to 5.65 uA (ff 0 C), 4.40 uA at
+  tt 27 C, nearly always for the input near the top end: 0.75 to 3.39 uW. This is too much for
+  the ADC's power row (1 uW at tt 37 C, not yet built and on the unmet list): stage 2's PMOS
+  pair and its stage-3/4 replicas have no tail, and a large residue drives store_a far from its
+  stored level, so the pair conducts microamperes during the first decisions. Not addressed in
+  this issue.
+- DRC (Magic and KLayout) 0 and 0, LVS match with the schematic's port order, 8 of 8 guard
+  rings, 4 of 4 storage-node shields, clock coupling onto store_a/store_b at most 0.096 fF with
+  a difference of 0.003 fF.
 
 ## Documents cited
 

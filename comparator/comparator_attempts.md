@@ -74,32 +74,36 @@ of stage 3's output branch (it trips where stage 3 balances), then the inverter.
 ### Attempt 6 (adopted): attempt 5 + a stage-1 load that keeps its headroom + clocking
 (b) The stage-1 mirror's gate is level-shifted by an nfet_03v3_nvt follower (MF1, biased by
 MFB): its Vgs moves with the corner and temperature the way the PMOS threshold does, so out1
-rests at 0.26 V at ss 0 C and 0.45 V at ff 70 C with the mirror at W/L 32 (the fixed mirror
-spanned 0.17 to 0.48 V). The common-mode diodes and cross pair are nfet_01v8_lvt (they act at
-ss 0 C too); stage 2's pair and its replicas are pfet_01v8_lvt W 4 um L 1 um, so stage 2's reset
-level stays above 0.1 V at ss 0 C. Clocking: the DAC switches at the start of the second half of
-each clock while eq shorts stage 2's outputs; the comparator decides in the first half of the
-next clock (the logic reads at its middle).
-- 40 samples, all six conditions and tt 27 C, worse of both signs, schematic: 0.107 (ss 0 C),
-  0.162 (ss 70 C), 0.150 (tt 0 C), 0.146 (tt 27 C), 0.178 (tt 70 C), 0.135 (ff 0 C),
-  0.311 mV (ff 70 C).
-- Decisions (half an LSB after a vref/4 input of the other sign, from the equalizer's release):
-  within 1.38 us at every condition (budget 2.273 us).
+rests at 0.28 V at ss 0 C and 0.47 V at ff 70 C (the fixed diode mirror spanned 0.17 to
+0.48 V); the sizing module holds M2's and M4's margins above 3 VT at every condition. The
+common-mode diodes and cross pair are nfet_01v8_lvt (they act at ss 0 C too). Clocking: the DAC
+switches at the start of the second half of each clock while eq shorts stage 2's outputs; the
+comparator decides in the first half of the next clock (the logic reads at its middle).
+- Device-table netlist, stage-2 pair W 4 um: 40 samples, all six conditions and tt 27 C, worse
+  of both signs: 0.107 to 0.311 mV. Its first layout, extracted: ss 0 C failed (8 of 40 samples
+  at the search bound after -2 LSB; nominal 0.88 mV after -2 LSB): the parasitics slow stage 2
+  at ss 0 C, so its common mode, left high by the equalizer after a decision, has not settled
+  by the read. Removing parasitics by group in the extracted netlist showed no single cause
+  (stage 1, stage 2 and stage 3/4 parasitics each take part); equalizing stage 1 too, a replica
+  reference for the equalizer and larger common-mode devices did not help; three times stage 2's
+  current did (nominal 0.88 to 0.28 mV).
+- Adopted sizes: stage 2 on three unit current sources (60 nA a side), its pair and the stage-3/4
+  replicas pfet_01v8_lvt W 12 um L 1 um, stage 3's mirror and stage 4 three units, the follower
+  on six units, the mirror W 6 um. Sign-off run `signoff@56ff583`: the row is met on both views
+  at every condition (worst 0.361 mV schematic, 0.689 mV extracted, ff 70 C), and the decision
+  budget too (at most 1.14 us from the release, extracted ss 0 C).
 - (c) A regenerative latch was weighed and not built: with the one 220 kHz clock its strobe can
-  only fall on a half-clock edge, which leaves no margin inside the half cycle; the equalized
-  stage 2 gives the same clean start each bit and the continuous stages 3 and 4 decide well
-  within it. Stage 3's and stage 4's offsets divided by the gain in front of them are in the
-  sizing module. (d) The storage nodes run on tracks of their own between vssa shields; the
-  layout check confirms each shield; the extracted clock-to-storage coupling is 0.11 fF or less
-  with a store_a/store_b difference of 0.003 fF.
-- The sign-off figures (both views, all conditions) are in comparator_report.md.
+  only fall on a half-clock edge; the equalized stage 2 gives each bit a clean start and the
+  continuous stages 3 and 4 decide well within the half. Stage 3's and stage 4's offsets
+  divided by the gain in front of them are in the sizing module (at most 0.30 mV, 3 sigma, at
+  ff 70 C). (d) The storage nodes run on tracks of their own between vssa shields; the layout
+  check confirms each shield; the extracted clock-to-storage coupling is 0.096 fF or less, with
+  a store_a/store_b difference of 0.003 fF.
 
 ## Where it stands
-Best figure: 2.40 mV (extracted, ss 0 C); the schematic meets the row everywhere with 2.5x
-margin. What limits it: at ss 0 C the PMOS-lvt load needs 0.48 V of Vsg, so out1 rests at
-0.12 V, stage 1 runs with A1 about 4.4 and its input pair near the edge of saturation; every
-error that reaches the storage node is divided by that gain. The extracted layout adds about
-2.7 fF from rst_b to vstore inside the switch cells. Next steps worth trying: a stage-1 load
-whose output level tracks the corners (e.g. a replica-biased PMOS load instead of the diode
-mirror), a switch layout that keeps rst_b away from the storage plate, and a bench that moves
-the decision-time figure onto the extracted netlist at every condition.
+The comparator_offset row and the decision budget are met at all six conditions and typical on
+the schematic and the extracted layout (run `signoff@56ff583`, comparator_report.md; both in
+met_rows.yaml). Left open: the supply current over whole conversions is 1.25 to 5.65 uA
+(0.75 to 3.39 uW), because stage 2's PMOS pair and its replicas have no tail and large residues
+drive them hard in the first decisions; the ADC's power row (1 uW at tt 37 C) will need that
+current limited. The sign-off takes 38 min on 8 cores, not the issue's aim of 5 minutes.
