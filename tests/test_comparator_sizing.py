@@ -339,7 +339,15 @@ def test_dump_reads_back_as_numbers():
 
 
 # --- the full re-run ------------------------------------------------------------------------------
-def test_check_recomputes_the_committed_params():
-    """Every condition, nominal decks (the memory search is the long part): a few minutes with
-    YOKESHIFT_JOBS=2."""
-    assert S.main(["--check"]) == 0, "comparator_params.yaml is stale or a bound is violated (see the printout)"
+def test_check_recomputes_the_committed_params_at_the_ci_conditions(tmp_path):
+    """The short form CI runs (yokeshift ADC specification, section ci): the module's decks at
+    the ci_conditions give the committed figures of those conditions, with no bound missed.
+    `make sizing` (python -m comparator.comparator_sizing --check) recomputes all seven."""
+    conds = spec.ci_conditions()
+    doc, violations = S.run(tmp_path, conds=conds)
+    written = yaml.safe_load(S.dump(doc))["sizing"]["conditions"]   # as the module writes it
+    committed = yaml.safe_load(PARAMS.read_text())["sizing"]["conditions"]
+    for c in conds:
+        assert written[c.name] == committed[c.name], (
+            f"{c.name}: comparator_params.yaml is stale: run python -m comparator.comparator_sizing")
+    assert violations == [], violations
