@@ -42,7 +42,11 @@ issue's aim of 5 minutes is not reached: nearly all of the time is bisection and
 transients, 11 or 19 a sample and sign over 10.5 clocks; 40 DUT instances in one deck with one
 transient a search step were measured slower here (213 s against 134 s for the same 40
 samples one after another) and are not used; the .tran step went from 50 to 100 ns (offsets
-unchanged at ss 0 C and ff 70 C) and the search window from +-8 to +-4 mV. CI_TIME_PLACEHOLDER
+unchanged at ss 0 C and ff 70 C) and the search window from +-8 to +-4 mV. `.ci/run` on a clean clone with shared/
+beside it and an empty HOME, pinned to two cores (`taskset -c 0,1`, so the benches run two
+ngspice processes at a time), took 42 min 2 s for commit c5b6e7f (412 passed, then the unmet
+list), within the specification's 60 minutes (section ci); a second clean-clone run of the same
+commit on the other six cores ran beside it for its first 21 minutes (412 passed, 21 min 15 s).
 
 The Python packages are named as in `requirements.txt`: numpy, scipy, spicelib,
 jinja2, pytest, PyYAML.
