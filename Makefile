@@ -23,7 +23,7 @@ help:
 	@echo "make test     run the tests (pytest -q tests)"
 	@echo "make unmet    print the unmet list"
 	@echo "make signoff  run the sign-off flow (needs the EDA tools: make apt)"
-	@echo "make sizing   re-run the comparator's sizing module (writes comparator/comparator_params.yaml)"
+	@echo "make sizing   re-run the sizing modules (write comparator/comparator_params.yaml, cdac/cdac_params.yaml)"
 	@echo "make apt      check the EDA tools; apt-get install any that is missing"
 
 venv: $(STAMP)
@@ -47,6 +47,7 @@ signoff: venv apt
 
 sizing: venv apt
 	$(PY) -m comparator.comparator_sizing
+	$(PY) -m cdac.cdac_sizing
 
 # Only installs what is missing; EDA tools are never built from source here.
 apt:

@@ -29,7 +29,7 @@ from pathlib import Path
 import numpy as np
 import yaml
 
-from yokeshift import ngspice, spec
+from yokeshift import cellflow, ngspice, spec
 from yokeshift.spec import Condition
 
 HERE = Path(__file__).resolve().parent
@@ -81,6 +81,24 @@ def seed_split(samples: int | None = None) -> list[tuple[int, int]]:
     if n > per * len(seed_list):
         raise ValueError(f"{n} samples asked; the seed list gives {per * len(seed_list)}")
     return [(seed, min(per, n - j * per)) for j, seed in enumerate(seed_list) if n - j * per > 0]
+
+
+def _counted(label: str | None, parts: list[tuple[str, list[Path], list[int]]], unit: str):
+    """ngspice.run_many's on_done for progress lines: for each (suffix, decks, count per deck),
+    a Counter "<label><suffix>" counting each deck's samples (or runs) as it finishes; None
+    (no lines) when label is None."""
+    if label is None:
+        return None
+    by_deck = {}
+    for suffix, decks, counts in parts:
+        counter = cellflow.Counter("comparator", f"{label}{suffix}", sum(counts), unit).start()
+        by_deck.update({d: (counter, k) for d, k in zip(decks, counts)})
+    return lambda r: by_deck[r.deck][0].done(by_deck[r.deck][1])
+
+
+def _runs(label: str | None, decks: list[Path]):
+    """on_done counting whole runs (one a deck) under `label`."""
+    return _counted(label, [("", decks, [1] * len(decks))], "runs")
 
 
 def _architecture(key: str) -> int:
@@ -309,14 +327,18 @@ class BothSigns:
 
 
 def offset_both_signs(dut: Path, cond: Condition, workdir: Path, samples: int | None = None,
-                      method: str = "bisection") -> BothSigns:
+                      method: str = "bisection", progress: str | None = None) -> BothSigns:
     """Method 1 ("bisection", offset_mc) or method 2 ("sweep", offset_sweep) after +2 LSB and
-    after -2 LSB, on the same seeds and samples; the decks of both signs share one worker pool."""
+    after -2 LSB, on the same seeds and samples; the decks of both signs share one worker pool.
+    `progress`: a label under which samples are counted as they finish (cellflow.Counter)."""
     plans = {"bisection": _offset_mc_plan, "sweep": _offset_sweep_plan}
     if method not in plans:
         raise ValueError(f"method must be 'bisection' or 'sweep', not {method!r}")
     (d_plus, c_plus), (d_minus, c_minus) = (plans[method](dut, cond, workdir, samples, p) for p in PREV_LSB)
-    runs = ngspice.run_many(d_plus + d_minus, expect=("offset",) if method == "bisection" else ())
+    per_deck = [k for _, k in seed_split(samples)]
+    on_done = _counted(progress, [(f" after {p:+g} LSB", d, per_deck) for p, d in zip(PREV_LSB, (d_plus, d_minus))],
+                       "samples")
+    runs = ngspice.run_many(d_plus + d_minus, expect=("offset",) if method == "bisection" else (), on_done=on_done)
     plus, minus = c_plus(runs[:len(d_plus)]), c_minus(runs[len(d_plus):])
     if len(plus.offsets_mv) != len(minus.offsets_mv):
         raise ngspice.SimError(f"{method}: {len(plus.offsets_mv)} samples after +2 LSB, "
@@ -387,7 +409,7 @@ def judge_decision(t: np.ndarray, v: np.ndarray, sign: int, vdda: float, t_clk: 
     return tc - t_rel, from_step, "decided"
 
 
-def decision_time(dut: Path, cond: Condition, workdir: Path) -> dict[str, float | None]:
+def decision_time(dut: Path, cond: Condition, workdir: Path, progress: str | None = None) -> dict[str, float | None]:
     """Decision time for +-half an LSB of overdrive after a decision on -+vref/4 (nominal models,
     no mismatch), from the release of the equalizer at 4T (judge_decision).
 
@@ -397,7 +419,8 @@ def decision_time(dut: Path, cond: Condition, workdir: Path) -> dict[str, float 
     (T/2; 0 when the output was already right at the release and held); {"rise_from_step",
     "fall_from_step"}: seconds from the DAC's switching at 3.5T to the last right-way crossing,
     for information; {"rise_why", "fall_why"}: how it decided, or why there was no decision.
-    A time is None when there was no decision: a failure.
+    A time is None when there was no decision: a failure. `progress`: a label for runs counted
+    as they finish.
     """
     f = _frame(dut, cond, False)
     od, big = spec.lsb_v() / 2, spec.supply_v("vref") / 4
@@ -410,7 +433,7 @@ def decision_time(dut: Path, cond: Condition, workdir: Path) -> dict[str, float 
                        t_end=5 * f["t_clk"], tau=dac_settle_tau(big, od, f["t_clk"]))
         decks.append(d)
         waves.append((name, sign, wave))
-    ngspice.run_many(decks, expect=("done",))
+    ngspice.run_many(decks, expect=("done",), on_done=_runs(progress, decks))
     res: dict = {}
     for name, sign, wave in waves:
         if not wave.is_file():
@@ -465,13 +488,14 @@ def conversion_input_pwl(vin: float, t_clk: float, t_edge: float) -> list[tuple[
     return pts
 
 
-def supply_current(dut: Path, cond: Condition, workdir: Path) -> dict:
+def supply_current(dut: Path, cond: Condition, workdir: Path, progress: str | None = None) -> dict:
     """Mean vdda current over one whole conversion (11 clocks) of each stated input
     (current_inputs, V), on the conversion's clocks and input timing (conversion_input_pwl).
 
     idd_a is the largest, largest_input the input that gave it, by_input_a every input's mean.
     i(vdd) already holds the reference current (its source hangs on vdda): the cell's power is
-    vdda x idd_a; ibias_a is information only, never to be added again.
+    vdda x idd_a; ibias_a is information only, never to be added again. `progress`: a label
+    for runs counted as they finish.
     """
     f = _frame(dut, cond, False)
     t_conv = _architecture("clocks_per_conversion") * f["t_clk"]
@@ -482,7 +506,7 @@ def supply_current(dut: Path, cond: Condition, workdir: Path) -> dict:
         ngspice.render(HERE / "comparator_current.spice.j2", d, **f, input_name=name, vin=vin, t_conv=t_conv,
                        pwl=conversion_input_pwl(vin, f["t_clk"], f["t_edge"]))
         decks.append(d)
-    runs = ngspice.run_many(decks, expect=("idd",))
+    runs = ngspice.run_many(decks, expect=("idd",), on_done=_runs(progress, decks))
     by_input = {name: r.values("idd")[0] for name, r in zip(inputs, runs)}
     largest = max(by_input, key=by_input.get)
     return {"idd_a": by_input[largest], "largest_input": largest, "by_input_a": by_input, "ibias_a": f["ibias"]}
@@ -500,7 +524,7 @@ def kick_top_plate_f() -> float:
 
 
 def kickback(dut: Path, cond: Condition, workdir: Path, c_top_f: float | None = None,
-             inputs: tuple[str, ...] = KICK_INPUTS) -> dict:
+             inputs: tuple[str, ...] = KICK_INPUTS, progress: str | None = None) -> dict:
     """Kickback on the DAC's floating top plate (comparator_kickback.spice.j2 explains the
     method): for each input (a name of current_inputs), one conversion with the comparator
     clocked and one with it held in equalization; their difference on inp is the kickback.
@@ -510,7 +534,7 @@ def kickback(dut: Path, cond: Condition, workdir: Path, c_top_f: float | None = 
     residual_lsb, the largest |disturbance| left at a read instant (what a decision sees of
     the decisions before it); by_input: per input, per decision b = 1..8, {"peak_lsb",
     "at_read_lsb"} (at_read_lsb: at decision b's own read instant, from decisions 1..b-1 and
-    b's own regeneration); and c_top_f.
+    b's own regeneration); and c_top_f. `progress`: a label for runs counted as they finish.
     """
     c_top = kick_top_plate_f() if c_top_f is None else float(c_top_f)
     if not c_top > 0:
@@ -533,7 +557,8 @@ def kickback(dut: Path, cond: Condition, workdir: Path, c_top_f: float | None = 
                            t_open=t_open, t_end=t_end, wave=wave.name,
                            pwl=conversion_input_pwl(all_inputs[name], t_clk, f["t_edge"]))
             jobs.append((name, mode, d, wave))
-    ngspice.run_many([d for *_, d, _ in jobs], expect=("done",))
+    decks = [d for *_, d, _ in jobs]
+    ngspice.run_many(decks, expect=("done",), on_done=_runs(progress, decks))
     waves = {}
     for name, mode, d, wave in jobs:
         if not wave.is_file():
@@ -634,7 +659,8 @@ class NoiseSpread:
     prev_lsb: float
 
 
-def noise_offset_spread(dut: Path, workdir: Path, samples: int | None = None, prev_lsb: float = 2.0) -> NoiseSpread:
+def noise_offset_spread(dut: Path, workdir: Path, samples: int | None = None, prev_lsb: float = 2.0,
+                        progress: str | None = None) -> NoiseSpread:
     """The offset with and without the comparator's input-referred noise (tt 27 C), on the
     same Monte Carlo samples (method 1, one previous-decision sign).
 
@@ -643,6 +669,7 @@ def noise_offset_spread(dut: Path, workdir: Path, samples: int | None = None, pr
     XSPICE filesource in series with inp for every step of that sample's search (a frozen
     record: the search stays a search). Returns the per-sample differences, their rms and the
     largest; failed lists samples either search ran to its bound (their difference is NaN).
+    `progress`: a label under which samples are counted as they finish.
     """
     cond = spec.typical()
     freq, dens = input_noise_density(dut, workdir, cond)
@@ -658,7 +685,9 @@ def noise_offset_spread(dut: Path, workdir: Path, samples: int | None = None, pr
         i += k
     d_clean, c_clean = _offset_mc_plan(dut, cond, workdir, samples, prev_lsb, tag="_noiseless")
     d_noisy, c_noisy = _offset_mc_plan(dut, cond, workdir, samples, prev_lsb, files, tag="_noisy")
-    runs = ngspice.run_many(d_clean + d_noisy, expect=("offset",))
+    per_deck = [k for _, k in seed_split(samples)]
+    on_done = _counted(progress, [(", noiseless", d_clean, per_deck), (", noisy", d_noisy, per_deck)], "samples")
+    runs = ngspice.run_many(d_clean + d_noisy, expect=("offset",), on_done=on_done)
     clean, noisy = c_clean(runs[:len(d_clean)]), c_noisy(runs[len(d_clean):])
     failed = sorted(set(clean.at_bound) | set(noisy.at_bound))
     diff = [math.nan if j in failed else b - a

@@ -1,7 +1,6 @@
 """Comparator layout by code (klayout.db): place and wire every finger from Magic's device cells.
 
 Usage: python comparator_layout.py DEVICE_DIR OUT.gds [PARAMS.yaml]
-       python comparator_layout.py --png IN.gds OUT.png [WIDTH_PX]   (a picture of a layout)
 (run in a Python with klayout.db, e.g. $PYTHON_EXE, with the repo root on PYTHONPATH).
 DEVICE_DIR holds one generator cell per distinct (model, w, l), named by `cell_name` and drawn
 by comparator_devices.tcl. PARAMS.yaml defaults to comparator_params.yaml. Writes OUT.gds (top
@@ -861,35 +860,7 @@ def _fill_implants(dr: Drawer, row: Row) -> None:
                 run = None
 
 
-def picture(gds: Path, png: Path, width_px: int = 1200) -> Path:
-    """A PNG of a layout's top cell, every layer drawn with the kit's colours (klayout.lay, no
-    GUI); the height follows the cell's aspect ratio. Raises if the picture is not written."""
-    import os
-
-    import klayout.lay as lay
-
-    view = lay.LayoutView()
-    view.load_layout(str(gds), True)
-    lyp = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
-    if lyp.is_file():
-        view.load_layer_props(str(lyp))
-    view.max_hier()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    view.zoom_fit()
-    box = view.box()
-    height = max(1, round(width_px * box.height() / box.width()))
-    view.save_image(str(png), width_px, height)
-    if not Path(png).is_file() or Path(png).stat().st_size == 0:
-        raise RuntimeError(f"no picture written to {png}")
-    return Path(png)
-
-
 if __name__ == "__main__":
-    if len(sys.argv) in (4, 5) and sys.argv[1] == "--png":
-        print(picture(Path(sys.argv[2]), Path(sys.argv[3]), int(sys.argv[4]) if len(sys.argv) == 5 else 1200))
-        sys.exit(0)
     if len(sys.argv) not in (3, 4):
         sys.exit(__doc__)
     print(json.dumps(build(Path(sys.argv[1]), Path(sys.argv[2]), Path(sys.argv[3]) if len(sys.argv) == 4 else None)))

@@ -13,12 +13,12 @@ Steps (each raises on a missing tool or file; nothing passes on missing output):
    against the metadata's ring plan (each row's ring, the input pair's row A included, and the
    outer ring: present, closed, implanted, contacted, tied, holding its own gates); Magic parasitic
    extraction into comparator_pex.spice, judged by yokeshift/extraction.py (ports in schematic
-   order, every finger a kit device, parasitic capacitance present).
+   order, every finger a kit device, parasitic capacitance present). The gates themselves are the
+   flow's (yokeshift/layoutflow.py); the ring, shield and clock-coupling checks are this cell's.
 Sizes are never written here: a size change in comparator_params.yaml needs only a re-run.
 """
 from __future__ import annotations
 
-import importlib.util
 import json
 import shutil
 import sys
@@ -30,9 +30,8 @@ HERE = Path(__file__).resolve().parent
 if str(HERE.parent) not in sys.path:  # run as a script from anywhere
     sys.path.insert(0, str(HERE.parent))
 
-from yokeshift import drc, extraction, guardring, lvs, magic, netlist, shield  # noqa: E402
+from yokeshift import extraction, guardring, layoutflow, magic, netlist, shield  # noqa: E402
 from yokeshift.paths import run_dir  # noqa: E402
-from yokeshift.tools import require  # noqa: E402
 
 TOP = "comparator"
 LAYOUT_SCRIPT = HERE / "comparator_layout.py"
@@ -46,11 +45,7 @@ CLOCK_COUPLING_DIFFERENCE_MAX_F = 0.1e-15
 
 def layout_module() -> ModuleType:
     """comparator_layout.py as a module (its naming helpers need no klayout)."""
-    spec = importlib.util.spec_from_file_location("comparator_layout", LAYOUT_SCRIPT)
-    mod = importlib.util.module_from_spec(spec)
-    sys.modules[spec.name] = mod  # dataclasses look their module up there
-    spec.loader.exec_module(mod)
-    return mod
+    return layoutflow.load_script_module(LAYOUT_SCRIPT, "comparator_layout")
 
 
 def make_devices(out_dir: Path, cell: netlist.Cell | None = None) -> dict[str, Path]:
@@ -80,13 +75,8 @@ def build_layout(workdir: Path, params_file: Path | None = None) -> tuple[Path, 
     dev_dir = workdir / "devices"
     make_devices(dev_dir, netlist.load_cell(TOP, params_file))
     gds = workdir / f"{TOP}.gds"
-    gds.unlink(missing_ok=True)
-    guardring.run_klayout_python(LAYOUT_SCRIPT, [str(dev_dir), str(gds)] +
-                                 ([str(Path(params_file).resolve())] if params_file else []))
-    meta_file = gds.with_suffix(".json")
-    if not gds.is_file() or not meta_file.is_file():
-        raise FileNotFoundError(f"layout script wrote no {gds} / {meta_file}")
-    return gds, json.loads(meta_file.read_text())
+    return layoutflow.run_layout_script(LAYOUT_SCRIPT, [str(dev_dir), str(gds)] +
+                                        ([str(Path(params_file).resolve())] if params_file else []), gds)
 
 
 def schematic_netlist(workdir: Path, params_file: Path | None = None) -> Path:
@@ -163,16 +153,8 @@ def clock_coupling(pex: Path, meta: dict) -> dict:
 
 
 def layout_png(gds: Path, png: Path, width_px: int = 1200) -> Path:
-    """A PNG picture of the layout (KLayout in batch, every layer in the kit's colours)."""
-    gds, png = Path(gds).resolve(), Path(png).resolve()
-    if not gds.is_file():
-        raise FileNotFoundError(f"layout not found: {gds}")
-    png.parent.mkdir(parents=True, exist_ok=True)
-    png.unlink(missing_ok=True)
-    guardring.run_klayout_python(LAYOUT_SCRIPT, ["--png", str(gds), str(png), str(int(width_px))], timeout=300)
-    if not png.is_file() or png.stat().st_size == 0:
-        raise FileNotFoundError(f"no picture written: {png}")
-    return png
+    """A PNG picture of the layout (layoutflow.layout_png: KLayout in batch, the kit's colours)."""
+    return layoutflow.layout_png(gds, png, TOP, width_px)
 
 
 def signoff_layout(workdir: Path, gds: Path | None = None, meta: dict | None = None,
@@ -190,8 +172,7 @@ def signoff_layout(workdir: Path, gds: Path | None = None, meta: dict | None = N
     to store_a and store_b in fF, their difference within 0.1 fF). Raises ToolMissing,
     FileNotFoundError or the flow's own errors when something cannot run.
     """
-    for tool in ("magic", "klayout", "netgen"):
-        require(tool)
+    layoutflow.require_tools()
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     if gds is None:
@@ -201,37 +182,10 @@ def signoff_layout(workdir: Path, gds: Path | None = None, meta: dict | None = N
         raise FileNotFoundError(f"layout not found: {gds}")
     if meta is None:
         meta = json.loads(gds.with_suffix(".json").read_text())
-    ports = list(netlist.load_cell(TOP, params_file).ports)
-    schematic = schematic_netlist(workdir, params_file)
-
-    clean, results = drc.run_both(gds, TOP, workdir / "drc")
-    lay = magic.extract_lvs(gds, TOP, workdir / "extract", port_order=ports)
-    lv = lvs.lvs(lay, schematic, TOP, workdir / "lvs")
-    rings = layout_check(gds, meta)
-    pex = magic.extract_pex(gds, TOP, workdir / "pex", port_order=ports)
     cell = netlist.load_cell(TOP, params_file)
-    judged = extraction.judge(pex, TOP, ports, extraction.expected_devices(cell.devices))
-    coupled = clock_coupling(pex, meta)
-    judged["clock_coupling"] = coupled
-    judged["problems"] = judged["problems"] + coupled["problems"]
-    judged["passed"] = bool(judged["passed"] and coupled["passed"])
-    # one entry per sign-off gate of the specification (section signoff), each with `passed`
-    out = {
-        "drc": {"passed": bool(clean), **{r.tool: r.count for r in results},
-                "groups": {r.tool: list(r.groups) for r in results},
-                "rules": {r.tool: r.rules for r in results},
-                "reports": {r.tool: str(r.report) for r in results},
-                "gds": str(gds), "cell_size_um": meta["size_um"]},
-        "lvs": {"passed": bool(lv.match), "problems": lv.problems, "report": str(lv.report),
-                "layout_netlist": str(lay), "schematic_netlist": str(schematic),
-                "ports": magic.subckt_ports(lay, TOP)},
-        # ports in schematic order, every finger a kit device, parasitic capacitance present,
-        # clock coupling onto the storage nets matched
-        "extraction": judged,
-        "layout_check": rings,
-    }
-    (workdir / "signoff_layout.json").write_text(json.dumps(out, indent=1))
-    return out
+    return layoutflow.signoff_layout(TOP, gds, meta, list(cell.ports), schematic_netlist(workdir, params_file),
+                                     cell.devices, workdir, layout_check, clock_coupling,
+                                     pex_checks_key="clock_coupling")
 
 
 if __name__ == "__main__":

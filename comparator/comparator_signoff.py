@@ -12,18 +12,18 @@ list (CI's own figures: runs/ci/comparator/comparator_figures.yaml). Sign-off al
 and the report to comparator/comparator_figures.yaml and comparator/comparator_report.md
 (committed). A run is named "<mode>@<design commit>": the last commit of the cell's design
 files, with "+changes" when they differ from it. Figures are written rounded to their
-resolution, so that a second sign-off of the same design writes the same file.
+resolution, so that a second sign-off of the same design writes the same file. What every cell
+shares (run names, progress lines, the layout gates' figures and report lines, writing the
+files) is yokeshift/cellflow.py; the layout gates are yokeshift/layoutflow.py.
 """
 from __future__ import annotations
 
 import math
-import subprocess
 from pathlib import Path
 
 import numpy as np
-import yaml
 
-from yokeshift import checks, netlist, paths, spec, unmet
+from yokeshift import cellflow, checks, netlist, paths, spec, unmet
 from yokeshift.spec import Condition
 
 from . import comparator_benches as benches
@@ -31,7 +31,7 @@ from . import comparator_checks
 
 HERE = Path(__file__).resolve().parent
 CELL = "comparator"
-MODES = ("signoff", "ci")
+MODES = cellflow.MODES
 VIEWS = ("schematic", "extracted")
 # the cell's design: a change in any of these is a new design (and a new run name)
 DESIGN_FILES = ("comparator_topology.yaml", "comparator_params.yaml", "comparator.sch", "comparator.sym",
@@ -46,30 +46,18 @@ ROUND_S = 9         # decision times: 1 ns (the .tran step is 50 ns, crossings i
 ROUND_A = 12        # currents: 1 pA
 
 
-class SignoffError(RuntimeError):
-    """A sign-off step could not run or name its run."""
+SignoffError = cellflow.SignoffError
+_r = cellflow.rounded   # figures rounded to their resolution; None or non-finite -> NaN
 
 
 def design_commit() -> str:
     """Short hash of the last commit of the design files, '+changes' if they differ from it."""
-    files = [f"{CELL}/{f}" for f in DESIGN_FILES]
-    try:
-        h = subprocess.run(["git", "log", "-1", "--format=%h", "--", *files], cwd=paths.ROOT, check=True,
-                           capture_output=True, text=True, timeout=60).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--", *files], cwd=paths.ROOT, check=True,
-                               capture_output=True, text=True, timeout=60).stdout.strip()
-    except (OSError, subprocess.SubprocessError) as e:
-        raise SignoffError(f"cannot name the run: git failed on the design files ({e})") from None
-    if not h:
-        raise SignoffError("cannot name the run: the design files have no commit")
-    return h + ("+changes" if dirty else "")
+    return cellflow.design_commit(CELL, DESIGN_FILES)
 
 
 def run_id(mode: str) -> str:
     """Names the run that made a figure: mode and the design's commit."""
-    if mode not in MODES:
-        raise ValueError(f"unknown mode {mode!r}: one of {MODES}")
-    return f"{mode}@{design_commit()}"
+    return cellflow.run_id(CELL, DESIGN_FILES, mode)
 
 
 def conditions(mode: str, view: str) -> list[Condition]:
@@ -122,7 +110,7 @@ def reference_netlist(workdir: Path) -> Path:
 
 
 def progress(text: str) -> None:
-    print(f"[comparator sign-off] {text}", flush=True)
+    cellflow.progress(CELL, text)
 
 
 def measure_view(dut: Path, view: str, conds: list[Condition], workdir: Path, second_at: list[Condition],
@@ -137,22 +125,19 @@ def measure_view(dut: Path, view: str, conds: list[Condition], workdir: Path, se
     def one(i_c):
         i, c = i_c
         w = workdir / c.name
-        progress(f"{view} {c.name} ({i} of {len(conds)}): offset search after +-2 LSB, 40 samples each")
-        first = benches.offset_both_signs(dut, c, w)
+        at = f"{view} {c.name}"
+        progress(f"{at} ({i} of {len(conds)}): started")
+        first = benches.offset_both_signs(dut, c, w, progress=f"offset, {at}")
         entry = {"offset_mv": first.worst_mv, "offset_plus_mv": first.plus.offsets_mv,
                  "offset_minus_mv": first.minus.offsets_mv, "at_bound": first.failed, "first": first}
-        progress(f"{view} {c.name}: offset search done ({len(first.worst_mv)} samples)")
         if c in second_at:
-            progress(f"{view} {c.name}: second offset method (level sweep), both signs"
-                     f"{'' if second_samples is None else f', {second_samples} samples'}")
-            entry["second"] = benches.offset_both_signs(dut, c, w, second_samples, method="sweep")
-        progress(f"{view} {c.name}: decision time and supply current")
-        entry["decision_time_s"] = benches.decision_time(dut, c, w)
-        entry["current"] = benches.supply_current(dut, c, w)
+            entry["second"] = benches.offset_both_signs(dut, c, w, second_samples, method="sweep",
+                                                        progress=f"offset second method (level sweep), {at}")
+        entry["decision_time_s"] = benches.decision_time(dut, c, w, progress=f"decision time, {at}")
+        entry["current"] = benches.supply_current(dut, c, w, progress=f"supply current, {at}")
         if c in extras_at:
-            progress(f"{view} {c.name}: kickback onto the DAC's top plate")
-            entry["kickback"] = benches.kickback(dut, c, w)
-        progress(f"{view} {c.name}: done")
+            entry["kickback"] = benches.kickback(dut, c, w, progress=f"kickback, {at}")
+        progress(f"{at} ({i} of {len(conds)}): done")
         return c.name, entry
 
     from concurrent.futures import ThreadPoolExecutor
@@ -167,11 +152,6 @@ def layout_gates(workdir: Path) -> dict:
 
 
 # --- judging ----------------------------------------------------------------------------------
-
-def _r(x: float | None, digits: int) -> float:
-    """Rounded to `digits`; None or a non-finite value becomes NaN (never a number that passes)."""
-    return math.nan if x is None or not math.isfinite(x) else round(float(x), digits)
-
 
 def offset_verdicts(meas: dict[str, dict]) -> dict[str, checks.Verdict]:
     """The offset row judged on each view at the conditions measured there."""
@@ -293,34 +273,19 @@ def figures_doc(mode: str, meas: dict[str, dict], gates: dict, rid: str) -> dict
     return {"block": CELL, "kit": spec.kit(), "rows": rows, "budgets": budgets,
             "cross_checks": {"offset_second_method": second_method_check(meas, rid),
                              "offset_search_bound": search_bound_check(meas, rid)},
-            "gates": {k: {"passed": bool(v["passed"]), "run": f"{rid} {k}"} for k, v in gates.items()},
+            "gates": cellflow.gates_section(gates, rid),
             "figures": figs}
-
-
-def _rel(v):
-    """Paths under the project written relative to it (the figures file is the same in any clone)."""
-    if isinstance(v, str) and v.startswith(str(paths.ROOT) + "/"):
-        return v[len(str(paths.ROOT)) + 1:]
-    if isinstance(v, dict):
-        return {k: _rel(x) for k, x in v.items()}
-    if isinstance(v, list):
-        return [_rel(x) for x in v]
-    return v
-
-
-def layout_figures(gates: dict) -> dict:
-    """What each layout gate found, for the figures file and the report (no timings)."""
-    return {k: _rel({kk: vv for kk, vv in v.items() if kk not in ("passed", "seconds")}) for k, v in gates.items()}
 
 
 def run(mode: str) -> dict:
     """Run every step; return the figures document (also written under runs/<mode>/comparator)."""
     rid = run_id(mode)
     root = paths.run_dir(mode, CELL)
-    progress(f"run {rid}: schematic netlist")
-    sch = schematic_netlist(root / "schematic")
-    progress("layout: devices, placement, DRC (Magic and KLayout), LVS, guard rings, extraction")
-    gates = layout_gates(root / "layout")
+    progress(f"run {rid}")
+    with cellflow.step(CELL, "schematic netlist"):
+        sch = schematic_netlist(root / "schematic")
+    with cellflow.step(CELL, "layout: devices, placement, DRC (Magic and KLayout), LVS, guard rings, extraction"):
+        gates = layout_gates(root / "layout")
     for g, v in gates.items():
         progress(f"layout gate {g}: {'pass' if v['passed'] else 'FAIL'}")
     pex = Path(gates["extraction"]["netlist"])
@@ -328,24 +293,22 @@ def run(mode: str) -> dict:
     noise = {}
     for view, dut in (("schematic", sch), ("extracted", pex)):
         second_at, second_n = second_method_plan(mode, view)
-        meas[view] = measure_view(dut, view, conditions(mode, view), root / view[:3], second_at, second_n,
-                                  extras_at=extras_plan(mode, view))
+        with cellflow.step(CELL, f"benches on the {view} view"):
+            meas[view] = measure_view(dut, view, conditions(mode, view), root / view[:3], second_at, second_n,
+                                      extras_at=extras_plan(mode, view))
         samples = noise_plan(mode, view)
         if samples != 0:
-            progress(f"{view} tt_27C: noise played from a fixed-seed file in the offset bench"
-                     f"{'' if samples is None else f', {samples} samples'}")
-            noise[view] = benches.noise_offset_spread(dut, root / view[:3] / "noise", samples)
+            noise[view] = benches.noise_offset_spread(dut, root / view[:3] / "noise", samples,
+                                                      progress=f"noise in the offset bench, {view} tt_27C")
     verdicts = offset_verdicts(meas)
     dec = decision_verdicts(meas)
     # section signoff: "figures met again on the extracted netlist": the offset row and the
     # decision budget (held like a binding row, section cell_budgets)
-    again = {"offset row": verdicts["extracted"].passed,
-             "decision budget": dec["extracted rise"].passed and dec["extracted fall"].passed}
-    gates["extraction"]["netlist_passed"] = bool(gates["extraction"]["passed"])
-    gates["extraction"]["figures_met_again"] = ", ".join(f"{k} {'met' if ok else 'not met'}" for k, ok in again.items())
-    gates["extraction"]["passed"] = bool(gates["extraction"]["passed"] and all(again.values()))
+    cellflow.figures_met_again(gates["extraction"], {
+        "offset row": verdicts["extracted"].passed,
+        "decision budget": dec["extracted rise"].passed and dec["extracted fall"].passed})
     doc = figures_doc(mode, meas, gates, rid)
-    doc["figures"]["layout"] = layout_figures(gates)
+    doc["figures"]["layout"] = cellflow.layout_figures(gates)
     doc["figures"]["noise"] = {view: {"run": f"{rid} {view} {n.condition} noise", "condition": n.condition,
                                       "samples": len(n.diff_mv), "prev_lsb": n.prev_lsb,
                                       "input_noise_rms_mv": _r(n.input_noise_rms_v * 1e3, ROUND_MV),
@@ -354,10 +317,7 @@ def run(mode: str) -> dict:
                                       "noisy_worst_abs_mv": _r(max(abs(x) for x in n.noisy_mv), ROUND_MV),
                                       "failed": list(n.failed)}
                                for view, n in noise.items()}
-    text = yaml.safe_dump(doc, sort_keys=False, width=120, default_flow_style=None)
-    (root / "comparator_figures.yaml").write_text(text)
-    (root / "comparator_report.md").write_text(report(doc, meas, verdicts, dec))
-    progress(f"done: {root / 'comparator_figures.yaml'}")
+    cellflow.write_outputs(CELL, mode, doc, report(doc, meas, verdicts, dec))
     return doc
 
 
@@ -464,11 +424,7 @@ def report(doc: dict, meas: dict[str, dict], verdicts: dict[str, checks.Verdict]
         for view, n in figs["noise"].items():
             L.append(f"| {view} | {n['samples']} | {n['input_noise_rms_mv']:.4f} | {n['spread_rms_mv']:.4f} | "
                      f"{n['spread_largest_mv']:.4f} | {n['noisy_worst_abs_mv']:.4f} |")
-    L += ["", "## Layout gates", ""]
-    for k, v in figs["layout"].items():
-        L.append(f"- {k}: {'pass' if doc['gates'].get(k, {}).get('passed') else 'FAIL'}: "
-                 + "; ".join(f"{kk} {vv}" for kk, vv in v.items() if not isinstance(vv, (dict, list)))
-                 + _layout_detail(k, v))
+    L += [""] + cellflow.layout_report_lines(doc, _layout_detail)
     L += ["", "## What was run and what was not", "",
           "- Run: every step above at the conditions listed ("
           + "; ".join(f"{v}: " + ", ".join(per) for v, per in meas.items()) + ").",
@@ -479,24 +435,9 @@ def report(doc: dict, meas: dict[str, dict], verdicts: dict[str, checks.Verdict]
 
 
 def _layout_detail(gate: str, v: dict) -> str:
-    """The parts of a gate's record a reader needs: the rings found, the DRC rule groups seen."""
-    out = []
-    if gate == "layout_check" and isinstance(v.get("rings"), dict):
-        out.append("guard-ring check (yokeshift/guardring.py), rings: "
-                   + ", ".join(f"{n} {s}" for n, s in v["rings"].items()))
-    if gate == "layout_check" and isinstance(v.get("shields"), dict):
-        out.append(f"shield check (yokeshift/shield.py), {v.get('shield_count', '')}: "
-                   + ", ".join(f"{n} {s}" for n, s in v["shields"].items()))
-    if gate == "extraction" and isinstance(v.get("clock_coupling"), dict):
-        cc = v["clock_coupling"]
-        out.append("clock coupling to the storage nodes (fF, store_a/store_b): "
-                   + ", ".join(f"{k} {x['store_a'] * 1e15 if x['store_a'] < 1e-9 else x['store_a']:.4g}/"
-                               f"{x['store_b'] * 1e15 if x['store_b'] < 1e-9 else x['store_b']:.4g}"
-                               for k, x in cc.get("clocks", {}).items())
-                   + f" (bound on the difference {cc.get('bound_fF')} fF)")
-    if gate == "drc" and isinstance(v.get("groups"), dict):
-        out.append("decks proven to run: " + ", ".join(f"{tool} {' '.join(g)}" for tool, g in v["groups"].items()))
-    return ("; " + "; ".join(out)) if out else ""
+    """The parts of a gate's record a reader needs (cellflow.layout_detail), the clock coupling
+    being onto the storage nodes."""
+    return cellflow.layout_detail(gate, v, coupled_to="the storage nodes")
 
 
 def write_views(root: Path) -> list[Path]:
@@ -510,18 +451,8 @@ def write_views(root: Path) -> list[Path]:
 
 
 def main(argv: list[str] | None = None) -> int:
-    import argparse
-    ap = argparse.ArgumentParser(description=__doc__)
-    ap.add_argument("--mode", choices=MODES, default="signoff")
-    a = ap.parse_args(argv)
-    run(a.mode)
-    root = paths.RUNS / a.mode / CELL
-    if a.mode == "signoff":
-        (HERE / "comparator_figures.yaml").write_text((root / "comparator_figures.yaml").read_text())
-        (HERE / "comparator_report.md").write_text((root / "comparator_report.md").read_text())
-        write_views(root)
-    print((root / "comparator_report.md").read_text())
-    return 0
+    """`--mode signoff` (default; also writes the committed files and views) or `--mode ci`."""
+    return cellflow.main(CELL, run, argv, __doc__, views=write_views)
 
 
 if __name__ == "__main__":

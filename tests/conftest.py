@@ -42,3 +42,30 @@ def comparator_lvs(comparator_signoff: dict) -> tuple[Path, Path]:
     """(extracted layout netlist, schematic netlist) of the good layout."""
     s = comparator_signoff["lvs"]
     return Path(s["layout_netlist"]), Path(s["schematic_netlist"])
+
+
+# --- cdac: the capacitor DAC's good layout, built and signed off once per session ----------------
+
+from cdac import cdac_layout_check  # noqa: E402  (no klayout needed to import it)
+
+@pytest.fixture(scope="session")
+def cdac_work() -> Path:
+    """The cdac layout tests' run folder under runs/, emptied once per session."""
+    return _emptied(run_dir("test_cdac_layout"))
+
+
+def _emptied(folder: Path) -> Path:
+    shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    return folder
+
+
+@pytest.fixture(scope="session")
+def cdac_signoff(cdac_work: Path) -> dict:
+    """The good cdac layout built and signed off once: cdac_layout_check.signoff_layout's gates."""
+    return cdac_layout_check.signoff_layout(cdac_work / "good")
+
+
+@pytest.fixture(scope="session")
+def cdac_gds(cdac_signoff: dict) -> Path:
+    return Path(cdac_signoff["drc"]["gds"])  # its metadata, cdac.json, lies beside it

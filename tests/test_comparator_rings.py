@@ -46,6 +46,14 @@ def damaged(good: Path, work: Path, kind: str) -> Path:
     return bad
 
 
+def failed_gate(good: Path, work: Path, kind: str) -> dict:
+    """The layout_check gate on a copy with one planted fault: it must fail; returns its verdicts."""
+    bad = damaged(good, work, kind)
+    gate = clc.layout_check(bad, json.loads(bad.with_suffix(".json").read_text()))
+    assert not gate["passed"]
+    return gate
+
+
 # --- the good layout ---------------------------------------------------------------------------
 
 def test_good_layout_has_every_planned_ring(comparator_signoff: dict) -> None:
@@ -91,9 +99,7 @@ PLANTED = {  # damage kind: (ring, fault, words its verdict must hold)
 def test_planted_ring_fault_fails_that_ring_alone(kind: str, comparator_gds: Path,
                                                   comparator_work: Path) -> None:
     ring, fault, words = PLANTED[kind]
-    bad = damaged(comparator_gds, comparator_work, kind)
-    gate = clc.layout_check(bad, json.loads(bad.with_suffix(".json").read_text()))
-    assert not gate["passed"]
+    gate = failed_gate(comparator_gds, comparator_work, kind)
     assert {o["ring"] for o in gate["offending"]} == {ring}, gate["offending"]
     assert {o["fault"] for o in gate["offending"]} == {fault}, gate["offending"]
     assert words in gate["rings"][ring], gate["rings"]
@@ -173,19 +179,16 @@ def test_good_layout_has_every_planned_shield(comparator_signoff: dict, meta: di
     assert {(s["net"], s["supply"]) for s in plan} == {("store_a", "vssa"), ("store_b", "vssa")}
 
 
-PLANTED_SHIELDS = {  # damage kind: (shield, fault, words its verdict must hold)
-    "no_shield_store_a_above": ("store_a above", "missing", "missing"),
-    "untied_shield_store_a_below": ("store_a below", "untied", "not tied to vssa"),
-}
+PLANTED_SHIELDS = [  # (damage kind, shield, fault, words its verdict must hold)
+    ("no_shield_store_a_above", "store_a above", "missing", "missing"),
+    ("untied_shield_store_a_below", "store_a below", "untied", "not tied to vssa"),
+]
 
 
-@pytest.mark.parametrize("kind", sorted(PLANTED_SHIELDS))
-def test_planted_shield_fault_fails_that_shield_alone(kind: str, comparator_gds: Path,
-                                                      comparator_work: Path) -> None:
-    name, fault, words = PLANTED_SHIELDS[kind]
-    bad = damaged(comparator_gds, comparator_work, kind)
-    gate = clc.layout_check(bad, json.loads(bad.with_suffix(".json").read_text()))
-    assert not gate["passed"]
+@pytest.mark.parametrize("kind, name, fault, words", PLANTED_SHIELDS)
+def test_planted_shield_fault_fails_that_shield_alone(kind: str, name: str, fault: str, words: str,
+                                                      comparator_gds: Path, comparator_work: Path) -> None:
+    gate = failed_gate(comparator_gds, comparator_work, kind)
     assert {(o["shield"], o["fault"]) for o in gate["shield_offending"]} == {(name, fault)}, gate["shield_offending"]
     assert words in gate["shields"][name], gate["shields"]
     assert {n: v for n, v in gate["shields"].items() if n != name} == {n: "ok" for n in SHIELDS if n != name}

@@ -9,15 +9,14 @@ before that it must stand on the unmet list. A crash of any step fails every tes
 from __future__ import annotations
 
 import math
-import re
-import subprocess
 
 import pytest
 import yaml
 
 from comparator import comparator_benches as cb
 from comparator import comparator_signoff as cs
-from yokeshift import paths, spec, unmet
+from run_names import assert_named_by_design_commit
+from yokeshift import cellflow, paths, spec, unmet
 
 COMMITTED = paths.ROOT / "comparator" / "comparator_figures.yaml"
 CI_FIGURES = paths.RUNS / "ci" / "comparator" / "comparator_figures.yaml"
@@ -53,10 +52,7 @@ def test_ci_figures_file_is_written_and_valid(doc):
 
 def test_run_names_carry_the_design_commit(doc):
     rid = doc["figures"]["run"]
-    files = [f"comparator/{f}" for f in cs.DESIGN_FILES]
-    head = subprocess.run(["git", "log", "-1", "--format=%h", "--", *files], cwd=paths.ROOT, check=True,
-                          capture_output=True, text=True).stdout.strip()
-    assert re.fullmatch(rf"ci@{head}(\+changes)?", rid), rid
+    assert_named_by_design_commit(rid, "ci", "comparator", cs.DESIGN_FILES)
     for view in cs.VIEWS:
         for c, e in _conds(doc, "rows", "comparator_offset", view).items():
             assert e["run"] == f"{rid} {view} {c}"
@@ -117,23 +113,12 @@ def test_second_method_ran_on_the_short_monte_carlo(doc):
     assert set(doc["cross_checks"]) == {"offset_second_method", "offset_search_bound"}
 
 
-def _met() -> dict:
-    return unmet.load_met_rows(paths.ROOT / "met_rows.yaml")
-
-
 def _held_or_listed(doc: dict, section: str, name: str, measures: list[unmet.Measure]) -> None:
     """Each measure judged by the unmet list's own rule at the ci_conditions on both views; once
     met (met_rows.yaml) a miss fails CI, before that it must stand on the unmet list as CI's."""
-    conds = [c.name for c in spec.ci_conditions()]
-    for view in cs.VIEWS:
-        entries = _conds(doc, section, name, view)
-        for m in measures:
-            v = m.run({c: e[m.key] for c, e in entries.items()}, conds)
-            if v.passed:
-                continue
-            assert name not in _met(), f"{name} once met is missed in CI: {view} {m.key} {v.where(m.unit)}"
-            listed = unmet.collect(paths.ROOT)
-            assert any(i.name == name and "ci" in i.kind for i in listed.unmet), [i.line() for i in listed.unmet]
+    by_view = {view: _conds(doc, section, name, view) for view in cs.VIEWS}
+    problems = cellflow.held_or_listed(name, measures, by_view, [c.name for c in spec.ci_conditions()])
+    assert not problems, problems
 
 
 def test_ci_offset_row_judged_held_once_met_or_listed(doc):

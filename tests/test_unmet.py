@@ -520,3 +520,69 @@ def test_ci_figures_are_read_from_the_runs_folder(tmp_path):
 
 def test_ci_figures_path_is_where_ci_writes():
     assert unmet.ci_figures_path(paths.RUNS, "comparator") == paths.RUNS / "ci" / "comparator" / "comparator_figures.yaml"
+
+
+# --- a row whose method has a part still to come (dnl, inl: transistor-level conversions) ----------
+
+PENDING = "transistor-level conversions at the major-carry codes (adc_top not built)"
+
+
+def _pending_status(status: dict[str, Any], row: str = "dnl") -> dict[str, Any]:
+    status = copy.deepcopy(status)
+    status["rows"][row] = {"cell": "adc_top", "pending": PENDING}
+    return unmet.check_status(status)
+
+
+@pytest.mark.parametrize("row", ["dnl", "inl"])
+def test_row_with_a_pending_part_stays_unmet_when_its_figures_pass(row):
+    status, figures = all_met()
+    r = report(_pending_status(status, row), figures)
+    (item,) = r.unmet
+    assert (item.kind, item.name) == ("row", row)
+    assert "its figures pass" in item.reason and PENDING in item.reason
+    assert item.figure   # the figures are printed beside it, each with its run
+    assert row not in r.met_rows()   # never recorded as met
+
+
+def test_row_with_a_pending_part_and_failing_figures_names_both():
+    status, figures = all_met()
+    figures["adc_top"]["rows"]["dnl"]["views"]["extracted"]["conditions"]["hh_27C"]["dnl_lsb"] = [0.2, 1.0]
+    (item,) = report(_pending_status(status), figures).unmet
+    assert "hh_27C" in item.reason and "1 LSB" not in PENDING and PENDING in item.reason
+
+
+@pytest.mark.parametrize("entry,message", [
+    ({"cell": "adc_top", "pending": ""}, "pending"),
+    ({"cell": "adc_top"}, "pending"),
+    ({"cell": "adc_top", "pending": "x", "why": "y"}, "unknown key"),
+    ({"cell": "nocell", "pending": "x"}, "unknown cell 'nocell'"),
+    ({"pending": "x"}, "cell"),
+])
+def test_malformed_pending_row_entry_is_an_error(entry, message):
+    status, _ = all_met()
+    status["rows"]["dnl"] = entry
+    with pytest.raises(unmet.UnmetError, match=message):
+        unmet.check_status(status)
+
+
+def test_committed_dnl_and_inl_wait_for_the_transistor_level_part():
+    """Section binding_rows dnl/inl, method: DAC weights in a behavioural loop plus transistor-level
+    conversions at the major-carry codes; the latter comes with adc_top, so both rows stay listed."""
+    status = unmet.load_status(paths.ROOT / unmet.STATUS_FILE)
+    listed = {i.name: i for i in unmet.collect(paths.ROOT, ci_figures=False).unmet if i.kind == "row"}
+    for row in ("dnl", "inl"):
+        assert "transistor-level" in unmet.pending_part(status["rows"][row])
+        assert row in listed and "transistor-level" in listed[row].reason
+
+
+def test_ci_figures_of_dnl_and_inl_are_held_at_the_capacitor_corners_too():
+    """CI's short form holds dnl and inl at the ci_conditions and at the capacitor corners."""
+    status, figures = all_met()
+    status["rows"]["dnl"] = "cdac"
+    status = unmet.check_status(status)
+    figures["cdac"]["rows"]["dnl"] = figures["adc_top"]["rows"].pop("dnl")
+    ci = {"block": "cdac", "rows": {"dnl": _row(CI + CAP, "ci-run", dnl_lsb=[0.2, -0.3])}}
+    assert [i for i in report(status, figures, {"cdac": unmet.check_figures(ci, "cdac")}).unmet] == []
+    del ci["rows"]["dnl"]["views"]["schematic"]["conditions"][CAP[0]]
+    (item,) = report(status, figures, {"cdac": unmet.check_figures(ci, "cdac")}).unmet
+    assert (item.kind, item.name) == ("ci-row", "dnl") and f"measured at {len(CI + CAP) - 1} of" in item.reason

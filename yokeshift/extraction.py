@@ -58,6 +58,26 @@ def _statements(netlist: Path) -> list[str]:
     return out
 
 
+def _subckt(netlist: Path, top: str) -> tuple[list[str], int, int]:
+    """(statements, index of `.subckt top`, index of its `.ends`). Raises FileNotFoundError if
+    the file is missing and ExtractionError if it is empty, defines `.subckt top` other than
+    once, or is cut short before that subckt's `.ends`."""
+    if not netlist.is_file():
+        raise FileNotFoundError(f"PEX netlist missing: {netlist}")
+    statements = _statements(netlist)
+    if not statements:
+        raise ExtractionError(f"PEX netlist {netlist} is empty")
+    starts = [i for i, s in enumerate(statements)
+              if s.split()[0].lower() == ".subckt" and len(s.split()) > 1 and s.split()[1] == top]
+    if len(starts) != 1:
+        raise ExtractionError(f"{netlist} defines .subckt {top} {len(starts)} times, not once")
+    end = next((i for i in range(starts[0] + 1, len(statements))
+                if statements[i].split()[0].lower() == ".ends"), None)
+    if end is None:
+        raise ExtractionError(f"{netlist}: .subckt {top} has no .ends (cut short)")
+    return statements, starts[0], end
+
+
 def judge(netlist: Path, top: str, ports: Sequence[str], want: Mapping[str, int]) -> dict:
     """Verdict of the extraction gate on a PEX netlist of `top`.
 
@@ -72,21 +92,7 @@ def judge(netlist: Path, top: str, ports: Sequence[str], want: Mapping[str, int]
     cannot read.
     """
     netlist = Path(netlist)
-    if not netlist.is_file():
-        raise FileNotFoundError(f"PEX netlist missing: {netlist}")
-    statements = _statements(netlist)
-    if not statements:
-        raise ExtractionError(f"PEX netlist {netlist} is empty")
-    starts = [i for i, s in enumerate(statements)
-              if s.split()[0].lower() == ".subckt" and len(s.split()) > 1 and s.split()[1] == top]
-    if len(starts) != 1:
-        raise ExtractionError(f"{netlist} defines .subckt {top} {len(starts)} times, not once")
-    start = starts[0]
-    end = next((i for i in range(start + 1, len(statements))
-                if statements[i].split()[0].lower() == ".ends"), None)
-    if end is None:
-        raise ExtractionError(f"{netlist}: .subckt {top} has no .ends (cut short)")
-
+    statements, start, end = _subckt(netlist, top)
     problems: list[str] = []
     found_ports = [w for w in statements[start].split()[2:] if "=" not in w]
     if found_ports != list(ports):
@@ -131,22 +137,9 @@ def coupling(netlist: Path, top: str) -> dict[frozenset, float]:
     """Parasitic capacitance (F) between each pair of nets of `.subckt top`: the C elements
     summed by their two nets ({frozenset({a, b}): farads}). Raises like `judge` for a netlist
     that cannot be read (missing, empty, no `.subckt top`, cut short, a garbled C line)."""
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise FileNotFoundError(f"PEX netlist missing: {netlist}")
-    statements = _statements(netlist)
-    if not statements:
-        raise ExtractionError(f"PEX netlist {netlist} is empty")
-    starts = [i for i, s in enumerate(statements)
-              if s.split()[0].lower() == ".subckt" and len(s.split()) > 1 and s.split()[1] == top]
-    if len(starts) != 1:
-        raise ExtractionError(f"{netlist} defines .subckt {top} {len(starts)} times, not once")
-    end = next((i for i in range(starts[0] + 1, len(statements))
-                if statements[i].split()[0].lower() == ".ends"), None)
-    if end is None:
-        raise ExtractionError(f"{netlist}: .subckt {top} has no .ends (cut short)")
+    statements, start, end = _subckt(Path(netlist), top)
     pairs: dict[frozenset, float] = {}
-    for s in statements[starts[0] + 1:end]:
+    for s in statements[start + 1:end]:
         w = s.split()
         if w[0][0].upper() != "C":
             continue
@@ -158,19 +151,15 @@ def coupling(netlist: Path, top: str) -> dict[frozenset, float]:
 
 
 def nets_of(netlist: Path, top: str) -> set[str]:
-    """Every net named in `.subckt top` (ports, device terminals, parasitic ends)."""
-    names: set[str] = set()
-    inside = False
-    for s in _statements(Path(netlist)):
+    """Every net named in `.subckt top` (ports, device terminals, parasitic ends). Raises like
+    `judge` for a netlist that cannot be read."""
+    statements, start, end = _subckt(Path(netlist), top)
+    names = {t for t in statements[start].split()[2:] if "=" not in t}
+    for s in statements[start + 1:end]:
         w = s.split()
-        if w[0].lower() == ".subckt" and len(w) > 1 and w[1] == top:
-            inside = True
-            names.update(t for t in w[2:] if "=" not in t)
-        elif inside and w[0].lower() == ".ends":
-            break
-        elif inside and w[0][0].upper() == "X":
-            names.update(t for t in [t for t in w[1:] if "=" not in t][:-1])
-        elif inside and w[0][0].upper() in "CR":
+        if w[0][0].upper() == "X":
+            names.update([t for t in w[1:] if "=" not in t][:-1])
+        elif w[0][0].upper() in "CR":
             names.update(w[1:3])
     return names
 

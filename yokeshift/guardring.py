@@ -63,10 +63,9 @@ def check(gds: Path, top: str, groups: dict[str, Group] | None = None) -> GuardR
     gds = Path(gds)
     if not gds.is_file():
         raise FileNotFoundError(f"layout not found: {gds}")
-    try:
-        import klayout.db  # noqa: F401
-    except ImportError:
-        return _check_in_klayout_python(gds, top, groups)
+    if not has_klayout():
+        return in_klayout_python("yokeshift.guardring", [str(gds.resolve()), top, "--groups", json.dumps(groups or {})],
+                                 GuardRingResult, "guard-ring check")
     return _check(gds, top, groups or {})
 
 
@@ -108,17 +107,6 @@ def run_klayout_python(target: Path | str, args: Sequence[str], timeout: float =
         raise RuntimeError(f"{target} failed in {cmd[0]} (exit {proc.returncode}):\n"
                            f"{proc.stderr[-2000:]}")
     return proc.stdout
-
-
-def _check_in_klayout_python(gds: Path, top: str, groups: dict[str, Group] | None) -> GuardRingResult:
-    """Run this module in a Python that has klayout.db and read back its JSON (last line)."""
-    out = run_klayout_python("yokeshift.guardring",
-                             [str(Path(gds).resolve()), top, "--groups", json.dumps(groups or {})])
-    lines = out.strip().splitlines()
-    try:
-        return GuardRingResult(**json.loads(lines[-1]))
-    except (IndexError, json.JSONDecodeError, TypeError) as e:
-        raise RuntimeError(f"guard-ring check gave garbled output: {out[-500:]!r}") from e
 
 
 def _read_top(gds: Path, top: str):
@@ -277,22 +265,41 @@ def check_rings(gds: Path, top: str, plan: Sequence[dict | PlannedRing]) -> Ring
     or a bad plan (empty, garbled, a row ring with no gates); RuntimeError if the check cannot run
     (in the venv, an error of the klayout side, e.g. a missing top cell, comes back as one).
     """
-    gds = Path(gds)
     rings = _plan(plan)
+    gds = layout_file(gds)
+    if not has_klayout():
+        return in_klayout_python("yokeshift.guardring", [str(gds.resolve()), top, "--rings",
+                                 json.dumps([asdict(r) for r in rings])], RingsResult, "ring check")
+    return _check_rings(gds, top, rings)
+
+
+def layout_file(gds: Path) -> Path:
+    """The layout to check: FileNotFoundError if it is missing, ValueError if it is empty."""
+    gds = Path(gds)
     if not gds.is_file():
         raise FileNotFoundError(f"layout not found: {gds}")
     if gds.stat().st_size == 0:
         raise ValueError(f"layout is empty: {gds}")
+    return gds
+
+
+def has_klayout() -> bool:
+    """Whether klayout.db imports in this Python (the project venv has none)."""
     try:
         import klayout.db  # noqa: F401
     except ImportError:
-        out = run_klayout_python("yokeshift.guardring",
-                                 [str(gds.resolve()), top, "--rings", json.dumps([asdict(r) for r in rings])])
-        try:
-            return RingsResult(**json.loads(out.strip().splitlines()[-1]))
-        except (IndexError, json.JSONDecodeError, TypeError) as e:
-            raise RuntimeError(f"ring check gave garbled output: {out[-500:]!r}") from e
-    return _check_rings(gds, top, rings)
+        return False
+    return True
+
+
+def in_klayout_python(module: str, args: Sequence[str], result_type: type, what: str):
+    """Run a check module in a Python with klayout and read its JSON result (last line of its
+    output) into `result_type`; RuntimeError if the output is garbled."""
+    out = run_klayout_python(module, args)
+    try:
+        return result_type(**json.loads(out.strip().splitlines()[-1]))
+    except (IndexError, json.JSONDecodeError, TypeError) as e:
+        raise RuntimeError(f"{what} gave garbled output: {out[-500:]!r}") from e
 
 
 def _plan(plan: Sequence[dict | PlannedRing]) -> list[PlannedRing]:

@@ -87,11 +87,13 @@ def load_cell(cell: str, params_file: Path | None = None, topology_file: Path | 
 
 
 def spice_subckt(c: Cell) -> str:
-    """The cell as a .subckt with the kit's device names (W per finger, m and mult alike)."""
+    """The cell as a .subckt with the kit's device names (W per finger, m and mult alike; a MIM's
+    mismatch reads mult, so its m units draw as m units)."""
     lines = [f".subckt {c.name} {' '.join(c.ports)}"]
     for d in c.devices:
         if d.is_cap:
-            lines.append(f"X{d.name} {' '.join(d.nets)} sky130_fd_pr__{d.model} W={d.w:g} L={d.l:g} MF={d.m} m={d.m}")
+            lines.append(f"X{d.name} {' '.join(d.nets)} sky130_fd_pr__{d.model} W={d.w:g} L={d.l:g} MF={d.m} m={d.m} "
+                         f"mult={d.m}")
         else:
             lines.append(f"X{d.name} {' '.join(d.nets)} sky130_fd_pr__{d.model} L={d.l:g} W={d.w:g} nf=1 "
                          f"mult={d.m} m={d.m}")

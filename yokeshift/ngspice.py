@@ -13,6 +13,7 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import Callable
 
 import jinja2
 
@@ -120,8 +121,18 @@ def jobs() -> int:
     return max(1, int(os.environ.get("YOKESHIFT_JOBS", cores)))
 
 
-def run_many(decks: list[Path], expect: tuple[str, ...] = (), timeout: float | None = None) -> list[Run]:
-    """Run decks in parallel, one folder each; any failure raises after all have ended."""
+def run_many(decks: list[Path], expect: tuple[str, ...] = (), timeout: float | None = None,
+             on_done: Callable[[Run], None] | None = None) -> list[Run]:
+    """Run decks in parallel, one folder each; any failure raises after all have ended.
+
+    `on_done(run)` is called from the worker thread as each deck ends well (e.g. a progress
+    counter's step); an exception it raises fails that deck like a failed run."""
+    def one(deck: Path) -> Run:
+        r = run(deck, expect, timeout)
+        if on_done is not None:
+            on_done(r)
+        return r
+
     with ThreadPoolExecutor(jobs()) as ex:
-        futures = [ex.submit(run, d, expect, timeout) for d in decks]
+        futures = [ex.submit(one, d) for d in decks]
     return [f.result() for f in futures]

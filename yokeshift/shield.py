@@ -1,17 +1,22 @@
 """Shield check from layout geometry (klayout.db on the GDS; hierarchy is flattened).
 
-A shielded run is a met2 (69/20) track of a sensitive net (e.g. a storage node) with a track of
-a quiet supply (the shield) alongside it on a given side, over the run's full length, and that
-shield tied by geometry to the supply: its met2 through via2 (69/44) to a met3 (70/20) shape
-that carries the supply's label (70/5). The plan (from the layout's metadata) names each shield:
-the run's box, the net the run must carry (a met2 label, 69/5, on the run's metal), the side.
+A shielded run is a track of a sensitive net (e.g. a storage node, a DAC's top plate) on one
+metal, with a track of a quiet supply (the shield) alongside it on the same metal, on a given
+side, over the run's full length, and that shield tied by geometry to the supply: through a via
+to a tie metal that carries the supply's label. By default the run is met2 (69/20), tied through
+via2 (69/44) to met3 (70/20) labelled on 70/5; a plan entry may name another run layer, via and
+tie layer (e.g. met4 shields tied down through via3 to met3). The plan (from the layout's
+metadata) names each shield: the run's box, the net the run must carry (a label, xx/5, on the
+run's metal), the side.
 
 `check_shields` checks every planned shield and returns a verdict per shield by name ('ok' or
 its fault): the run missing or not of its net, the shield missing (or short of the run's
-length), the shield there but untied; every met2 shape of a planned net must lie in a planned
-run (a run with no shield plan is a fault, not a pass). When klayout.db is not importable (the
-project venv), the check runs itself in $PYTHON_EXE (a Python with klayout) or in KLayout's own
-Python and returns its result as JSON.
+length), the shield there but untied. With `runs_only`, every shape of a planned net on a run
+layer must lie in a planned run (a run with no shield plan is a fault, not a pass). With
+`excuse_branches`, where the run's own net leaves it sideways (a strap or a branch that merges
+with the run) the shield may open for it: the branch and BRANCH_CLEARANCE either side of it
+count as covered. When klayout.db is not importable (the project venv), the check runs itself
+in $PYTHON_EXE (a Python with klayout) or in KLayout's own Python and returns its result as JSON.
 """
 from __future__ import annotations
 
@@ -22,10 +27,13 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 from typing import Sequence
 
-MET2, VIA2, MET3 = (69, 20), (69, 44), (70, 20)
-MET2_LABEL, MET3_LABEL = (69, 5), (70, 5)
+# metal name: (drawing layer, label layer); via name: its layer
+METALS = {"met1": ((68, 20), (68, 5)), "met2": ((69, 20), (69, 5)), "met3": ((70, 20), (70, 5)),
+          "met4": ((71, 20), (71, 5)), "met5": ((72, 20), (72, 5))}
+VIAS = {"via1": (68, 44), "via2": (69, 44), "via3": (70, 44), "via4": (71, 44)}
 SIDES = ("below", "above", "left", "right")
 REACH = 0.75   # a shield's far edge lies within this of the run's edge (one track pitch + margin)
+BRANCH_CLEARANCE = 0.4  # with excuse_branches: the opening a shield leaves beside a branch
 
 
 @dataclass
@@ -36,7 +44,10 @@ class PlannedShield:
     net: str                    # the guarded net (met2 label on the run)
     side: str                   # below/above (horizontal run) or left/right (vertical run)
     run: tuple[float, float, float, float]
-    supply: str                 # the net (met3 label) the shield must be tied to
+    supply: str                 # the net (label on the tie layer) the shield must be tied to
+    layer: str = "met2"         # the run's and the shield's metal
+    via: str = "via2"           # the shield's tie: this via ...
+    tie: str = "met3"           # ... to this metal, which carries the supply's label
 
 
 @dataclass
@@ -55,29 +66,21 @@ class ShieldsResult:
         return f"{self.good} of {self.planned} shields"
 
 
-def check_shields(gds: Path, top: str, plan: Sequence[dict | PlannedShield]) -> ShieldsResult:
+def check_shields(gds: Path, top: str, plan: Sequence[dict | PlannedShield], excuse_branches: bool = False,
+                  runs_only: bool = True) -> ShieldsResult:
     """Check every shield of `plan` (PlannedShield fields, as dicts or dataclasses) from geometry.
 
     Raises FileNotFoundError for a missing layout, ValueError for an empty layout, a missing top
     cell or a bad plan (empty, garbled); RuntimeError if the check cannot run in another Python.
     """
-    gds = Path(gds)
+    from .guardring import has_klayout, in_klayout_python, layout_file
     shields = _plan(plan)
-    if not gds.is_file():
-        raise FileNotFoundError(f"layout not found: {gds}")
-    if gds.stat().st_size == 0:
-        raise ValueError(f"layout is empty: {gds}")
-    try:
-        import klayout.db  # noqa: F401
-    except ImportError:
-        from .guardring import run_klayout_python
-        out = run_klayout_python("yokeshift.shield",
-                                 [str(gds.resolve()), top, json.dumps([asdict(s) for s in shields])])
-        try:
-            return ShieldsResult(**json.loads(out.strip().splitlines()[-1]))
-        except (IndexError, json.JSONDecodeError, TypeError) as e:
-            raise RuntimeError(f"shield check gave garbled output: {out[-500:]!r}") from e
-    return _check(gds, top, shields)
+    gds = layout_file(gds)
+    if not has_klayout():
+        return in_klayout_python("yokeshift.shield", [str(gds.resolve()), top, json.dumps([asdict(s) for s in shields])]
+                                 + (["--excuse-branches"] if excuse_branches else [])
+                                 + ([] if runs_only else ["--any-shape"]), ShieldsResult, "shield check")
+    return _check(gds, top, shields, excuse_branches, runs_only)
 
 
 def _plan(plan: Sequence[dict | PlannedShield]) -> list[PlannedShield]:
@@ -88,41 +91,42 @@ def _plan(plan: Sequence[dict | PlannedShield]) -> list[PlannedShield]:
     for entry in plan:
         try:
             s = entry if isinstance(entry, PlannedShield) else PlannedShield(
-                **{k: entry[k] for k in ("name", "net", "side", "run", "supply")})
+                **{k: entry[k] for k in ("name", "net", "side", "run", "supply")},
+                **{k: entry[k] for k in ("layer", "via", "tie") if k in entry})
             run = tuple(float(v) for v in s.run)
         except (TypeError, ValueError, KeyError) as e:
             raise ValueError(f"garbled shield plan entry {entry!r}: {e!r}") from e
         if (len(run) != 4 or s.side not in SIDES or not all(isinstance(v, str) and v for v in (s.name, s.net, s.supply))
-                or not (run[0] < run[2] and run[1] < run[3])):
+                or not (run[0] < run[2] and run[1] < run[3])
+                or s.layer not in METALS or s.via not in VIAS or s.tie not in METALS or s.tie == s.layer):
             raise ValueError(f"garbled shield plan entry {entry!r}")
-        out.append(PlannedShield(s.name, s.net, s.side, run, s.supply))
+        out.append(PlannedShield(s.name, s.net, s.side, run, s.supply, s.layer, s.via, s.tie))
     names = [s.name for s in out]
     if len(set(names)) != len(names):
         raise ValueError(f"shield plan names a shield twice: {names}")
     return out
 
 
-def _check(gds: Path, top: str, plan: list[PlannedShield]) -> ShieldsResult:
+def _check(gds: Path, top: str, plan: list[PlannedShield], excuse_branches: bool = False,
+           runs_only: bool = True) -> ShieldsResult:
     """The check itself, in a Python that has klayout.db (see `check_shields`)."""
     import klayout.db as db
 
-    ly = db.Layout()
-    ly.read(str(gds))
-    if not ly.has_cell(top):
-        raise ValueError(f"no cell {top} in {gds}")
-    cell = ly.cell(top)
+    from .guardring import _read_top
+
+    ly, cell = _read_top(gds, top)
     um = ly.dbu
+    cache: dict = {}
 
     def region(layer) -> "db.Region":
-        li = ly.find_layer(*layer)
-        return db.Region() if li is None else db.Region(cell.begin_shapes_rec(li)).merged()
+        if layer not in cache:
+            li = ly.find_layer(*layer)
+            cache[layer] = db.Region() if li is None else db.Region(cell.begin_shapes_rec(li)).merged()
+        return cache[layer]
 
     def texts(layer) -> list:
         li = ly.find_layer(*layer)
         return [] if li is None else list(db.Texts(cell.begin_shapes_rec(li)).each())
-
-    met2, via2, met3 = region(MET2), region(VIA2), region(MET3)
-    m2_labels, m3_labels = texts(MET2_LABEL), texts(MET3_LABEL)
 
     def d(v: float) -> int:
         return round(v / um)
@@ -130,68 +134,74 @@ def _check(gds: Path, top: str, plan: list[PlannedShield]) -> ShieldsResult:
     def names_on(shapes: "db.Region", labels: list) -> set[str]:
         return {t.string for t in labels if not shapes.interacting(db.Region(t.bbox().enlarged(1, 1))).is_empty()}
 
-    def tied_to(poly_region: "db.Region") -> set[str]:
-        """Supply labels reached from met2 through via2 to met3."""
-        return names_on(met3.interacting(via2.interacting(poly_region)), m3_labels)
-
     offending: list[dict] = []
     verdict: dict[str, str] = {}
-    run_boxes: dict[str, list] = {}
+    run_boxes: dict[tuple[str, str], list] = {}
     for s in plan:
+        (metal, label), (tie, tie_label) = METALS[s.layer], METALS[s.tie]
+        met, via, tie_met = region(metal), region(VIAS[s.via]), region(tie)
+        run_labels, tie_labels = texts(label), texts(tie_label)
         x1, y1, x2, y2 = (d(v) for v in s.run)
         horizontal = s.side in ("below", "above")
-        run_boxes.setdefault(s.net, []).append(db.Box(x1, y1, x2, y2))
+        run_boxes.setdefault((s.layer, s.net), []).append(db.Box(x1, y1, x2, y2))
         centre = (db.Box(x1, (y1 + y2) // 2 - 1, x2, (y1 + y2) // 2 + 1) if horizontal
                   else db.Box((x1 + x2) // 2 - 1, y1, (x1 + x2) // 2 + 1, y2))
         faults: list[tuple[str, str]] = []
-        run_poly = met2.interacting(db.Region(centre))
-        if not (db.Region(centre) - met2).is_empty():
-            faults.append(("run", f"run missing: no met2 along {list(s.run)}"))
-        elif s.net not in names_on(run_poly, m2_labels):
-            faults.append(("run", f"run is not {s.net}: its met2 carries {sorted(names_on(run_poly, m2_labels)) or 'no label'}"))
+        run_poly = met.interacting(db.Region(centre))
+        if not (db.Region(centre) - met).is_empty():
+            faults.append(("run", f"run missing: no {s.layer} along {list(s.run)}"))
+        elif s.net not in names_on(run_poly, run_labels):
+            faults.append(("run", f"run is not {s.net}: its {s.layer} carries {sorted(names_on(run_poly, run_labels)) or 'no label'}"))
         else:
             r = d(REACH)
             band = {"below": db.Box(x1, y1 - r, x2, y1 - 1), "above": db.Box(x1, y2 + 1, x2, y2 + r),
                     "left": db.Box(x1 - r, y1, x1 - 1, y2), "right": db.Box(x2 + 1, y1, x2 + r, y2)}[s.side]
-            others = met2.not_interacting(run_poly).interacting(db.Region(band))
+            others = met.not_interacting(run_poly).interacting(db.Region(band))
             tied = db.Region()
             untied = db.Region()
             for p in others.each():
                 pr = db.Region(p)
-                (tied if s.supply in tied_to(pr) else untied).insert(p)
+                reached = names_on(tie_met.interacting(via.interacting(pr)), tie_labels)
+                (tied if s.supply in reached else untied).insert(p)
+            excused = run_poly if excuse_branches else db.Region()
+            grow = d(BRANCH_CLEARANCE)
 
             def gaps(shapes: "db.Region") -> "db.Region":
-                """The part of the band's length that `shapes` leave uncovered."""
+                """The part of the band's length that `shapes` (and excused branches) leave uncovered."""
                 cover = db.Region()
                 for piece in (shapes & db.Region(band)).each():
                     b = piece.bbox()
                     cover.insert(db.Box(b.left, band.bottom, b.right, band.top) if horizontal
                                  else db.Box(band.left, b.bottom, band.right, b.top))
+                for piece in (excused & db.Region(band)).each():
+                    b = piece.bbox()
+                    cover.insert(db.Box(b.left - grow, band.bottom, b.right + grow, band.top) if horizontal
+                                 else db.Box(band.left, b.bottom - grow, band.right, b.top + grow))
                 return db.Region(band) - cover.merged()
 
             if gaps(tied).is_empty():
                 pass
             elif gaps(tied + untied).is_empty():
                 faults.append(("untied", f"untied: the shield {s.side} is not tied to {s.supply} "
-                                         f"(no met2-via2-met3 path to a {s.supply} label)"))
+                                         f"(no {s.layer}-{s.via}-{s.tie} path to a {s.supply} label)"))
             else:
                 g = gaps(tied + untied).bbox()
+                lo, hi = (g.left, g.right) if horizontal else (g.bottom, g.top)
                 faults.append(("missing", f"missing: no {s.supply} shield {s.side} the run over "
-                                          f"{round(g.left * um, 3)}..{round(g.right * um, 3)}"
-                                          if horizontal else
-                                          f"missing: no {s.supply} shield {s.side} the run over "
-                                          f"{round(g.bottom * um, 3)}..{round(g.top * um, 3)}"))
+                                          f"{round(lo * um, 3)}..{round(hi * um, 3)}"))
         offending += [{"shield": s.name, "fault": f, "why": why} for f, why in faults]
         verdict[s.name] = "; ".join(why for _, why in faults) if faults else "ok"
 
-    # every met2 of a planned net lies in one of its planned runs (pads may stick out 0.1 um)
-    for net, boxes in run_boxes.items():
+    # every shape of a planned net on a run layer lies in one of its planned runs (pads may stick
+    # out 0.1 um)
+    for (layer, net), boxes in run_boxes.items() if runs_only else ():
         allowed = db.Region()
         for b in boxes:
             allowed.insert(b.enlarged(d(0.1), d(0.1)))
+        labels = texts(METALS[layer][1])
         mine = db.Region()
-        for p in met2.each():
-            if net in names_on(db.Region(p), m2_labels):
+        for p in region(METALS[layer][0]).each():
+            if net in names_on(db.Region(p), labels):
                 mine.insert(p)
         if mine.is_empty():
             continue  # the run check above already names it
@@ -199,7 +209,7 @@ def _check(gds: Path, top: str, plan: list[PlannedShield]) -> ShieldsResult:
         if not loose.is_empty():
             b = loose.bbox()
             offending.append({"shield": "plan", "fault": "unplanned",
-                              "why": f"met2 of {net} outside its planned runs at "
+                              "why": f"{layer} of {net} outside its planned runs at "
                                      f"{[round(v * um, 3) for v in (b.left, b.bottom, b.right, b.top)]}"})
     good = sum(v == "ok" for v in verdict.values())
     return ShieldsResult(not offending, verdict, good, len(plan), offending)
@@ -211,8 +221,10 @@ def _main(argv: list[str]) -> int:
     ap.add_argument("gds", type=Path)
     ap.add_argument("top")
     ap.add_argument("plan", help="JSON shield plan (a list of PlannedShield fields)")
+    ap.add_argument("--excuse-branches", action="store_true")
+    ap.add_argument("--any-shape", action="store_true", help="do not require every shape of a net in its runs")
     a = ap.parse_args(argv)
-    print(json.dumps(asdict(_check(a.gds, a.top, _plan(json.loads(a.plan))))))
+    print(json.dumps(asdict(_check(a.gds, a.top, _plan(json.loads(a.plan)), a.excuse_branches, not a.any_shape))))
     return 0
 
 

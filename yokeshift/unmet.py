@@ -21,6 +21,10 @@ status.yaml (repo root, committed) -- the project's own account:
       comparator: {built: false, figures: comparator/comparator_figures.yaml}
     rows:                     # which cell's figures file holds each binding or stretch row
       comparator_offset: comparator
+      dnl: {cell: cdac, pending: "transistor-level conversions at the major-carry codes"}
+                              # a row whose method has a part no figures file holds yet: its
+                              # figures are judged and printed, and it stays unmet with the
+                              # pending part as its reason (never recorded as met)
     budgets:                  # which cell's figures file holds each cell budget
       comparator_decision: comparator
     faults:                   # built: true needs the pytest node id that proves it
@@ -91,7 +95,8 @@ CI's figures: runs/ci/<cell>/<cell>_figures.yaml under the runs folder (paths.RU
 project root, <root>/runs for another root, or --runs), written by CI in the same format at
 the specification's ci_conditions on both views. When it exists for a built cell, every
 binding row and budget that cell holds is judged from it too -- at the ci_conditions where
-the row holds at every corner x temperature, else at the condition the row names -- with
+the row holds at every corner x temperature (and at the capacitor corners for the rows
+conditions.capacitor_corners names), else at the condition the row names -- with
 its cross_checks; each miss is its own item. A garbled CI figures file is an error.
 --no-ci-figures (collect(..., ci_figures=False)) leaves CI's figures out.
 
@@ -225,6 +230,20 @@ def _text(x: Any, where: str) -> str:
     return x
 
 
+def holder_cell(held: Any, where: str) -> str:
+    """The cell of a rows/budgets entry: a cell name, or {cell: NAME, pending: TEXT}."""
+    if isinstance(held, dict):
+        held = _mapping(held, where, {"cell", "pending"})
+        _text(held.get("pending"), f"{where}: pending")
+        return _text(held.get("cell"), f"{where}: cell")
+    return _text(held, where)
+
+
+def pending_part(held: Any) -> str:
+    """The part of a row's method still to come ('' when none), from its rows entry."""
+    return held.get("pending", "") if isinstance(held, dict) else ""
+
+
 def load_status(path: Path) -> dict[str, Any]:
     """status.yaml, loaded and checked."""
     return check_status(_load_yaml(path, "status file"), path)
@@ -252,7 +271,8 @@ def check_status(doc: Any, path: Path | str = STATUS_FILE) -> dict[str, Any]:
         if _bool(e.get("built"), f"{path}: cell {name}: built") and not e.get("figures"):
             raise UnmetError(f"{path}: cell {name} is marked built but names no figures file")
     for section in ("rows", "budgets"):
-        for name, cell in _mapping(doc.get(section), section).items():
+        for name, held in _mapping(doc.get(section), section).items():
+            cell = holder_cell(held, f"{path}: {section[:-1]} {name}")
             if cell not in known["cells"]:
                 raise UnmetError(f"{path}: {section[:-1]} {name} is held by unknown cell {cell!r}")
     for name, e in _mapping(doc.get("faults"), "faults").items():
@@ -425,6 +445,16 @@ def judge(name: str, kind: str, body: Any, measures: list[Measure], required: li
     return Item(kind, name, not reasons, "; ".join(reasons) or "met", "; ".join(figures), sorted(runs))
 
 
+def with_pending(item: Item, pending: str) -> Item:
+    """A row whose method still lacks a part stays unmet, its figures printed, the part named."""
+    if not pending:
+        return item
+    what = "its figures pass" if item.met else item.reason
+    item.met = False
+    item.reason = f"{what}; still to come: {pending}"
+    return item
+
+
 def _cross_check_items(cell: str, doc: dict[str, Any], kind: str, prefix: str = "") -> list[Item]:
     return [Item(kind, f"{cell}.{n}", e["passed"], prefix + ("passed: " if e["passed"] else "not passed: ")
                  + e["detail"], f"run {e['run']}", [e["run"]])
@@ -433,9 +463,13 @@ def _cross_check_items(cell: str, doc: dict[str, Any], kind: str, prefix: str = 
 
 def _ci_items(cell: str, doc: dict[str, Any], holder: dict[str, str], budget_holder: dict[str, str]) -> list[Item]:
     """The rows and budgets a built cell holds, and its cross-checks, judged from CI's figures."""
-    def ci_required(at: Any, own: list[spec.Condition]) -> list[spec.Condition]:
-        # CI holds at the ci_conditions what holds at every pair; a single-condition row at its own
-        return spec.ci_conditions() if at == spec.EVERY_PAIR else own
+    def ci_required(at: Any, own: list[spec.Condition], name: str = "") -> list[spec.Condition]:
+        # CI holds at the ci_conditions what holds at every pair (and at the capacitor corners the
+        # rows of conditions.capacitor_corners); a single-condition row at its own
+        if at != spec.EVERY_PAIR:
+            return own
+        cc = spec.capacitor_corners()
+        return spec.ci_conditions() + (cc.conditions if name in cc.rows else [])
 
     prefix = f"CI's figures of {cell}: "
     missing = "not measured (no figures for it)"
@@ -443,7 +477,7 @@ def _ci_items(cell: str, doc: dict[str, Any], holder: dict[str, str], budget_hol
     for r in spec.binding_rows():
         if holder.get(r) == cell:
             items.append(judge(r, "ci-row", (doc.get("rows") or {}).get(r), row_measures(r),
-                               ci_required(spec.row(r)["at"], spec.row_conditions(r)), missing))
+                               ci_required(spec.row(r)["at"], spec.row_conditions(r), r), missing))
     for b in spec.cell_budgets():
         if budget_holder.get(b) == cell:
             items.append(judge(b, "ci-budget", (doc.get("budgets") or {}).get(b), budget_measures(b),
@@ -458,8 +492,9 @@ def build_report(status: dict[str, Any], figures: dict[str, dict[str, Any]], roo
     """The list from a checked status, the loaded figures files (by cell) and CI's loaded
     figures files (by cell; only those of built cells are judged)."""
     cells = _mapping(status.get("cells"), "cells")
-    holder = _mapping(status.get("rows"), "rows")
-    budget_holder = _mapping(status.get("budgets"), "budgets")
+    row_entries = _mapping(status.get("rows"), "rows")
+    holder = {r: holder_cell(e, f"rows: {r}") for r, e in row_entries.items()}
+    budget_holder = {b: holder_cell(e, f"budgets: {b}") for b, e in _mapping(status.get("budgets"), "budgets").items()}
 
     def built(cell: str | None) -> bool:
         return bool(cell and (cells.get(cell) or {}).get("built"))
@@ -476,7 +511,8 @@ def build_report(status: dict[str, Any], figures: dict[str, dict[str, Any]], roo
         note = "" if built(cell) else f"figures pass but cell {cell} is not marked built"
         return judge(name, kind, body, measures, required, why, note)
 
-    items = [measured(r, "row", "rows", holder.get(r), row_measures(r), spec.row_conditions(r))
+    items = [with_pending(measured(r, "row", "rows", holder.get(r), row_measures(r), spec.row_conditions(r)),
+                          pending_part(row_entries.get(r)))
              for r in spec.binding_rows()]
     items += [measured(b, "budget", "budgets", budget_holder.get(b), budget_measures(b),
                        spec.budget_conditions(b)) for b in spec.cell_budgets()]

@@ -5,8 +5,9 @@ pin order of the cell's symbol (X.sym next to X.sch), else the sim_pinnumber of 
 - lvs=True  (for netgen): the symbols' lvs_format, `L= W= nf= m=` only;
 - lvs=False (for benches): the symbols' format, which adds `mult=` and the junction geometry.
   The sky130 models scale the mismatch sigma by 1/sqrt(l*w*mult): an LVS netlist in a Monte
-  Carlo bench would overstate the mismatch of an m-finger transistor by sqrt(m). (The MIM
-  cap's symbol writes MF=, which its model ignores: its mismatch also reads mult.)
+  Carlo bench would overstate the mismatch of an m-finger transistor by sqrt(m). The MIM
+  cap's symbol writes MF= and m=, and its model's mismatch reads mult: the bench netlist gets
+  `mult=` equal to m on every MIM line (mim_mult), so m units draw as m units do.
 
 svg() exports a picture of a schematic (light colours) for the report.
 """
@@ -74,7 +75,20 @@ def netlist(sch: Path, workdir: Path, lvs: bool = True, timeout: float = 120) ->
                           + "; ".join(l for l in text.splitlines() if "IS MISSING" in l))
     if not re.search(r"^\.subckt\s", text, flags=re.M | re.I):
         raise XschemError(f"{out} has no .subckt line")
+    if not lvs:
+        out.write_text(mim_mult(text))
     return out
+
+
+def mim_mult(text: str) -> str:
+    """Every MIM instance line (sky130_fd_pr__cap_mim_*) with m=N and no mult= gets mult=N: the
+    model scales its mismatch sigma by 1/sqrt(w*l*mult), and m alone would give m units one draw."""
+    def fix(line: str) -> str:
+        if "sky130_fd_pr__cap_mim" not in line or re.search(r"\bmult\s*=", line, flags=re.I):
+            return line
+        m = re.search(r"\bm\s*=\s*(\S+)", line)
+        return f"{line} mult={m.group(1)}" if m else line
+    return "\n".join(fix(l) for l in text.split("\n"))
 
 
 def drawing_box(sch: Path) -> tuple[float, float, float, float]:

@@ -1,0 +1,273 @@
+"""The capacitor DAC through every sign-off step, and its figures file and report.
+
+    make signoff      -> layout gates; weights on the schematic and the extracted netlist at all six
+                         corner x temperature pairs, typical and the capacitor corners (hh, ll at 27 C),
+                         40 fixed-seed mismatch samples at the six pairs on both views; the second
+                         method at every nominal condition; DNL and INL in the behavioural SAR loop
+                         (mode "signoff")
+    tests (CI)        -> the same at the ci_conditions and the capacitor corners, a short fixed-seed
+                         Monte Carlo at the typical condition (mode "ci")
+
+Rows dnl and inl (yokeshift ADC specification, section binding_rows) are judged here on the DAC's
+weights only; the rows' method also needs transistor-level conversions at the major-carry codes,
+which come with adc_top (status.yaml keeps the rows on the unmet list with that reason).
+Every step writes into runs/<mode>/cdac/; sign-off copies the figures file and the report to cdac/.
+"""
+from __future__ import annotations
+
+import copy
+import math
+from pathlib import Path
+
+import numpy as np
+
+from yokeshift import cellflow, paths, spec
+from yokeshift.spec import Condition
+
+from . import cdac_benches as benches
+from . import cdac_sar as sar
+
+HERE = Path(__file__).resolve().parent
+CELL = "cdac"
+VIEWS = ("schematic", "extracted")
+DESIGN_FILES = ("cdac_topology.yaml", "cdac_params.yaml", "cdac.sch", "cdac.sym", "cdac_layout.py")
+# mismatch samples of the weights in CI (the first of the committed seeds), at the typical condition
+CI_MC_SAMPLES = 5
+ROUND_LSB = 4        # DNL and INL written to 1e-4 LSB (the edge search resolves far finer)
+ROUND_W = 7          # weights (V/V)
+ROWS = ("dnl", "inl")
+
+
+def progress(text: str) -> None:
+    cellflow.progress(CELL, text)
+
+
+def conditions(mode: str) -> list[Condition]:
+    """Nominal weights: sign-off at the six pairs, the ci_conditions (typical among them) and the
+    capacitor corners; CI at the ci_conditions and the capacitor corners."""
+    if mode not in cellflow.MODES:
+        raise ValueError(f"unknown mode {mode!r}: one of {cellflow.MODES}")
+    ci = spec.ci_conditions()
+    base = ci if mode == "ci" else spec.all_conditions() + [c for c in ci if c not in spec.all_conditions()]
+    return base + [c for c in spec.capacitor_corners().conditions if c not in base]
+
+
+def mc_plan(mode: str) -> tuple[list[Condition], int]:
+    """Where the fixed-seed Monte Carlo of the weights runs and on how many samples (the kit's
+    mismatch sections exist for the process corners only, section conditions, monte_carlo)."""
+    if mode == "signoff":
+        return spec.all_conditions(), spec.mc_samples()
+    if mode == "ci":
+        return [spec.typical()], CI_MC_SAMPLES
+    raise ValueError(f"unknown mode {mode!r}: one of {cellflow.MODES}")
+
+
+def schematic_netlist(workdir: Path) -> Path:
+    """The schematic's netlist for the benches (xschem), with the parasitics the bridge was sized
+    for added as bench-only capacitors (cdac_benches.with_sized_parasitics): the bridge carries
+    the layout's C_P, which the schematic alone does not have."""
+    from yokeshift import xschem
+    sch = xschem.netlist(HERE / "cdac.sch", workdir, lvs=False)
+    out = sch.with_name("cdac_with_sized_parasitics.spice")
+    out.write_text(benches.with_sized_parasitics(sch.read_text(), HERE / "cdac_params.yaml"))
+    return out
+
+
+def comparator_netlist(mode: str, workdir: Path) -> Path:
+    """The comparator's extracted netlist, whose input loads the top plate: the comparator's own
+    run of this mode if it has one, else built and extracted here (comparator_layout_check)."""
+    ready = paths.RUNS / mode / "comparator" / "layout" / "pex" / "comparator_pex.spice"
+    if ready.is_file():
+        return ready
+    progress("comparator's extracted netlist not found in its run: building and extracting it")
+    from comparator import comparator_layout_check as clc
+    from yokeshift import magic, netlist
+    gds, _ = clc.build_layout(workdir)
+    return magic.extract_pex(gds, "comparator", workdir / "pex", port_order=list(netlist.load_cell("comparator").ports))
+
+
+def layout_gates(workdir: Path) -> dict:
+    from . import cdac_layout_check
+    return cdac_layout_check.signoff_layout(workdir)
+
+
+# --- measuring -------------------------------------------------------------------------------
+
+def measure_view(dut: Path, comparator: Path, view: str, mode: str, workdir: Path) -> dict:
+    """Nominal weights at every condition, the second method at each, the Monte Carlo where the
+    plan says, and the linearity of each (nominal, and worst over nominal and samples)."""
+    conds = conditions(mode)
+    count = cellflow.Counter(CELL, f"weights, {view}, nominal", len(conds), unit="conditions")
+    count.start()
+    nominal = benches.nominal_weights(dut, comparator, conds, workdir / "nominal", on_done=lambda _r: count.done())
+    second = {}
+    for c in conds:
+        second[c.name] = benches.capacitance_weights(dut, c.corner)
+    mc_conds, n = mc_plan(mode)
+    mc = {}
+    for c in mc_conds:
+        count = cellflow.Counter(CELL, f"weights, {view} {c.name}, Monte Carlo", n, unit="samples")
+        count.start()
+        mc[c.name] = benches.mc_weights(dut, comparator, c, workdir / f"mc_{c.name}", n,
+                                        on_done=lambda r, k=count: k.done(getattr(r, "samples", n)))
+    lin, lin_nominal = {}, {}
+    for c in conds:
+        lin_nominal[c.name] = sar.dnl_inl(nominal[c.name])
+        samples = [sar.dnl_inl(w) for w in mc.get(c.name, [])]
+        lin[c.name] = sar.worst([lin_nominal[c.name], *samples])
+    progress(f"{view}: DNL and INL by code-edge search at {len(conds)} conditions"
+             f" and {sum(len(v) for v in mc.values())} mismatch samples")
+    return {"nominal": nominal, "second": second, "mc": mc, "linearity": lin, "linearity_nominal": lin_nominal}
+
+
+def second_method_check(meas: dict[str, dict], rid: str) -> dict:
+    """First method (ngspice steps) against the second (capacitance matrix) on the normalized
+    weights at every nominal condition of both views."""
+    bad, n, worst = [], 0, 0.0
+    for view, m in meas.items():
+        for c, w in m["nominal"].items():
+            a = benches.compare(w, m["second"][c])
+            n += 1
+            worst = max(worst, a.worst)
+            if not a.passed:
+                bad.append(f"{view} {c}: {a.detail}")
+    if not n:
+        return {"passed": False, "run": rid, "detail": "the second method ran nowhere"}
+    return {"passed": not bad, "run": rid,
+            "detail": "; ".join(bad) if bad else f"normalized weights agree at {n} view-conditions "
+                                                 f"(worst difference {worst:.2e})"}
+
+
+# --- the figures file and the report -----------------------------------------------------------
+
+def _r(x, d):
+    return cellflow.rounded(x, d)
+
+
+def figures_doc(mode: str, meas: dict[str, dict], gates: dict, rid: str) -> dict:
+    rows = {r: {"views": {}} for r in ROWS}
+    figs: dict = {}
+    for view, m in meas.items():
+        for r in ROWS:
+            rows[r]["views"][view] = {"conditions": {
+                c: {"run": f"{rid} {view} {c}" + (f" + {len(m['mc'][c])} mismatch samples" if c in m["mc"] else ""),
+                    f"{r}_lsb": [_r(x, ROUND_LSB) for x in getattr(lin, r)]}
+                for c, lin in m["linearity"].items()}}
+        f = figs.setdefault(view, {})
+        for c, w in m["nominal"].items():
+            ln = m["linearity_nominal"][c]
+            f[c] = {"weights": [_r(x, ROUND_W) for x in w.bits], "term_weight": _r(w.term, ROUND_W),
+                    "weights_second_method_normalized": [_r(x, ROUND_W) for x in m["second"][c].normalized()],
+                    "nominal_worst_dnl_lsb": _r(_worst_abs(ln.dnl), ROUND_LSB),
+                    "nominal_worst_inl_lsb": _r(_worst_abs(ln.inl), ROUND_LSB),
+                    "mid_code_dnl_lsb": [_r(ln.dnl_at(127), ROUND_LSB), _r(ln.dnl_at(128), ROUND_LSB)]}
+            if c in m["mc"]:
+                ws = m["mc"][c]
+                lins = [sar.dnl_inl(x) for x in ws]
+                f[c]["mc"] = {"samples": len(ws),
+                              "worst_dnl_lsb": [_r(_worst_abs(x.dnl), ROUND_LSB) for x in lins],
+                              "worst_inl_lsb": [_r(_worst_abs(x.inl), ROUND_LSB) for x in lins]}
+    figs["mode"], figs["run"] = mode, rid
+    figs["layout"] = cellflow.layout_figures(gates)
+    return {"block": CELL, "kit": spec.kit(), "rows": rows,
+            "cross_checks": {"weights_second_method": second_method_check(meas, rid)},
+            "gates": cellflow.gates_section(gates, rid), "figures": figs}
+
+
+def _worst_abs(a) -> float:
+    a = np.asarray(a, dtype=float)
+    if a.size == 0 or not np.all(np.isfinite(a)):
+        return math.nan
+    return float(a[np.argmax(np.abs(a))])
+
+
+def report(doc: dict, meas: dict[str, dict]) -> str:
+    figs = doc["figures"]
+    lim = {r: float(spec.row(r)["max_abs_lsb"]) for r in ROWS}
+    L = ["# cdac: sign-off report", "",
+         f"Run: `{figs['run']}` (mode {figs['mode']}; the design's commit). Written by cdac/cdac_signoff.py; figures "
+         "in cdac_figures.yaml. Limits from the yokeshift ADC specification, section binding_rows: dnl "
+         f"(|DNL| < {lim['dnl']:g} LSB at every code) and inl (|INL| < {lim['inl']:g} LSB at every code, end-point "
+         "line), at every process corner x temperature and at the capacitor corners (section conditions, "
+         "capacitor_corners).", "",
+         "The rows' method is the DAC's extracted weights in a behavioural SAR loop plus transistor-level "
+         "conversions at the major-carry codes. This report holds the first part only; the second comes with "
+         "adc_top, and the unmet list keeps both rows until then.", "",
+         "## Weights and linearity", "",
+         "Weights: each bottom plate stepped alone from 0 to vref, the top plate read, with the comparator's "
+         "extracted netlist on `top` (cdac_benches.nominal_weights). DNL and INL: code-edge search in the "
+         "behavioural SAR loop (cdac_sar.py), every transition 1..255. Where a Monte Carlo ran, the row's "
+         "figure at that condition is, per code, the worst over the nominal weights and every sample.", "",
+         "| view | condition | samples | worst DNL (LSB) | worst INL (LSB) | DNL at 127, 128 (nominal) | verdict |",
+         "|---|---|---|---|---|---|---|"]
+    for view, m in meas.items():
+        for c, lin in m["linearity"].items():
+            f = figs[view][c]
+            dn, il = _worst_abs(lin.dnl), _worst_abs(lin.inl)
+            ok = abs(dn) < lim["dnl"] and abs(il) < lim["inl"]
+            L.append(f"| {view} | {c} | {len(m['mc'].get(c, []))} | {dn:+.4f} | {il:+.4f} | "
+                     f"{f['mid_code_dnl_lsb'][0]:+.4f}, {f['mid_code_dnl_lsb'][1]:+.4f} | {'pass' if ok else 'FAIL'} |")
+    cross = doc["cross_checks"]["weights_second_method"]
+    L += ["", f"- Second method (weights from the netlist's capacitances, cdac_benches.capacitance_weights), "
+              f"normalized weights: {'pass' if cross['passed'] else 'FAIL'}: {cross['detail']}.", ""]
+    L += cellflow.layout_report_lines(doc)
+    L += ["", "## What was run and what was not", "",
+          "- Run: every step above at the conditions listed ("
+          + "; ".join(f"{v}: " + ", ".join(m['linearity']) for v, m in meas.items()) + ").",
+          "- Not run: the second method on the mismatch samples (it reads nominal capacitances); the Monte "
+          "Carlo at the capacitor corners (the kit has no mismatch sections for hh and ll); transistor-level "
+          "conversions at the major-carry codes (adc_top not built).", ""]
+    return "\n".join(L)
+
+
+def run(mode: str, gates: dict | None = None, comparator_pex: Path | None = None) -> dict:
+    """Every step; returns the figures document. `gates` (layout gates already signed off on this
+    design, e.g. by a test session's fixture) and `comparator_pex` skip rebuilding them."""
+    rid = cellflow.run_id(CELL, DESIGN_FILES, mode)
+    root = paths.run_dir(mode, CELL)
+    progress(f"run {rid}: schematic netlist")
+    sch = schematic_netlist(root / "schematic")
+    if gates is None:
+        progress("layout: units, placement, DRC (Magic and KLayout), LVS, layout check, extraction")
+        gates = layout_gates(root / "layout")
+    gates = copy.deepcopy(gates)   # a caller's record (a test session's fixture) stays as it was
+    for g, v in gates.items():
+        progress(f"layout gate {g}: {'pass' if v['passed'] else 'FAIL'}")
+    pex = Path(gates["extraction"]["netlist"])
+    comparator = comparator_pex or comparator_netlist(mode, root / "comparator")
+    meas = {view: measure_view(dut, comparator, view, mode, root / view[:3])
+            for view, dut in (("schematic", sch), ("extracted", pex))}
+    # section signoff: "figures met again on the extracted netlist"
+    ext_ok = {f"{r} (DAC weights)": all(abs(_worst_abs(getattr(lin, r))) < float(spec.row(r)["max_abs_lsb"])
+                                       for lin in meas["extracted"]["linearity"].values()) for r in ROWS}
+    cellflow.figures_met_again(gates["extraction"], ext_ok)
+    doc = figures_doc(mode, meas, gates, rid)
+    out = cellflow.write_outputs(CELL, mode, doc, report(doc, meas))
+    if mode == "signoff":
+        write_plots(meas)
+    progress(f"done: {out}")
+    return doc
+
+
+def write_plots(meas: dict[str, dict]) -> Path:
+    """DNL and INL against code at every condition of both views, committed beside the report."""
+    from . import cdac_plots
+    lin = {f"{v} {c}": x for v, m in meas.items() for c, x in m["linearity"].items()}
+    return cdac_plots.plot_linearity(lin, HERE / "cdac_linearity.svg",
+                                     "cdac: DNL and INL from the weights (worst over mismatch samples)")
+
+
+def write_views(root: Path) -> list[Path]:
+    """The small committed views beside the report: schematic SVG, layout PNG."""
+    from yokeshift import layoutflow, xschem
+    progress("views: schematic SVG, layout PNG")
+    return [xschem.svg(HERE / "cdac.sch", HERE / "cdac_schematic.svg", root / "views"),
+            layoutflow.layout_png(root / "layout" / "cdac.gds", HERE / "cdac_layout.png")]
+
+
+def main(argv: list[str] | None = None) -> int:
+    return cellflow.main(CELL, run, argv, __doc__, views=write_views)
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

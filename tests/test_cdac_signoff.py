@@ -1,0 +1,137 @@
+"""The cdac's CI sign-off (mode "ci"): the layout gates of the session's good layout, then the
+weights at the ci_conditions and the capacitor corners on the schematic and on the extracted
+netlist, a short fixed-seed Monte Carlo, the second method, and DNL/INL in the behavioural loop.
+
+CI's figures go to runs/ci/cdac/cdac_figures.yaml, where the unmet list reads them. Rows dnl and
+inl stay on the unmet list while their transistor-level part is missing (status.yaml), so a miss
+here cannot be hidden: each must show on the list as CI's, and a row once met fails CI.
+"""
+from __future__ import annotations
+
+import pytest
+import yaml
+
+from cdac import cdac_signoff as ds
+from run_names import assert_named_by_design_commit
+from yokeshift import cellflow, paths, spec, unmet
+
+COMMITTED = paths.ROOT / "cdac" / "cdac_figures.yaml"
+CI_FIGURES = paths.RUNS / "ci" / "cdac" / "cdac_figures.yaml"
+S = spec.load()
+
+
+@pytest.fixture(scope="module")
+def doc(cdac_signoff, comparator_signoff) -> dict:
+    return ds.run("ci", gates=cdac_signoff, comparator_pex=comparator_signoff["extraction"]["netlist"])
+
+
+def _conds(doc: dict, row: str, view: str) -> dict:
+    return doc["rows"][row]["views"][view]["conditions"]
+
+
+# --- the values the flow uses against the specification (no simulation) -----------------------
+
+def test_conditions_are_the_specifications():
+    """CI: the ci_conditions and the capacitor corners; sign-off: the six pairs, typical and the
+    capacitor corners (section conditions: ci_conditions, process_corners x temperatures_c,
+    capacitor_corners)."""
+    ci = [(d["corner"], float(d["temperature_c"])) for d in S["conditions"]["ci_conditions"]]
+    cc = S["conditions"]["capacitor_corners"]
+    caps = [(s, float(cc["temperature_c"])) for s in cc["sections"]]
+    assert [(c.corner.value, c.temp_c) for c in ds.conditions("ci")] == ci + caps
+    six = {(k, float(t)) for k in S["conditions"]["process_corners"] for t in S["conditions"]["temperatures_c"]}
+    got = {(c.corner.value, c.temp_c) for c in ds.conditions("signoff")}
+    assert six | set(caps) <= got <= six | set(ci) | set(caps)
+    for r in ds.ROWS:
+        assert set(spec.row_conditions(r)) <= set(ds.conditions("signoff"))
+    with pytest.raises(ValueError):
+        ds.conditions("nokit")
+
+
+def test_monte_carlo_plan_is_the_specifications():
+    conds, n = ds.mc_plan("signoff")
+    assert n == S["conditions"]["monte_carlo"]["samples"] == 40
+    assert [c.name for c in conds] == [c.name for c in spec.all_conditions()]
+    conds, n = ds.mc_plan("ci")
+    assert conds == [spec.typical()] and 0 < n < 40
+
+
+def test_rows_judged_are_dnl_and_inl_with_the_specifications_limits():
+    assert ds.ROWS == tuple(S["conditions"]["capacitor_corners"]["rows"])
+    for r in ds.ROWS:
+        (m,) = unmet.row_measures(r)
+        assert (m.key, m.judge, m.limit, m.strict) == (f"{r}_lsb", "abs_max", S["binding_rows"][r]["max_abs_lsb"], True)
+
+
+# --- the CI run ---------------------------------------------------------------------------------
+
+def test_ci_figures_file_is_written_and_valid(doc):
+    assert yaml.safe_load(CI_FIGURES.read_text())["figures"]["run"] == doc["figures"]["run"]
+    unmet.load_figures(CI_FIGURES, "cdac")
+
+
+def test_ci_rows_at_every_ci_condition_and_capacitor_corner_on_both_views(doc):
+    want = [c.name for c in ds.conditions("ci")]
+    n_codes = 2 ** S["architecture"]["resolution_bits"]
+    for r in ds.ROWS:
+        for view in ds.VIEWS:
+            conds = _conds(doc, r, view)
+            assert list(conds) == want
+            for c, e in conds.items():
+                assert len(e[f"{r}_lsb"]) in (n_codes - 2, n_codes - 1), (r, view, c)
+
+
+def test_run_names_carry_the_design_commit(doc):
+    assert_named_by_design_commit(doc["figures"]["run"], "ci", "cdac", ds.DESIGN_FILES)
+
+
+def test_layout_gates_pass(doc):
+    for g in spec.signoff_gates():
+        assert doc["gates"][g]["passed"], (g, doc["figures"]["layout"].get(g))
+
+
+def test_second_method_agrees(doc):
+    c = doc["cross_checks"]["weights_second_method"]
+    assert c["passed"], c["detail"]
+
+
+def test_short_monte_carlo_ran_at_typical(doc):
+    typ = spec.typical().name
+    for view in ds.VIEWS:
+        assert doc["figures"][view][typ]["mc"]["samples"] == ds.CI_MC_SAMPLES
+
+
+@pytest.mark.parametrize("row", ds.ROWS)
+def test_ci_row_judged_held_once_met_or_listed(doc, row):
+    """Judged by the unmet list's own rule; a miss fails CI for a row once met, and before that
+    must stand on the unmet list as CI's."""
+    by_view = {view: _conds(doc, row, view) for view in ds.VIEWS}
+    problems = cellflow.held_or_listed(row, unmet.row_measures(row), by_view, [c.name for c in ds.conditions("ci")])
+    assert not problems, problems
+
+
+def test_dnl_and_inl_stay_listed_for_the_transistor_level_part(doc):
+    listed = {i.name: i for i in unmet.collect(paths.ROOT).unmet if i.kind == "row"}
+    for r in ds.ROWS:
+        assert r in listed and "transistor-level" in listed[r].reason
+
+
+def test_ci_reproduces_the_committed_signoff_figures(doc):
+    """Same design, same seeds: CI's nominal weights equal the committed sign-off's at the
+    conditions both ran (when the committed file is of this design)."""
+    if not COMMITTED.is_file():
+        pytest.fail(f"{COMMITTED} missing: run make signoff")
+    com = unmet.load_figures(COMMITTED, "cdac")
+    if com["figures"]["run"].split("@")[1] != doc["figures"]["run"].split("@")[1]:
+        pytest.fail(f"committed figures are of {com['figures']['run']}, CI ran {doc['figures']['run']}: "
+                    "run make signoff and commit its figures")
+    for view in ds.VIEWS:
+        for c in ds.conditions("ci"):
+            a, b = doc["figures"][view][c.name]["weights"], com["figures"][view][c.name]["weights"]
+            assert a == pytest.approx(b, rel=1e-5, abs=1e-7), (view, c.name)
+
+
+def test_rerunning_the_figures_document_gives_the_same_text(doc):
+    a = yaml.safe_dump(doc, sort_keys=False, width=120, default_flow_style=None)
+    b = yaml.safe_dump(yaml.safe_load(a), sort_keys=False, width=120, default_flow_style=None)
+    assert a == b == CI_FIGURES.read_text()
