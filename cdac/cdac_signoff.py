@@ -6,7 +6,8 @@
                          method at every nominal condition; DNL and INL in the behavioural SAR loop
                          (mode "signoff")
     tests (CI)        -> the same at the ci_conditions and the capacitor corners, a short fixed-seed
-                         Monte Carlo at the typical condition (mode "ci")
+                         Monte Carlo (the first samples of sign-off's) at the first ci_condition
+                         that sign-off's Monte Carlo covers, ss 0 C (mode "ci")
 
 Rows dnl and inl (yokeshift ADC specification, section binding_rows) are judged here on the DAC's
 weights only; the rows' method also needs transistor-level conversions at the major-carry codes,
@@ -31,7 +32,7 @@ HERE = Path(__file__).resolve().parent
 CELL = "cdac"
 VIEWS = ("schematic", "extracted")
 DESIGN_FILES = ("cdac_topology.yaml", "cdac_params.yaml", "cdac.sch", "cdac.sym", "cdac_layout.py")
-# mismatch samples of the weights in CI (the first of the committed seeds), at the typical condition
+# mismatch samples of the weights in CI (the first of the committed seeds)
 CI_MC_SAMPLES = 5
 ROUND_LSB = 4        # DNL and INL written to 1e-4 LSB (the edge search resolves far finer)
 ROUND_W = 7          # weights (V/V)
@@ -58,7 +59,9 @@ def mc_plan(mode: str) -> tuple[list[Condition], int]:
     if mode == "signoff":
         return spec.all_conditions(), spec.mc_samples()
     if mode == "ci":
-        return [spec.typical()], CI_MC_SAMPLES
+        # the first ci_condition where sign-off also runs its Monte Carlo: CI's samples are the
+        # sign-off's first ones (same seeds), so CI can check that it reproduces them
+        return [next(c for c in spec.ci_conditions() if c in spec.all_conditions())], CI_MC_SAMPLES
     raise ValueError(f"unknown mode {mode!r}: one of {cellflow.MODES}")
 
 
@@ -210,7 +213,7 @@ def report(doc: dict, meas: dict[str, dict]) -> str:
     cross = doc["cross_checks"]["weights_second_method"]
     L += ["", f"- Second method (weights from the netlist's capacitances, cdac_benches.capacitance_weights), "
               f"normalized weights: {'pass' if cross['passed'] else 'FAIL'}: {cross['detail']}.", ""]
-    L += cellflow.layout_report_lines(doc)
+    L += cellflow.layout_report_lines(doc, layout_detail)
     L += ["", "## What was run and what was not", "",
           "- Run: every step above at the conditions listed ("
           + "; ".join(f"{v}: " + ", ".join(m['linearity']) for v, m in meas.items()) + ").",
@@ -218,6 +221,29 @@ def report(doc: dict, meas: dict[str, dict]) -> str:
           "Carlo at the capacitor corners (the kit has no mismatch sections for hh and ll); transistor-level "
           "conversions at the major-carry codes (adc_top not built).", ""]
     return "\n".join(L)
+
+
+def layout_detail(gate: str, v: dict) -> str:
+    """The flow's detail of a gate, and the cdac's own layout-check terms: neighbours, centroids,
+    unit counts, plates apart; the top plates' extracted capacitance."""
+    extra = []
+    if gate == "layout_check":
+        n, c = v.get("neighbours") or {}, v.get("centroids") or {}
+        if n:
+            extra.append(f"neighbours: {'pass' if n.get('passed') else 'FAIL'}, {n.get('active')} active units each "
+                         f"with a unit on all four sides at the pitch {n.get('pitch_um')} um (missing: {n.get('missing')})")
+        if c:
+            extra.append(f"centroids: {'pass' if c.get('passed') else 'FAIL'}, within {c.get('limit_um')} um of the "
+                         "centre: " + ", ".join(f"{b} {x.get('distance_um')} um ({x.get('units')} units)"
+                                               for b, x in (c.get("bits") or {}).items()))
+        for k in ("units", "plates_apart"):
+            if isinstance(v.get(k), dict):
+                extra.append(f"{k.replace('_', ' ')}: {'pass' if v[k].get('passed') else 'FAIL'}")
+    if gate == "extraction" and isinstance(v.get("plate_capacitance"), dict):
+        nets = v["plate_capacitance"].get("nets") or {}
+        extra.append("top plates' extracted parasitic capacitance: " + ", ".join(
+            f"{n} {x.get('total_fF')} fF in all ({x.get('to_fF', {}).get('vssa')} fF to vssa)" for n, x in nets.items()))
+    return cellflow.layout_detail(gate, v, extra)
 
 
 def run(mode: str, gates: dict | None = None, comparator_pex: Path | None = None) -> dict:

@@ -53,7 +53,8 @@ def test_monte_carlo_plan_is_the_specifications():
     assert n == S["conditions"]["monte_carlo"]["samples"] == 40
     assert [c.name for c in conds] == [c.name for c in spec.all_conditions()]
     conds, n = ds.mc_plan("ci")
-    assert conds == [spec.typical()] and 0 < n < 40
+    assert len(conds) == 1 and conds[0] in spec.ci_conditions() and conds[0] in spec.all_conditions()
+    assert 0 < n < 40
 
 
 def test_rows_judged_are_dnl_and_inl_with_the_specifications_limits():
@@ -95,10 +96,10 @@ def test_second_method_agrees(doc):
     assert c["passed"], c["detail"]
 
 
-def test_short_monte_carlo_ran_at_typical(doc):
-    typ = spec.typical().name
+def test_short_monte_carlo_ran_where_planned(doc):
+    (c,), n = ds.mc_plan("ci")
     for view in ds.VIEWS:
-        assert doc["figures"][view][typ]["mc"]["samples"] == ds.CI_MC_SAMPLES
+        assert doc["figures"][view][c.name]["mc"]["samples"] == n == ds.CI_MC_SAMPLES
 
 
 @pytest.mark.parametrize("row", ds.ROWS)
@@ -129,9 +130,48 @@ def test_ci_reproduces_the_committed_signoff_figures(doc):
         for c in ds.conditions("ci"):
             a, b = doc["figures"][view][c.name]["weights"], com["figures"][view][c.name]["weights"]
             assert a == pytest.approx(b, rel=1e-5, abs=1e-7), (view, c.name)
+        # the short Monte Carlo: the sign-off's first samples, sample by sample
+        (c,), n = ds.mc_plan("ci")
+        ci, so = doc["figures"][view][c.name]["mc"], com["figures"][view][c.name]["mc"]
+        for k in ("worst_dnl_lsb", "worst_inl_lsb"):
+            assert ci[k] == pytest.approx(so[k][:n], abs=2e-4), (view, c.name, k)
 
 
 def test_rerunning_the_figures_document_gives_the_same_text(doc):
     a = yaml.safe_dump(doc, sort_keys=False, width=120, default_flow_style=None)
     b = yaml.safe_dump(yaml.safe_load(a), sort_keys=False, width=120, default_flow_style=None)
     assert a == b == CI_FIGURES.read_text()
+
+
+# --- the sign-off's own aggregations, on unequal inputs in both orders (no simulation) ---------
+
+@pytest.mark.parametrize("values, want", [([0.2, -0.7, 0.5], -0.7), ([0.5, -0.7, 0.2], -0.7),
+                                          ([-0.2, 0.7, -0.5], 0.7), ([-0.5, 0.7, -0.2], 0.7)])
+def test_worst_value_reported_is_the_largest_magnitude_with_its_sign(values, want):
+    assert ds._worst_abs(values) == want
+    assert ds._worst_abs(list(reversed(values))) == want
+
+
+def test_worst_value_of_nothing_or_nan_is_nan_never_a_pass():
+    import math
+    assert math.isnan(ds._worst_abs([]))
+    assert math.isnan(ds._worst_abs([0.1, float("nan")]))
+
+
+def _weights(bits, cond="tt_27C"):
+    from cdac import cdac_benches as cb
+    return cb.Weights(tuple(bits), 1.0 / 256, cond)
+
+
+def test_second_method_check_names_the_condition_that_disagrees_in_either_order():
+    good = [2 ** k / 256 for k in range(8)]
+    bad = list(good)
+    bad[0], bad[1] = bad[1], bad[0]          # two bits swapped
+    for first, second in ((good, bad), (bad, good)):
+        meas = {"extracted": {"nominal": {"tt_27C": _weights(good), "ss_0C": _weights(first, "ss_0C")},
+                              "second": {"tt_27C": _weights(good), "ss_0C": _weights(second, "ss_0C")}}}
+        c = ds.second_method_check(meas, "ci@test")
+        assert not c["passed"] and "ss_0C" in c["detail"] and "tt_27C" not in c["detail"]
+    meas = {"extracted": {"nominal": {"tt_27C": _weights(good)}, "second": {"tt_27C": _weights(good)}}}
+    assert ds.second_method_check(meas, "ci@test")["passed"]
+    assert not ds.second_method_check({}, "ci@test")["passed"]   # ran nowhere: fails

@@ -586,3 +586,12 @@ def test_ci_figures_of_dnl_and_inl_are_held_at_the_capacitor_corners_too():
     del ci["rows"]["dnl"]["views"]["schematic"]["conditions"][CAP[0]]
     (item,) = report(status, figures, {"cdac": unmet.check_figures(ci, "cdac")}).unmet
     assert (item.kind, item.name) == ("ci-row", "dnl") and f"measured at {len(CI + CAP) - 1} of" in item.reason
+
+
+def test_dnl_and_inl_name_the_failing_code_counted_from_code_1():
+    status, figures = all_met()
+    dnl = [0.1] * 254
+    dnl[126] = -1.2                       # code 127, the mid-code carry
+    figures["adc_top"]["rows"]["dnl"]["views"]["extracted"]["conditions"]["ss_0C"]["dnl_lsb"] = dnl
+    (item,) = report(status, figures).unmet
+    assert "ss_0C code 127" in item.figure and "ss_0C: 1 of 254 samples fail" in item.reason

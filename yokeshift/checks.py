@@ -42,6 +42,8 @@ class Verdict:
     missing: list[str] = field(default_factory=list)
     reasons: list[str] = field(default_factory=list)
     judged: int = 0                           # conditions with at least one clean sample
+    item: str = "sample"                      # what a list entry is ("code" for DNL and INL)
+    first: int = 0                            # the number of a list's first entry (DNL: code 1)
 
     def where(self, unit: str = "") -> str:
         """'worst -1.4 mV at ss_0C sample 17' ('... at ss_0C' for a bare number), or ''
@@ -49,7 +51,7 @@ class Verdict:
         if self.worst is None:
             return ""
         u = f" {unit}" if unit else ""
-        sample = "" if self.worst_index is None else f" sample {self.worst_index}"
+        sample = "" if self.worst_index is None else f" {self.item} {self.worst_index + self.first}"
         return f"worst {self.worst:.6g}{u} at {self.worst_condition}{sample}"
 
 
@@ -77,8 +79,10 @@ def _judge(
     test: str,
     unit: str,
     nan_means: str | None,
+    item: str = "sample",
+    first: int = 0,
 ) -> Verdict:
-    v = Verdict(passed=False, limit=limit, test=test)
+    v = Verdict(passed=False, limit=limit, test=test, item=item, first=first)
     u = f" {unit}" if unit else ""
     required = list(required_conditions or [])
     v.missing = [c for c in required if c not in samples_by_condition]
@@ -99,7 +103,7 @@ def _judge(
             v.reasons.append(f"{cond}: {len(samples)} samples, {required_count} required")
         cond_bad, cond_worst, failing = -math.inf, None, 0
         for i, x in enumerate(samples):
-            place = cond if bare else f"{cond} sample {i}"
+            place = cond if bare else f"{cond} {item} {i + first}"
             if nan_means and isinstance(x, float) and math.isnan(x):
                 v.reasons.append(f"{place}: {nan_means} (NaN)")
                 continue
@@ -133,11 +137,14 @@ def judge_abs_max(
     required_count: int | None = None,
     unit: str = "",
     nan_means: str | None = None,
+    item: str = "sample",
+    first: int = 0,
 ) -> Verdict:
-    """Pass when every sample has |x| < limit at every condition (and all required are there)."""
+    """Pass when every sample has |x| < limit at every condition (and all required are there).
+    `item` and `first` name a list's entries in the verdict (DNL: "code", from code 1)."""
     return _judge(samples_by_condition, limit, required_conditions, required_count,
                   badness=abs, ok=lambda x: abs(x) < limit, test=f"|x| < {limit:g}", unit=unit,
-                  nan_means=nan_means)
+                  nan_means=nan_means, item=item, first=first)
 
 
 def judge_max(

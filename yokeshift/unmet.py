@@ -74,8 +74,8 @@ status.yaml (repo root, committed) -- the project's own account:
   Each condition entry holds `run` (the run that made it) and the measures, unit in the
   key (a bare number counts as one sample):
       comparator_offset  offset_mv           |x| < max_abs_mv, exactly `samples` samples
-      dnl                dnl_lsb             |x| < max_abs_lsb (one value a code)
-      inl                inl_lsb             |x| < max_abs_lsb
+      dnl                dnl_lsb             |x| < max_abs_lsb (one value a code, from code 1)
+      inl                inl_lsb             |x| < max_abs_lsb (one value a code, from code 1)
       power              power_uw            x < max_uw
       conversion         conversion_time_s   x <= 1/sample_rate_sps (NaN if it never ends)
       level_shifter      high_fraction >= min_high_fraction, low_fraction <= max_low_fraction,
@@ -146,11 +146,13 @@ class Measure:
     unit: str
     count: int | None = None  # samples required at each condition, if any
     nan_means: str | None = None   # what a NaN stands for, where it has a meaning
+    item: str = "sample"      # what one entry of a list is: "code" for dnl and inl
+    first: int = 0            # the number of a list's first entry (dnl and inl: code 1)
 
     def run(self, by_cond: dict[str, Any], required: list[str]) -> checks.Verdict:
         if self.judge == "abs_max":
             return checks.judge_abs_max(by_cond, self.limit, required, self.count, unit=self.unit,
-                                        nan_means=self.nan_means)
+                                        nan_means=self.nan_means, item=self.item, first=self.first)
         fn = checks.judge_max if self.judge == "max" else checks.judge_min
         return fn(by_cond, self.limit, required, self.count, strict=self.strict, unit=self.unit,
                   nan_means=self.nan_means)
@@ -166,7 +168,8 @@ def row_measures(name: str) -> list[Measure]:
             raise spec.SpecError(f"comparator_offset samples {n} != monte_carlo.samples {spec.mc_samples()}")
         return [Measure("offset_mv", "abs_max", float(r["max_abs_mv"]), True, "mV", n)]
     if name in ("dnl", "inl"):
-        return [Measure(f"{name}_lsb", "abs_max", float(r["max_abs_lsb"]), True, "LSB")]
+        # one value a code, from code 1 (DNL: codes 1..254, INL: transitions 1..255)
+        return [Measure(f"{name}_lsb", "abs_max", float(r["max_abs_lsb"]), True, "LSB", item="code", first=1)]
     if name == "power":
         return [Measure("power_uw", "max", float(r["max_uw"]), True, "uW")]
     if name == "conversion":

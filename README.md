@@ -35,29 +35,32 @@ builds an EDA tool). The sky130A kit is found under `PDK_ROOT`. CI runs `.ci/run
 `make test`, then `make unmet`. The benches run as many ngspice processes at a time as the
 cores the process may use (`YOKESHIFT_JOBS` overrides it).
 
-Times: the comparator's full sign-off (`make signoff`, run `signoff@56ff583`: both views, seven
-conditions, both offset methods after both previous-decision signs, kickback, noise) took
-38 min 23 s on 8 cores (the sizing module's tests ran beside it for its first 4 minutes). The
-issue's aim of 5 minutes is not reached: nearly all of the time is bisection and sweep
-transients, 11 or 19 a sample and sign over 10.5 clocks; 40 DUT instances in one deck with one
-transient a search step were measured slower here (213 s against 134 s for the same 40
-samples one after another) and are not used; the .tran step went from 50 to 100 ns (offsets
-unchanged at ss 0 C and ff 70 C) and the search window from +-8 to +-4 mV. `.ci/run` on a clean clone with shared/
-beside it and an empty HOME, pinned to two cores (`taskset -c 0,1`, so the benches run two
-ngspice processes at a time), took 42 min 2 s for commit c5b6e7f (412 passed, then the unmet
-list), within the specification's 60 minutes (section ci); a second clean-clone run of the same
-commit on the other six cores ran beside it for its first 21 minutes (412 passed, 21 min 15 s).
+Times: `make signoff` (run `signoff@cc07f7a`: the comparator on both views at seven conditions,
+both offset methods after both previous-decision signs, kickback, noise; then the cdac: layout
+gates, weights at nine conditions on both views with 40 mismatch samples at six, DNL and INL)
+took 42 min 48 s on 8 cores, the cdac's part 412 s of it. It prints each step as it starts and
+ends and counts runs as they finish (for instance "offset, extracted ss_0C after +2 LSB: 20 of 40
+samples"). The comparator's 36 minutes are nearly all bisection and sweep transients, 11 or 19 a
+sample and sign over 10.5 clocks; 40 DUT instances in one deck with one transient a search step
+were measured slower here (213 s against 134 s for the same 40 samples one after another) and
+are not used. CI_TIME_PLACEHOLDER
 
 The Python packages are named as in `requirements.txt`: numpy, scipy, spicelib,
-jinja2, pytest, PyYAML.
+jinja2, pytest, PyYAML. The DNL/INL plot is an SVG written by hand (`cdac/cdac_plots.py`), so no
+plotting package is needed.
 
 ## Layout of the repository
 
-    comparator/          one folder a block (later cdac/, dac_switches/, sar_logic/,
-                         level_shifter/, adc_top/): its schematic, layout, benches and
-                         its committed figures file <block>_figures.yaml
-    yokeshift/           the flow library: spec.py (the specification), checks.py
-                         (judging figures), unmet.py (the unmet list), paths.py, tools.py
+    comparator/, cdac/   one folder a block (later dac_switches/, sar_logic/,
+                         level_shifter/, adc_top/): its circuit, sizing, schematic, layout,
+                         benches and its committed figures file <block>_figures.yaml
+    yokeshift/           the flow library every block shares: spec.py (the specification),
+                         checks.py (judging figures), unmet.py (the unmet list),
+                         cellflow.py (run names, progress counts, figures file and report),
+                         layoutflow.py (the layout gates: DRC, LVS, layout check,
+                         extraction; layout pictures), drc.py, lvs.py, magic.py,
+                         extraction.py, guardring.py, shield.py, xschem.py, ngspice.py,
+                         netlist.py, paths.py, tools.py
     tests/               the tests (pytest)
     tests/cases/         inputs written by the project for its tests
     tests/fixtures/      files taken from elsewhere, kept as they came
@@ -151,7 +154,8 @@ specification, sections architecture, binding_rows.comparator_offset, cell_budge
   (typical, 40 samples, worse of both signs): C1 shrunk to 2 x 2 um (offset_capacitor_shrunk) and
   the stage-1 load M4 3x wide (key_device_mis_sized; its LVS term is a test of its own).
 
-Figures of the sign-off run `signoff@56ff583` (`comparator_report.md`, design of commit 56ff583):
+Figures of the sign-off run `signoff@cc07f7a` (`comparator_report.md`; the same figures as run
+`signoff@56ff583`: commit cc07f7a moved the layout picture's code out of `comparator_layout.py`):
 - corrected offset, worst of 40 samples, each the worse of the searches after +2 LSB and after
   -2 LSB: 0.127 to 0.361 mV on the schematic and 0.229 to 0.689 mV on the extracted layout
   over the six corner x temperature pairs and typical (worst: extracted ff 70 C, 0.689 mV):
@@ -176,6 +180,74 @@ Figures of the sign-off run `signoff@56ff583` (`comparator_report.md`, design of
 - DRC (Magic and KLayout) 0 and 0, LVS match with the schematic's port order, 8 of 8 guard
   rings, 4 of 4 storage-node shields, clock coupling onto store_a/store_b at most 0.096 fF with
   a difference of 0.003 fF.
+
+## Capacitor DAC
+
+`cdac/` holds the second cell (yokeshift ADC specification, sections architecture, cells: cdac;
+binding_rows dnl and inl; conditions, capacitor_corners; planted_faults).
+
+- **Circuit** (`cdac_topology.yaml`, sizes in `cdac_params.yaml` written by `cdac_sizing.py`,
+  drawn into `cdac.sch` / `cdac.sym` by `cdac_schematic.py`; `cdac_schematic.svg` is the picture).
+  A binary MIM array (`sky130_fd_pr__cap_mim_m3_1`) split 4 + 4 by a bridge capacitor: `top` (the
+  comparator's side) holds bits 7..4 (8, 4, 2, 1 units), `topl` holds bits 3..0 and one
+  termination unit (its bottom plate is the pin `bterm`), the bridge CBR joins them (its capm on
+  `topl`, its heavier met3 plate on `top`). The DAC's top plates are the MIMs' capm plates; each
+  bit has its own bottom-plate pin. 28 dummy units (both plates on vssa) ring the array. Ports:
+  top topl b7 b6 b5 b4 b3 b2 b1 b0 bterm vssa. `topl` has no DC path of its own: the switches
+  (dac_switches, not built) must reset it beside `top`.
+- **Sizing** (`cdac_sizing.py`, `make sizing`; `--extracted PEX` reads the bridged side's parasitic
+  from an extracted netlist). Unit 4 x 4 um (34.45 fF; 29.27 fF at ll, 40.18 fF at hh): kT/C of
+  the array 0.038 to 0.046 LSB rms against a 0.1 LSB share; DNL sigma at the mid-code carry
+  0.072 LSB under the specification's models (0.47 %/sqrt(um2): 13.9 sigma to 1 LSB, 11.1 at ll),
+  0.43 LSB under the kit's older libs.ref model (2.8 %/sqrt(um2): 2.3 sigma, stated, not signed off
+  on); required margin 5.03 sigma (at most a 1 % chance that one of 40 samples misses at one of
+  509 codes). Split 4 + 4 (fewest units: 31). Bridge CBR = (C_L,total + C_P)/15 with C_P = 99.0 fF
+  extracted (26.2 fF was the first estimate; 62.5 fF of it is the top-plate tracks' shields): 41.0 fF,
+  4.38 x 4.38 um on the 0.01 um grid (rounding leaves -0.0045 LSB at the wraps). At hh and ll the
+  fixed parasitic does not track the MIM: 0.16 / 0.19 LSB of systematic DNL. Capacitance seen from
+  `top`: 654.7 fF (571.5 fF at ll, 747.0 fF at hh), more than the 0.3 pF the comparator's kickback
+  bench assumes (checked by the sizing); written to `cdac_params.yaml` for the sampling switch.
+- **Layout** (`cdac_layout.py`: the MIM units from Magic's generator, placed and wired by klayout.db;
+  `cdac_layout.png`): 91.5 x 69.3 um; a 4 x 8 active grid in a ring of dummies; the four centre
+  slots hold the single units (b4, b0, bterm, the bridge), every other bit sits in point-symmetric
+  pairs; top-plate tracks on met4 between vssa shields in channels of their own, bottom-plate tracks
+  on met2 in the other channels. `cdac_layout_check.py` checks from the geometry that every active
+  unit has a unit on all four sides, that each bit's centroid (each unit's bit found by tracing its
+  bottom plate to the pin labels) lies within 7.29 um of the centre, that no bottom-plate shape runs
+  over or under top-plate routing, and that every shield is present and tied; then both DRC decks,
+  strict LVS with the port order and the extraction (`yokeshift/layoutflow.py`).
+- **Benches** (`cdac_benches.py`, `cdac_weights.spice.j2`): each bottom plate stepped alone from 0 to
+  vref with the comparator's extracted netlist on `top` (equalizing), the top plate read: the
+  weights, at every condition, at hh and ll, and for 40 fixed-seed mismatch samples
+  (`cdac_seeds.yaml`, decks of five instances). The schematic view's bench adds, as bench-only
+  capacitors, the parasitics the bridge was sized for (the schematic has none, and a bare schematic
+  would read the bridge as one C_P too large). Second method, written apart: the weights solved
+  from the netlist's capacitances (kit's ca and dw per corner), compared on normalized weights.
+  `cdac_sar.py` is a behavioural SAR loop (a model: ideal comparator with a 0.69 mV offset, ideal
+  switches) that finds every code edge by bisection (40 halvings) and gives DNL and INL (end-point
+  line) at every code. The step bench carries the comparator's input charge, which depends on the
+  top plate's voltage: against the capacitances it moves the MSB's normalized weight by 0.05 to
+  0.19 LSB (largest at ff 70 C); it is in the figures as measured.
+- **Sign-off** (`cdac_signoff.py`, after the comparator in `make signoff`): writes
+  `cdac_figures.yaml`, `cdac_report.md`, `cdac_linearity.svg` (DNL and INL against code) and the two
+  pictures. `make test` runs the ci_conditions and the capacitor corners on both views and five
+  mismatch samples at ss 0 C (the sign-off's first five), checks them against the committed figures.
+- **Planted faults**: `tests/cases/cdac/bridge_capacitor_mis_sized.patch` (the bridge drawn as two
+  units instead of one) fails dnl at code 127 while the unpatched copy passes;
+  `tests/cases/cdac/dac_bottom_plates_shorted.patch` (a strap across the b1 and b0 risers) fails LVS.
+
+Figures of the sign-off run `signoff@cc07f7a` (`cdac_report.md`):
+- DNL, worst over the nominal weights and 40 mismatch samples at each of the six corner x temperature
+  pairs, and nominal at typical, hh and ll: -0.64 LSB on the extracted netlist (ss 0 C, code 127),
+  +0.50 LSB on the schematic with the sized parasitics (ff 70 C, code 127); INL -0.35 LSB (extracted,
+  hh 27 C) and -0.27 LSB (schematic). Both rows pass on the DAC's figures at every condition of the
+  specification; they stay on the unmet list because their method also needs transistor-level
+  conversions at the major-carry codes, which come with adc_top.
+- Second method: the normalized weights agree at all 18 view-conditions within 6.7e-4.
+- DRC (Magic and KLayout) 0 and 0, LVS match with the port order, layout check: 32 of 32 active
+  units with four neighbours, every bit's centroid within 7.29 um (paired bits at 0.000 um, single
+  units at 7.28 um), 26 of 26 shields; extracted parasitic of `top` 99.7 fF and of `topl` 101.4 fF.
+- The cdac's part of `make signoff` took 412 s.
 
 ## Documents cited
 

@@ -1,6 +1,6 @@
 # comparator: sign-off report
 
-Run: `signoff@56ff583` (mode signoff; the design's commit). Written by comparator/comparator_signoff.py; figures in comparator_figures.yaml. Limits from the yokeshift ADC specification: section binding_rows.comparator_offset (every sample of a 40-run fixed-seed Monte Carlo has |corrected offset| < 1.17 mV) and section cell_budgets.comparator_decision (a decision with half an LSB of overdrive within half a bit cycle, rising and falling: 2.273 us of the 4.545 us cycle).
+Run: `signoff@cc07f7a` (mode signoff; the design's commit). Written by comparator/comparator_signoff.py; figures in comparator_figures.yaml. Limits from the yokeshift ADC specification: section binding_rows.comparator_offset (every sample of a 40-run fixed-seed Monte Carlo has |corrected offset| < 1.17 mV) and section cell_budgets.comparator_decision (a decision with half an LSB of overdrive within half a bit cycle, rising and falling: 2.273 us of the 4.545 us cycle).
 
 ## Corrected offset
 
