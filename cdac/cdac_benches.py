@@ -312,33 +312,11 @@ GROUND = ("0", "gnd")
 
 
 def mim_parameters(corner: Corner) -> tuple[float, float]:
-    """(ca in F/um2, dw in um) of cap_mim_m3_1 at a corner, read from the kit: the corner's section
-    of the combined sky130.lib.spice names its parameters_cap_*.spice and corner_factor; the
-    process-MC term must be off there (MC_PR_SWITCH=0)."""
-    lib = ngspice.model_lib()
-    text = lib.read_text()
-    m = re.search(rf"^\.lib\s+{corner.value}\s*$(.*?)^\.endl\s+{corner.value}\s*$", text, re.M | re.S)
-    if not m:
-        raise ValueError(f"{lib}: no section {corner.value}")
-    body = m.group(1)
-    cf = re.search(r"^\.param\s+corner_factor\s*=\s*(\S+)", body, re.M)
-    pr = re.search(r"^\.param\s+MC_PR_SWITCH\s*=\s*(\S+)", body, re.M)
-    inc = re.search(r"^\.include\s+(\S*parameters_cap_\w+\.spice)", body, re.M)
-    if not (cf and pr and inc):
-        raise ValueError(f"{lib} section {corner.value}: corner_factor, MC_PR_SWITCH or the capacitor "
-                         "parameters file not found")
-    if float(pr.group(1)) != 0:
-        raise ValueError(f"{lib} section {corner.value}: process Monte Carlo is on; nominal values undefined")
-    factor = float(cf.group(1))
-    ptext = (lib.parent / inc.group(1)).read_text()
-
-    def param(name: str) -> float:
-        p = re.search(rf"^\.param\s+{name}\s*=\s*\{{\s*([-+\de.]+)\s*\+\s*corner_factor\s*\*\s*([-+\de.]+)\s*\}}",
-                      ptext, re.M | re.I)
-        if not p:
-            raise ValueError(f"{inc.group(1)}: {name} not in the form {{a+corner_factor*b}}")
-        return float(p.group(1)) + factor * float(p.group(2))
-    return param("sw_cap_mim_ca"), param("sw_cap_mim_dw") * 1e6
+    """(ca in F/um2, dw in um) of cap_mim_m3_1 at a corner, as the kit's model files give them
+    (read in one place: cdac_sizing.mim)."""
+    from . import cdac_sizing
+    m = cdac_sizing.mim(corner)
+    return m.ca, m.dw
 
 
 def _subckt_statements(netlist: Path) -> tuple[list[str], list[str]]:

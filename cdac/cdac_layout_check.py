@@ -43,7 +43,6 @@ from yokeshift.paths import run_dir  # noqa: E402
 
 TOP = "cdac"
 LAYOUT_SCRIPT = HERE / "cdac_layout.py"
-SCHEMATIC = HERE / f"{TOP}.sch"
 TOP_PLATE_NETS = ("top", "topl")
 # (b): a unit in the centre four slots is half a pitch from the centre in x and in y
 CENTROID_EXTRA_UM = 0.01
@@ -76,14 +75,8 @@ def build_layout(workdir: Path, params_file: Path | None = None, script: Path = 
 
 
 def schematic_netlist(workdir: Path, params_file: Path | None = None) -> Path:
-    """The schematic side of LVS: xschem's LVS netlist of cdac.sch, or for a trial params file
-    the device table written as SPICE."""
-    if params_file is None:
-        from yokeshift import xschem
-        return xschem.netlist(SCHEMATIC, Path(workdir) / "xschem", lvs=True)
-    path = Path(workdir) / f"{TOP}_schematic.spice"
-    path.write_text(netlist.spice_subckt(netlist.load_cell(TOP, params_file)))
-    return path
+    """The schematic side of LVS (layoutflow.lvs_schematic)."""
+    return layoutflow.lvs_schematic(TOP, workdir, params_file)
 
 
 def shield_plan(meta: dict) -> list[dict]:
@@ -226,16 +219,11 @@ def signoff_layout(workdir: Path, gds: Path | None = None, meta: dict | None = N
     layoutflow.require_tools()
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    if gds is None:
-        gds, meta = build_layout(workdir, params_file)
-    elif not Path(gds).is_file():
-        raise FileNotFoundError(f"layout not found: {gds}")
+    gds, meta = layoutflow.layout_in_hand(workdir, gds, meta, lambda w: build_layout(w, params_file))
     cell = netlist.load_cell(TOP, params_file)
     return layoutflow.signoff_layout(
-        TOP, Path(gds), meta if meta is not None else json.loads(Path(gds).with_suffix(".json").read_text()),
-        cell.ports, schematic_netlist(workdir, params_file), cell.devices, workdir,
+        TOP, gds, meta, cell.ports, schematic_netlist(workdir, params_file), cell.devices, workdir,
         lambda g, m: layout_check(g, m, params_file), plate_capacitance, pex_checks_key="plate_capacitance")
-
 
 if __name__ == "__main__":
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])

@@ -113,14 +113,17 @@ def measure_view(dut: Path, comparator: Path, view: str, mode: str, workdir: Pat
         count.start()
         mc[c.name] = benches.mc_weights(dut, comparator, c, workdir / f"mc_{c.name}", n,
                                         on_done=lambda r, k=count: k.done(getattr(r, "samples", n)))
-    lin, lin_nominal = {}, {}
+    lin, lin_nominal, lin_mc = {}, {}, {}
     for c in conds:
         lin_nominal[c.name] = sar.dnl_inl(nominal[c.name])
         samples = [sar.dnl_inl(w) for w in mc.get(c.name, [])]
+        if samples:
+            lin_mc[c.name] = samples
         lin[c.name] = sar.worst([lin_nominal[c.name], *samples])
     progress(f"{view}: DNL and INL by code-edge search at {len(conds)} conditions"
              f" and {sum(len(v) for v in mc.values())} mismatch samples")
-    return {"nominal": nominal, "second": second, "mc": mc, "linearity": lin, "linearity_nominal": lin_nominal}
+    return {"nominal": nominal, "second": second, "mc": mc, "linearity": lin, "linearity_nominal": lin_nominal,
+            "linearity_mc": lin_mc}
 
 
 def second_method_check(meas: dict[str, dict], rid: str) -> dict:
@@ -165,9 +168,8 @@ def figures_doc(mode: str, meas: dict[str, dict], gates: dict, rid: str) -> dict
                     "nominal_worst_inl_lsb": _r(_worst_abs(ln.inl), ROUND_LSB),
                     "mid_code_dnl_lsb": [_r(ln.dnl_at(127), ROUND_LSB), _r(ln.dnl_at(128), ROUND_LSB)]}
             if c in m["mc"]:
-                ws = m["mc"][c]
-                lins = [sar.dnl_inl(x) for x in ws]
-                f[c]["mc"] = {"samples": len(ws),
+                lins = m["linearity_mc"][c]
+                f[c]["mc"] = {"samples": len(lins),
                               "worst_dnl_lsb": [_r(_worst_abs(x.dnl), ROUND_LSB) for x in lins],
                               "worst_inl_lsb": [_r(_worst_abs(x.inl), ROUND_LSB) for x in lins]}
     figs["mode"], figs["run"] = mode, rid

@@ -80,14 +80,9 @@ def build_layout(workdir: Path, params_file: Path | None = None) -> tuple[Path, 
 
 
 def schematic_netlist(workdir: Path, params_file: Path | None = None) -> Path:
-    """The schematic-side netlist that LVS compares against: xschem's LVS netlist of
-    comparator.sch, or, for a trial params file, the device table written as SPICE."""
-    if params_file is None:
-        from yokeshift import xschem
-        return xschem.netlist(Path(__file__).resolve().parent / f"{TOP}.sch", Path(workdir) / "xschem", lvs=True)
-    path = Path(workdir) / f"{TOP}_schematic.spice"
-    path.write_text(netlist.spice_subckt(netlist.load_cell(TOP, params_file)))
-    return path
+    """The schematic-side netlist that LVS compares against (layoutflow.lvs_schematic: xschem's
+    LVS netlist of comparator.sch, or the device table of a trial params file)."""
+    return layoutflow.lvs_schematic(TOP, workdir, params_file)
 
 
 def input_pair_group(meta: dict) -> dict[str, list]:
@@ -175,13 +170,7 @@ def signoff_layout(workdir: Path, gds: Path | None = None, meta: dict | None = N
     layoutflow.require_tools()
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    if gds is None:
-        gds, meta = build_layout(workdir, params_file)
-    gds = Path(gds)
-    if not gds.is_file():
-        raise FileNotFoundError(f"layout not found: {gds}")
-    if meta is None:
-        meta = json.loads(gds.with_suffix(".json").read_text())
+    gds, meta = layoutflow.layout_in_hand(workdir, gds, meta, lambda w: build_layout(w, params_file))
     cell = netlist.load_cell(TOP, params_file)
     return layoutflow.signoff_layout(TOP, gds, meta, list(cell.ports), schematic_netlist(workdir, params_file),
                                      cell.devices, workdir, layout_check, clock_coupling,

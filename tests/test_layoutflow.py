@@ -159,3 +159,36 @@ def test_layout_picture(toy_gds: Path, work: Path) -> None:
 def test_load_script_module_needs_no_klayout() -> None:
     mod = layoutflow.load_script_module(ROOT / "comparator" / "comparator_layout.py", "comparator_layout")
     assert mod.cell_name("nfet_01v8", 1, 0.15)
+
+
+def test_layout_in_hand_builds_only_when_no_layout_is_given(tmp_path: Path) -> None:
+    built = []
+
+    def build(w: Path) -> tuple[Path, dict]:
+        built.append(w)
+        return w / "x.gds", {"built": True}
+
+    assert layoutflow.layout_in_hand(tmp_path, None, None, build) == (tmp_path / "x.gds", {"built": True})
+    gds = tmp_path / "given.gds"
+    gds.write_bytes(b"gds")
+    (tmp_path / "given.json").write_text(json.dumps({"from": "json"}))
+    assert layoutflow.layout_in_hand(tmp_path, gds, None, build) == (gds, {"from": "json"})
+    assert layoutflow.layout_in_hand(tmp_path, gds, {"given": 1}, build) == (gds, {"given": 1})
+    assert built == [tmp_path]
+
+
+def test_layout_in_hand_refuses_a_missing_layout_or_metadata(tmp_path: Path) -> None:
+    never = lambda w: pytest.fail("must not build")  # noqa: E731
+    with pytest.raises(FileNotFoundError, match="layout not found"):
+        layoutflow.layout_in_hand(tmp_path, tmp_path / "none.gds", None, never)
+    gds = tmp_path / "alone.gds"
+    gds.write_bytes(b"gds")
+    with pytest.raises(FileNotFoundError, match="metadata"):
+        layoutflow.layout_in_hand(tmp_path, gds, None, never)
+
+
+def test_lvs_schematic_of_a_trial_params_file_is_the_device_table(tmp_path: Path) -> None:
+    from yokeshift import netlist
+    params = ROOT / "cdac" / "cdac_params.yaml"
+    out = layoutflow.lvs_schematic("cdac", tmp_path, params)
+    assert out.read_text() == netlist.spice_subckt(netlist.load_cell("cdac", params))

@@ -69,6 +69,36 @@ def run_layout_script(script: Path, args: Sequence[str], gds: Path, timeout: flo
     return gds, json.loads(meta_file.read_text())
 
 
+def lvs_schematic(cell: str, workdir: Path, params_file: Path | None = None) -> Path:
+    """The schematic side of LVS: xschem's LVS netlist of <cell>/<cell>.sch, or, for a trial
+    params file (a sizing candidate, a planted fault), the device table written as SPICE."""
+    from . import netlist, paths
+    if params_file is None:
+        from . import xschem
+        return xschem.netlist(paths.ROOT / cell / f"{cell}.sch", Path(workdir) / "xschem", lvs=True)
+    path = Path(workdir) / f"{cell}_schematic.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(netlist.spice_subckt(netlist.load_cell(cell, params_file)))
+    return path
+
+
+def layout_in_hand(workdir: Path, gds: Path | None, meta: dict | None,
+                   build: Callable[[Path], tuple[Path, dict]]) -> tuple[Path, dict]:
+    """(gds, metadata) for a sign-off: `build(workdir)` when no gds is given, else the given gds
+    (which must exist) with its metadata (given, or the .json beside it)."""
+    if gds is None:
+        return build(Path(workdir))
+    gds = Path(gds)
+    if not gds.is_file():
+        raise FileNotFoundError(f"layout not found: {gds}")
+    if meta is None:
+        meta_file = gds.with_suffix(".json")
+        if not meta_file.is_file():
+            raise FileNotFoundError(f"layout metadata not found: {meta_file}")
+        meta = json.loads(meta_file.read_text())
+    return gds, meta
+
+
 def _verdict(record: object, who: str, needs_problems: bool) -> dict:
     """A cell check's record, checked: a dict with a bool `passed` (and a `problems` list)."""
     if not isinstance(record, dict) or not isinstance(record.get("passed"), bool):
