@@ -44,12 +44,13 @@ samples"). The comparator's 36 minutes are nearly all bisection and sweep transi
 sample and sign over 10.5 clocks; 40 DUT instances in one deck with one transient a search step
 were measured slower here (213 s against 134 s for the same 40 samples one after another) and
 are not used. `.ci/run` on a clean clone with shared/ beside it and an empty HOME, pinned to two
-cores (`taskset -c 0,1`, so the benches run two ngspice processes at a time), took 41 min 42 s
-for commit 65b13f7 (623 passed, then the unmet list), within the specification's 60 minutes
-(section ci); a second clean-clone run of the same commit on the other six cores ran beside it
-for its first 23 minutes (623 passed, 23 min 18 s). Of the two-core time the comparator's CI
-sign-off is the largest part (about 27 minutes in a profile of the previous commit); the cdac's
-tests take about 6 minutes.
+cores (`taskset -c 0,1`, so the benches run two ngspice processes at a time), took 37 min 50 s
+for commit b0ef520 with nothing else running (626 passed, then the unmet list), within the
+specification's 60 minutes (section ci). An earlier run of commit 65b13f7, with a second
+clean-clone run on the other six cores beside it for its first 23 minutes, took 41 min 42 s.
+Of the two-core time the comparator's CI sign-off is the largest part (about 27 minutes in a
+profile of the commit before the cdac, run beside other work); the cdac's test files took about
+6 minutes when run one by one.
 
 The Python packages are named as in `requirements.txt`: numpy, scipy, spicelib,
 jinja2, pytest, PyYAML. The DNL/INL plot is an SVG written by hand (`cdac/cdac_plots.py`), so no
