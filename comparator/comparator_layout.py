@@ -14,13 +14,19 @@ Floor plan (all sizes and finger counts come from comparator_params.yaml / topol
     |      row B2 NMOS: MS2N|MS1N (storage axis) M9..M12   p-tap ring            |
     |  C2 | C1  the storage capacitors, mirrored about the storage axis          |
     |  S / store_b | store_a / S   storage track between vssa shields (met2)     |
-    |      row D  PMOS: MS2P M6|M5 MS1P  M13 M14 M18 MEP M20   n-tap ring } one  |
-    |      row C  PMOS: M3/M4 ABBA ABBA                          n-tap ring } nwell|
+    |      row D  PMOS: MS2P M6|M5 MS1P  MT3 M13 M14 MT3  M18 MBP M20  MEP       |
+    |                                                      n-tap ring } one      |
+    |      row C  PMOS: M3/M4 ABBA ABBA                  n-tap ring } nwell      |
     |      row B3 NMOS lvt: M15 M16 M17 M19 MEN                                  |
-    |      row B1 NMOS bias: MT1 x6, M7 MFB MB1 MFB M8, MT1 x6                   |
+    |      row B1 NMOS bias: MT1 | M7 MCM MFB MB1|MBN MFB MCM M8 | MT1           |
     |      row F  MF1 (nvt follower): own p-tap ring, hvi                        |
     |      row A  MD1 | M1/M2 common centroid | MD1: own p-tap ring, hvi         |
     +----------------------------------------------------------------------------+
+
+Row B1 holds every unit copy of MB1 (nfet W2 L4, gate ibias), symmetric about its centre
+MB1|MBN: MT1's fingers split to both ends, M7 and M8 mirror images, MCM's and MFB's fingers
+split half to each side. Row D: stage 3's pair M13 M14 side by side between the halves of its
+tail MT3, then the pbias diode MBP between its current sources M18 and M20.
 
 Wiring: finger S/D met1 strips go down, gate pads go up (a finger drawn flipped does the
 opposite), each to a met2 track of its net in the channel between rows; nets that span
@@ -147,10 +153,12 @@ def row_plan(cell) -> list[tuple[str, str, list[str]]]:
     rows = [
         ("A", "n", ones("MD1")[: md // 2] + interleave("M1", "M2", m["M1"]) + ones("MD1")[md // 2:]),
         ("F", "n", ones("MF1")),
-        ("B1", "n", split_around("MT1", m["MT1"], ones("M7") + split_around("MFB", m["MFB"], ones("MB1")) + ones("M8"))),
+        ("B1", "n", split_around("MT1", m["MT1"], ones("M7") + split_around(
+            "MCM", m["MCM"], split_around("MFB", m["MFB"], ones("MB1", "MBN"))) + ones("M8"))),
         ("B3", "n", ones("M15", "M16", "M17", "M19", "MEN")),
         ("C", "p", interleave("M3", "M4", m["M3"])),
-        ("D", "p", ones("MS2P", "M6", "M5", "MS1P", "M13", "M14", "M18", "MEP", "M20")),
+        ("D", "p", ones("MS2P", "M6", "M5", "MS1P") + split_around("MT3", m["MT3"], ones("M13", "M14"))
+         + ones("M18", "MBP", "M20", "MEP")),
         ("B2", "n", ones("MS2N", "MS1N", "M9", "M10", "M11", "M12")),
     ]
     placed = sorted(n for _, _, names in rows for n in names)

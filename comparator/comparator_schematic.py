@@ -4,11 +4,12 @@
 
 One instance per device of comparator_topology.yaml, sized from comparator_params.yaml, with
 the kit's symbols (sky130_fd_pr/<model>.sym), drawn as a designer would: signal flow left to
-right (bias and stage 1, offset storage, stage 2, stage 3, stage 4, output inverter), vdda a
+right (bias and stage 1, offset storage, stage 2, stage 3, stage 4, output stage), vdda a
 wire along the top, vssa one along the bottom, each differential pair mirrored about a vertical
-axis of its stage. PLACE puts each device (x, y, rotation, mirror); ROUTES draws each net's
-wires between pins; labels name a net only where it travels between stages (ports, ibias,
-the clocks, store_a/b, out2a/b) or where a local net needs its name (a lab_wire on the wire).
+axis of its stage and a stage's single tail (MCM, MT3) on that axis. PLACE puts each device
+(x, y, rotation, mirror); ROUTES draws each net's wires between pins; labels name a net only
+where it travels between stages (ports, ibias, pbias, the clocks, store_a/b, out2a/b) or where
+a local net needs its name (a lab_wire on the wire).
 The sizes come from the params file, so a size change re-draws the same picture.
 
 Before writing, connected() recomputes every terminal's net from the drawing with xschem's
@@ -41,118 +42,138 @@ HEADER = "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {
 SUPPLIES = ("vdda", "vssa")
 OUTPUTS = ("out",)
 CLOCKS = ("rst", "rst_b", "eq", "eq_b")
-TOP, BOTTOM = 0, 580  # y of the vdda and vssa rails
-RAIL_X = (-40, 3640)  # their extent
+TOP, BOTTOM = 0, 680  # y of the vdda and vssa rails
+RAIL_X = (-40, 3940)  # their extent
 
 # device -> (x, y, rotation, mirror). Transistor pins of the kit's symbols at rotation 0, no
 # mirror: gate (-20, 0), bulk (20, 0), top (20, -30) = nfet drain / pfet source, bottom
 # (20, 30); mirror puts the gate on the right. A PMOS of a transmission gate is turned by 180
 # degrees so its drain sits on top, beside its NMOS. Capacitor: c0 (0, -30), c1 (0, 30),
-# turned by 180 degrees here (top plate c0 down to the stored node).
+# turned by 180 degrees here (top plate c0 down to the stored node). Rows: PMOS at y = 100
+# under vdda, NMOS at y = 580 over vssa, what sits between them in between.
 PLACE = {
-    # bias and stage 1 (the pair's axis is x = 520)
-    "MB1": (100, 480, 0, 1), "MFB": (210, 480, 0, 0), "MF1": (250, 180, 0, 1),
-    "M3": (440, 100, 0, 1), "M4": (600, 100, 0, 0),
-    "M1": (400, 320, 0, 0), "M2": (640, 320, 0, 1),
-    "MT1": (500, 480, 0, 0), "MD1": (660, 480, 0, 0),
-    # offset storage (axis x = 1120): C1 and its switch, mirrored by C2 and its switch
-    "C1": (930, 240, 2, 0), "MS1N": (860, 380, 0, 0), "MS1P": (1000, 380, 2, 0),
-    "C2": (1310, 240, 2, 0), "MS2P": (1240, 380, 2, 1), "MS2N": (1380, 380, 0, 1),
-    # stage 2 (axis x = 2110): M5 on M7, the diode M9, M11 of the cross pair; mirrored
-    "M5": (1560, 100, 0, 0), "M6": (2660, 100, 0, 1),
-    "MEN": (2040, 280, 0, 0), "MEP": (2180, 280, 2, 0),
-    "M7": (1560, 480, 0, 0), "M9": (1740, 480, 0, 0), "M11": (2030, 480, 0, 1),
-    "M12": (2190, 480, 0, 0), "M10": (2480, 480, 0, 1), "M8": (2660, 480, 0, 1),
-    # stage 3 (axis x = 3000)
-    "M13": (2860, 100, 0, 0), "M14": (3140, 100, 0, 1),
-    "M15": (2900, 480, 0, 1), "M16": (3100, 480, 0, 0),
-    # stage 4 and the output inverter
-    "M18": (3340, 100, 0, 0), "M17": (3340, 480, 0, 0),
-    "M20": (3540, 230, 0, 0), "M19": (3540, 350, 0, 0),
+    # bias (MB1 the reference diode, MBN into the PMOS diode MBP) and stage 1 (axis x = 760)
+    "MB1": (100, 580, 0, 1), "MBN": (260, 580, 0, 0), "MBP": (260, 100, 0, 0),
+    "MFB": (450, 580, 0, 0), "MF1": (490, 180, 0, 1),
+    "M3": (660, 100, 0, 1), "M4": (860, 100, 0, 0),
+    "M1": (620, 380, 0, 0), "M2": (900, 380, 0, 1),
+    "MT1": (740, 580, 0, 0), "MD1": (920, 580, 0, 0),
+    # offset storage (axis x = 1380): C1 and its switch, mirrored by C2 and its switch
+    "C1": (1190, 240, 2, 0), "MS1N": (1120, 380, 0, 0), "MS1P": (1260, 380, 2, 0),
+    "C2": (1570, 240, 2, 0), "MS2P": (1500, 380, 2, 1), "MS2N": (1640, 380, 0, 1),
+    # stage 2 (axis x = 2370): M5 on M7, the diode M9, M11 of the cross pair; mirrored; the
+    # equalizer on the axis above the cross pair, MCM (their common source) on it below
+    "M5": (1820, 100, 0, 0), "M6": (2920, 100, 0, 1),
+    "MEN": (2300, 280, 0, 0), "MEP": (2440, 280, 2, 0),
+    "M9": (2000, 460, 0, 0), "M11": (2290, 460, 0, 1),
+    "M12": (2450, 460, 0, 0), "M10": (2740, 460, 0, 1),
+    "M7": (1820, 580, 0, 0), "MCM": (2370, 580, 0, 0), "M8": (2920, 580, 0, 1),
+    # stage 3 (axis x = 3260): the tail MT3 on the axis above the pair
+    "MT3": (3260, 100, 0, 0),
+    "M13": (3120, 240, 0, 0), "M14": (3400, 240, 0, 1),
+    "M15": (3160, 580, 0, 1), "M16": (3360, 580, 0, 0),
+    # stage 4 and the output stage: each an NMOS against a PMOS current source
+    "M18": (3600, 100, 0, 0), "M17": (3600, 580, 0, 0),
+    "M20": (3840, 100, 0, 0), "M19": (3840, 580, 0, 0),
 }
 
 # a transmission gate's two devices face each other's bulk: their texts go to the gate side
 TEXT_ON_GATE_SIDE = {"MS1N", "MS1P", "MS2N", "MS2P", "MEN", "MEP"}
 
-# port -> (symbol, x, y, mirror): the port pins, at the end of a wire or alone (clocks)
+# port -> (symbol, x, y, mirror): the port pins, at the end of a wire or alone (clocks, in a
+# column under the drawing)
 PORTS = {
     "vdda": ("iopin", RAIL_X[0], TOP, 1), "vssa": ("iopin", RAIL_X[0], BOTTOM, 1),
-    "inp": ("ipin", 340, 320, 0), "inn": ("ipin", 700, 320, 1),
-    "ibias": ("ipin", 40, 400, 0),
-    "rst": ("ipin", 60, 680, 0), "rst_b": ("ipin", 60, 720, 0),
-    "eq": ("ipin", 60, 760, 0), "eq_b": ("ipin", 60, 800, 0),
-    "out": ("opin", 3640, 290, 0),
+    "inp": ("ipin", 560, 380, 0), "inn": ("ipin", 960, 380, 1),
+    "ibias": ("ipin", 40, 500, 0),
+    "rst": ("ipin", 60, BOTTOM + 100, 0), "rst_b": ("ipin", 60, BOTTOM + 140, 0),
+    "eq": ("ipin", 60, BOTTOM + 180, 0), "eq_b": ("ipin", 60, BOTTOM + 220, 0),
+    "out": ("opin", RAIL_X[1], 290, 0),
 }
 
 # net -> polylines. A point is "DEV.PIN" (a device pin, or "<port>.p"), or (x, y) where
 # either coordinate may be "DEV.PIN" to take that coordinate of the pin.
 ROUTES = {
-    "ibias": [["ibias.p", (80, 400), "MB1.D"], [(80, 400), (140, 400), (140, 480)],
-              ["MB1.G", (140, 480), (160, 480), "MFB.G"],
-              [(160, 480), (160, 540), (460, 540), (460, 480), "MT1.G"]],
-    "vload": [["MF1.S", (230, 250), "MFB.D"], [(230, 250), (520, 250), (520, 100)],
-              ["M3.G", (520, 100), "M4.G"]],
+    # bias: the gate line of MB1 on to MBN, under it the line to MFB and MT1
+    "ibias": [["ibias.p", (80, 500), "MB1.D"], [(80, 500), (140, 500), (140, 580)],
+              ["MB1.G", (140, 580), (160, 580), "MBN.G"],
+              [(160, 580), (160, 640), (410, 640), (700, 640), (700, 580), "MT1.G"],
+              ["MFB.G", (410, 580), (410, 640)]],
+    # MBP a diode: its gate down to its drain, the drain down to MBN's
+    "pbias": [["MBP.D", ("MBP.D", 200), "MBN.D"],
+              ["MBP.G", (220, 100), (220, 200), ("MBP.D", 200)]],
+    "vload": [["MF1.S", (470, 250), "MFB.D"], [(470, 250), (760, 250), (760, 100)],
+              ["M3.G", (760, 100), "M4.G"]],
     "vmir": [["M3.D", ("M3.D", 180), "M1.D"], ["MF1.G", ("M3.D", 180)]],
     "out1": [["M4.D", ("M4.D", 210), "M2.D"], [("M4.D", 210), "C1.c1"]],
     "inp": [["inp.p", "M1.G"]],
     "inn": [["M2.G", "inn.p"]],
-    "tail1": [["M1.S", ("M1.S", 390), ("MT1.D", 390), ("M2.S", 390), "M2.S"],
-              [("MT1.D", 390), "MT1.D"]],
+    "tail1": [["M1.S", ("M1.S", 470), ("MT1.D", 470), ("M2.S", 470), "M2.S"],
+              [("MT1.D", 470), "MT1.D"]],
     "vssa": [[(RAIL_X[0], BOTTOM), (RAIL_X[1], BOTTOM)],
-             ["MD1.G", ("MD1.G", 540), ("MD1.S", 540)],
-             ["MD1.D", ("MD1.D", 430), (740, 430), (740, BOTTOM)]],
+             ["MD1.G", ("MD1.G", 640), ("MD1.S", 640)],
+             ["MD1.D", ("MD1.D", 520), (1080, 520), (1080, BOTTOM)]],
     "vdda": [[(RAIL_X[0], TOP), (RAIL_X[1], TOP)]],
     # offset storage: each switch's two devices side by side, drains joined on top
     "store_a": [["MS1N.D", ("MS1N.D", 320), ("C1.c0", 320), ("MS1P.D", 320), "MS1P.D"],
                 ["C1.c0", ("C1.c0", 320)]],
     "out2a": [["MS1N.S", ("MS1N.S", 440), ("MS1P.S", 440), "MS1P.S"],
               # stage 2, left half: M5 on M7, the diode M9 and M11 of the cross pair
-              ["M5.D", ("M5.D", 220), ("M5.D", 410), "M7.D"],
-              [("M5.D", 410), (1700, 410), ("M9.D", 410), ("M11.D", 410), "M11.D"],
-              ["M9.D", ("M9.D", 410)], ["M9.G", (1700, 480), (1700, 410)],
+              ["M5.D", ("M5.D", 220), ("M5.D", 400), "M7.D"],
+              [("M5.D", 400), (1960, 400), ("M9.D", 400), ("M11.D", 400), "M11.D"],
+              ["M9.D", ("M9.D", 400)], ["M9.G", (1960, 460), (1960, 400)],
               [("M5.D", 220), ("MEN.D", 220), ("MEP.D", 220), "MEP.D"], ["MEN.D", ("MEN.D", 220)],
-              ["M12.G", ("M11.D", 410)]],
+              ["M12.G", ("M11.D", 400)]],
     "store_b": [["MS2N.D", ("MS2N.D", 320), ("C2.c0", 320), ("MS2P.D", 320), "MS2P.D"],
                 ["C2.c0", ("C2.c0", 320)]],
     "out2b": [["MS2N.S", ("MS2N.S", 440), ("MS2P.S", 440), "MS2P.S"],
-              ["M6.D", ("M6.D", 340), ("M6.D", 410), "M8.D"],
-              [("M6.D", 410), (2520, 410), ("M10.D", 410), ("M12.D", 410), "M12.D"],
-              ["M10.D", ("M10.D", 410)], ["M10.G", (2520, 480), (2520, 410)],
+              ["M6.D", ("M6.D", 340), ("M6.D", 400), "M8.D"],
+              [("M6.D", 400), (2780, 400), ("M10.D", 400), ("M12.D", 400), "M12.D"],
+              ["M10.D", ("M10.D", 400)], ["M10.G", (2780, 460), (2780, 400)],
               ["MEN.S", ("MEN.S", 340), ("MEP.S", 340), ("M6.D", 340)], ["MEP.S", ("MEP.S", 340)],
-              ["M11.G", ("M12.D", 410)]],
-    # stage 3: M15 a diode, its gate line shared with M16
-    "n3": [["M13.D", ("M13.D", 410), "M15.D"], [("M13.D", 410), (3000, 410), (3000, 480)],
-           ["M15.G", (3000, 480), "M16.G"]],
-    "out3": [["M14.D", ("M14.D", 300), "M16.D"], [("M14.D", 300), (3280, 300), (3280, 480), "M17.G"]],
-    "out4": [["M18.D", ("M18.D", 290), "M17.D"], [("M18.D", 290), (3480, 290)],
-             ["M20.G", (3480, "M20.G"), (3480, 290), (3480, "M19.G"), "M19.G"]],
+              ["M11.G", ("M12.D", 400)]],
+    # the diodes' and the cross pair's sources on one line, MCM's drain up to it
+    "cm2": [["M9.S", ("M9.S", 520), ("M11.S", 520), ("MCM.D", 520), ("M12.S", 520),
+             ("M10.S", 520), "M10.S"],
+            ["M11.S", ("M11.S", 520)], ["M12.S", ("M12.S", 520)], ["MCM.D", ("MCM.D", 520)]],
+    # stage 3: the pair's sources joined under MT3; M15 a diode, its gate line shared with M16
+    "tail3": [["M13.S", ("M13.S", 170), ("MT3.D", 170), ("M14.S", 170), "M14.S"],
+              ["MT3.D", ("MT3.D", 170)]],
+    "n3": [["M13.D", ("M13.D", 510), "M15.D"], [("M13.D", 510), (3260, 510), (3260, 580)],
+           ["M15.G", (3260, 580), "M16.G"]],
+    "out3": [["M14.D", ("M14.D", 340), "M16.D"], [("M14.D", 340), (3540, 340), (3540, 580), "M17.G"]],
+    "out4": [["M18.D", ("M18.D", 290), "M17.D"],
+             [("M18.D", 290), (3780, 290), (3780, 580), "M19.G"]],
     "out": [["M20.D", ("M20.D", 290), "M19.D"], [("M20.D", 290), "out.p"]],
 }
 
 # labels: (point, net, kind) with kind "l"/"r" (lab_pin, text left/right of the point) or
 # "w" (lab_wire, on a wire: the name of a local net). Bulks get theirs from bulk_labels().
 LABELS = [
-    ("M7.G", "ibias", "l"), ("M8.G", "ibias", "r"),
+    ("M7.G", "ibias", "l"), ("M8.G", "ibias", "r"), ("MCM.G", "ibias", "l"),
     ("MS1N.G", "rst", "l"), ("MS1P.G", "rst_b", "r"), ("MS2P.G", "rst_b", "l"), ("MS2N.G", "rst", "r"),
     ("MEN.G", "eq", "l"), ("MEP.G", "eq_b", "r"),
     ("C2.c1", "vssa", "r"),
-    ((975, 320), "store_a", "w"), ((975, 440), "out2a", "w"),
-    ((1345, 320), "store_b", "w"), ((1345, 440), "out2b", "w"),
+    ((1235, 320), "store_a", "w"), ((1235, 440), "out2a", "w"),
+    ((1605, 320), "store_b", "w"), ((1605, 440), "out2b", "w"),
     ("M5.G", "store_a", "l"), ("M6.G", "store_b", "r"),
-    ((1760, 220), "out2a", "w"), ((2600, 340), "out2b", "w"),
-    ("M13.G", "out2b", "l"), ("M14.G", "out2a", "r"), ("M18.G", "out2b", "l"),
-    ((400, 180), "vmir", "w"), ((360, 250), "vload", "w"), ((600, 390), "tail1", "w"),
-    ((800, 210), "out1", "w"), ((2990, 410), "n3", "w"), ((3260, 300), "out3", "w"),
-    ((3460, 290), "out4", "w"),
+    ((2020, 220), "out2a", "w"), ((2860, 340), "out2b", "w"), ((2620, 520), "cm2", "w"),
+    ("M13.G", "out2b", "l"), ("M14.G", "out2a", "r"),
+    ("MT3.G", "pbias", "l"), ("M18.G", "pbias", "l"), ("M20.G", "pbias", "l"),
+    ((275, 200), "pbias", "w"),
+    ((610, 180), "vmir", "w"), ((600, 250), "vload", "w"), ((840, 470), "tail1", "w"),
+    ((1060, 210), "out1", "w"), ((3340, 170), "tail3", "w"), ((3250, 510), "n3", "w"),
+    ((3520, 340), "out3", "w"), ((3760, 290), "out4", "w"),
 ]
 
-# the stages left to right (a title over each); the test checks their order and that each
-# pair named in PAIRS is mirrored about one vertical axis of its stage
+# the stages left to right (a title over each); the test checks their order, that each pair
+# named in PAIRS is mirrored about one vertical axis of its stage and that each device of
+# ON_AXIS is centred on that axis
 STAGES = {
-    "bias and stage 1": ("MB1", "MFB", "MF1", "M3", "M4", "M1", "M2", "MT1", "MD1"),
+    "bias and stage 1": ("MB1", "MBN", "MBP", "MFB", "MF1", "M3", "M4", "M1", "M2", "MT1", "MD1"),
     "offset storage": ("C1", "MS1N", "MS1P", "C2", "MS2P", "MS2N"),
-    "stage 2": ("M5", "M6", "MEN", "MEP", "M7", "M9", "M11", "M12", "M10", "M8"),
-    "stage 3": ("M13", "M14", "M15", "M16"),
+    "stage 2": ("M5", "M6", "MEN", "MEP", "M9", "M11", "M12", "M10", "M7", "MCM", "M8"),
+    "stage 3": ("MT3", "M13", "M14", "M15", "M16"),
     "stage 4": ("M18", "M17"),
     "output": ("M20", "M19"),
 }
@@ -162,6 +183,7 @@ PAIRS = {
     "stage 2": (("M5", "M6"), ("M7", "M8"), ("M9", "M10"), ("M11", "M12")),
     "stage 3": (("M13", "M14"), ("M15", "M16")),
 }
+ON_AXIS = {"stage 2": ("MCM",), "stage 3": ("MT3",)}
 NOTE = """Phases of one conversion (comparator_bench.j2 plays the clocks; T = one clock):
 reset (rst=1, rst_b=0 over clocks 0 and 1, both inputs at the common mode): MS1N/MS1P tie M5's
   gate to its drain and MS2N/MS2P tie M6's, each PMOS a diode on its own load. C1 stores out1's
@@ -170,10 +192,12 @@ equalize (eq=1, eq_b=0 over the second half of every clock from the hold clock o
   short out2a to out2b while the DAC switches and settles.
 compare (the first half of the next clock): a change of out1 moves store_a through C1 against
   store_b; stage 2 amplifies it (the diodes M9/M10 hold its common mode, the cross pair
-  M11/M12 cancels their differential conductance); stages 3 and 4 and the inverter M19/M20
-  drive out.
-ibias is a reference-current input: the bench drives {ibias} into the diode MB1. MF1 (an nvt
-follower biased by MFB) shifts vmir down to vload, the gate of the mirror M3/M4.
+  M11/M12 cancels their differential conductance, both return through MCM); stage 3 (M13/M14
+  on the tail MT3), stage 4 (M17 against M18) and the output stage (M19 against M20) drive out.
+bias: ibias is a reference-current input: the bench drives {ibias} into the diode MB1, which
+  MT1, MFB, M7/M8 and MCM copy; MBN copies it into the PMOS diode MBP, whose gate pbias sets
+  the current sources MT3, M18 and M20. MF1 (an nvt follower biased by MFB) shifts vmir down
+  to vload, the gate of the mirror M3/M4.
 Generated by comparator/comparator_schematic.py from comparator_topology.yaml and
 comparator_params.yaml: do not edit, re-run the script."""
 
@@ -392,8 +416,8 @@ def schematic_text(c: Cell) -> str:
     lines = [HEADER]
     ibias = c.params.get("ibias_a")
     note = NOTE.format(ibias=f"{ibias * 1e9:g} nA (ibias_a)" if ibias else "the reference current")
-    lines.append(f"T {{{note}}} 200 650 0 0 0.3 0.3 {{}}")
-    lines.append("T {clocks (to the switch gates, by name)} 0 630 0 0 0.25 0.25 {}")
+    lines.append(f"T {{{note}}} 200 {BOTTOM + 70} 0 0 0.3 0.3 {{}}")  # under the drawing
+    lines.append(f"T {{clocks (to the switch gates, by name)}} 0 {BOTTOM + 50} 0 0 0.25 0.25 {{}}")
     for title, names in STAGES.items():
         x = min(PLACE[n][0] for n in names) - 60
         lines.append(f"T {{{title}}} {x} -80 0 0 0.45 0.45 {{}}")

@@ -1,7 +1,8 @@
 """Comparator sizing: the chosen sizes (SIZES, the one place a size is set) and the budget they
 are checked against, as code. Every model-dependent figure is measured by small ngspice decks
 (comparator_sizing.spice.j2, nominal models) at every condition of the specification: the six
-process corner x temperature pairs and typical tt 27 C. Writes comparator/comparator_params.yaml.
+process corner x temperature pairs, typical tt 27 C and the power row's tt 37 C. Writes
+comparator/comparator_params.yaml.
 
     python -m comparator.comparator_sizing                 measure, check every bound, write the yaml
     python -m comparator.comparator_sizing --check         the same, but fail if the yaml differs
@@ -31,6 +32,10 @@ What is measured per condition (nominal models):
   decide  the decision time with half an LSB of overdrive after vref/4 of the other sign,
           against the comparator's half of the bit cycle (section cell_budgets)
   kick    kickback onto a floating DAC top plate of KICK_TOP_PLATE_F (assumed), own deck
+  power   every branch's current in reset (op), the ceiling its current source sets (BRANCHES),
+          and the supply current averaged over whole conversions of wide swings (settle deck);
+          at the power row's condition each is bounded by the comparator's share (section
+          cell_budgets.power_share); elsewhere they are printed
 
 Input-referred, an error d at the stage-2 gates (store_a - store_b) is d / (A1 kc): out1 must
 move it back through C1. Stage 2's mismatch is stored but leaves out2a - out2b about Vos2 apart
@@ -70,6 +75,8 @@ VCM_V = 0.0              # input common mode: the ADC's analog ground; the nvt p
 #                          Vgs = 0 (native device), so it works from 0 V inputs
 SIZES: dict[str, dict] = {
     "MB1": {"model": "nfet_01v8", "w": 2.0, "l": 4.0, "m": 1},
+    "MBN": {"model": "nfet_01v8", "w": 2.0, "l": 4.0, "m": 1},
+    "MBP": {"model": "pfet_01v8_lvt", "w": 2.0, "l": 4.0, "m": 1},
     "MT1": {"model": "nfet_01v8", "w": 2.0, "l": 4.0, "m": 12},
     "M1": {"model": "nfet_03v3_nvt", "w": 2.5, "l": 0.9, "m": 4},
     "M2": {"model": "nfet_03v3_nvt", "w": 2.5, "l": 0.9, "m": 4},
@@ -84,34 +91,48 @@ SIZES: dict[str, dict] = {
     "MS1P": {"model": "pfet_01v8", "w": 2.0, "l": 0.5, "m": 1},
     "MS2N": {"model": "nfet_01v8", "w": 2.0, "l": 0.5, "m": 1},
     "MS2P": {"model": "pfet_01v8", "w": 2.0, "l": 0.5, "m": 1},
-    "M5": {"model": "pfet_01v8_lvt", "w": 12.0, "l": 1.0, "m": 1},
-    "M6": {"model": "pfet_01v8_lvt", "w": 12.0, "l": 1.0, "m": 1},
+    "M5": {"model": "pfet_01v8_lvt", "w": 6.0, "l": 2.0, "m": 1},
+    "M6": {"model": "pfet_01v8_lvt", "w": 6.0, "l": 2.0, "m": 1},
     "M7": {"model": "nfet_01v8", "w": 2.0, "l": 4.0, "m": 3},
     "M8": {"model": "nfet_01v8", "w": 2.0, "l": 4.0, "m": 3},
     "M9": {"model": "nfet_01v8_lvt", "w": 0.42, "l": 4.0, "m": 1},
     "M10": {"model": "nfet_01v8_lvt", "w": 0.42, "l": 4.0, "m": 1},
     "M11": {"model": "nfet_01v8_lvt", "w": 0.42, "l": 4.0, "m": 1},
     "M12": {"model": "nfet_01v8_lvt", "w": 0.42, "l": 4.0, "m": 1},
+    "MCM": {"model": "nfet_01v8", "w": 2.0, "l": 4.0, "m": 4},
     "MEN": {"model": "nfet_01v8_lvt", "w": 4.0, "l": 0.15, "m": 1},
     "MEP": {"model": "pfet_01v8_lvt", "w": 4.0, "l": 0.35, "m": 1},
+    "MT3": {"model": "pfet_01v8_lvt", "w": 2.0, "l": 4.0, "m": 2},
     "M13": {"model": "pfet_01v8_lvt", "w": 12.0, "l": 1.0, "m": 1},
     "M14": {"model": "pfet_01v8_lvt", "w": 12.0, "l": 1.0, "m": 1},
     "M15": {"model": "nfet_01v8_lvt", "w": 2.0, "l": 1.0, "m": 3},
     "M16": {"model": "nfet_01v8_lvt", "w": 2.0, "l": 1.0, "m": 3},
     "M17": {"model": "nfet_01v8_lvt", "w": 2.0, "l": 1.0, "m": 3},
-    "M18": {"model": "pfet_01v8_lvt", "w": 12.0, "l": 1.0, "m": 1},
+    "M18": {"model": "pfet_01v8_lvt", "w": 2.0, "l": 4.0, "m": 1},
     "M19": {"model": "nfet_01v8_lvt", "w": 1.0, "l": 0.5, "m": 1},
-    "M20": {"model": "pfet_01v8_lvt", "w": 2.0, "l": 0.35, "m": 1},
+    "M20": {"model": "pfet_01v8_lvt", "w": 2.0, "l": 4.0, "m": 1},
 }
 
-# Pairs that must be sized alike (a name, why): matched halves, and the replicas the topology
-# names (stage 3 replicates M5/M6; stage 4 replicates M16 and M14; the cross pair M11/M12 is
-# the size of the diodes M9/M10 so that it cancels their differential conductance)
+# Pairs that must be sized alike (a name, why): matched halves, and the replica the topology
+# names (stage 4's M17 replicates M16, so it trips where stage 3 balances; the cross pair
+# M11/M12 is the size of the diodes M9/M10 so that it cancels their differential conductance)
 MATCHED = (("M1", "M2"), ("M3", "M4"), ("C1", "C2"), ("MS1N", "MS2N"), ("MS1P", "MS2P"), ("M5", "M6"),
-           ("M7", "M8"), ("M9", "M10"), ("M11", "M12"), ("M9", "M11"), ("M13", "M14"), ("M5", "M13"),
-           ("M15", "M16"), ("M17", "M16"), ("M18", "M14"))
+           ("M7", "M8"), ("M9", "M10"), ("M11", "M12"), ("M9", "M11"), ("M13", "M14"),
+           ("M15", "M16"), ("M17", "M16"))
 # Devices whose gate is ibias: unit copies of MB1 (the current follows the reference)
-MIRRORS_OF_MB1 = ("MT1", "MFB", "M7", "M8")
+MIRRORS_OF_MB1 = ("MBN", "MT1", "MFB", "M7", "M8", "MCM")
+# Devices whose gate is pbias: unit copies of MBP (MBN's copy of the reference). Stage 4's source
+# M18 has half of MT3's units: stage 3's half current, where stage 3 balances
+MIRRORS_OF_MBP = ("MT3", "M18", "M20")
+# The branches between vdda and vssa, each named by the current source that limits it (its
+# units of the reference): what every branch can draw at most, whatever the input. Stage 2's
+# pair carries its two loads and MCM's return; the stage-1 mirror and its follower, MT1's and
+# MFB's; stage 3 and its mirror, MT3's; stage 4, M18's; stage 5, M20's.
+BRANCHES: dict[str, tuple[str, ...]] = {
+    "reference MB1": ("MB1",), "pbias MBN/MBP": ("MBN",), "stage 1 tail MT1": ("MT1",),
+    "stage-1 follower MFB": ("MFB",), "stage 2 M7 M8 MCM": ("M7", "M8", "MCM"), "stage 3 tail MT3": ("MT3",),
+    "stage 4 M18": ("M18",), "stage 5 M20": ("M20",),
+}
 NVT_DEVICES = ("M1", "M2", "MD1", "MF1")
 
 # ---------------------------------------------------------------------------------------------
@@ -133,6 +154,7 @@ SHARES: dict[str, float] = {
     "memory": 0.06,               # offset after +2 LSB less offset after -2 LSB, nominal (64 uV, ss 70 C)
 }
 K_SIGMA = 3.0            # sigmas a random term is taken at (the row holds for all 40 samples)
+UNACCOUNTED_MAX = 0.02   # the branch table may miss at most 2 % of the supply current (leakage)
 SAT_VT = 3.0             # a sub-threshold device is in saturation above about 3 VT of Vds
 PREV_LSB = 2             # the previous decision's input in the memory figure (timing brief)
 KICK_TOP_PLATE_F = 0.3e-12   # ASSUMED DAC top-plate capacitance until the cdac cell exists: the
@@ -185,9 +207,31 @@ def offset_limit_v() -> float:
 
 
 def conditions() -> list[Condition]:
-    """Every process corner x temperature pair, then typical (section conditions)."""
+    """Every process corner x temperature pair, then typical and the power row's condition
+    (section conditions)."""
     conds = spec.all_conditions()
-    return conds + [c for c in [spec.typical()] if c not in conds]
+    return conds + [c for c in (spec.typical(), spec.power_condition()) if c not in conds]
+
+
+def power_share_w() -> float:
+    """The comparator's share of the power row (section cell_budgets, power_share), in W."""
+    return spec.power_shares()["comparator"] * 1e-6
+
+
+def branch_power(branch_a: dict[str, float], ceiling_a: dict[str, float], conversion_a: list[float],
+                 idd_a: float, vdda: float) -> dict[str, float]:
+    """The power budget of one condition, in W: the branches' currents in reset (their sum must
+    account for the supply's, or a branch is missing from the table), the ceilings the current
+    sources allow, and the average over whole conversions (the larger of the runs)."""
+    if set(branch_a) != set(ceiling_a) or not branch_a:
+        raise SizingError(f"branch table {sorted(branch_a)} and ceilings {sorted(ceiling_a)} differ")
+    vals = list(branch_a.values()) + list(ceiling_a.values()) + list(conversion_a) + [idd_a]
+    if not conversion_a or not all(isinstance(x, (int, float)) and math.isfinite(x) and x >= 0 for x in vals):
+        raise SizingError(f"branch currents must be finite and >= 0: {branch_a}, {ceiling_a}, {conversion_a}, {idd_a}")
+    total = sum(branch_a.values())
+    return {"branches_w": vdda * total, "ceiling_w": vdda * sum(ceiling_a.values()),
+            "conversion_w": vdda * max(conversion_a), "reset_w": vdda * idd_a,
+            "unaccounted_fraction": abs(idd_a - total) / idd_a if idd_a > 0 else math.inf}
 
 
 def mim_cap_f(w: float, l: float, m: int = 1) -> float:
@@ -430,10 +474,13 @@ def check_sizes(topology_file: Path = TOPOLOGY_FILE, sizes: dict | None = None) 
     for a, b in MATCHED:
         if sizes[a] != sizes[b]:
             raise SizingError(f"{a} and {b} are a matched pair (or a replica) and must be sized alike")
-    unit = {k: sizes["MB1"][k] for k in ("model", "w", "l")}
-    for name in MIRRORS_OF_MB1:
-        if {k: sizes[name][k] for k in ("model", "w", "l")} != unit:
-            raise SizingError(f"{name} must be unit copies of MB1 (gate ibias)")
+    for ref, copies, gate in (("MB1", MIRRORS_OF_MB1, "ibias"), ("MBP", MIRRORS_OF_MBP, "pbias")):
+        unit = {k: sizes[ref][k] for k in ("model", "w", "l")}
+        for name in copies:
+            if {k: sizes[name][k] for k in ("model", "w", "l")} != unit:
+                raise SizingError(f"{name} must be unit copies of {ref} (gate {gate})")
+    if 2 * sizes["M18"]["m"] != sizes["MT3"]["m"]:
+        raise SizingError("M18 must have half of MT3's units: stage 4 trips at stage 3's half current")
 
 
 # ---------------------------------------------------------------------------------------------
@@ -455,6 +502,8 @@ def _body(cell: netlist.Cell) -> str:
 def _op_params(cell: netlist.Cell) -> list[tuple[str, str, str]]:
     gm = ("M2", "M5", "M7", "M9", "M11", "M13", "M14", "M15", "M16")
     out = [(n, cell.device(n).model, p) for n in gm for p in ("gm", "id")]
+    # every branch's current in reset (the power budget's table)
+    out += [(n, cell.device(n).model, "id") for names in BRANCHES.values() for n in names if n not in gm]
     out += [(n, cell.device(n).model, "cgg") for n in ("MS1N", "MS1P", "MS2N", "MS2P")]
     return out
 
@@ -550,7 +599,7 @@ def collect(cond: Condition, decks: dict[str, Path], runs: dict[str, ngspice.Run
             if len(v) != 2:
                 raise SizingError(f"{cond.name}: tran deck gave {len(v)} runs of {node}_{when}, expected 2")
             m[f"{node}_{when}"] = v
-    for key in ("store_a_less_out1", "store_b"):
+    for key in ("store_a_less_out1", "store_b", "idd_conversion"):
         v = runs["settle"].values(key)
         if len(v) != 2:
             raise SizingError(f"{cond.name}: settle deck gave {len(v)} runs of {key}, expected 2")
@@ -633,10 +682,12 @@ def evaluate(m: dict, cond: Condition, extracted: tuple | None) -> tuple[dict, l
     s2 = math.sqrt(pel("M5", "M6") ** 2 + (gm("M7") / gm("M5") * pel("M7", "M8")) ** 2
                    + (gm("M9") / gm("M5") * pel("M9", "M10")) ** 2 + (gm("M11") / gm("M5") * pel("M11", "M12")) ** 2)
     # stage 3 balances M14 (out2a) against M13 (out2b) through the mirror M15/M16; stage 4
-    # (M18 on out2b against M17 on out3) trips there if M18 = M13 and M17 = M15: its
-    # mismatch reaches out2 divided by stage 3's gain A3
+    # (the source M18 against M17 on out3) trips there if M18 carries half of MT3 and M17 = M15:
+    # M17's mismatch is a gate error at out3, M18's against MT3 a current error that M17 takes
+    # up at out3 (the same gm/I in sub-threshold, so its gate mismatch counts alike); both reach
+    # out2 divided by stage 3's gain A3
     s3 = math.sqrt(pel("M13", "M14") ** 2 + (gm("M15") / gm("M13") * pel("M15", "M16")) ** 2
-                   + (pel("M13", "M18") ** 2 + (gm("M15") / gm("M13") * pel("M15", "M17")) ** 2) / m["a3"] ** 2)
+                   + (pel("MT3", "M18") ** 2 + pel("M15", "M17") ** 2) / m["a3"] ** 2)
     st2 = K_SIGMA * to_input(s2 / a2, a1, kc)
     st3 = K_SIGMA * to_input(s3 / a2, a1, kc)
     memory = abs(m["offset_plus"] - m["offset_minus"])
@@ -671,6 +722,20 @@ def evaluate(m: dict, cond: Condition, extracted: tuple | None) -> tuple[dict, l
             bl.append(Bound(f"decision {e}", t, None, budget_s, "s", "from the eq release at 4T, half a bit cycle"))
     bl.append(Bound("kickback residual", kick_res, None, KICK_MAX_LSB, "LSB",
                     f"top plate {KICK_TOP_PLATE_F:g} F assumed; at the next decision's read"))
+    # power, branch by branch: each branch's current in reset, and the ceiling its current
+    # source sets (its units of the reference); the share binds at the power row's condition
+    branch_a = {b: sum(abs(m[f"{n}_id"]) for n in names) for b, names in BRANCHES.items()}
+    ceiling_a = {b: sum(SIZES[n]["m"] for n in names) / SIZES["MB1"]["m"] * IBIAS_A for b, names in BRANCHES.items()}
+    power = branch_power(branch_a, ceiling_a, m["settle_idd_conversion"], m["idd"], vdda)
+    bl.append(Bound("power branch table", power["unaccounted_fraction"], None, UNACCOUNTED_MAX, "",
+                    "the branches' currents add up to the supply's in reset (no branch left out)"))
+    if cond == spec.power_condition():
+        share = power_share_w()
+        for k, why in (("conversion_w", "averaged over whole conversions of wide swings"),
+                       ("branches_w", "the branches' currents in reset, added"),
+                       ("ceiling_w", "every branch at its current source's ceiling")):
+            bl.append(Bound(f"power {k[:-2]}", power[k], None, share, "W",
+                            f"the comparator's share, section cell_budgets.power_share ({why})"))
 
     fig = {
         "operating_point_v": {k: _r(m[k]) for k in ("out1", "vmir", "vload", "tail1", "out2a", "out2b", "store_a",
@@ -693,6 +758,10 @@ def evaluate(m: dict, cond: Condition, extracted: tuple | None) -> tuple[dict, l
         "decision_s": {e: _r(t) for e, t in tdec.items()},
         "decision_from_input_step_s": {e: _r(t) for e, t in tdec_in.items()},
         "kickback_lsb": {"residual": _r(kick_res), "peak": _r(kick_peak)},
+        "branch_current_a": {b: _r(v) for b, v in branch_a.items()},
+        "branch_ceiling_a": {b: _r(v) for b, v in ceiling_a.items()},
+        "power_w": {k: _r(v) for k, v in power.items() if k.endswith("_w")},
+        "conversion_current_a": [_r(x) for x in m["settle_idd_conversion"]],
         "bounds": {b.name: {"value": _r(b.value) if math.isfinite(b.value) else None, "min": _r(b.low),
                             "max": _r(b.high), "unit": b.unit, "ok": b.ok} for b in bl},
     }

@@ -101,7 +101,8 @@ end
 * Settling of the reset after a conversion: reset [0, 2T], a conversion whose DAC inputs swing
 * widely (+-vref/2, -+vref/4, ... one each eq half from 2.5T, back to vcm at 10.5T), then the
 * next reset from 11T; the stored levels at 13T - tr against the reset op (op deck). Run 0
-* starts with +vref/2, run 1 with -vref/2.
+* starts with +vref/2, run 1 with -vref/2. The supply current is averaged over the whole first
+* conversion (11 clocks, its reset included): the power budget's conversion figure.
 Vrst rst 0 pwl(0 {{ vdda }} {2*T} {{ vdda }} {2*T+tr} 0 {11*T} 0 {11*T+tr} {{ vdda }})
 Vrstb rst_b 0 pwl(0 0 {2*T} 0 {2*T+tr} {{ vdda }} {11*T} {{ vdda }} {11*T+tr} 0)
 Veq eq 0 pwl({{ eq_pwl }})
@@ -119,6 +120,9 @@ while run < 2
   meas tran x find {{ vec }} at={{ 13 * t_clk - t_edge }}
   echo RESULT {{ key }} $&run $&x
 {%- endfor %}
+  meas tran iavg avg i(vdd) from=0 to={{ 11 * t_clk }}
+  let idd = -iavg
+  echo RESULT idd_conversion $&run $&idd
   let run = run + 1
 end
 .endc

@@ -145,6 +145,27 @@ def test_storage_is_a_mirrored_pair(good_gds: Path) -> None:
     assert x0 - c2["centre"][0] == pytest.approx(c1["centre"][0] - x0, abs=0.006) and c1["centre"][1] == c2["centre"][1]
 
 
+def test_bias_row_is_symmetric_and_stage3_sits_in_its_tail(good_gds: Path) -> None:
+    """Row B1 holds every unit copy of MB1 (same cell, gate ibias) and is its own mirror image:
+    finger i and finger n-1-i are the same device, or the matched pair M7/M8 or MB1/MBN, with
+    gates equally far from the row's centre. Row D keeps stage 3's pair side by side between
+    the halves of its tail MT3."""
+    rows = json.loads(good_gds.with_suffix(".json").read_text())["rows"]
+    b1 = rows["B1"]["devices"]
+    unit = cell_of("MB1")
+    copies = {d.name for d in CELL.devices if not d.is_cap and cell_of(d.name) == unit and d.nets[1] == "ibias"}
+    assert {"MB1", "MBN", "MCM", "MT1", "MFB", "M7", "M8"} <= copies
+    assert sorted(b1) == sorted(n for n in copies for _ in range(CELL.device(n).m))
+    twin = {"M7": "M8", "M8": "M7", "MB1": "MBN", "MBN": "MB1"}
+    assert all(twin.get(a, a) == b for a, b in zip(b1, reversed(b1))), b1
+    xs = [g[0] for g in rows["B1"]["gates"]]
+    assert all(a + b == pytest.approx(xs[0] + xs[-1], abs=0.011) for a, b in zip(xs, reversed(xs))), xs
+    d = rows["D"]["devices"]
+    m3 = CELL.device("MT3").m
+    tail = ["MT3"] * (m3 // 2) + ["M13", "M14"] + ["MT3"] * (m3 - m3 // 2)
+    assert any(d[i:i + len(tail)] == tail for i in range(len(d))), d
+
+
 def test_layout_picture(good_gds: Path, work: Path) -> None:
     png = clc.layout_png(good_gds, work / "picture" / "comparator.png", width_px=1200)
     data = png.read_bytes()

@@ -1,8 +1,9 @@
 """The comparator's xschem views: up to date with the YAML files, netlisted by xschem into the
 same circuit as yokeshift.netlist.spice_subckt (device by device, and by netgen), ports in
 the topology's order; a wire that shorts two nets is caught both by the generator's own check
-and by the netlist comparison; the drawing keeps its stages in order and its pairs mirrored;
-the SVG picture is written and names every device. Nothing here skips: a missing tool fails.
+and by the netlist comparison; the drawing keeps its stages in order, its pairs mirrored and
+its tails on their axes; the SVG picture is written and names every device. Nothing here
+skips: a missing tool fails.
 """
 from __future__ import annotations
 
@@ -198,6 +199,9 @@ def test_stages_left_to_right_and_pairs_mirrored() -> None:
                 assert fa != fb, (a, b)
             axes.add(xa + xb)
         assert len(axes) == 1, f"{stage}: pairs about different axes {sorted(x / 2 for x in axes)}"
+        for n in comparator_schematic.ON_AXIS.get(stage, ()):  # a single device on the axis
+            assert n in stages[stage] and 2 * place[n][0] in axes, (stage, n)
+    assert set(comparator_schematic.ON_AXIS) <= set(comparator_schematic.PAIRS)
     # rails: vdda at the top, vssa at the bottom of every device
     ys = [y for x, y, *_ in place.values()]
     assert comparator_schematic.TOP < min(ys) and max(ys) < comparator_schematic.BOTTOM

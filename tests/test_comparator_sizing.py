@@ -13,7 +13,7 @@ import pytest
 import yaml
 
 from comparator import comparator_sizing as S
-from yokeshift import spec
+from yokeshift import netlist, spec
 from yokeshift.paths import ROOT
 
 LIM = float(spec.row("comparator_offset")["max_abs_mv"]) * 1e-3      # V
@@ -31,10 +31,63 @@ def test_limits_and_times_come_from_the_spec():
     assert S.decision_budget_s() == pytest.approx(frac * T_CLK)
 
 
-def test_conditions_are_the_six_pairs_and_typical():
+def test_conditions_are_the_six_pairs_typical_and_the_power_condition():
     names = [c.name for c in S.conditions()]
-    assert set(names) == {c.name for c in spec.all_conditions()} | {spec.typical().name}
-    assert len(names) == len(set(names)) == 7
+    assert set(names) == ({c.name for c in spec.all_conditions()} | {spec.typical().name}
+                          | {spec.power_condition().name})
+    assert len(names) == len(set(names)) == 8
+
+
+# --- the power budget, branch by branch -----------------------------------------------------------
+def test_power_share_comes_from_the_spec():
+    assert S.power_share_w() == pytest.approx(float(spec.cell_budget("power_share")["max_uw"]["comparator"]) * 1e-6)
+
+
+def test_branch_power_adds_the_branches_and_takes_the_larger_conversion():
+    br = {"a": 100e-9, "b": 300e-9}
+    ceil = {"a": 120e-9, "b": 400e-9}
+    for conv in ([500e-9, 700e-9], [700e-9, 500e-9]):      # both orders: the larger counts
+        p = S.branch_power(br, ceil, conv, 400e-9, 0.6)
+        assert p["conversion_w"] == pytest.approx(0.6 * 700e-9)
+    assert p["branches_w"] == pytest.approx(0.6 * 400e-9)
+    assert p["ceiling_w"] == pytest.approx(0.6 * 520e-9)
+    assert p["reset_w"] == pytest.approx(0.6 * 400e-9)
+    assert p["unaccounted_fraction"] == pytest.approx(0.0)
+    # a branch left out of the table shows as current the table does not account for
+    assert S.branch_power({"a": 100e-9}, {"a": 120e-9}, [1e-7], 400e-9, 0.6)["unaccounted_fraction"] == \
+        pytest.approx(0.75)
+
+
+@pytest.mark.parametrize("bad", [math.nan, -1e-9, math.inf])
+def test_branch_power_refuses_garbled_currents(bad):
+    with pytest.raises(S.SizingError):
+        S.branch_power({"a": bad}, {"a": 1e-7}, [1e-7], 1e-7, 0.6)
+    with pytest.raises(S.SizingError):
+        S.branch_power({"a": 1e-7}, {"a": 1e-7}, [bad], 1e-7, 0.6)
+    with pytest.raises(S.SizingError):
+        S.branch_power({"a": 1e-7}, {"a": 1e-7}, [], 1e-7, 0.6)
+    with pytest.raises(S.SizingError):
+        S.branch_power({"a": 1e-7}, {"b": 1e-7}, [1e-7], 1e-7, 0.6)
+
+
+@pytest.mark.parametrize("factor, ok", [(1.0 - 1e-9, True), (1.0, True), (1.0 + 1e-9, False)])
+def test_a_power_just_past_the_share_fails(factor, ok):
+    share = S.power_share_w()
+    b = S.Bound("power conversion", share * factor, None, share, "W", "share")
+    assert b.ok is ok
+
+
+def test_every_branch_is_held_by_a_current_source_from_the_reference():
+    """The branch table names each branch by the current source that limits it: a copy of
+    MB1 (gate ibias) or of MBP (gate pbias); the ceilings add up within the share."""
+    cell = netlist.load_cell("comparator")
+    gates = {d.name: d.nets[1] for d in cell.devices if not d.is_cap}
+    for b, names in S.BRANCHES.items():
+        for n in names:
+            assert n == "MB1" or n in S.MIRRORS_OF_MB1 or n in S.MIRRORS_OF_MBP, (b, n)
+            assert gates[n] in ("ibias", "pbias"), (b, n, gates[n])
+    units = sum(S.SIZES[n]["m"] for names in S.BRANCHES.values() for n in names)
+    assert units * S.IBIAS_A * spec.supply_v("vdda") <= S.power_share_w()
 
 
 def test_mim_capacitance_follows_the_model_formula():
@@ -280,7 +333,10 @@ def test_sizes_agree_with_the_topology_and_the_kit():
     (("M6", "w", 99.0), "matched pair"),
     (("M12", "l", 2.0), "matched pair"),
     (("M11", "w", 0.84), "matched pair"),       # the cross pair is the diodes' size
-    (("M18", "l", 2.0), "matched pair"),        # stage 4 replicates M14
+    (("M17", "l", 2.0), "matched pair"),        # stage 4 replicates M16
+    (("M18", "l", 2.0), "MBP"),                 # gate pbias: unit copies of MBP
+    (("M18", "m", 2), "half of MT3"),           # stage 4's source: stage 3's half current
+    (("MCM", "w", 4.0), "MB1"),
     (("MS2P", "model", "pfet_01v8_lvt"), "matched pair"),
     (("M3", "model", "pfet_01v8"), "matched pair"),
     (("MFB", "l", 2.0), "MB1"),                 # gate ibias: unit copies of MB1

@@ -100,6 +100,57 @@ comparator decides in the first half of the next clock (the logic reads at its m
   check confirms each shield; the extracted clock-to-storage coupling is 0.096 fF or less, with
   a store_a/store_b difference of 0.003 fF.
 
+## Power within the share (issue 12)
+
+The share: at most 0.45 uW over whole conversions at tt 37 C, all supplies and the reference
+current, on both views (yokeshift ADC specification, section cell_budgets.power_share). The
+arrangement of attempt 6 drew 1.7 to 4.7 uA at tt 37 C on the device-table netlist (0.9 to
+2.8 uW): stage 3's M13/M14 and stage 4's M18 had no tail, their gates on stage 2's outputs, which
+swing to the rails in a decision; stage 2's diodes and cross pair return to vssa directly, so a
+residue that drives store_a far from its stored level raises stage 2's current too.
+
+Trial runs of this section: the exploration harness under /tmp (not committed), on the
+device-table netlist (schematic level), the benches of commit 73dd511 (offset: method 1, both
+previous-decision signs, seeds 1101.. of comparator_seeds.yaml; current: comparator_current
+bench at tt 37 C, the six stated inputs; decision: the judged reading). "Worst" is the largest
+|offset| of the worse sign.
+
+### Attempt 7: tails from ibias on stages 2 to 5 (the first candidate)
+A PMOS bias (MBN copies ibias into the diode MBP: pbias); stage 3 on a PMOS tail MT3 (2 units,
+40 nA); stage 4's and stage 5's loads PMOS current sources (1 unit each, M18 and M20); the
+stage-2 diodes and cross pair returned through MCM (an NMOS unit from ibias) instead of vssa.
+- Current sources of pfet_01v8 (regular threshold) W 2 L 4: pbias sat at 0 V (the diode needs
+  more than 0.6 V of Vsg for 20 nA), the PMOS sources starved: out stuck high at every condition.
+- With pfet_01v8_lvt sources (MCM 1 unit): 0.53 to 0.58 uA at tt 37 C (0.33 uW); decisions at
+  every condition tried. Offset, 40 samples: ss 0 C 0.123 mV, tt 27 C 0.189 mV, but ff 70 C one
+  sample at the search bound (4 mV), sd 0.98 mV. MCM 2 units: the same sample at the bound.
+- Analysis, by parts (10 samples at ff 70 C each): MCM alone (stage 3/4 as before) 0.45 mV;
+  the stage-3 tail alone 1.22 mV; stage 4 as the old replica of M14 on the new tail: the bound;
+  M13/M14 twice as wide, or MT3 4 units: 3.35 / 2.45 mV; M18 a third device on the tail (its gate
+  on out2b): the bound. In the failing sample (seed 1102, first draw) stage 2's output common mode
+  sits at 0.46 to 0.50 V: M5/M6, pfet_01v8_lvt W 12 L 1, are strong at ff 70 C, so the stored
+  level is high, M5 works near triode (stage 2's gain falls to about 4) and the stage-3 tail has
+  40 to 60 mV left. Not adopted.
+
+### Attempt 8 (adopted): attempt 7 with stage 2's pair weaker (W 6 L 2) and MCM 4 units
+M5/M6 of the same area (the same mismatch and capacitance) but a quarter of the W/L: their Vsg
+for the same current is about 50 mV higher, so stage 2's common mode moves down: out2 at reset
+0.08 V (ss 0 C; M7/M8 keep 3.5 VT), 0.24 V (tt 37 C), 0.37 V (ff 70 C), and the stage-3 tail keeps
+0.10 to 0.12 V. MCM 4 units (80 nA) stays out of the way at reset at every condition (it limits
+only when a large residue drives stage 2 hard). W 3 L 4 (out2 0.035 V at ss 0 C: M7/M8 in triode)
+and W 4 L 3 (0.055 V) were weighed on their operating points and not run further.
+- Current over whole conversions at tt 37 C, the six stated inputs: 534 to 582 nA (0.35 uW at
+  most); 498 to 625 nA over the six pairs and typical. Every branch is held by a current source
+  from ibias: the ceilings add up to 34 units, 680 nA (0.41 uW) at the nominal ratios.
+- Offset, 40 samples, worse of both signs: ff 70 C 0.471 mV, ss 0 C 0.127 mV, tt 27 C 0.111 mV;
+  no sample at the bound. The sizing module (comparator_sizing.py) finds every bound met at the
+  eight conditions, the power ones at tt 37 C: 0.334 uW over a conversion of wide swings, 0.344 uW
+  for the branches in reset, 0.408 uW at the ceilings.
+- Decision, judged reading: rising 0.17 to 0.37 us from the release, falling 0 to 0.20 us (the
+  output rests low while stage 3/4 are balanced in eq: the falling answer is held).
+Sign-off figures of this arrangement (both views, every condition, the strict reading) are in
+comparator_report.md.
+
 ## Where it stands
 The comparator_offset row and the decision budget are met at all six conditions and typical on
 the schematic and the extracted layout (run `signoff@56ff583`, comparator_report.md; both in
