@@ -104,6 +104,10 @@ FLIPPED = ("MS1P", "MS2P", "MEP")      # drawn upside down: gates (clocks) down,
 CAP_GAP = 1.6                          # between the two capacitors' met3 plates (capm.2b 1.2 + capm)
 CAP_STORE_CLEAR = 5.2                  # storage track to the capacitors' centre: via pad to capm >= 1.34
 CLOCK_NETS = ("rst", "rst_b", "eq", "eq_b")
+INPUT_NETS = ("inp", "inn")             # the comparator's inputs: the DAC's top plate in the ADC
+INPUT_RISER_CLEAR = 8.0                 # um between an input's riser and another net's: a riser
+                                        # 0.85 um beside inp over 28 um coupled 2.9 fF (out3), a
+                                        # kickback of 1 LSB on a 0.3 pF top plate
 SHIELD_NET = "vssa"
 SHIELD_OVERHANG = 0.6                  # shields reach past the storage tracks' ends
 
@@ -575,7 +579,11 @@ def build(device_dir: Path, out: Path, params_file: Path | None = None) -> dict:
     need.sort(key=lambda n: (n != bottom_right, -(max(where[n]) - min(where[n]))))
     lim1, lim2 = x_vssa + POWER_W / 2 + 0.35 + RISER_W / 2, x_vdda - POWER_W / 2 - 0.35 - RISER_W / 2
     def riser_pitch(a: str, b: str) -> float:
-        """Centre distance of two risers: wider next to C1's bottom-plate riser (part of the plate)."""
+        """Centre distance of two risers: wider next to C1's bottom-plate riser (part of the plate);
+        INPUT_RISER_CLEAR between an input's riser and any other net's (the inputs face the DAC's
+        top plate: a swinging riser beside them would kick it)."""
+        if (a in INPUT_NETS) != (b in INPUT_NETS):
+            return INPUT_RISER_CLEAR
         return RISER_W + (MET3_WIDE_SPACE if bottom_right in (a, b) else RISER_PITCH - RISER_W)
 
     for net in need:
