@@ -13,16 +13,27 @@ reading and parser). Each runs after a previous decision on +2 or -2 LSB (prev_l
 offset_both_signs runs both and keeps per sample the worse |offset|.
 comparator_checks.agreement judges the two methods sample by sample, sign by sign.
 
-Speed: one ngspice process a seed (5 samples), one transient a search step, run in parallel
-(YOKESHIFT_JOBS). Putting the 40 samples into one deck as 40 instances, one transient a step
-for all, was measured slower in this ngspice (213 s against 134 s for 40 single-instance
-samples one after another): the matrix grows faster than the per-run cost falls. The savings
+Speed: both offset methods run through comparator_search.py (ngspice's shared library): a
+sample's transient runs once from t = 0 to 8.5T, where the two previous-decision signs begin to
+differ, and each sign's copy once to 9.5T, where the search's steps begin to differ; each step
+is a fork()ed copy simulated from 9.5T to its reading only, the very transient one run from 0
+would be. Measured on one core (a loaded machine) on the committed design at tt 27 C, CPU per
+sample and both signs: 0.71 s on the schematic (0.11 s to 8.5T, 0.02 s a sign to 9.5T, 0.28 s a
+sign's 11 steps) against 4.4 s for 22 transients from 0; 1.8 s against about 8 s extracted. One
+run holds the samples of several seeds and both signs (the models load once, 7 to 9 s): up to
+jobs() runs a call, of at least MIN_SAMPLES_A_RUN samples each (_runs_of). The current and
+kickback benches branch the same way at their inputs' first step (2.5T), one run a condition
+(yokeshift.ngspice.cases). Putting the 40 samples into one deck as 40 instances, one transient a
+step for all, was measured slower in this ngspice (213 s against 134 s for 40 single-instance
+samples one after another): the matrix grows faster than the per-run cost falls. Other savings
 taken are the .tran maximum step, the search window and method 2's stage count (T_STEP,
 SEARCH_BOUND_V, SWEEP_STAGES below); limits stay counts.
 """
 from __future__ import annotations
 
+import json
 import math
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -34,6 +45,7 @@ from yokeshift.spec import Condition
 
 HERE = Path(__file__).resolve().parent
 PORTS = "vdda vssa inp inn ibias rst rst_b eq eq_b out"
+DRIVER = "comparator.comparator_search"   # runs both offset methods' searches (its docstring)
 
 # Search and ramp settings: counts, not seconds.
 # The window: a sample at its bound fails the row whatever its true offset (the limit is
@@ -144,37 +156,99 @@ def offset_mc(dut: Path, cond: Condition, workdir: Path, samples: int | None = N
 
     noise_files (noise_offset_spread): per seed, a filesource file whose column j is the noise
     record played in series with inp for the seed's sample j."""
-    decks, collect = _offset_mc_plan(dut, cond, workdir, samples, prev_lsb, noise_files)
-    return collect(ngspice.run_many(decks, expect=("offset",)))
+    decks, _, collect = _search_plan("bisection", dut, cond, workdir, samples, (prev_lsb,), noise_files)
+    return collect(ngspice.run_many(decks, driver=DRIVER))[prev_lsb]
 
 
-def _offset_mc_plan(dut: Path, cond: Condition, workdir: Path, samples: int | None, prev_lsb: float,
-                    noise_files: dict[int, Path] | None = None, tag: str = ""):
-    """Method 1's decks, and the function that turns their runs into an OffsetRun."""
-    prev = _prev_volts(prev_lsb)
-    split = seed_split(samples)
-    n = sum(k for _, k in split)
+def _sign_tag(prev_lsb: float) -> str:
+    return f"{'p' if prev_lsb > 0 else 'm'}{abs(prev_lsb):g}"
+
+
+# A run loads the models once (7 to 9 s of CPU, as long as about ten schematic samples of both
+# signs take): samples are shared out among runs only in parts of at least this many.
+MIN_SAMPLES_A_RUN = 20
+
+
+def _runs_of(split: list[tuple[int, int]], one_seed_each: bool) -> list[list[tuple[int, int]]]:
+    """The seeds shared out among runs: up to jobs() runs of at least MIN_SAMPLES_A_RUN samples
+    (so that the cores stay busy without loading the models more than that needs), or one run a
+    seed. A sample is the same whatever the sharing: its seed is set before the seed's samples
+    are drawn, one reset a sample."""
+    total = sum(k for _, k in split)
+    n = len(split) if one_seed_each else max(1, min(len(split), ngspice.jobs(), total // MIN_SAMPLES_A_RUN))
+    size = math.ceil(len(split) / n)
+    return [split[i:i + size] for i in range(0, len(split), size)]
+
+
+def _search_plan(method: str, dut: Path, cond: Condition, workdir: Path, samples: int | None,
+                 signs: tuple[float, ...], noise_files: dict[int, Path] | None = None, tag: str = ""):
+    """Method 1's ("bisection") or method 2's ("sweep") decks after each previous-decision sign
+    of `signs` (LSB), the samples each deck holds, and the function that turns their runs into
+    {prev_lsb: OffsetRun or SweepRun}.
+
+    A deck is the circuit (comparator_offset.spice.j2 or comparator_offset_sweep.spice.j2) and a
+    job beside it (.json) for the driver DRIVER (comparator_search.py): per sample one transient
+    paused where the signs, then the steps, begin to differ, fork()ed there (its docstring)."""
+    if method not in ("bisection", "sweep"):
+        raise ValueError(f"method must be 'bisection' or 'sweep', not {method!r}")
+    prevs = [_prev_volts(s) for s in signs]
+    tags = [_sign_tag(s) for s in signs]
     f = _frame(dut, cond, True)
-    t_read = read_instant(lsb_clock(), f["t_clk"])
-    sign_tag = f"{'p' if prev_lsb > 0 else 'm'}{abs(prev_lsb):g}"
-    decks = []
-    for seed, k in split:
-        d = workdir / f"offset{tag}_{cond.name}_{sign_tag}_s{seed}" / "offset.spice"
+    t_clk = f["t_clk"]
+    t_read = read_instant(lsb_clock(), t_clk)
+    job = dict(kind=method, signs=[[t, p] for t, p in zip(tags, prevs)], t_step=T_STEP, t_clk=t_clk,
+               t_edge=T_EDGE, t_prev=8.5 * t_clk, t_in=9.5 * t_clk, t_read=t_read, half=f["vdda"] / 2,
+               bound=SEARCH_BOUND_V, iterations=SEARCH_ITERATIONS, first_levels=SWEEP_FIRST_LEVELS,
+               zoom_levels=SWEEP_ZOOM_LEVELS, stages=SWEEP_STAGES,
+               level_source="vin" if method == "bisection" else "vlevel")
+    name, template = (("offset", "comparator_offset.spice.j2") if method == "bisection"
+                      else ("offset_sweep", "comparator_offset_sweep.spice.j2"))
+    decks, counts = [], []
+    # a noise file is one seed's: its deck holds that seed alone
+    for i, part in enumerate(_runs_of(seed_split(samples), one_seed_each=noise_files is not None)):
+        k = sum(n for _, n in part)
+        d = workdir / f"{name}{tag}_{cond.name}_{''.join(tags)}_r{i}" / f"{name}.spice"
         extra = {}
         if noise_files is not None:
-            extra["noise_file"] = str(Path(noise_files[seed]).resolve())
-        ngspice.render(HERE / "comparator_offset.spice.j2", d, **f, seed=seed, samples=k, prev=prev,
-                       bound=SEARCH_BOUND_V, iterations=SEARCH_ITERATIONS, t_read=t_read, **extra)
+            extra["noise_file"] = str(Path(noise_files[part[0][0]]).resolve())
+        ngspice.render(HERE / template, d, **f, **{x: job[x] for x in ("bound", "iterations", "first_levels",
+                                                                     "zoom_levels", "stages")},
+                       seeds=" ".join(str(seed) for seed, _ in part), samples=k, prev=prevs[0], **extra)
+        d.with_suffix(".json").write_text(json.dumps(dict(job, seeds=[list(x) for x in part],
+                                                          noise_columns=k if noise_files is not None else 0)))
         decks.append(d)
+        counts.append(k)
+    n_all = sum(counts)
 
-    def collect(runs: list[ngspice.Run]) -> OffsetRun:
-        vals = [v for r in runs for v in r.values("offset")]
-        if len(vals) != n:
-            raise ngspice.SimError(f"offset search gave {len(vals)} samples, expected {n}")
-        step = 2 * SEARCH_BOUND_V / 2 ** SEARCH_ITERATIONS
-        at_bound = [i for i, v in enumerate(vals) if abs(v) >= SEARCH_BOUND_V - step]
-        return OffsetRun(cond.name, [v * 1e3 for v in vals], at_bound, prev_lsb)
-    return decks, collect
+    def collect(runs: list[ngspice.Run]) -> dict:
+        out = {}
+        for s, t in zip(signs, tags):
+            if method == "bisection":
+                vals = []
+                for d, k, r in zip(decks, counts, runs):
+                    got = r.results.get(f"offset_{t}", {})
+                    if sorted(got) != list(range(k)):
+                        raise ngspice.SimError(f"{d}: offset search after {s:+g} LSB gave samples {sorted(got)}, "
+                                               f"expected 0..{k - 1}")
+                    vals += [got[j] for j in range(k)]
+                if len(vals) != n_all:
+                    raise ngspice.SimError(f"offset search gave {len(vals)} samples, expected {n_all}")
+                step = 2 * SEARCH_BOUND_V / 2 ** SEARCH_ITERATIONS
+                at_bound = [i for i, v in enumerate(vals) if abs(v) >= SEARCH_BOUND_V - step]
+                out[s] = OffsetRun(cond.name, [v * 1e3 for v in vals], at_bound, s)
+            else:
+                offsets: list[float] = []
+                flagged: list[int] = []
+                for d, k, r in zip(decks, counts, runs):
+                    for trip in parse_sweep(r.stdout, k, f["vdda"] / 2, t_read, str(d), tag=f"SWEEP_{t}"):
+                        if trip is None:
+                            flagged.append(len(offsets))
+                            offsets.append(math.nan)
+                        else:
+                            offsets.append(trip * 1e3)
+                out[s] = SweepRun(cond.name, offsets, flagged, SWEEP_RESOLUTION_MV, s)
+        return out
+    return decks, counts, collect
 
 
 @dataclass
@@ -186,8 +260,10 @@ class SweepRun:
     prev_lsb: float = 2.0      # the previous decision's input, in LSB
 
 
-def parse_sweep(text: str, samples: int, half_v: float, t_read: float, source: str) -> list[float | None]:
-    """Trip level (V) of each sample from the deck's SWEEP lines, or None for a flagged sample.
+def parse_sweep(text: str, samples: int, half_v: float, t_read: float, source: str,
+                tag: str = "SWEEP") -> list[float | None]:
+    """Trip level (V) of each sample from the run's `tag` lines (SWEEP_<sign> from the driver:
+    one run holds both signs), or None for a flagged sample.
 
     A stage whose levels hold exactly one crossing of half_v, rising with the level, brackets the
     trip; the next stage must start and end on that pair. A stage without one ends the sample
@@ -196,11 +272,11 @@ def parse_sweep(text: str, samples: int, half_v: float, t_read: float, source: s
     """
     readings: dict[int, dict[int, dict[int, tuple[float, float]]]] = {}
     for line in text.splitlines():
-        if not line.startswith("SWEEP"):
+        if not line.startswith(tag):
             continue
         parts = line.split()
         try:
-            if len(parts) != 7 or parts[0] != "SWEEP":
+            if len(parts) != 7 or parts[0] != tag:
                 raise ValueError
             k, stage, j = (int(p) for p in parts[1:4])
             x, v, t_end = (float(p) for p in parts[4:7])
@@ -215,7 +291,7 @@ def parse_sweep(text: str, samples: int, half_v: float, t_read: float, source: s
             raise ngspice.SimError(f"{source}: reading given twice: {line!r}")
         per_stage[j] = (x, v)
     if sorted(readings) != list(range(samples)):
-        raise ngspice.SimError(f"{source}: sweep readings for samples {sorted(readings)}, expected 0..{samples - 1}")
+        raise ngspice.SimError(f"{source}: {tag} readings for samples {sorted(readings)}, expected 0..{samples - 1}")
     trips = []
     for k in range(samples):
         stages = readings[k]
@@ -260,36 +336,8 @@ def offset_sweep(dut: Path, cond: Condition, workdir: Path, samples: int | None 
     A sample whose output never crosses vdda/2 over the window, or crosses more than once or
     the wrong way, is flagged: NaN, and listed.
     """
-    decks, collect = _offset_sweep_plan(dut, cond, workdir, samples, prev_lsb)
-    return collect(ngspice.run_many(decks))
-
-
-def _offset_sweep_plan(dut: Path, cond: Condition, workdir: Path, samples: int | None, prev_lsb: float):
-    """Method 2's decks, and the function that turns their runs into a SweepRun."""
-    prev = _prev_volts(prev_lsb)
-    f = _frame(dut, cond, True)
-    t_read = read_instant(lsb_clock(), f["t_clk"])
-    sign_tag = f"{'p' if prev_lsb > 0 else 'm'}{abs(prev_lsb):g}"
-    decks = []
-    for seed, k in seed_split(samples):
-        d = workdir / f"offset_sweep_{cond.name}_{sign_tag}_s{seed}" / "offset_sweep.spice"
-        ngspice.render(HERE / "comparator_offset_sweep.spice.j2", d, **f, seed=seed, samples=k, prev=prev,
-                       bound=SEARCH_BOUND_V, first_levels=SWEEP_FIRST_LEVELS, zoom_levels=SWEEP_ZOOM_LEVELS,
-                       stages=SWEEP_STAGES, t_read=t_read)
-        decks.append((d, k))
-
-    def collect(runs: list[ngspice.Run]) -> SweepRun:
-        offsets: list[float] = []
-        flagged: list[int] = []
-        for (d, k), r in zip(decks, runs):
-            for trip in parse_sweep(r.stdout, k, f["vdda"] / 2, t_read, str(d)):
-                if trip is None:
-                    flagged.append(len(offsets))
-                    offsets.append(math.nan)
-                else:
-                    offsets.append(trip * 1e3)
-        return SweepRun(cond.name, offsets, flagged, SWEEP_RESOLUTION_MV, prev_lsb)
-    return [d for d, _ in decks], collect
+    decks, _, collect = _search_plan("sweep", dut, cond, workdir, samples, (prev_lsb,))
+    return collect(ngspice.run_many(decks, driver=DRIVER))[prev_lsb]
 
 
 @dataclass
@@ -329,34 +377,39 @@ class BothSigns:
 def offset_both_signs(dut: Path, cond: Condition, workdir: Path, samples: int | None = None,
                       method: str = "bisection", progress: str | None = None) -> BothSigns:
     """Method 1 ("bisection", offset_mc) or method 2 ("sweep", offset_sweep) after +2 LSB and
-    after -2 LSB, on the same seeds and samples; the decks of both signs share one worker pool.
+    after -2 LSB, on the same seeds and samples: one run holds both signs of its samples (they
+    share the transient up to the previous decision's step, comparator_search.py).
     `progress`: a label under which samples are counted as they finish (cellflow.Counter)."""
-    plans = {"bisection": _offset_mc_plan, "sweep": _offset_sweep_plan}
-    if method not in plans:
+    if method not in ("bisection", "sweep"):
         raise ValueError(f"method must be 'bisection' or 'sweep', not {method!r}")
-    (d_plus, c_plus), (d_minus, c_minus) = (plans[method](dut, cond, workdir, samples, p) for p in PREV_LSB)
-    per_deck = [k for _, k in seed_split(samples)]
-    on_done = _counted(progress, [(f" after {p:+g} LSB", d, per_deck) for p, d in zip(PREV_LSB, (d_plus, d_minus))],
+    decks, counts, collect = _search_plan(method, dut, cond, workdir, samples, PREV_LSB)
+    on_done = _counted(progress, [(f" after {' and '.join(f'{p:+g}' for p in PREV_LSB)} LSB", decks, counts)],
                        "samples")
-    runs = ngspice.run_many(d_plus + d_minus, expect=("offset",) if method == "bisection" else (), on_done=on_done)
-    plus, minus = c_plus(runs[:len(d_plus)]), c_minus(runs[len(d_plus):])
+    res = collect(ngspice.run_many(decks, on_done=on_done, driver=DRIVER))
+    plus, minus = res[PREV_LSB[0]], res[PREV_LSB[1]]
     if len(plus.offsets_mv) != len(minus.offsets_mv):
         raise ngspice.SimError(f"{method}: {len(plus.offsets_mv)} samples after +2 LSB, "
                                f"{len(minus.offsets_mv)} after -2 LSB")
     return BothSigns(cond.name, plus, minus)
 
 
+# --- decision time ------------------------------------------------------------------------------
+
 def _last_crossing(t: np.ndarray, v: np.ndarray, level: float, t0: float, t1: float, rising: bool) -> float | None:
     """Time of the last crossing of `level` in the given direction within [t0, t1] (linear
-    interpolation between points), or None when there is none."""
-    m = (t >= t0) & (t <= t1)
-    t, v = t[m], v[m]
-    above = v > level
-    idx = [i for i in range(1, len(v)) if above[i] != above[i - 1] and above[i] == rising]
+    interpolation between points; the window's ends are interpolated too, so a crossing that
+    straddles t0 happened before the window), or None when there is none."""
+    inner = (t > t0) & (t < t1)
+    head = [t0] if t[0] <= t0 <= t[-1] else []
+    tail = [t1] if t[0] <= t1 <= t[-1] and t1 > t0 else []
+    tt = np.concatenate([head, t[inner], tail])
+    vv = np.concatenate([np.interp(head, t, v), v[inner], np.interp(tail, t, v)])
+    above = vv > level
+    idx = [i for i in range(1, len(vv)) if above[i] != above[i - 1] and above[i] == rising]
     if not idx:
         return None
     i = idx[-1]
-    return float(t[i - 1] + (level - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1]))
+    return float(tt[i - 1] + (level - vv[i - 1]) * (tt[i] - tt[i - 1]) / (vv[i] - vv[i - 1]))
 
 
 def _value_at(t: np.ndarray, v: np.ndarray, when: float) -> float:
@@ -365,7 +418,7 @@ def _value_at(t: np.ndarray, v: np.ndarray, when: float) -> float:
     return float(np.interp(when, t, v))
 
 
-DAC_SETTLE_RESIDUE = 0.01  # the decision bench's DAC leaves 1 % of the overdrive at the release
+DAC_SETTLE_RESIDUE = 0.01  # the judged reading's DAC leaves 1 % of the overdrive at the release
 
 
 def dac_settle_tau(big: float, od: float, t_clk: float) -> float:
@@ -374,78 +427,120 @@ def dac_settle_tau(big: float, od: float, t_clk: float) -> float:
     return (t_clk / 2) / math.log((big + od) / (DAC_SETTLE_RESIDUE * od))
 
 
-def judge_decision(t: np.ndarray, v: np.ndarray, sign: int, vdda: float, t_clk: float,
-                   t_edge: float = T_EDGE) -> tuple[float | None, float | None, str]:
-    """Decision time of the clock-4 decision (comparator_tdec.spice.j2 gives the timing):
-    (from the release, from the DAC's switching, why).
-
-    The previous decision (clock 3, input -sign*vref/4) must be clean the other way at its read
-    instant 3.5T - 2tr (out below 10 % of vdda for a rising test, above 90 % for a falling one),
-    and the decision must be clean the right way at 4.5T - 2tr. The decision time is from the
-    release of the equalizer at 4T to the last crossing of vdda/2 toward the right side within
-    [4T, 4.5T - 2tr]; an output that is already on the right side at the release and stays
-    there was decided by the release: 0. A wrong or late output is None (no decision). The time
-    from the DAC's switching at 3.5T (information) is to the last right-way crossing within
-    [3.5T, 4.5T - 2tr].
-    """
-    rising = sign > 0
-    t_step_in, t_rel = 3.5 * t_clk, 4 * t_clk
-    t_prev, t_read = read_instant(3, t_clk, t_edge), read_instant(4, t_clk, t_edge)
-    lo, hi = 0.1 * vdda, 0.9 * vdda
-    v_prev, v_end = _value_at(t, v, t_prev), _value_at(t, v, t_read)
-    if not (v_prev < lo if rising else v_prev > hi):
-        return None, None, f"previous decision not clean the other way at {t_prev:.6g} s: out = {v_prev:.4g} V"
-    if not (v_end > hi if rising else v_end < lo):
-        return None, None, f"out not clean the right way at the read instant {t_read:.6g} s: out = {v_end:.4g} V"
-    tc_step = _last_crossing(t, v, vdda / 2, t_step_in, t_read, rising)
-    from_step = None if tc_step is None else tc_step - t_step_in
-    m = (t >= t_rel) & (t <= t_read)
-    right = (v[m] > vdda / 2) if rising else (v[m] < vdda / 2)
-    if right.size and bool(np.all(right)):
-        return 0.0, from_step, "decided by the release (during the DAC's half) and held"
-    tc = _last_crossing(t, v, vdda / 2, t_rel, t_read, rising)
-    if tc is None:
-        return None, from_step, "no crossing of vdda/2 toward the right side after the release"
-    return tc - t_rel, from_step, "decided"
+# The decision bench's readings (comparator_tdec.spice.j2), each for a rising and a falling answer,
+# with the factors (settle, step) of the deck's two input moves (tdec_settle, tdec_step):
+#   judged  the budget's (specification revision 3, cell_budgets.comparator_decision.input_settling):
+#           the input follows the DAC's settling, an exponential from 3.5T leaving 1 % of the
+#           overdrive at the release (until the dac_switches cell exists);
+#   strict  the input held at the other sign until the release (4T), then one edge to the
+#           overdrive: nothing to go on before the release (information only, gates nothing);
+#   control the input kept at the other sign through the decision: a held answer of either
+#           reading counts only if this run gives the other answer (comparator_checks.judge_decision).
+DECISION_READINGS = {"judged": (1, 0), "strict": (0, 1), "control": (0, 0)}
+DECISION_EDGES = (("rise", 1), ("fall", -1))
+# the transients end this long after the read instant 4.5T - 2tr: nothing later is read
+DECISION_TAIL_S = T_EDGE
 
 
-def decision_time(dut: Path, cond: Condition, workdir: Path, progress: str | None = None) -> dict[str, float | None]:
-    """Decision time for +-half an LSB of overdrive after a decision on -+vref/4 (nominal models,
-    no mismatch), from the release of the equalizer at 4T (judge_decision).
+def decision_input_start(reading: str, t_clk: float) -> float:
+    """When the reading's input begins to move toward the overdrive: the DAC's switching at
+    3.5T (judged), the release at 4T (strict)."""
+    return {"judged": 3.5 * t_clk, "strict": 4.0 * t_clk}[reading]
 
-    The DAC's step toward the half-LSB input starts at 3.5T and settles exponentially within
-    the DAC's half (dac_settle_tau: 1 % of the overdrive left at the release).
-    Returns {"rise", "fall"}: seconds from the release, the figures judged against the budget
-    (T/2; 0 when the output was already right at the release and held); {"rise_from_step",
-    "fall_from_step"}: seconds from the DAC's switching at 3.5T to the last right-way crossing,
-    for information; {"rise_why", "fall_why"}: how it decided, or why there was no decision.
-    A time is None when there was no decision: a failure. `progress`: a label for runs counted
-    as they finish.
-    """
-    f = _frame(dut, cond, False)
-    od, big = spec.lsb_v() / 2, spec.supply_v("vref") / 4
-    decks, waves = [], []
-    for name, sign in (("rise", 1), ("fall", -1)):
-        d = workdir / f"tdec_{cond.name}_{name}" / "tdec.spice"
-        wave = d.parent / "out.txt"
-        wave.unlink(missing_ok=True)
-        ngspice.render(HERE / "comparator_tdec.spice.j2", d, **f, sign=sign, od=od, big=big, wave=wave.name,
-                       t_end=5 * f["t_clk"], tau=dac_settle_tau(big, od, f["t_clk"]))
-        decks.append(d)
-        waves.append((name, sign, wave))
-    ngspice.run_many(decks, expect=("done",), on_done=_runs(progress, decks))
-    res: dict = {}
-    for name, sign, wave in waves:
-        if not wave.is_file():
-            raise ngspice.SimError(f"decision-time waveform missing: {wave}")
+
+def decision_input(reading: str, sign: int, t: float, t_clk: float, big: float, od: float, tau: float,
+                   t_edge: float = T_EDGE) -> float:
+    """The reading's differential input (V) at t >= 2.5T + tr, as comparator_tdec.spice.j2 makes it."""
+    settle, step = DECISION_READINGS[reading]
+    v = -sign * big
+    if t > 3.5 * t_clk:
+        v += settle * sign * (big + od) * (1 - math.exp(-(t - 3.5 * t_clk) / tau))
+    return v + step * sign * (big + od) * min(1.0, max(0.0, (t - 4 * t_clk) / t_edge))
+
+
+# the instants where a wave's input is checked against its reading's: they tell the three apart
+# (by at least vref/4 less half an LSB at one of them), with a tolerance far above the waves'
+# interpolation between time points
+DECISION_INPUT_CHECKS = (3.75, 4.25)          # in clocks
+DECISION_INPUT_TOL_FRACTION = 0.1             # of vref/4
+
+
+def _load_wave(wave: Path, what: str) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """(t, out, input) of a wrdata file with one time column; missing or garbled (not finite,
+    time not rising): SimError."""
+    if not wave.is_file():
+        raise ngspice.SimError(f"{what} waveform missing: {wave}")
+    try:
         data = np.loadtxt(wave)
-        if data.ndim != 2 or data.shape[1] < 2 or not np.all(np.isfinite(data)):
-            raise ngspice.SimError(f"decision-time waveform garbled: {wave}")
-        tdec, from_step, why = judge_decision(data[:, 0], data[:, 1], sign, f["vdda"], f["t_clk"], f["t_edge"])
-        res[name] = tdec
-        res[f"{name}_from_step"] = from_step
-        res[f"{name}_why"] = why
-    return res
+    except ValueError as e:
+        raise ngspice.SimError(f"{what} waveform garbled: {wave}: {e}") from None
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != 3 or not np.all(np.isfinite(data)) \
+            or np.any(np.diff(data[:, 0]) < 0):
+        raise ngspice.SimError(f"{what} waveform garbled: {wave}")
+    return data[:, 0], data[:, 1], data[:, 2]
+
+
+def decision_result(judged: dict, strict: dict, control_v: dict[str, float]) -> dict:
+    """decision_time's answer from its parts (each {"rise": Decision, "fall": Decision}):
+    "rise" and "fall" are the judged reading's times, the budget's figures (0.0 for a held
+    answer, None for no decision); "judged" and "strict" keep each reading's Decision;
+    "control_v" the control runs' out at the read instant."""
+    return {"rise": judged["rise"].time_s, "fall": judged["fall"].time_s,
+            "judged": dict(judged), "strict": dict(strict), "control_v": dict(control_v)}
+
+
+def decision_time(dut: Path, cond: Condition, workdir: Path, progress: str | None = None) -> dict:
+    """Decision time for +-half an LSB of overdrive after a decision on -+vref/4 (nominal models,
+    no mismatch), from the release of the equalizer at 4T, in two readings with a control run
+    (DECISION_READINGS). One deck an edge, both at once; each deck runs its three transients
+    after one load of the models, each ending just after the read instant 4.5T - 2tr.
+
+    Each reading is judged by comparator_checks.judge_decision with its edge's control run.
+    Returns decision_result: "rise"/"fall" the judged reading's seconds (the budget's figures,
+    T/2; 0.0 for a held answer, None for no decision: a failure), "judged"/"strict" the
+    Decisions of each reading (time, held, why), "control_v" the control runs' out at the read
+    instant. `progress`: a label for runs counted as they finish.
+    """
+    from .comparator_checks import judge_decision   # the judge imports this module
+    f = _frame(dut, cond, False)
+    t_clk = f["t_clk"]
+    od, big = spec.lsb_v() / 2, spec.supply_v("vref") / 4
+    t_read = read_instant(4, t_clk, f["t_edge"])
+    tau = dac_settle_tau(big, od, t_clk)
+    decks, waves = [], {}
+    for edge, sign in DECISION_EDGES:
+        d = workdir / f"tdec_{cond.name}_{edge}" / "tdec.spice"
+        runs = []
+        for reading, (settle, step) in DECISION_READINGS.items():
+            wave = d.parent / f"out_{reading}.txt"
+            wave.unlink(missing_ok=True)
+            runs.append({"reading": reading, "settle": settle, "step": step, "wave": wave.name})
+            waves[(edge, reading)] = wave
+        ngspice.render(HERE / "comparator_tdec.spice.j2", d, **f, runs=runs, sign=sign, od=od, big=big,
+                       t_end=t_read + DECISION_TAIL_S, tau=tau)
+        decks.append(d)
+    for r in ngspice.run_many(decks, expect=("done",), on_done=_runs(progress, decks)):
+        if len(r.values("done")) != len(DECISION_READINGS):
+            raise ngspice.SimError(f"{r.deck}: {len(r.values('done'))} of {len(DECISION_READINGS)} transients ended")
+    data = {}
+    for (edge, reading), w in waves.items():
+        t, out, vin = _load_wave(w, f"decision-time ({edge}, {reading})")
+        sign = dict(DECISION_EDGES)[edge]
+        for k in DECISION_INPUT_CHECKS:
+            want = decision_input(reading, sign, k * t_clk, t_clk, big, od, tau, f["t_edge"])
+            got = _value_at(t, vin, k * t_clk)
+            if abs(got - want) > DECISION_INPUT_TOL_FRACTION * big:
+                raise ngspice.SimError(f"{w}: input {got:.4g} V at {k:g}T, not the {reading} reading's "
+                                       f"{want:.4g} V (a transient failed?)")
+        data[(edge, reading)] = (t, out)
+    judged, strict, control_v = {}, {}, {}
+    for edge, sign in DECISION_EDGES:
+        control = data[(edge, "control")]
+        control_v[edge] = _value_at(*control, t_read)
+        for reading, into in (("judged", judged), ("strict", strict)):
+            into[edge] = judge_decision(*data[(edge, reading)], sign, f["vdda"], t_clk, f["t_edge"],
+                                        control=control, t_input=decision_input_start(reading, t_clk))
+    return decision_result(judged, strict, control_v)
 
 
 def current_inputs() -> dict[str, float]:
@@ -488,6 +583,21 @@ def conversion_input_pwl(vin: float, t_clk: float, t_edge: float) -> list[tuple[
     return pts
 
 
+def _pwl_alter(source: str, pts: list[tuple[float, float]]) -> str:
+    """The ngspice command that sets a PWL source's points (the same numbers a deck prints)."""
+    return f"alter @{source}[pwl] = [ {' '.join(f'{t!r} {v!r}' for t, v in pts)} ]"
+
+
+def _first_step(pwls) -> float:
+    """Where PWL inputs that start alike (conversion_input_pwl: 0 until the first step) first
+    step: the instant up to which runs differing only in them are one run."""
+    pwls = list(pwls)
+    t0 = pwls[0][1][0]
+    if any(p[:2] != pwls[0][:2] or p[1][1] != 0.0 for p in pwls):
+        raise ValueError("the inputs do not start alike")
+    return t0
+
+
 def supply_current(dut: Path, cond: Condition, workdir: Path, progress: str | None = None) -> dict:
     """Mean vdda current over one whole conversion (11 clocks) of each stated input
     (current_inputs, V), on the conversion's clocks and input timing (conversion_input_pwl).
@@ -500,14 +610,21 @@ def supply_current(dut: Path, cond: Condition, workdir: Path, progress: str | No
     f = _frame(dut, cond, False)
     t_conv = _architecture("clocks_per_conversion") * f["t_clk"]
     inputs = current_inputs()
-    decks = []
-    for name, vin in inputs.items():
-        d = workdir / f"current_{cond.name}_{name}" / "current.spice"
-        ngspice.render(HERE / "comparator_current.spice.j2", d, **f, input_name=name, vin=vin, t_conv=t_conv,
-                       pwl=conversion_input_pwl(vin, f["t_clk"], f["t_edge"]))
-        decks.append(d)
-    runs = ngspice.run_many(decks, expect=("idd",), on_done=_runs(progress, decks))
-    by_input = {name: r.values("idd")[0] for name, r in zip(inputs, runs)}
+    pwls = {name: conversion_input_pwl(vin, f["t_clk"], f["t_edge"]) for name, vin in inputs.items()}
+    d = workdir / f"current_{cond.name}" / "current.spice"
+    ngspice.render(HERE / "comparator_current.spice.j2", d, **f, input_names=list(inputs), t_conv=t_conv,
+                   pwl=next(iter(pwls.values())))
+    # one run: the conversions are one transient until the first step (2.5T), a copy each after it
+    cases = [{"alter": [_pwl_alter("vin", pwls[name])],
+              "after": [f"meas tran iavg avg i(vdd) from=0 to={t_conv!r}", "let idd = -iavg",
+                        f"echo RESULT idd {i} $&idd"]} for i, name in enumerate(inputs)]
+    d.with_suffix(".json").write_text(json.dumps({"t_step": T_STEP, "t_stop": t_conv,
+                                                  "pause_at": _first_step(pwls.values()), "cases": cases}))
+    runs = ngspice.run_many([d], expect=("idd",), on_done=_runs(progress, [d]), driver=ngspice.CASES)
+    got = runs[0].results["idd"]
+    if sorted(got) != list(range(len(inputs))):
+        raise ngspice.SimError(f"{d}: current of inputs {sorted(got)}, expected 0..{len(inputs) - 1}")
+    by_input = {name: got[i] for i, name in enumerate(inputs)}
     largest = max(by_input, key=by_input.get)
     return {"idd_a": by_input[largest], "largest_input": largest, "by_input_a": by_input, "ibias_a": f["ibias"]}
 
@@ -547,18 +664,29 @@ def kickback(dut: Path, cond: Condition, workdir: Path, c_top_f: float | None = 
         raise ValueError(f"kickback inputs must be names of current_inputs(): {unknown or 'none given'}")
     t_open = 2.25 * t_clk
     t_end = read_instant(lsb_clock(), t_clk)
-    jobs = []
+    pwls = {name: conversion_input_pwl(all_inputs[name], t_clk, f["t_edge"]) for name in inputs}
+    d = workdir / f"kick_{cond.name}" / "kick.spice"
+    ngspice.render(HERE / "comparator_kickback.spice.j2", d, **f, c_top=c_top, t_open=t_open, t_end=t_end,
+                   pwl=next(iter(pwls.values())))
+    # one run: the conversions are one transient until the first step (2.5T), a copy each after it;
+    # held: the frame's eq pulses replaced by one long high from 2.5T (the same edge at 2.5T)
+    vdda, tr = f["vdda"], f["t_edge"]
+    held = [f"alter @veq[pulse] = [ 0 {vdda!r} {2.5 * t_clk!r} {tr!r} {tr!r} 1 1 ]",
+            f"alter @veqb[pulse] = [ {vdda!r} 0 {2.5 * t_clk!r} {tr!r} {tr!r} 1 1 ]"]
+    jobs, cases = [], []
     for name in inputs:
         for mode in ("clocked", "held"):
-            d = workdir / f"kick_{cond.name}_{name}_{mode}" / "kick.spice"
-            wave = d.parent / "inp.txt"
+            wave = d.parent / f"inp_{name}_{mode}.txt"
             wave.unlink(missing_ok=True)
-            ngspice.render(HERE / "comparator_kickback.spice.j2", d, **f, held=(mode == "held"), c_top=c_top,
-                           t_open=t_open, t_end=t_end, wave=wave.name,
-                           pwl=conversion_input_pwl(all_inputs[name], t_clk, f["t_edge"]))
+            cases.append({"alter": [_pwl_alter("vdac", pwls[name])] + (held if mode == "held" else []),
+                          "after": [f"wrdata {wave.name} v(inp)", f"echo RESULT done {len(jobs)} 1"]})
             jobs.append((name, mode, d, wave))
-    decks = [d for *_, d, _ in jobs]
-    ngspice.run_many(decks, expect=("done",), on_done=_runs(progress, decks))
+    pause = _first_step(pwls.values())
+    if pause != 2.5 * t_clk:
+        raise ValueError(f"the inputs first step at {pause} s, not with eq at 2.5T")
+    d.with_suffix(".json").write_text(json.dumps({"t_step": T_STEP, "t_stop": t_end, "pause_at": pause,
+                                                  "cases": cases}))
+    ngspice.run_many([d], expect=("done",), on_done=_runs(progress, [d]), driver=ngspice.CASES)
     waves = {}
     for name, mode, d, wave in jobs:
         if not wave.is_file():
@@ -672,23 +800,27 @@ def noise_offset_spread(dut: Path, workdir: Path, samples: int | None = None, pr
     `progress`: a label under which samples are counted as they finish.
     """
     cond = spec.typical()
-    freq, dens = input_noise_density(dut, workdir, cond)
-    f = _frame(dut, cond, True)
-    dt = T_STEP
-    points = int(math.ceil(read_instant(lsb_clock(), f["t_clk"]) / dt)) + 2
-    files, i = {}, 0
-    records = []
-    for seed, k in seed_split(samples):
-        recs = [noise_record(freq, dens, dt, points, NOISE_SEED + i + j) for j in range(k)]
-        records += recs
-        files[seed] = write_noise_file(workdir / f"noise_records_{cond.name}" / f"noise_s{seed}.txt", dt, recs)
-        i += k
-    d_clean, c_clean = _offset_mc_plan(dut, cond, workdir, samples, prev_lsb, tag="_noiseless")
-    d_noisy, c_noisy = _offset_mc_plan(dut, cond, workdir, samples, prev_lsb, files, tag="_noisy")
-    per_deck = [k for _, k in seed_split(samples)]
-    on_done = _counted(progress, [(", noiseless", d_clean, per_deck), (", noisy", d_noisy, per_deck)], "samples")
-    runs = ngspice.run_many(d_clean + d_noisy, expect=("offset",), on_done=on_done)
-    clean, noisy = c_clean(runs[:len(d_clean)]), c_noisy(runs[len(d_clean):])
+    d_clean, n_clean, c_clean = _search_plan("bisection", dut, cond, workdir, samples, (prev_lsb,), tag="_noiseless")
+    with ThreadPoolExecutor(1) as ex:
+        # the noiseless searches need no density: they run while .noise does
+        clean_runs = ex.submit(ngspice.run_many, d_clean, on_done=_counted(progress, [(", noiseless", d_clean, n_clean)],
+                                                                           "samples"), driver=DRIVER)
+        freq, dens = input_noise_density(dut, workdir, cond)
+        f = _frame(dut, cond, True)
+        dt = T_STEP
+        points = int(math.ceil(read_instant(lsb_clock(), f["t_clk"]) / dt)) + 2
+        files, i = {}, 0
+        records = []
+        for seed, k in seed_split(samples):
+            recs = [noise_record(freq, dens, dt, points, NOISE_SEED + i + j) for j in range(k)]
+            records += recs
+            files[seed] = write_noise_file(workdir / f"noise_records_{cond.name}" / f"noise_s{seed}.txt", dt, recs)
+            i += k
+        d_noisy, n_noisy, c_noisy = _search_plan("bisection", dut, cond, workdir, samples, (prev_lsb,), files,
+                                                 tag="_noisy")
+        noisy_runs = ngspice.run_many(d_noisy, on_done=_counted(progress, [(", noisy", d_noisy, n_noisy)], "samples"),
+                                      driver=DRIVER)
+        clean, noisy = c_clean(clean_runs.result())[prev_lsb], c_noisy(noisy_runs)[prev_lsb]
     failed = sorted(set(clean.at_bound) | set(noisy.at_bound))
     diff = [math.nan if j in failed else b - a
             for j, (a, b) in enumerate(zip(clean.offsets_mv, noisy.offsets_mv))]

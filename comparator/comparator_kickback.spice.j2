@@ -12,7 +12,10 @@
 * static input capacitance (which only scales every DAC step alike and leaves each decision's
 * sign as it is) cancels in the difference v(inp, clocked) - v(inp, held): that difference is
 * the charge the decisions and the eq edges push back onto the top plate, over its capacitance.
-* This run: {{ "held in equalization" if held else "clocked" }}.
+* Run by yokeshift.ngspice's cases driver (the job in the .json beside this deck): one transient
+* to 2.5T, where the conversions first differ (the first residue steps in; eq rises there in both
+* modes), then per input and mode a copy with Vdac's PWL set to that input and, held, eq and eq_b
+* set to one long high from 2.5T, run on to t_end; each writes v(inp) (wrdata, its own file).
 {% include "comparator_bench.j2" %}
 Vhold inn vcm 0
 Vdac vdac 0 pwl({% for t, v in pwl %} {{ t }} {{ v }}{% endfor %})
@@ -21,14 +24,4 @@ Ctop inp vdac {{ c_top }}
 Vsw swctl 0 pwl(0 1 {{ t_open }} 1 {{ t_open + t_edge }} 0)
 Ssample inp vcm swctl 0 top_switch
 .model top_switch sw(vt=0.5 vh=0 ron=1 roff=1e15)
-.control
-{%- if held %}
-* held in equalization from 2.5T on: the frame's eq pulses replaced by one long high
-alter @veq[pulse] = [ 0 {{ vdda }} {{ 2.5 * t_clk }} {{ t_edge }} {{ t_edge }} 1 1 ]
-alter @veqb[pulse] = [ {{ vdda }} 0 {{ 2.5 * t_clk }} {{ t_edge }} {{ t_edge }} 1 1 ]
-{%- endif %}
-tran {{ t_step }} {{ t_end }}
-wrdata {{ wave }} v(inp)
-echo RESULT done 0 1
-.endc
 .end

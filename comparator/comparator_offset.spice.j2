@@ -5,6 +5,11 @@
 * inp steps to vcm + the searched input (the LSB decision, clock 10); out is read at t_read =
 * 10.5T - 2 tr, where each transient ends. The offset is inp - inn at the trip point.
 * Vprev and Vin sit in series: only Vin is altered by the search.
+* The search (bisection over +-{{ bound }} V, {{ iterations }} halvings; samples: setseed {{ seeds }},
+* one reset a sample) is run from Python through ngspice's shared library
+* (comparator/comparator_search.py, the job in the .json beside this deck): one transient a
+* sample from t = 0, paused at 8.5T and 9.5T and fork()ed there, so that each step simulates only
+* what differs (from 9.5T) and each previous-decision sign only what follows 8.5T.
 {%- if noise_file is defined %}
 * Noise: an XSPICE filesource in series with inp plays {{ samples }} fixed-seed input-referred
 * noise records (one column a sample, {{ noise_file }}); Bnoise passes sample k's column only.
@@ -23,39 +28,4 @@ Bnoise inp nin V = {% for j in range(samples) %}{% if not loop.first %} + {% end
 Vin inp nprev pulse(0 0 {9.5*T} {tr} {tr} 1 1)
 {%- endif %}
 Vhold inn vcm 0
-.control
-setseed {{ seed }}
-let k = 0
-while k < {{ samples }}
-  reset
-{%- if noise_file is defined %}
-{%- for j in range(samples) %}
-  alter vsel{{ j }} dc = 0
-{%- endfor %}
-{%- for j in range(samples) %}
-  if k = {{ j }}
-    alter vsel{{ j }} dc = 1
-  end
-{%- endfor %}
-{%- endif %}
-  let lo = -{{ bound }}
-  let hi = {{ bound }}
-  let it = 0
-  while it < {{ iterations }}
-    let mid = (lo + hi) / 2
-    alter @vin[pulse] = [ 0 $&mid {{ 9.5 * t_clk }} {{ t_edge }} {{ t_edge }} 1 1 ]
-    tran {{ t_step }} {{ t_read }}
-    meas tran vo find v(out) at={{ t_read }}
-    if vo > {{ vdda / 2 }}
-      let hi = mid
-    else
-      let lo = mid
-    end
-    let it = it + 1
-  end
-  let off = (lo + hi) / 2
-  echo RESULT offset $&k $&off
-  let k = k + 1
-end
-.endc
 .end

@@ -8,8 +8,13 @@
 * Per sample: {{ first_levels }} levels over +-{{ bound }} V; then {{ stages - 1 }} zooms, each into the
 * pair of levels whose outputs straddle vdda/2, with {{ zoom_levels }} new levels between its ends.
 * A stage without exactly one rising crossing ends the sample's sweep (Python flags it).
-* Every reading is printed as: SWEEP <sample> <stage> <index> <level V> <v(out) V> <end s>;
+* Every reading is printed as: SWEEP_<sign> <sample> <stage> <index> <level V> <v(out) V> <end s>;
 * Python checks the lines and interpolates (comparator_benches.parse_sweep).
+* The sweep (samples: setseed {{ seeds }}, one reset a sample) is run from Python through ngspice's
+* shared library (comparator/comparator_search.py, the job in the .json beside this deck): one
+* transient a sample from t = 0, paused at 8.5T and 9.5T and fork()ed there, so that each level
+* simulates only what differs (from 9.5T), each previous-decision sign only what follows 8.5T; a
+* level's reading is its transient's last point, at t_read.
 {{ lib_line }}
 .temp {{ temp_c }}
 .include {{ dut }}
@@ -28,105 +33,4 @@ Vprev nprev vcm pulse(0 {{ prev }} {8.5*T} {tr} {tr} {T-tr} 1)
 Vlevel inp nprev pulse(0 0 {9.5*T} {tr} {tr} 1 1)
 Vinn inn vcm 0
 X1 {{ ports }} comparator
-.control
-* every variable made here, in the constants plot, so it outlives `destroy all`; a failed
-* transient then leaves no stale v(out) behind: its reading and end time stay at the -1
-* sentinel, which the parser rejects
-let half = {{ vdda / 2 }}
-let k = 0
-let stage = 0
-let n = 0
-let j = 0
-let x = 0
-let vo = 0
-let tend = 0
-let reuse = 0
-let lo = 0
-let hi = 0
-let vlo = 0
-let vhi = 0
-let tlo = 0
-let thi = 0
-let xprev = 0
-let vprev = 0
-let tprev = 0
-let crossings = 0
-let falling = 0
-let nlo = 0
-let nhi = 0
-let nvlo = 0
-let nvhi = 0
-let ntlo = 0
-let nthi = 0
-setseed {{ seed }}
-while k < {{ samples }}
-  reset
-  let lo = -{{ bound }}
-  let hi = {{ bound }}
-  let stage = 0
-  while stage < {{ stages }}
-    let n = {{ zoom_levels + 2 }}
-    if stage = 0
-      let n = {{ first_levels }}
-    end
-    let crossings = 0
-    let falling = 0
-    let j = 0
-    while j < n
-      let x = lo + (hi - lo) * j / (n - 1)
-      let vo = -1
-      let tend = -1
-      let reuse = 0
-      if (stage > 0) & (j = 0)
-        let vo = vlo
-        let tend = tlo
-        let reuse = 1
-      end
-      if (stage > 0) & (j = n - 1)
-        let vo = vhi
-        let tend = thi
-        let reuse = 1
-      end
-      if reuse = 0
-        alter @vlevel[pulse] = [ 0 $&x {{ 9.5 * t_clk }} {{ t_edge }} {{ t_edge }} 1 1 ]
-        tran {{ t_step }} {{ t_read }}
-        let vo = v(out)[length(v(out)) - 1]
-        let tend = time[length(time) - 1]
-        destroy all
-      end
-      echo SWEEP $&k $&stage $&j $&x $&vo $&tend
-      if j > 0
-        if (vo > half) <> (vprev > half)
-          let crossings = crossings + 1
-          if vo > half
-            let nlo = xprev
-            let nvlo = vprev
-            let ntlo = tprev
-            let nhi = x
-            let nvhi = vo
-            let nthi = tend
-          else
-            let falling = 1
-          end
-        end
-      end
-      let xprev = x
-      let vprev = vo
-      let tprev = tend
-      let j = j + 1
-    end
-    if (crossings <> 1) | (falling = 1)
-      break
-    end
-    let lo = nlo
-    let hi = nhi
-    let vlo = nvlo
-    let vhi = nvhi
-    let tlo = ntlo
-    let thi = nthi
-    let stage = stage + 1
-  end
-  let k = k + 1
-end
-.endc
 .end

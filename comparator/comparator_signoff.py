@@ -38,12 +38,14 @@ DESIGN_FILES = ("comparator_topology.yaml", "comparator_params.yaml", "comparato
                 "comparator_layout.py", "comparator_devices.tcl")
 # samples of the second offset method in CI (a short fixed-seed Monte Carlo: the first of the seeds)
 CI_SECOND_METHOD_SAMPLES = 10
-# conditions measured at once (each bench runs its decks on all cores: yokeshift.ngspice.jobs)
+# conditions measured at once, so that the cores do not wait on one condition's last run; the
+# ngspice processes of all of them together stay within yokeshift.ngspice.jobs() (ngspice.SLOTS)
 CONDITIONS_AT_ONCE = 3
 # resolution each figure is written to (below each bench's own resolution)
 ROUND_MV = 4        # offsets: 0.1 uV (the search step is 3.9 uV)
-ROUND_S = 9         # decision times: 1 ns (the .tran step is 50 ns, crossings interpolated)
+ROUND_S = 9         # decision times: 1 ns (the .tran step is 100 ns, crossings interpolated)
 ROUND_A = 12        # currents: 1 pA
+ROUND_UW = 6        # power in uW: 1 pW
 
 
 SignoffError = cellflow.SignoffError
@@ -118,8 +120,9 @@ def measure_view(dut: Path, view: str, conds: list[Condition], workdir: Path, se
     """Offset after both previous-decision signs (both methods where asked), decision time and
     current at each condition; kickback (and, at typical on the schematic, noise) where asked.
 
-    The conditions run in a small pool of their own (each bench fills the cores with its decks),
-    so that the cores do not wait on one condition's slowest deck."""
+    The conditions run in a small pool of their own, so that the cores do not wait on one
+    condition's slowest run; every run of every condition holds one of ngspice.jobs() slots
+    (ngspice.SLOTS), so the pool never runs more ngspice processes than that."""
     extras_at = extras_at or []
 
     def one(i_c):
@@ -227,11 +230,25 @@ def search_bound_check(meas: dict[str, dict], rid: str) -> dict:
 
 # --- the figures file and the report ---------------------------------------------------------
 
-def figures_doc(mode: str, meas: dict[str, dict], gates: dict, rid: str) -> dict:
-    """The figures file (format: yokeshift/unmet.py docstring)."""
+def power_share_entry(power: dict[str, dict], rid: str) -> dict:
+    """The power_share budget's entry (section cell_budgets.power_share, at its condition only):
+    per view, the average power over a whole conversion of each stated input, in uW
+    (vdda x i(vdd): the reference current is in i(vdd) once)."""
+    vdda, cond = spec.supply_v("vdda"), spec.power_condition().name
+    return {"views": {view: {"conditions": {cond: {
+        "run": f"{rid} {view} {cond}",
+        "power_uw": [_r(vdda * i * 1e6, ROUND_UW) for i in cur["by_input_a"].values()]}}}
+        for view, cur in power.items()}}
+
+
+def figures_doc(mode: str, meas: dict[str, dict], gates: dict, rid: str, power: dict[str, dict] | None = None) -> dict:
+    """The figures file (format: yokeshift/unmet.py docstring). `power`: per view, the supply
+    current bench at the power row's condition (benches.supply_current)."""
     vdda = spec.supply_v("vdda")
     rows: dict = {"comparator_offset": {"views": {}}}
     budgets: dict = {"comparator_decision": {"views": {}}}
+    if power:
+        budgets["power_share"] = power_share_entry(power, rid)
     figs: dict = {}
     for view, per in meas.items():
         rows["comparator_offset"]["views"][view] = {"conditions": {
@@ -260,8 +277,7 @@ def figures_doc(mode: str, meas: dict[str, dict], gates: dict, rid: str) -> dict
                     f[key] = [_r(x, ROUND_MV) for x in sr.offsets_mv]
                     if sr.flagged:
                         f[key.replace("_mv", "_flagged")] = list(sr.flagged)
-            dt = e["decision_time_s"]
-            f["decision_time_why"] = {edge: dt.get(f"{edge}_why") for edge in ("rise", "fall")}
+            f["decision"] = decision_figures(e["decision_time_s"])
             if "kickback" in e:
                 k = e["kickback"]
                 f["kickback"] = {"c_top_f": _r(k["c_top_f"], 18), "peak_lsb": _r(k["peak_lsb"], 4),
@@ -291,11 +307,16 @@ def run(mode: str) -> dict:
     pex = Path(gates["extraction"]["netlist"])
     meas = {}
     noise = {}
+    power: dict[str, dict] = {}
     for view, dut in (("schematic", sch), ("extracted", pex)):
         second_at, second_n = second_method_plan(mode, view)
         with cellflow.step(CELL, f"benches on the {view} view"):
             meas[view] = measure_view(dut, view, conditions(mode, view), root / view[:3], second_at, second_n,
                                       extras_at=extras_plan(mode, view))
+        # the power share binds at the power row's condition (tt 37 C), on both views, in both modes
+        pc = spec.power_condition()
+        power[view] = benches.supply_current(dut, pc, root / view[:3] / "power",
+                                             progress=f"supply current, {view} {pc.name} (power share)")
         samples = noise_plan(mode, view)
         if samples != 0:
             noise[view] = benches.noise_offset_spread(dut, root / view[:3] / "noise", samples,
@@ -307,7 +328,7 @@ def run(mode: str) -> dict:
     cellflow.figures_met_again(gates["extraction"], {
         "offset row": verdicts["extracted"].passed,
         "decision budget": dec["extracted rise"].passed and dec["extracted fall"].passed})
-    doc = figures_doc(mode, meas, gates, rid)
+    doc = figures_doc(mode, meas, gates, rid, power)
     doc["figures"]["layout"] = cellflow.layout_figures(gates)
     doc["figures"]["noise"] = {view: {"run": f"{rid} {view} {n.condition} noise", "condition": n.condition,
                                       "samples": len(n.diff_mv), "prev_lsb": n.prev_lsb,
@@ -321,8 +342,43 @@ def run(mode: str) -> dict:
     return doc
 
 
+def decision_figures(dt: dict) -> dict:
+    """The figures section's decision entry of one view and condition (benches.decision_result):
+    per edge, each reading's time from the release (NaN: no decision; 0.0 with held true: a
+    held answer, counted by the judged reading), held, the time from when its input began to
+    move (information), why; and the control run's out at the read instant. The judged time is
+    the budget's figure: it must be the one written under budgets."""
+    out = {}
+    for edge in ("rise", "fall"):
+        judged = dt["judged"][edge]
+        if not (judged.time_s == dt[edge] or (judged.time_s is None and dt[edge] is None)):
+            raise SignoffError(f"decision {edge}: the budget's figure {dt[edge]} is not the judged reading's "
+                               f"{judged.time_s}")
+        out[edge] = {reading: {"time_s": _r(d.time_s, ROUND_S), "held": bool(d.held),
+                               "from_input_s": _r(d.from_input_s, ROUND_S), "why": d.why}
+                     for reading, d in (("judged", judged), ("strict", dt["strict"][edge]))}
+        out[edge]["control_out_v"] = _r(dt["control_v"][edge], 6)
+    return out
+
+
 def _fmt_t(v: float | None) -> str:
     return "no decision" if v is None or not math.isfinite(v) else f"{v * 1e6:.2f} us"
+
+
+def _fmt_reading(r: dict) -> str:
+    """A reading's cell in the report: its time, "held", or its miss said plainly."""
+    if r["held"]:
+        return "held"
+    if math.isfinite(r["time_s"]):
+        return _fmt_t(r["time_s"])
+    why = r["why"]
+    if why.startswith("no decision by the read instant"):
+        return "no decision by the read instant"
+    if "fails its control run" in why:
+        return "no decision (held answer fails its control run)"
+    if why.startswith("previous decision not clean"):
+        return "no decision (previous decision not clean)"
+    return "no decision"
 
 
 def report(doc: dict, meas: dict[str, dict], verdicts: dict[str, checks.Verdict],
@@ -376,20 +432,29 @@ def report(doc: dict, meas: dict[str, dict], verdicts: dict[str, checks.Verdict]
           f"{cross['offset_search_bound']['detail']}.", "",
           "## Decision time (half-LSB overdrive after a vref/4 input of the other sign; nominal models)", "",
           f"Budget {figs['decision_budget_s'] * 1e6:.3f} us (half a bit cycle), counted from the release of the "
-          "equalizer (comparator_benches.decision_time and comparator_tdec.spice.j2 state the timing: the input of "
-          "the other sign is decided in clock 3; at the start of clock 3's equalizing half, the DAC's half, the "
-          "input moves exponentially toward the half-LSB input and leaves 1 % of it at the release, as from a DAC "
-          "that uses its whole half to settle). An output already right at the release that holds to the read "
-          "instant was decided by the release (0 us). No decision (output not at a clean level the right way at "
-          "the read instant, or the previous decision not clean the other way) fails.", "",
-          "| view | condition | rising | falling | verdict |", "|---|---|---|---|---|"]
+          "equalizer; the logic reads the answer at 4.5T - 2tr, 2 tr before the budget's end, and it must be "
+          "clean there (beyond 10 % / 90 % of vdda). comparator_benches.decision_time and comparator_tdec.spice.j2 "
+          "state the timing: the input of the other sign is decided in clock 3, the half-LSB one in clock 4. "
+          "Judged reading (the budget's, section cell_budgets.comparator_decision.input_settling): at the start "
+          "of clock 3's equalizing half, the DAC's half, the input moves exponentially toward the half-LSB input "
+          "and leaves 1 % of it at the release, as from a DAC that uses its whole half to settle. Strict reading "
+          "(information, gates nothing): the input stays at the other sign until the release, then steps. "
+          "Held: the output was already at the answer's side at the release and stayed there to the read "
+          "instant; it counts (written 0 under budgets, held in the figures) only if a control run, the same "
+          "bench with the input kept at the other sign, gives the other answer at the read instant; else no "
+          "decision. No decision (not clean the right way at the read instant, the previous decision not clean "
+          "the other way, or a held answer failing its control run) fails.", "",
+          "| view | condition | rising: judged | rising: strict | falling: judged | falling: strict | "
+          "budget verdict |", "|---|---|---|---|---|---|---|"]
     lim_t = figs["decision_budget_s"]
     for view, per in meas.items():
         for c in per:
             b = doc["budgets"]["comparator_decision"]["views"][view]["conditions"][c]
             r, f = b["decision_time_rise_s"], b["decision_time_fall_s"]
             ok = all(math.isfinite(t) and t <= lim_t for t in (r, f))
-            L.append(f"| {view} | {c} | {_fmt_t(r)} | {_fmt_t(f)} | {'pass' if ok else 'FAIL'} |")
+            d = figs[view][c]["decision"]
+            cells = [_fmt_reading(d[edge][reading]) for edge in ("rise", "fall") for reading in ("judged", "strict")]
+            L.append(f"| {view} | {c} | " + " | ".join(cells) + f" | {'pass' if ok else 'FAIL'} |")
     L += ["", "Budget verdict: " + ", ".join(f"{k}: {'met' if v.passed else 'not met'}" for k, v in dec.items()), "",
           "## Supply current and power (whole conversions of stated inputs; nominal models)", "",
           "Power is vdda x i(vdd). The bench's sources on vdda are the DUT's supply pin and the 20 nA "
@@ -403,6 +468,7 @@ def report(doc: dict, meas: dict[str, dict], verdicts: dict[str, checks.Verdict]
             f = figs[view][c]
             L.append(f"| {view} | {c} | {f['idd_a'] * 1e9:.1f} nA | {f['idd_largest_input']} | "
                      f"{f['power_w'] * 1e9:.1f} nW |")
+    L += power_report_lines(doc)
     kick = [(view, c, figs[view][c]["kickback"]) for view, per in meas.items() for c in per
             if "kickback" in figs[view][c]]
     if kick:
@@ -432,6 +498,49 @@ def report(doc: dict, meas: dict[str, dict], verdicts: dict[str, checks.Verdict]
           "noise away from tt 27 C; the comparator "
           "inside the ADC (adc_top is not built).", ""]
     return "\n".join(L)
+
+
+def power_report_lines(doc: dict) -> list[str]:
+    """The power share's verdict per view at its condition, and the branch table of the sizing
+    (every branch's current at its operating point in reset, and the ceiling its current source
+    sets) at every condition the sizing ran."""
+    share = unmet.budget_measures("power_share.comparator")[0].limit
+    cond = spec.power_condition().name
+    L = ["", f"## Power share (section cell_budgets.power_share: at most {share:g} uW at {cond}, whole conversions, "
+         "all supplies, the reference current included)", "",
+         "| view | condition | power per stated input (uW) | largest (uW) | verdict |", "|---|---|---|---|---|"]
+    entry = (doc["budgets"].get("power_share") or {}).get("views", {})
+    if not entry:
+        L.append("| - | - | not measured | - | FAIL |")
+    for view, v in entry.items():
+        for c, e in v["conditions"].items():
+            p = [float(x) for x in e["power_uw"]]
+            worst = max(p)
+            ok = all(math.isfinite(x) and x <= share for x in p)
+            L.append(f"| {view} | {c} | {', '.join(f'{x:.4f}' for x in p)} | {worst:.4f} | {'pass' if ok else 'FAIL'} |")
+    sizing = (params().get("sizing") or {}).get("conditions") or {}
+    if sizing:
+        conds = list(sizing)
+        first = sizing[conds[0]]
+        L += ["", "Branch by branch (comparator_sizing.py, nominal models, the device table in reset: each branch's "
+              "current at its operating point; the ceiling is what its current source allows whatever the input, "
+              "its units of the 20 nA reference). Power over whole conversions of wide swings is the sizing's "
+              "`conversion` line.", "",
+              "| branch | ceiling (nA) | " + " | ".join(conds) + " |", "|---|---|" + "---|" * len(conds)]
+        for b in first["branch_current_a"]:
+            L.append(f"| {b} | {first['branch_ceiling_a'][b] * 1e9:.0f} | "
+                     + " | ".join(f"{sizing[c]['branch_current_a'][b] * 1e9:.1f}" for c in conds) + " |")
+        L.append("| sum, as power (nW) | " + f"{first['power_w']['ceiling_w'] * 1e9:.0f} | "
+                 + " | ".join(f"{sizing[c]['power_w']['branches_w'] * 1e9:.1f}" for c in conds) + " |")
+        L.append("| conversion, as power (nW) | - | "
+                 + " | ".join(f"{sizing[c]['power_w']['conversion_w'] * 1e9:.1f}" for c in conds) + " |")
+    return L
+
+
+def params() -> dict:
+    """comparator_params.yaml (the sizes and the sizing's figures)."""
+    import yaml
+    return yaml.safe_load((HERE / "comparator_params.yaml").read_text())
 
 
 def _layout_detail(gate: str, v: dict) -> str:

@@ -37,6 +37,28 @@ def test_one_condition_failing_fails_the_row(bad, where):
     assert all(v.per_condition[c] == 0.5 for c in SIX if c != where)
 
 
+@pytest.mark.parametrize("x,passed", [(INSIDE, True), (-INSIDE, True), (PAST, False), (-PAST, False),
+                                      (LIMIT, True), (-LIMIT, True), (0.0, True), (math.nan, False)])
+def test_abs_max_inclusive_edges(x, passed):
+    """strict=False: |x| <= limit ("within a quarter LSB"): at the limit passes, either sign."""
+    v = checks.judge_abs_max({"tt_0C": [0.1, x, -0.1]}, LIMIT, ["tt_0C"], strict=False, unit="mV")
+    assert v.passed is passed and bool(v.reasons) is (not passed)
+    if not passed and not math.isnan(x):
+        assert v.worst == x and f"tt_0C: 1 of 3 samples fail |x| <= {LIMIT:g} mV" in v.reasons[0]
+
+
+@pytest.mark.parametrize("strict", [True, False])
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+@pytest.mark.parametrize("sign", [1, -1])   # greatest |x| negative (max of signed misses it), then positive (min does)
+def test_abs_max_worst_is_greatest_magnitude_either_strictness(strict, order, sign):
+    vals = [[0.5 * sign, -0.9 * sign], [0.7 * sign, 0.2 * sign]]
+    by = {"tt_0C": vals[order[0]], "ff_70C": vals[order[1]]}
+    v = checks.judge_abs_max(by, 0.8, list(by), strict=strict)
+    where = "tt_0C" if order[0] == 0 else "ff_70C"
+    assert not v.passed and (v.worst, v.worst_condition, v.worst_index) == (-0.9 * sign, where, 1)
+    assert len(v.reasons) == 1 and v.reasons[0].startswith(f"{where}: 1 of 2")
+
+
 @pytest.mark.parametrize("samples,worst,index", [
     ([0.2, -0.9], -0.9, 1), ([-0.9, 0.2], -0.9, 0),   # min-of-signed would also give -0.9 ...
     ([0.9, -0.2], 0.9, 0), ([-0.2, 0.9], 0.9, 1),     # ... but not here; max-of-signed fails above

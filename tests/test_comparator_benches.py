@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from comparator import comparator_benches as cb
+from comparator import comparator_signoff as cs
 from comparator.comparator_checks import agreement, agreement_both_signs
 from yokeshift import ngspice, netlist, paths, spec
 from yokeshift.tools import ToolMissing
@@ -87,6 +88,21 @@ def test_seed_list_gives_the_spec_sample_count():
     assert len(set(seeds)) == len(seeds)
 
 
+@pytest.mark.parametrize("jobs,runs", [(1, 1), (2, 2), (8, 2)])
+def test_runs_share_out_whole_seeds_in_order(monkeypatch, jobs, runs):
+    """The 40 samples go to up to YOKESHIFT_JOBS runs of at least MIN_SAMPLES_A_RUN samples,
+    whole seeds in their order (a sample is the same whatever run holds it:
+    test_two_offset_methods_agree_sample_by_sample_on_the_circuit);
+    a short Monte Carlo is one run; noise files make one run a seed."""
+    monkeypatch.setenv("YOKESHIFT_JOBS", str(jobs))
+    split = cb.seed_split()
+    got = cb._runs_of(split, one_seed_each=False)
+    assert len(got) == runs and [x for part in got for x in part] == split
+    assert min(sum(k for _, k in part) for part in got) >= cb.MIN_SAMPLES_A_RUN
+    assert cb._runs_of(cb.seed_split(10), one_seed_each=False) == [cb.seed_split(10)]
+    assert cb._runs_of(split, one_seed_each=True) == [[x] for x in split]
+
+
 def test_last_crossing_finds_rising_and_falling_and_none():
     t = np.linspace(0, 10, 101)
     v = np.clip((t - 4) * 0.3, 0, 0.6)
@@ -97,18 +113,20 @@ def test_last_crossing_finds_rising_and_falling_and_none():
     assert cb._last_crossing(t, v, 0.3, 6.0, 10.0, rising=True) is None       # crossed before the window
 
 
-def test_two_offset_methods_agree_sample_by_sample_on_the_circuit(dut):
+def test_two_offset_methods_agree_sample_by_sample_on_the_circuit(dut, monkeypatch):
     """Method 1 (bisection) and method 2 (level sweep) on the same 5 samples at typical, after
     +2 LSB and after -2 LSB, on the device-table netlist: same circuit, same offset within the
     tolerance of the two resolutions, sign by sign.
 
-    Fixed seeds make method 1 repeatable; a factor of 2 or a swapped sign would not agree.
+    Fixed seeds make method 1 repeatable, whatever run holds a seed (here one run holds two
+    seeds, searched after +2 LSB only); a factor of 2 or a swapped sign would not agree.
     """
     w = paths.run_dir("test", "comparator_methods")
     a = cb.offset_both_signs(dut, spec.typical(), w, samples=5)
     b = cb.offset_both_signs(dut, spec.typical(), w, samples=5, method="sweep")
-    again = cb.offset_mc(dut, spec.typical(), w / "again", samples=5, prev_lsb=2)
-    assert a.plus.offsets_mv == again.offsets_mv          # fixed seeds: repeatable
+    monkeypatch.setenv("YOKESHIFT_JOBS", "1")
+    again = cb.offset_mc(dut, spec.typical(), w / "again", samples=10, prev_lsb=2)
+    assert again.offsets_mv[:5] == a.plus.offsets_mv       # fixed seeds: repeatable
     assert a.plus.prev_lsb == 2 and a.minus.prev_lsb == -2
     assert not a.failed and not b.failed
     agree = agreement_both_signs(a, b)
@@ -223,72 +241,203 @@ def test_supply_current_of_a_known_load():
     assert res["idd_a"] != pytest.approx(expected - f["ibias"], rel=0.01)
 
 
-# the known DUT's answer is good to the eq edge's half (5 ns) plus the simulator's placement of
-# the ramp's start on its 100 ns maximum step: 15 ns measured; 30 ns allowed, far below the
-# 500 ns between the two edges' delays
-DELAY_TOL_S = 30e-9
+# --- decision time on known DUTs ------------------------------------------------------------------
+# Each known DUT's decision bench: two decks (one an edge), each running the judged reading, the
+# strict reading and the control run. The known DUTs are behavioural and use no device models:
+# their decks leave the kit's library out (no_models), which is 9 s of a 9.1 s deck; every other
+# line of the deck is the bench's own.
+
+# the known DUT's answer is good to the eq edge's half (5 ns; in the strict reading the input's
+# zero crossing, 9.9 ns into its 10 ns step) plus the simulator's placement of the ramp's start
+# on its 100 ns maximum step: up to 31 ns measured (strict, falling); 40 ns allowed, far below
+# the 500 ns between the two edges' delays
+DELAY_TOL_S = 40e-9
+HALF_S = 0.5 / spec.clock_hz()             # the budget: half a bit cycle from the release
+
+
+@pytest.fixture
+def no_models(monkeypatch):
+    monkeypatch.setattr(ngspice, "lib_line", lambda cond, mismatch: "* behavioural DUT: no device models")
+
+
+def decide(name: str, **params: float) -> dict:
+    tag = "_".join([name] + [f"{k}{v:g}" for k, v in params.items()])
+    return cb.decision_time(known_dut(name, **params), spec.typical(), known_work(f"tdec_{tag}"))
+
+
+def t_zero() -> float:
+    """When the judged reading's settling input crosses zero, from the DAC's switching (3.5T)."""
+    big, od = spec.supply_v("vref") / 4, spec.lsb_v() / 2
+    return cb.dac_settle_tau(big, od, 2 * HALF_S) * math.log((big + od) / od)
 
 
 @pytest.mark.parametrize("t_rise,t_fall", [(0.5e-6, 1.0e-6), (1.0e-6, 0.5e-6)])
-def test_decision_time_of_a_known_delay(t_rise, t_fall):
+def test_decision_time_of_a_known_delay(no_models, t_rise, t_fall):
     """A clocked ideal decision into a slew-limited output that holds while eq is high and
     reaches vdda/2 t_rise after the release of the equalizer (4T) on a rising decision and t_fall
-    on a falling one: each edge within DELAY_TOL_S, in the right sense (rise and fall swapped
-    would fail); from the input step it is T/2 more."""
-    dut = known_dut("known_delay", t_rise=t_rise, t_fall=t_fall)
-    res = cb.decision_time(dut, spec.typical(), known_work(f"delay_{t_rise:g}_{t_fall:g}"))
-    half = 0.5 / spec.clock_hz()
-    assert res["rise"] == pytest.approx(t_rise, abs=DELAY_TOL_S) and res["rise_why"] == "decided"
-    assert res["fall"] == pytest.approx(t_fall, abs=DELAY_TOL_S) and res["fall_why"] == "decided"
-    assert res["rise"] != pytest.approx(t_fall, abs=DELAY_TOL_S)
-    assert res["fall"] != pytest.approx(t_rise, abs=DELAY_TOL_S)
-    assert res["rise_from_step"] == pytest.approx(t_rise + half, abs=DELAY_TOL_S)
-    assert res["fall_from_step"] == pytest.approx(t_fall + half, abs=DELAY_TOL_S)
+    on a falling one: decided (not held) in both readings, each edge within DELAY_TOL_S, in the
+    right sense (rise and fall swapped would fail); in the judged reading from the DAC's
+    switching it is T/2 more. Its control runs give the previous answer."""
+    res = decide("known_delay", t_rise=t_rise, t_fall=t_fall)
+    for reading in ("judged", "strict"):
+        r, f = res[reading]["rise"], res[reading]["fall"]
+        assert r.time_s == pytest.approx(t_rise, abs=DELAY_TOL_S) and r.why == "decided" and not r.held, reading
+        assert f.time_s == pytest.approx(t_fall, abs=DELAY_TOL_S) and f.why == "decided" and not f.held, reading
+        assert r.time_s != pytest.approx(t_fall, abs=DELAY_TOL_S)
+        assert f.time_s != pytest.approx(t_rise, abs=DELAY_TOL_S)
+    assert (res["rise"], res["fall"]) == (res["judged"]["rise"].time_s, res["judged"]["fall"].time_s)
+    assert res["judged"]["rise"].from_input_s == pytest.approx(t_rise + HALF_S, abs=DELAY_TOL_S)
+    assert res["judged"]["fall"].from_input_s == pytest.approx(t_fall + HALF_S, abs=DELAY_TOL_S)
+    vdda = spec.supply_v("vdda")
+    assert res["control_v"]["rise"] < 0.1 * vdda and res["control_v"]["fall"] > 0.9 * vdda
 
 
-def test_a_dead_comparator_has_no_decision_time():
-    res = cb.decision_time(known_dut("known_dead"), spec.typical(), known_work("dead_tdec"))
+def test_the_decision_deck_ends_just_after_the_read_instant(no_models):
+    """Nothing after the read instant 4.5T - 2tr is read: each transient stops DECISION_TAIL_S later."""
+    decide("known_delay", t_rise=0.5e-6, t_fall=1e-6)
+    t_end = cb.read_instant(4, 2 * HALF_S) + cb.DECISION_TAIL_S
+    for f in known_work("tdec_known_delay_t_rise5e-07_t_fall1e-06").glob("tdec_*/out_*.txt"):
+        assert np.loadtxt(f)[-1, 0] == pytest.approx(t_end, rel=1e-9), f
+
+
+def test_a_dead_comparator_has_no_decision_time(no_models):
+    """Output stuck low: the rising answer never comes (no decision by the read instant); the
+    falling answer is low at the release and stays, but the previous decision was not high and
+    the control run is low too: no decision. The same in both readings."""
+    res = decide("known_dead")
     assert res["rise"] is None and res["fall"] is None
-    assert res["rise_from_step"] is None and res["fall_from_step"] is None
-    assert "not clean" in res["rise_why"] and "not clean" in res["fall_why"]
+    for reading in ("judged", "strict"):
+        r, f = res[reading]["rise"], res[reading]["fall"]
+        assert r.time_s is None and r.why.startswith("no decision by the read instant")
+        assert f.time_s is None and "previous decision not clean" in f.why and "fails its control run" in f.why
+        assert not r.held and not f.held and r.from_input_s is None and f.from_input_s is None
 
 
-def test_a_decision_made_while_eq_is_high_counts_from_the_release():
-    """The DUT that moves only while eq is high and holds while eq is low decides during the
-    DAC's half: at the release it is already right and it holds to the read instant, so its
-    decision time is 0 (decided by the release). Its time from the DAC's switching is when
-    the settling input crosses zero plus its own slew to vdda/2 (slews short enough to reach
-    the rail before the release)."""
+def test_a_comparator_that_decides_while_eq_is_high_is_held_not_timed(no_models):
+    """known_early moves only while eq is high and holds while eq is low.
+
+    Judged reading (the input settles during eq): its answer is right at the release and stays
+    to the read instant, and the control run (input kept at the previous sign) gives the other
+    answer: held on both edges, written 0.0 with held True, not a decision time of its own; it
+    crossed t_zero + t_rise (t_fall) after the DAC switched, t_zero being when the settling input
+    crosses zero. Strict reading (the input moves only at the release): it holds the previous
+    answer through the decision half: no decision by the read instant, on both edges."""
     t_rise, t_fall = 0.4e-6, 0.3e-6
-    res = cb.decision_time(known_dut("known_early", t_rise=t_rise, t_fall=t_fall), spec.typical(),
-                           known_work("early_tdec"))
-    assert res["rise"] == 0.0 and res["fall"] == 0.0
-    assert "by the release" in res["rise_why"] and "by the release" in res["fall_why"]
-    t_clk = 1 / spec.clock_hz()
-    big, od = spec.supply_v("vref") / 4, spec.lsb_v() / 2
-    t_zero = cb.dac_settle_tau(big, od, t_clk) * math.log((big + od) / od)   # the input crosses zero
-    assert res["rise_from_step"] == pytest.approx(t_zero + t_rise, abs=3 * DELAY_TOL_S)
-    assert res["fall_from_step"] == pytest.approx(t_zero + t_fall, abs=3 * DELAY_TOL_S)
+    res = decide("known_early", t_rise=t_rise, t_fall=t_fall)
+    for edge, t_edge in (("rise", t_rise), ("fall", t_fall)):
+        j, s = res["judged"][edge], res["strict"][edge]
+        assert res[edge] == 0.0 and j.time_s == 0.0 and j.held and j.why.startswith("held"), edge
+        assert j.from_input_s == pytest.approx(t_zero() + t_edge, abs=3 * DELAY_TOL_S), edge
+        assert s.time_s is None and not s.held and s.why.startswith("no decision by the read instant"), edge
 
 
-def test_judge_decision_on_drawn_waveforms():
-    """The judge alone: clean before and after, a crossing after the release: its time; a late
-    output (not clean at the read), a previous decision the same way, or a crossing the wrong
-    way: None."""
-    T, vdda = 1 / spec.clock_hz(), spec.supply_v("vdda")
-    t = np.linspace(0, 5 * T, 5001)
-    t_cross = 4 * T + 1e-6
+def test_a_comparator_that_ignores_eq_is_told_apart_from_one_that_decides(no_models):
+    """known_continuous follows its input at all times (out reaches vdda/2 t_rise after the
+    input crosses zero), whatever eq does; known_delay, with the same delays, moves only while
+    eq is low.
 
-    def ramp(t0: float, up: bool) -> np.ndarray:
-        x = np.clip((t - t0) / 0.2e-6 + 0.5, 0, 1) * vdda
-        return x if up else vdda - x
-    assert cb.judge_decision(t, ramp(t_cross, True), 1, vdda, T)[0] == pytest.approx(1e-6, rel=1e-3)
-    assert cb.judge_decision(t, ramp(t_cross, False), -1, vdda, T)[0] == pytest.approx(1e-6, rel=1e-3)
-    assert cb.judge_decision(t, ramp(t_cross, True), -1, vdda, T)[0] is None      # wrong way
-    assert cb.judge_decision(t, ramp(4.6 * T, True), 1, vdda, T)[0] is None       # too late: not clean
-    assert cb.judge_decision(t, ramp(3.2 * T, True), 1, vdda, T)[0] is None       # previous was the same way
-    dip = ramp(3.7 * T, True) - ramp(4 * T + 0.3e-6, True) + ramp(t_cross, True)  # up, down, up again
-    assert cb.judge_decision(t, dip, 1, vdda, T)[0] == pytest.approx(1e-6, rel=1e-3)   # the last crossing
+    Judged reading: the continuous one is held on both edges (the settling input crosses zero
+    1.17 us before the release and out is at the rail by then; its control run gives the other
+    answer), the clocked one decided t_rise / t_fall after the release: the held flag tells them
+    apart, the budget's figure (0.0 against t) does not say why. Strict reading (the input steps
+    at the release): both are decided, t_rise / t_fall after the release: the continuous one
+    follows the step."""
+    t_rise, t_fall = 0.5e-6, 0.3e-6
+    cont = decide("known_continuous", t_rise=t_rise, t_fall=t_fall)
+    clocked = decide("known_delay", t_rise=t_rise, t_fall=t_fall)
+    for edge, t_edge in (("rise", t_rise), ("fall", t_fall)):
+        assert cont["judged"][edge].held and cont[edge] == 0.0, edge
+        # information only: the crossing before the release, placed as known_early's (the ramp
+        # starts from the DUT's slight overshoot of the rail, up to 11 mV)
+        assert cont["judged"][edge].from_input_s == pytest.approx(t_zero() + t_edge, abs=3 * DELAY_TOL_S), edge
+        assert not clocked["judged"][edge].held and clocked["judged"][edge].why == "decided", edge
+        assert clocked[edge] == pytest.approx(t_edge, abs=DELAY_TOL_S), edge
+        for res in (cont, clocked):
+            s = res["strict"][edge]
+            assert s.time_s == pytest.approx(t_edge, abs=DELAY_TOL_S) and not s.held, edge
+
+
+def test_a_stuck_output_is_no_decision(no_models):
+    """known_stuck_high: high whatever the input, its level during eq is the rising answer and
+    never moves. Falling edge: no decision by the read instant. Rising edge: the answer would be
+    held, but its control run is high too (and the previous decision was not low): no decision.
+    The same in both readings: never held, never a time."""
+    res = decide("known_stuck_high")
+    assert res["rise"] is None and res["fall"] is None
+    for reading in ("judged", "strict"):
+        r, f = res[reading]["rise"], res[reading]["fall"]
+        assert r.time_s is None and not r.held
+        assert "fails its control run" in r.why and "previous decision not clean" in r.why
+        assert f.time_s is None and not f.held and f.why.startswith("no decision by the read instant")
+    assert res["control_v"]["rise"] > 0.9 * spec.supply_v("vdda")
+
+
+def test_a_precharged_answer_is_held_and_counts(no_models):
+    """known_precharge: out precharged high while eq is high; after the release it falls t_fall
+    later for a negative input and stays high for a positive one. Rising edge: held in both
+    readings (its control run falls: the answer depends on the input), counted as 0.0; falling
+    edge: decided, t_fall."""
+    t_fall = 0.5e-6
+    res = decide("known_precharge", t_fall=t_fall)
+    assert res["control_v"]["rise"] < 0.1 * spec.supply_v("vdda")
+    for reading in ("judged", "strict"):
+        r, f = res[reading]["rise"], res[reading]["fall"]
+        assert r.held and r.time_s == 0.0, reading
+        assert f.time_s == pytest.approx(t_fall, abs=DELAY_TOL_S) and not f.held, reading
+
+
+# known_late: fast output edges (10 ns) crossing vdda/2 t_rise / t_fall after the release. The
+# read instant 4.5T - 2tr comes 2 tr before T/2, and the output must be clean there (it is, 8 ns
+# after its crossing): just under the limit is a crossing 40 ns before the read instant
+# (figure t + 5 ns, the eq edge's half, below T/2); just past it a crossing 30 ns after T/2;
+# between the read instant and T/2 the answer comes too late for the logic: no decision.
+T_JUST_UNDER = cb.read_instant(4, 2 * HALF_S) - 8 * HALF_S - 40e-9     # from the release, 4T
+T_JUST_OVER = HALF_S + 30e-9
+T_BEFORE_HALF_AFTER_READ = HALF_S - 10e-9
+
+
+@pytest.mark.parametrize("failing,t_late", [
+    pytest.param("rise", T_JUST_OVER, id="rise-just-past-half"),
+    pytest.param("fall", T_JUST_OVER, id="fall-just-past-half"),
+    pytest.param("rise", T_BEFORE_HALF_AFTER_READ, id="rise-after-the-read-instant")])
+def test_decision_just_inside_and_just_past_the_budget(no_models, failing, t_late):
+    """One edge just under the limit: decided, its figure <= T/2, the budget holds on that edge;
+    the other late (past T/2, or before T/2 but after the read instant): no decision by the read
+    instant (NaN), the budget fails on that edge alone, judged as sign-off judges it
+    (comparator_signoff.decision_verdicts, the unmet list's measures). Both readings agree."""
+    passing = {"rise": "fall", "fall": "rise"}[failing]
+    times = {failing: t_late, passing: T_JUST_UNDER}
+    res = decide("known_late", t_rise=times["rise"], t_fall=times["fall"])
+    for reading in ("judged", "strict"):
+        ok, late = res[reading][passing], res[reading][failing]
+        assert ok.time_s == pytest.approx(T_JUST_UNDER, abs=DELAY_TOL_S) and ok.time_s <= HALF_S, reading
+        assert late.time_s is None and late.why.startswith("no decision by the read instant"), reading
+    verdicts = cs.decision_verdicts({"schematic": {"tt_27C": {"decision_time_s": res}}})
+    assert verdicts[f"schematic {passing}"].passed
+    assert not verdicts[f"schematic {failing}"].passed
+
+
+def test_a_decision_wave_that_cannot_be_read_fails(no_models, monkeypatch):
+    """A transient whose wave is missing, or holds another reading's input (a failed transient
+    leaving the one before): SimError, never a figure."""
+    real = ngspice.run_many
+
+    def swap(decks, **kw):
+        runs = real(decks, **kw)
+        d = decks[0].parent
+        (d / "out_strict.txt").write_text((d / "out_control.txt").read_text())
+        return runs
+    monkeypatch.setattr(ngspice, "run_many", swap)
+    with pytest.raises(ngspice.SimError, match="not the strict reading"):
+        decide("known_delay", t_rise=0.5e-6, t_fall=1e-6)
+
+    def lose(decks, **kw):
+        runs = real(decks, **kw)
+        (decks[1].parent / "out_judged.txt").unlink()
+        return runs
+    monkeypatch.setattr(ngspice, "run_many", lose)
+    with pytest.raises(ngspice.SimError, match="missing"):
+        decide("known_delay", t_rise=0.5e-6, t_fall=1e-6)
 
 
 # --- kickback -----------------------------------------------------------------------------------

@@ -1,13 +1,17 @@
-"""The comparator's own judgements: just past each limit, on each side, one item at a time."""
+"""The comparator's own judgements: just past each limit, on each side, one item at a time: the
+two offset methods' agreement and the decision judge."""
 from __future__ import annotations
 
 import math
 
+import numpy as np
 import pytest
 
 from comparator import comparator_benches as cb
-from comparator.comparator_checks import (AGREE_TOL_MV, NUMERICAL_MARGIN_MV, agreement, agreement_both_signs,
-                                          agreement_tolerance_mv, methods_agree)
+from comparator import comparator_checks as judge_checks
+from comparator.comparator_checks import (AGREE_TOL_MV, NUMERICAL_MARGIN_MV, Decision, agreement, agreement_both_signs,
+                                          agreement_tolerance_mv, judge_decision, methods_agree)
+from yokeshift import ngspice, spec
 
 
 def test_agreement_tolerance_comes_from_the_two_resolutions():
@@ -86,3 +90,107 @@ def test_both_signs_keep_the_worse_offset_and_agree_sign_by_sign():
     assert math.isnan(nan.worst_mv[1]) and nan.failed == [1]
     with pytest.raises(ValueError):
         agreement_both_signs(first, cb.BothSigns("tt_27C", first.minus, first.plus))
+
+
+# --- the decision judge (comparator_checks.judge_decision) on drawn waveforms ---------------------
+
+T = 1 / spec.clock_hz()
+VDDA = spec.supply_v("vdda")
+T_REL = 4 * T                              # the equalizer's release
+T_PREV = cb.read_instant(3, T)             # the previous decision's read instant, 3.5T - 2tr
+T_READ = cb.read_instant(4, T)             # the decision's read instant, 4.5T - 2tr
+TW = np.linspace(0, T_READ + cb.DECISION_TAIL_S, 9001)
+
+
+def ramp(t0: float, up: bool, width: float = 0.2e-6) -> np.ndarray:
+    """out crossing vdda/2 at t0, rail to rail over `width`."""
+    x = np.clip((TW - t0) / width + 0.5, 0, 1) * VDDA
+    return x if up else VDDA - x
+
+
+def flat(level: float) -> tuple[np.ndarray, np.ndarray]:
+    return TW, np.full_like(TW, level)
+
+
+def judge(v: np.ndarray, sign: int, control=None, **kw) -> Decision:
+    return judge_decision(TW, v, sign, VDDA, T, control=control, **kw)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_judge_decision_times_the_last_crossing_after_the_release(sign):
+    """Clean the other way before, clean the right way at the read, a crossing after the
+    release: its time from the release; an output that dips back across after the release is
+    timed at its last crossing (not held); a crossing the wrong way, a late output, or a
+    previous decision the same way: no decision."""
+    up = sign > 0
+    d = judge(ramp(T_REL + 1e-6, up), sign)
+    assert d.time_s == pytest.approx(1e-6, rel=1e-3) and not d.held and d.why == "decided"
+    dip = ramp(3.7 * T, up) - ramp(T_REL + 0.3e-6, up) + ramp(T_REL + 1e-6, up)   # right, wrong, right
+    assert judge(dip, sign).time_s == pytest.approx(1e-6, rel=1e-3)                 # the last crossing
+    assert judge(ramp(T_REL + 1e-6, not up), sign).time_s is None                   # the wrong way
+    late = judge(ramp(4.6 * T, up), sign)
+    assert late.time_s is None and late.why.startswith("no decision by the read instant")
+    same = judge(ramp(3.2 * T, up), sign, control=flat(0 if up else VDDA))         # previous the same way
+    assert same.time_s is None and "previous decision not clean" in same.why
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_held_answer_counts_only_with_its_control_run(sign):
+    """An output already at the answer at the release that stays there to the read: held (time
+    0.0, held True) when the control run is clean the other way at the read instant; no decision
+    when the control gives the same answer or when there is no control run."""
+    up = sign > 0
+    v = ramp(3.8 * T, up)                       # answered during eq, before the release
+    other, same = flat(0.0 if up else VDDA), flat(VDDA if up else 0.0)
+    d = judge(v, sign, control=other, t_input=3.5 * T)
+    assert d.time_s == 0.0 and d.held and d.why.startswith("held")
+    assert d.from_input_s == pytest.approx(0.3 * T, rel=1e-3)     # information: when it crossed
+    stuck = judge(v, sign, control=same)
+    assert stuck.time_s is None and not stuck.held and "fails its control run" in stuck.why
+    alone = judge(v, sign)
+    assert alone.time_s is None and "without its control run" in alone.why
+    # a crossing between two time points on either side of the release is placed by
+    # interpolation: before the release, held; after it, a decision of its own
+    for t_cross, held in ((T_REL - 50e-9, True), (T_REL + 50e-9, False)):
+        tc = np.array([0.0, T_REL - 100e-9, T_REL + 100e-9, T_READ + 1e-8])
+        vc = np.array([0.0, 0.0, VDDA, VDDA]) if up else np.array([VDDA, VDDA, 0.0, 0.0])
+        tc[1:3] += t_cross - T_REL
+        got = judge_decision(tc, vc, sign, VDDA, T, control=other)
+        assert got.held == held and (got.time_s == 0.0 if held else got.time_s == pytest.approx(50e-9, rel=1e-6))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_clean_levels_just_past_their_limits(sign):
+    """10 % / 90 % of vdda, just inside and just outside, for the read instant, the previous
+    decision and the control run."""
+    up = sign > 0
+    lo, hi = judge_checks.CLEAN_LOW * VDDA, judge_checks.CLEAN_HIGH * VDDA
+    eps = 1e-3 * VDDA
+    right_in, right_out = (hi + eps, hi - eps) if up else (lo - eps, lo + eps)
+    other_in, other_out = (lo - eps, lo + eps) if up else (hi + eps, hi - eps)
+
+    def wave(prev: float, end: float) -> np.ndarray:
+        # prev until 3.9T, then end (crossing mid at 4T + 1 us, a decision)
+        return np.where(TW < T_REL + 1e-6, prev, end) * 1.0
+    assert judge(wave(other_in, right_in), sign).time_s is not None
+    assert judge(wave(other_in, right_out), sign).time_s is None          # not clean at the read
+    assert judge(wave(other_out, right_in), sign).time_s is None          # previous not clean
+    held = np.where(TW < 3.8 * T, other_in, right_in) * 1.0
+    assert judge(held, sign, control=flat(other_in)).held
+    assert judge(held, sign, control=flat(other_out)).time_s is None      # control not clean
+
+
+def test_a_judge_that_cannot_read_fails():
+    """A waveform or control run that ends before the read instant raises: never a pass."""
+    short = TW < T_READ - 1e-7
+    with pytest.raises(ngspice.SimError):
+        judge_decision(TW[short], ramp(T_REL + 1e-6, True)[short], 1, VDDA, T)
+    with pytest.raises(ngspice.SimError):
+        judge(ramp(3.8 * T, True), 1, control=(TW[short], np.zeros(short.sum())))
+
+
+def test_every_reason_is_named():
+    """A stuck-high output on a rising test: its previous decision is not low, and its held
+    answer fails its control run; both are said."""
+    d = judge(np.full_like(TW, VDDA), 1, control=flat(VDDA))
+    assert d.time_s is None and "previous decision not clean" in d.why and "fails its control run" in d.why

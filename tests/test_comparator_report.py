@@ -10,11 +10,26 @@ import yaml
 
 from comparator import comparator_benches as cb
 from comparator import comparator_signoff as cs
+from comparator.comparator_checks import Decision
 from yokeshift import spec, unmet
 
 LIM_MV = float(spec.row("comparator_offset")["max_abs_mv"])
 BUDGET_S = cs.decision_budget_s()
 TOL_MV = cs.comparator_checks.AGREE_TOL_MV
+
+
+MISS = "no decision by the read instant 2.04345e-05 s: out = 0.3 V"
+
+
+def decided(t: float | None) -> Decision:
+    return Decision(t, False, "decided") if t is not None else Decision(None, False, MISS)
+
+
+def decisions(rise, fall, strict=None) -> dict:
+    """decision_time's answer with the judged reading's rise and fall (a number: decided; None:
+    no decision; or a Decision), and the strict reading's (default: the same)."""
+    judged = {e: t if isinstance(t, Decision) else decided(t) for e, t in (("rise", rise), ("fall", fall))}
+    return cb.decision_result(judged, dict(strict or judged), {"rise": 0.0, "fall": 0.6})
 
 
 def entry(offsets, rise=1e-6, fall=2e-6, second=None, at_bound=(), idd=(3e-7, 4e-7)) -> dict:
@@ -24,7 +39,7 @@ def entry(offsets, rise=1e-6, fall=2e-6, second=None, at_bound=(), idd=(3e-7, 4e
     first = cb.BothSigns("tt_27C", runs[2.0], runs[-2.0])
     e = {"offset_mv": first.worst_mv, "offset_plus_mv": list(offsets), "offset_minus_mv": list(offsets),
          "at_bound": first.failed, "first": first,
-         "decision_time_s": {"rise": rise, "fall": fall},
+         "decision_time_s": decisions(rise, fall),
          "current": {"idd_a": max(idd), "largest_input": "b" if idd[1] >= idd[0] else "a",
                      "by_input_a": {"a": idd[0], "b": idd[1]}, "ibias_a": 2e-8}}
     if second is not None:
@@ -63,6 +78,36 @@ def test_no_decision_fails_and_is_written_nan():
     assert not cs.decision_verdicts(meas)["schematic rise"].passed
     b = doc_of(meas)["budgets"]["comparator_decision"]["views"]["schematic"]["conditions"]["tt_27C"]
     assert math.isnan(b["decision_time_rise_s"]) and b["decision_time_fall_s"] == 2e-6
+
+
+def test_held_and_strict_decisions_are_written_and_reported():
+    """A held judged answer is 0.0 under budgets and held in the figures, "held" in the report;
+    the strict reading stands beside it, its miss said plainly; a held answer failing its
+    control run is no decision (NaN, FAIL)."""
+    held = Decision(0.0, True, "held from the release; control run out = 0.0001 V, the other answer", 2.0e-6)
+    failed = Decision(None, False, "held answer fails its control run: with the input kept at the previous sign "
+                                   "out = 0.6 V at the read instant, not the other answer")
+    meas = {"schematic": {"tt_27C": entry([0.1] * 40), "ss_0C": entry([0.1] * 40)}}
+    meas["schematic"]["tt_27C"]["decision_time_s"] = decisions(held, 1e-6, strict={"rise": decided(None),
+                                                                                   "fall": decided(1.5e-6)})
+    meas["schematic"]["ss_0C"]["decision_time_s"] = decisions(failed, 1e-6)
+    d = doc_of(meas)
+    b = d["budgets"]["comparator_decision"]["views"]["schematic"]["conditions"]
+    assert b["tt_27C"]["decision_time_rise_s"] == 0.0 and math.isnan(b["ss_0C"]["decision_time_rise_s"])
+    f = d["figures"]["schematic"]["tt_27C"]["decision"]
+    assert f["rise"]["judged"]["held"] is True and f["rise"]["judged"]["time_s"] == 0.0
+    assert f["rise"]["strict"]["held"] is False and math.isnan(f["rise"]["strict"]["time_s"])
+    assert f["fall"]["strict"]["time_s"] == 1.5e-6 and f["rise"]["control_out_v"] == 0.0
+    v = cs.decision_verdicts(meas)
+    assert not v["schematic rise"].passed and v["schematic fall"].passed
+    text = cs.report(d, meas, cs.offset_verdicts(meas), v)
+    assert "| schematic | tt_27C | held | no decision by the read instant | 1.00 us | 1.50 us | pass |" in text
+    assert ("| schematic | ss_0C | no decision (held answer fails its control run) | "
+            "no decision (held answer fails its control run) | 1.00 us | 1.00 us | FAIL |") in text
+    # the budget's figure must be the judged reading's
+    meas["schematic"]["tt_27C"]["decision_time_s"]["rise"] = 1e-6
+    with pytest.raises(cs.SignoffError):
+        doc_of(meas)
 
 
 @pytest.mark.parametrize("order", [(1e-6, 2.2e-6), (2.2e-6, 1e-6)])

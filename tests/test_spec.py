@@ -1,6 +1,8 @@
 """The specification loads, refuses what it does not hold, and agrees with the project."""
 from __future__ import annotations
 
+import copy
+import re
 from pathlib import Path
 
 import pytest
@@ -75,6 +77,9 @@ def test_conditions_match_spec():
     for r in ("dnl", "inl"):   # and at the capacitor corners (conditions.capacitor_corners)
         assert [c.name for c in spec.row_conditions(r)] == names + ["hh_27C", "ll_27C"]
     assert [c.name for c in spec.budget_conditions("comparator_decision")] == names
+    for b in ("dac_settling", "sampling", "hold"):
+        assert [c.name for c in spec.budget_conditions(b)] == names
+    assert [c.name for c in spec.budget_conditions("power_share")] == ["tt_37C"]
     assert spec.mc_samples() == S["conditions"]["monte_carlo"]["samples"]
 
 
@@ -93,11 +98,13 @@ def test_limits_the_project_uses_match_spec():
     """Every limit and count unmet.py judges with, against the spec's written values
     (strict where the row writes '<', inclusive where it writes '>=', '<=' or 'within')."""
     rows, budget = S["binding_rows"], S["cell_budgets"]["comparator_decision"]
+    budgets = S["cell_budgets"]
     period = 1 / S["architecture"]["sample_rate_sps"]
     got = {(r, m.key): (m.judge, m.limit, m.strict, m.count)
            for r in spec.binding_rows() + spec.stretch_rows() for m in unmet.row_measures(r)}
     got |= {(b, m.key): (m.judge, m.limit, m.strict, m.count)
-            for b in spec.cell_budgets() for m in unmet.budget_measures(b)}
+            for b in unmet.budget_items() for m in unmet.budget_measures(b)}
+    inputs = len(unmet.SAMPLED_INPUTS)   # the inputs the sampling and hold limits name (test_spec_values)
     half_bit = pytest.approx(budget["max_fraction_of_bit_cycle"] / S["architecture"]["clock_hz"])
     assert got == {
         ("dnl", "dnl_lsb"): ("abs_max", rows["dnl"]["max_abs_lsb"], True, None),
@@ -115,10 +122,31 @@ def test_limits_the_project_uses_match_spec():
         ("low_voltage", "conversion_time_s"): ("max", pytest.approx(period), False, None),
         ("comparator_decision", "decision_time_rise_s"): ("max", half_bit, False, None),
         ("comparator_decision", "decision_time_fall_s"): ("max", half_bit, False, None),
+        # "stays within its share", one item a cell
+        **{(f"power_share.{c}", "power_uw"): ("max", share, False, None)
+           for c, share in budgets["power_share"]["max_uw"].items()},
+        # "within 1 % of half an LSB", "within a quarter LSB", "less than a quarter LSB"
+        ("dac_settling", "residue_fraction_of_half_lsb"): (
+            "abs_max", budgets["dac_settling"]["max_residue_fraction_of_half_lsb"], False, None),
+        ("sampling", "error_lsb"): ("abs_max", budgets["sampling"]["max_error_lsb"], False, inputs),
+        ("hold", "drift_lsb"): ("abs_max", budgets["hold"]["max_drift_lsb"], True, inputs),
     }
     # 11 clocks of 220 kHz is the 50 us conversion period
     a = spec.load()["architecture"]
     assert a["clocks_per_conversion"] / a["clock_hz"] == pytest.approx(1 / a["sample_rate_sps"])
+
+
+def test_power_share_is_judged_per_cell_and_refuses_what_the_spec_lacks(monkeypatch):
+    assert unmet.budget_items() == ["comparator_decision"] + [
+        f"power_share.{c}" for c in S["cell_budgets"]["power_share"]["max_uw"]] + ["dac_settling", "sampling", "hold"]
+    for name in ("power_share", "power_share.cdac", "power_share.nocell", "comparator_decision.comparator"):
+        with pytest.raises(spec.SpecError, match=re.escape(name)):
+            unmet.budget_measures(name)
+    doctored = copy.deepcopy(S)
+    doctored["cell_budgets"]["power_share"]["max_uw"]["nocell"] = 0.1
+    monkeypatch.setattr(spec, "load", lambda path=None: doctored)
+    with pytest.raises(spec.SpecError, match="nocell"):
+        spec.power_shares()
 
 
 def test_spec_names():

@@ -2,6 +2,7 @@
 yokeshift ADC specification (read from ../shared/spec)."""
 from __future__ import annotations
 
+import copy
 import inspect
 import re
 from pathlib import Path
@@ -60,6 +61,63 @@ def test_decision_budget_is_the_specifications():
     assert round(spec.lsb_v() / 2 * 1e3, 2) == b["overdrive_mv"]
     assert [c.name for c in spec.budget_conditions("comparator_decision")] == [
         c.name for c in spec.all_conditions()] and b["at"] == spec.EVERY_PAIR
+
+
+def test_revision_3_budgets_are_the_specifications():
+    """Revision 3: cell_budgets power_share, dac_settling, sampling and hold, judged on the unmet list;
+    comparator_decision names its input settling."""
+    raw = S["cell_budgets"]
+    shares = raw["power_share"]["max_uw"]
+    assert spec.power_shares() == shares
+    assert set(shares) == {"comparator", "dac_switches", "sar_logic", "level_shifter"} <= set(S["cells"])
+    # the shares leave room within the power row, held at its condition
+    assert sum(shares.values()) <= S["binding_rows"]["power"]["max_uw"]
+    assert raw["power_share"]["at"] == S["binding_rows"]["power"]["at"] == S["conditions"]["power"]
+    assert spec.budget_conditions("power_share") == [spec.power_condition()]
+    for cell, share in shares.items():   # "stays within its share": at the share passes
+        (m,) = unmet.budget_measures(f"power_share.{cell}")
+        assert (m.key, m.judge, m.limit, m.strict, m.unit) == ("power_uw", "max", share, False, "uW")
+    for b, key, limit, strict in (("dac_settling", "residue_fraction_of_half_lsb", "max_residue_fraction_of_half_lsb", False),
+                                  ("sampling", "error_lsb", "max_error_lsb", False),
+                                  ("hold", "drift_lsb", "max_drift_lsb", True)):
+        (m,) = unmet.budget_measures(b)
+        assert (m.key, m.judge, m.limit, m.strict) == (key, "abs_max", raw[b][limit], strict), b
+        assert raw[b]["at"] == spec.EVERY_PAIR and spec.budget_conditions(b) == spec.all_conditions()
+    # the words each comparison rests on: "within" at the limit passes, "less than" strict
+    assert "stays within its share" in raw["power_share"]["limit"]
+    assert "within 1 % of half an LSB" in raw["dac_settling"]["limit"]
+    assert "within a quarter LSB" in raw["sampling"]["limit"]
+    assert "by less than a quarter LSB" in " ".join(raw["hold"]["limit"].split())
+    # the residue is read half a bit cycle after the MSB step
+    assert spec.dac_settling_time_s() == pytest.approx(
+        raw["dac_settling"]["within_fraction_of_bit_cycle"] / S["architecture"]["clock_hz"])
+    # sampling and hold: one value an input, the inputs their limits name, in that order
+    ins = unmet.SAMPLED_INPUTS
+    for b in ("sampling", "hold"):
+        assert f"for inputs at {', '.join(ins[:-1])} and {ins[-1]}" in " ".join(raw[b]["limit"].split())
+        assert unmet.budget_measures(b)[0].count == len(ins)
+    # the decision budget's input settles as the DAC does, once dac_switches gives its settling
+    settling = raw["comparator_decision"]["input_settling"]
+    assert isinstance(settling, str) and "dac_settling" in settling and "dac_settling" in raw
+
+
+def test_revision_3_limits_are_read_from_the_specification(monkeypatch):
+    """Each limit, share and condition follows the specification when it changes: none is typed in."""
+    doctored = copy.deepcopy(S)
+    b = doctored["cell_budgets"]
+    b["power_share"]["max_uw"] = {c: 0.01 * (i + 1) for i, c in enumerate(b["power_share"]["max_uw"])}
+    b["power_share"]["at"] = {"corner": "ss", "temperature_c": 0}
+    b["dac_settling"].update(max_residue_fraction_of_half_lsb=0.0123, within_fraction_of_bit_cycle=0.25)
+    b["sampling"]["max_error_lsb"] = 0.111
+    b["hold"]["max_drift_lsb"] = 0.222
+    monkeypatch.setattr(spec, "load", lambda path=None: doctored)
+    for cell, share in b["power_share"]["max_uw"].items():
+        assert [m.limit for m in unmet.budget_measures(f"power_share.{cell}")] == [share]
+    assert [c.name for c in spec.budget_conditions("power_share")] == ["ss_0C"]
+    assert [m.limit for m in unmet.budget_measures("dac_settling")] == [0.0123]
+    assert [m.limit for m in unmet.budget_measures("sampling")] == [0.111]
+    assert [m.limit for m in unmet.budget_measures("hold")] == [0.222]
+    assert spec.dac_settling_time_s() == pytest.approx(0.25 / S["architecture"]["clock_hz"])
 
 
 def test_one_thread_per_ngspice_run():

@@ -24,6 +24,15 @@ DECISION = "comparator_decision"
 # half a bit cycle, as the specification writes it (section cell_budgets)
 DECISION_S = float(spec.cell_budget(DECISION)["max_fraction_of_bit_cycle"]) / spec.clock_hz()
 EDGES = ("rise", "fall")
+SHARE = "power_share"
+SHARES = spec.power_shares()                                  # uW by cell, as the specification writes them
+POWER_AT = [c.name for c in spec.budget_conditions(SHARE)]   # the budget's `at`: tt_37C
+# the dac_switches budgets: (figures key, limit read from the specification, at the limit passes)
+DAC = {"dac_settling": ("residue_fraction_of_half_lsb",
+                        float(spec.cell_budget("dac_settling")["max_residue_fraction_of_half_lsb"]), True),
+       "sampling": ("error_lsb", float(spec.cell_budget("sampling")["max_error_lsb"]), True),
+       "hold": ("drift_lsb", float(spec.cell_budget("hold")["max_drift_lsb"]), False)}
+INPUTS = len(unmet.SAMPLED_INPUTS)                             # one value an input: 0, vref/2, vref
 
 
 # --- a project where everything is built and met, in memory ------------------
@@ -44,6 +53,20 @@ def _decision(conds: list[str], run: str = "runs/case") -> dict[str, Any]:
     return _row(conds, run, decision_time_rise_s=0.5 * DECISION_S, decision_time_fall_s=0.7 * DECISION_S)
 
 
+def _share(cell: str, run: str = "runs/case") -> dict[str, Any]:
+    return _row(POWER_AT, run, power_uw=0.8 * SHARES[cell])
+
+
+def _dac_budgets(conds: list[str], run: str = "runs/case") -> dict[str, Any]:
+    """dac_switches' budgets, every value inside its limit, of both signs."""
+    key, lim, _ = DAC["dac_settling"]
+    out = {"dac_settling": _row(conds, run, **{key: -0.4 * lim})}
+    for b in ("sampling", "hold"):
+        key, lim, _ = DAC[b]
+        out[b] = _row(conds, run, **{key: ([0.3 * lim, -0.5 * lim, 0.1 * lim] * INPUTS)[:INPUTS]})
+    return out
+
+
 GATES = {g: {"passed": True, "run": f"runs/case/{g}"} for g in spec.signoff_gates()}
 CROSS = {"offset_second_method": {"passed": True, "run": "runs/case/second",
                                   "detail": "every sample within the agreement tolerance"}}
@@ -56,7 +79,8 @@ def all_met() -> tuple[dict[str, Any], dict[str, dict[str, Any]]]:
         "rows": {"comparator_offset": "comparator", "dnl": "adc_top", "inl": "adc_top", "power": "adc_top",
                  "conversion": "adc_top", "level_shifter": "level_shifter", "enob": "adc_top",
                  "low_voltage": "adc_top"},
-        "budgets": {DECISION: "comparator"},
+        "budgets": {DECISION: "comparator", SHARE: {c: c for c in SHARES},
+                    **{b: "dac_switches" for b in DAC}},
         "faults": {f: {"built": True, "test": "proof.py::test_fault_proved"} for f in spec.planted_faults()},
         "views": {v: {"built": True, "file": "proof.py"} for v in spec.views()},
         "later_releases": {r: {"done": True} for r in spec.later_releases()},
@@ -64,6 +88,9 @@ def all_met() -> tuple[dict[str, Any], dict[str, dict[str, Any]]]:
     figures: dict[str, dict[str, Any]] = {c: {"block": c, "rows": {}, "gates": GATES} for c in spec.cells()}
     figures["comparator"]["rows"]["comparator_offset"] = _row(SIX, offset_mv=_offsets())
     figures["comparator"]["budgets"] = {DECISION: _decision(SIX)}
+    for c in SHARES:
+        figures[c].setdefault("budgets", {})[SHARE] = _share(c)
+    figures["dac_switches"]["budgets"].update(_dac_budgets(SIX))
     figures["comparator"]["cross_checks"] = copy.deepcopy(CROSS)
     top = figures["adc_top"]["rows"]
     top["dnl"] = _row(SIX + CAP, dnl_lsb=[0.2, -0.3, 0.1])
@@ -80,7 +107,7 @@ def all_met() -> tuple[dict[str, Any], dict[str, dict[str, Any]]]:
 def ci_doc() -> dict[str, Any]:
     """CI's figures of the comparator, all met, at the ci_conditions on both views."""
     doc = {"block": "comparator", "rows": {"comparator_offset": _row(CI, "ci-run", offset_mv=_offsets())},
-           "budgets": {DECISION: _decision(CI, "ci-run")},
+           "budgets": {DECISION: _decision(CI, "ci-run"), SHARE: _share("comparator", "ci-run")},
            "cross_checks": {"offset_second_method": {"passed": True, "run": "ci-run", "detail": "agree"}}}
     return unmet.check_figures(doc, "comparator")
 
@@ -139,7 +166,8 @@ def test_row_of_a_cell_not_marked_built_is_unmet():
     status, figures = all_met()
     status["cells"]["comparator"]["built"] = False
     names = {(i.kind, i.name) for i in report(status, figures).unmet}
-    assert names == {("row", "comparator_offset"), ("budget", DECISION), ("cell", "comparator")}
+    assert names == {("row", "comparator_offset"), ("budget", DECISION), ("budget", f"{SHARE}.comparator"),
+                     ("cell", "comparator")}
 
 
 def test_built_cell_with_a_failed_gate_is_listed():
@@ -158,7 +186,7 @@ def test_power_is_strict_at_its_single_condition():
 def test_list_holds_every_cell_fault_view_row_and_later_release_not_built():
     r = unmet.build_report(unmet.check_status({}), {}, paths.ROOT)
     got = {(i.kind, i.name) for i in r.unmet}
-    want = ({("row", n) for n in spec.binding_rows()} | {("budget", n) for n in spec.cell_budgets()}
+    want = ({("row", n) for n in spec.binding_rows()} | {("budget", n) for n in unmet.budget_items()}
             | {("cell", n) for n in spec.cells()}
             | {("fault", n) for n in spec.planted_faults()} | {("view", n) for n in spec.views()}
             | {("later", n) for n in spec.later_releases()})
@@ -191,6 +219,8 @@ def test_committed_status_lists_everything_it_has_not_built():
     ("unknown_budget", "unknown budget 'comparator_speed'"),
     ("cross_check_no_detail", "cross check offset_second_method: detail"),
     ("cross_check_passed_not_bool", "cross check offset_search_bound: passed"),
+    ("share_no_holder", "budget power_share: share level_shifter is held by no cell"),
+    ("share_unknown_cell", "budget power_share: share sar_logic is held by unknown cell 'sar_register'"),
 ])
 def test_errors_in_project_files(case, message):
     with pytest.raises(unmet.UnmetError, match=message):
@@ -225,7 +255,7 @@ def test_record_met_adds_and_never_removes(tmp_path):
     met = tmp_path / "met_rows.yaml"
     met.write_text("{}\n")
     assert sorted(unmet.record_met(report(status, figures), met)) == sorted(
-        spec.binding_rows() + list(spec.cell_budgets()))
+        spec.binding_rows() + unmet.budget_items())
     assert unmet.load_met_rows(met)["power"]["runs"] == ["runs/case/tt_37C"]
     figures["adc_top"]["rows"]["power"] = _row(["tt_37C"], power_uw=2.0)
     r = report(status, figures)
@@ -434,7 +464,8 @@ def test_ci_figures_all_met_add_nothing_unmet():
     r = report(status, figures, {"comparator": ci_doc()})
     assert r.unmet == [], [i.line() for i in r.unmet]
     assert {(i.kind, i.name) for i in r.items if i.kind.startswith("ci-")} == {
-        ("ci-row", "comparator_offset"), ("ci-budget", DECISION), ("ci-check", "comparator.offset_second_method")}
+        ("ci-row", "comparator_offset"), ("ci-budget", DECISION), ("ci-budget", f"{SHARE}.comparator"),
+        ("ci-check", "comparator.offset_second_method")}
 
 
 @pytest.mark.parametrize("view", unmet.NETLIST_VIEWS)
@@ -595,3 +626,327 @@ def test_dnl_and_inl_name_the_failing_code_counted_from_code_1():
     figures["adc_top"]["rows"]["dnl"]["views"]["extracted"]["conditions"]["ss_0C"]["dnl_lsb"] = dnl
     (item,) = report(status, figures).unmet
     assert "ss_0C code 127" in item.figure and "ss_0C: 1 of 254 samples fail" in item.reason
+
+
+# --- the power shares (section cell_budgets, power_share): one item a cell -----------------------
+
+def share_conds(figures: dict[str, Any], cell: str, view: str) -> dict[str, Any]:
+    return figures[cell]["budgets"][SHARE]["views"][view]["conditions"]
+
+
+@pytest.mark.parametrize("cell", list(SHARES))
+@pytest.mark.parametrize("view", unmet.NETLIST_VIEWS)
+@pytest.mark.parametrize("factor,passes", [(1 + 1e-4, False), (1.0, True), (1 - 1e-4, True)])
+def test_power_share_edges_of_each_cells_share(cell, view, factor, passes):
+    """"stays within its share": just past it fails, at it and just inside pass; one view failing
+    while the other passes is enough, and only that cell's item is listed."""
+    status, figures = all_met()
+    share_conds(figures, cell, view)[POWER_AT[0]]["power_uw"] = SHARES[cell] * factor
+    r = report(status, figures)
+    if passes:
+        assert r.unmet == [], [i.line() for i in r.unmet]
+        assert f"{SHARE}.{cell}" in r.met_rows()
+        return
+    (item,) = r.unmet
+    other = next(v for v in unmet.NETLIST_VIEWS if v != view)
+    assert (item.kind, item.name) == ("budget", f"{SHARE}.{cell}")
+    assert item.reason.startswith(f"{view}: {POWER_AT[0]}: 1 of 1 samples fail x <= {SHARES[cell]:g} uW")
+    assert f"{other}:" not in item.reason
+    assert f"{view}: worst {SHARES[cell] * factor:.6g} uW at {POWER_AT[0]} (run runs/case/{POWER_AT[0]})" in item.figure
+
+
+def test_each_share_is_judged_against_its_own_cells_share():
+    """The same power passes under the greatest share and fails under the least: the limit is the cell's."""
+    big, small = max(SHARES, key=SHARES.get), min(SHARES, key=SHARES.get)
+    assert SHARES[big] > SHARES[small]
+    status, figures = all_met()
+    p = (SHARES[big] + SHARES[small]) / 2
+    for c in (big, small):
+        for v in unmet.NETLIST_VIEWS:
+            share_conds(figures, c, v)[POWER_AT[0]]["power_uw"] = p
+    assert [i.name for i in report(status, figures).unmet] == [f"{SHARE}.{small}"]
+
+
+def test_power_share_at_another_condition_does_not_count():
+    """Only the budget's `at` (tt_37C) meets it: a figure at tt_27C never stands in for it (and, as every
+    figure given, it is still judged: past the share it fails)."""
+    assert POWER_AT == [spec.power_condition().name]
+    status, figures = all_met()
+    conds = share_conds(figures, "comparator", "extracted")
+    conds["tt_27C"] = {**conds.pop(POWER_AT[0]), "run": "runs/case/tt_27C"}
+    (item,) = report(status, figures).unmet
+    assert item.name == f"{SHARE}.comparator" and "extracted: measured at 0 of 1 conditions" in item.reason
+    status, figures = all_met()
+    share_conds(figures, "comparator", "schematic")["tt_27C"] = {"run": "r27", "power_uw": 0.5 * SHARES["comparator"]}
+    assert report(status, figures).unmet == []
+    share_conds(figures, "comparator", "schematic")["tt_27C"]["power_uw"] = 2 * SHARES["comparator"]
+    assert [i.name for i in report(status, figures).unmet] == [f"{SHARE}.comparator"]
+
+
+@pytest.mark.parametrize("view", unmet.NETLIST_VIEWS)
+def test_power_share_nan_or_missing_figure_fails(view):
+    status, figures = all_met()
+    share_conds(figures, "sar_logic", view)[POWER_AT[0]]["power_uw"] = math.nan
+    (item,) = report(status, figures).unmet
+    assert item.name == f"{SHARE}.sar_logic" and f"{view}: {POWER_AT[0]}: not a finite number (nan)" in item.reason
+    status, figures = all_met()
+    del share_conds(figures, "sar_logic", view)[POWER_AT[0]]["power_uw"]
+    (item,) = report(status, figures).unmet
+    assert item.name == f"{SHARE}.sar_logic" and f"{view}: measured at 0 of 1 conditions" in item.reason
+    status, figures = all_met()
+    del figures["sar_logic"]["budgets"][SHARE]["views"][view]
+    (item,) = report(status, figures).unmet
+    assert f"{view}: not measured" in item.reason
+
+
+def test_cell_with_no_power_share_section_is_listed_not_a_crash(tmp_path):
+    """A built cell whose figures file has no power_share (the committed comparator's, as yet) is one
+    unmet item saying so."""
+    status, figures = all_met()
+    del figures["level_shifter"]["budgets"]
+    (item,) = report(status, figures).unmet
+    assert (item.kind, item.name) == ("budget", f"{SHARE}.level_shifter")
+    assert item.reason == "not measured (no figures for it in level_shifter's figures file)"
+    # the same read from files
+    root = _project(tmp_path, {"block": "comparator", "gates": GATES})
+    listed = {i.name: i for i in unmet.collect(root).unmet}
+    assert listed[f"{SHARE}.comparator"].reason == "not measured (no figures for it in comparator's figures file)"
+    assert unmet.main(["--root", str(root)]) == 0
+
+
+def _project(root: Path, comparator: dict[str, Any]) -> Path:
+    """A project folder with the comparator built (its figures file as given), everything else not built."""
+    status = {"cells": {"comparator": {"built": True, "figures": "comparator/comparator_figures.yaml"}},
+              "budgets": {DECISION: "comparator", SHARE: {c: c for c in SHARES}}}
+    (root / "comparator").mkdir()
+    (root / "status.yaml").write_text(yaml.safe_dump(status))
+    (root / "comparator" / "comparator_figures.yaml").write_text(yaml.safe_dump(comparator))
+    (root / "met_rows.yaml").write_text("{}\n")
+    return root
+
+
+@pytest.mark.parametrize("value", ["0.3 uW", None, True, {"mean": 0.3}, [0.3, "x"]])
+def test_garbled_power_share_value_is_an_error(tmp_path, value):
+    doc = {"block": "comparator", "gates": GATES, "budgets": {SHARE: _share("comparator")}}
+    doc["budgets"][SHARE]["views"]["schematic"]["conditions"][POWER_AT[0]]["power_uw"] = value
+    with pytest.raises(unmet.UnmetError, match="power_uw is not a number or a list of numbers"):
+        unmet.check_figures(doc, "comparator")
+    root = _project(tmp_path, doc)
+    with pytest.raises(unmet.UnmetError, match=f"power_share: schematic: {POWER_AT[0]}: power_uw"):
+        unmet.collect(root)
+    assert unmet.main(["--root", str(root)]) == 2
+
+
+@pytest.mark.parametrize("entry,message", [
+    ("comparator", "judged per cell"),
+    ({c: c for c in SHARES if c != "level_shifter"}, "share level_shifter is held by no cell"),
+    ({**{c: c for c in SHARES}, "cdac": "cdac"}, "unknown share 'cdac'"),
+    ({**{c: c for c in SHARES}, "nocell": "nocell"}, "unknown share 'nocell'"),
+    ({**{c: c for c in SHARES}, "comparator": "nocell"}, "share comparator is held by unknown cell 'nocell'"),
+    ({**{c: c for c in SHARES}, "comparator": "adc_top"}, "share comparator is held by adc_top"),
+    ({**{c: c for c in SHARES}, "comparator": ""}, "comparator: expected a non-empty text"),
+    ({**{c: c for c in SHARES}, "comparator": {"cell": "comparator", "pending": "x"}}, "expected a non-empty text"),
+])
+def test_malformed_power_share_holders_are_an_error(entry, message):
+    status, _ = all_met()
+    status["budgets"][SHARE] = entry
+    with pytest.raises(unmet.UnmetError, match=message):
+        unmet.check_status(status)
+
+
+def test_power_share_with_no_holder_at_all_lists_every_share():
+    status, figures = all_met()
+    del status["budgets"][SHARE]
+    got = {i.name: i.reason for i in report(status, figures).unmet}
+    assert got == {f"{SHARE}.{c}": "not built (no cell holds it in status.yaml)" for c in SHARES}
+
+
+def test_power_share_in_met_rows_is_held_a_share_at_a_time(tmp_path):
+    status, figures = all_met()
+    met = {f"{SHARE}.comparator": {"runs": ["r"]}, DECISION: {"runs": ["r"]}}
+    assert unmet.missed_rows(report(status, figures), met) == []
+    share_conds(figures, "comparator", "extracted")[POWER_AT[0]]["power_uw"] = math.nan
+    assert unmet.missed_rows(report(status, figures), met) == [f"{SHARE}.comparator"]
+    good = tmp_path / "good.yaml"
+    good.write_text(yaml.safe_dump(met))
+    assert set(unmet.load_met_rows(good)) == set(met)
+    for name in (SHARE, f"{SHARE}.cdac", f"{SHARE}.nocell"):   # the budget whole, or no share of the spec's
+        bad = tmp_path / "bad.yaml"
+        bad.write_text(yaml.safe_dump({name: {"runs": ["r"]}}))
+        with pytest.raises(unmet.UnmetError, match=f"unknown binding row or cell budget '{name}'"):
+            unmet.load_met_rows(bad)
+
+
+@pytest.mark.parametrize("view", unmet.NETLIST_VIEWS)
+def test_ci_power_share_is_judged_at_its_own_condition(view):
+    status, figures = all_met()
+    ci = ci_doc()
+    share_conds({"comparator": ci}, "comparator", view)[POWER_AT[0]]["power_uw"] = SHARES["comparator"] * (1 + 1e-4)
+    r = report(status, figures, {"comparator": ci})
+    (item,) = r.unmet
+    assert (item.kind, item.name) == ("ci-budget", f"{SHARE}.comparator")
+    assert item.reason.startswith("CI's figures of comparator: ") and f"{view}: {POWER_AT[0]}: 1 of 1" in item.reason
+    assert unmet.missed_rows(r, {f"{SHARE}.comparator": {"runs": ["r"]}}) == [f"{SHARE}.comparator"]
+    # CI's power at the ci_conditions does not stand in for the budget's condition
+    ci = ci_doc()
+    ci["budgets"][SHARE] = _row(CI, "ci-run", power_uw=0.5 * SHARES["comparator"])
+    (item,) = report(status, figures, {"comparator": ci}).unmet
+    assert item.name == f"{SHARE}.comparator" and "measured at 0 of 1 conditions" in item.reason
+
+
+# --- the dac_switches budgets: dac_settling, sampling, hold (section cell_budgets) ----------------
+
+def dac_conds(figures: dict[str, Any], budget: str, view: str) -> dict[str, Any]:
+    return figures["dac_switches"]["budgets"][budget]["views"][view]["conditions"]
+
+
+def _set(entry: dict[str, Any], budget: str, x: float, at: int = 1) -> None:
+    """One value of a budget's entry: the bare residue, or input `at` (0-based) of sampling and hold."""
+    key = DAC[budget][0]
+    if budget == "dac_settling":
+        entry[key] = x
+    else:
+        entry[key][at] = x
+
+
+@pytest.mark.parametrize("budget", list(DAC))
+@pytest.mark.parametrize("view", unmet.NETLIST_VIEWS)
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("factor", [1 + 1e-4, 1.0, 1 - 1e-4])
+def test_dac_budgets_edges_of_the_limit(budget, view, sign, factor):
+    """Just past fails and just inside passes, either sign, each view, at one condition while the
+    other five pass; at the limit passes where the spec writes "within", fails for "less than"."""
+    key, lim, at_limit_passes = DAC[budget]
+    passes = factor < 1 or (factor == 1 and at_limit_passes)
+    status, figures = all_met()
+    x = sign * lim * factor
+    _set(dac_conds(figures, budget, view)["ss_70C"], budget, x)
+    r = report(status, figures)
+    if passes:
+        assert r.unmet == [], [i.line() for i in r.unmet]
+        return
+    (item,) = r.unmet
+    n = 1 if budget == "dac_settling" else INPUTS
+    assert (item.kind, item.name) == ("budget", budget)
+    assert item.reason.startswith(f"{view}: ss_70C: 1 of {n} samples fail |x| {'<=' if at_limit_passes else '<'} {lim:g}")
+    assert not any(c in item.reason for c in SIX if c != "ss_70C")
+    where = "ss_70C" if budget == "dac_settling" else "ss_70C input 2"
+    assert f"{view}: worst {x:.6g} " in item.figure and f" at {where} (run runs/case/ss_70C)" in item.figure
+
+
+@pytest.mark.parametrize("budget", list(DAC))
+def test_dac_budgets_nan_missing_or_short_fail(budget):
+    key, lim, _ = DAC[budget]
+    status, figures = all_met()
+    _set(dac_conds(figures, budget, "extracted")["tt_0C"], budget, math.nan)
+    (item,) = report(status, figures).unmet
+    assert item.name == budget and "extracted: tt_0C" in item.reason and "not a finite number (nan)" in item.reason
+    status, figures = all_met()
+    del dac_conds(figures, budget, "schematic")["ff_0C"][key]
+    (item,) = report(status, figures).unmet
+    assert item.name == budget and "schematic: measured at 5 of 6 conditions" in item.reason
+    status, figures = all_met()
+    del figures["dac_switches"]["budgets"][budget]
+    (item,) = report(status, figures).unmet
+    assert item.reason == "not measured (no figures for it in dac_switches's figures file)"
+    if budget != "dac_settling":   # one value an input: an input left out fails
+        status, figures = all_met()
+        dac_conds(figures, budget, "schematic")["tt_70C"][key].pop()
+        (item,) = report(status, figures).unmet
+        assert item.name == budget and f"tt_70C: {INPUTS - 1} samples, {INPUTS} required" in item.reason
+
+
+@pytest.mark.parametrize("budget", list(DAC))
+@pytest.mark.parametrize("order", [("tt_0C", "ff_70C"), ("ff_70C", "tt_0C")])
+@pytest.mark.parametrize("sign", [1, -1])        # the worse value negative, then positive
+@pytest.mark.parametrize("scale", [0.5, 2.0])    # both inside, and both past the limit
+def test_dac_budgets_report_the_greatest_magnitude_in_either_order(budget, order, sign, scale):
+    """The worst is the greatest |x| wherever it stands: a judge taking the greatest or the least
+    signed value picks the other one for one of the signs."""
+    key, lim, _ = DAC[budget]
+    status, figures = all_met()
+    vals = {"tt_0C": -sign * 0.6 * scale * lim, "ff_70C": sign * 0.9 * scale * lim}
+    conds = dac_conds(figures, budget, "schematic")
+    small = 0.1 * lim if budget == "dac_settling" else [0.1 * lim] * INPUTS
+    rest = {c: {**e, key: small} for c, e in conds.items() if c not in vals}
+    conds.clear()
+    for c in order:
+        conds[c] = {"run": f"runs/case/{c}", key: 0.0 if budget == "dac_settling" else [0.0] * INPUTS}
+        _set(conds[c], budget, vals[c], at=2 if c == "tt_0C" else 0)   # the worse one at another input too
+    conds.update(rest)
+    item = next(i for i in report(status, figures).items if i.name == budget)
+    where = "ff_70C" if budget == "dac_settling" else "ff_70C input 1"
+    assert f"schematic: worst {vals['ff_70C']:.6g} " in item.figure and f" at {where} (run runs/case/ff_70C)" in item.figure
+    assert item.met is (scale < 1)
+    if not item.met:
+        assert "tt_0C: 1 of" in item.reason and "ff_70C: 1 of" in item.reason
+
+
+@pytest.mark.parametrize("budget", list(DAC))
+def test_ci_dac_budgets_are_held_at_the_ci_conditions(budget):
+    status, figures = all_met()
+    ci = unmet.check_figures({"block": "dac_switches", "budgets": {**_dac_budgets(CI, "ci-run"),
+                                                                   SHARE: _share("dac_switches", "ci-run")}},
+                             "dac_switches")
+    assert report(status, figures, {"dac_switches": ci}).unmet == []
+    key, lim, _ = DAC[budget]
+    _set(ci["budgets"][budget]["views"]["extracted"]["conditions"][CI[-1]], budget, -2 * lim)
+    del ci["budgets"][budget]["views"]["schematic"]["conditions"][CI[0]]
+    (item,) = report(status, figures, {"dac_switches": ci}).unmet
+    assert (item.kind, item.name) == ("ci-budget", budget)
+    assert f"schematic: measured at {len(CI) - 1} of {len(CI)} conditions" in item.reason
+    assert f"extracted: {CI[-1]}: 1 of" in item.reason
+
+
+def test_dac_budgets_of_a_cell_not_built_stay_unmet():
+    status, figures = all_met()
+    status["cells"]["dac_switches"]["built"] = False
+    got = {(i.kind, i.name): i.reason for i in report(status, figures).unmet}
+    for b in DAC:
+        assert got[("budget", b)] == "figures pass but cell dac_switches is not marked built"
+    assert got[("budget", f"{SHARE}.dac_switches")] == "figures pass but cell dac_switches is not marked built"
+
+
+@pytest.mark.parametrize("budget,value", [("dac_settling", "1 %"), ("sampling", [0.1, None, 0.1]),
+                                          ("hold", "0.1 LSB")])
+def test_garbled_dac_budget_value_is_an_error(budget, value):
+    _, figures = all_met()
+    dac_conds(figures, budget, "schematic")["ss_0C"][DAC[budget][0]] = value
+    with pytest.raises(unmet.UnmetError, match=f"{DAC[budget][0]} is not a number"):
+        unmet.check_figures(figures["dac_switches"], "dac_switches")
+
+
+# --- the committed list, revision 3 ----------------------------------------------------------------
+
+def test_committed_list_holds_the_revision_3_budgets():
+    """Every share stands on the list by its cell; the comparator's (built, no power_share figures yet)
+    as not measured, the unbuilt cells' as not built; dac_switches' three budgets as not built."""
+    status = unmet.load_status(paths.ROOT / unmet.STATUS_FILE)
+    assert unmet.budget_holders(status) == {**{f"{SHARE}.{c}": c for c in SHARES},
+                                            DECISION: "comparator", **{b: "dac_switches" for b in DAC}}
+    items = {i.name: i for i in unmet.collect(paths.ROOT, ci_figures=False).items if i.kind == "budget"}
+    assert set(items) == set(unmet.budget_items())
+    figures = unmet.load_figures(paths.ROOT / "comparator" / "comparator_figures.yaml", "comparator")
+    if SHARE not in (figures.get("budgets") or {}):
+        assert items[f"{SHARE}.comparator"].reason == "not measured (no figures for it in comparator's figures file)"
+    for cell in SHARES:
+        if not (status["cells"].get(cell) or {}).get("built"):
+            assert items[f"{SHARE}.{cell}"].reason == f"not built (cell {cell} not built)"
+    if not status["cells"]["dac_switches"]["built"]:
+        for b in DAC:
+            assert items[b].reason == "not built (cell dac_switches not built)"
+    p = _run()
+    assert p.returncode == 0, p.stderr
+    for name in list(items):
+        if not items[name].met:
+            assert f" {name} " in p.stdout
+
+
+def test_budget_with_a_pending_part_stays_unmet_when_its_figures_pass():
+    """A budget entry may name a part still to come, as a row's may: it is never met before it comes."""
+    status, figures = all_met()
+    status["budgets"]["hold"] = {"cell": "dac_switches", "pending": "the SAR's path from adc_top"}
+    r = report(unmet.check_status(status), figures)
+    (item,) = r.unmet
+    assert (item.kind, item.name) == ("budget", "hold") and "its figures pass" in item.reason
+    assert "the SAR's path from adc_top" in item.reason and "hold" not in r.met_rows()

@@ -5,7 +5,8 @@ Anything that is not a clean measurement fails with a reason, never passes:
 a missing required condition, an empty sample list, a NaN, infinity or non-number,
 or a sample count other than the one required.
 
-    judge_abs_max  |x| < limit (strict, as "|offset| < 1.17 mV", "|DNL| < 1 LSB")
+    judge_abs_max  |x| < limit (strict, as "|offset| < 1.17 mV", "|DNL| < 1 LSB"),
+                   or |x| <= limit with strict=False (as "within a quarter LSB")
     judge_max      x <= limit (or x < limit with strict=True, as "power < 1 uW")
     judge_min      x >= limit (or x > limit with strict=True)
 
@@ -139,11 +140,14 @@ def judge_abs_max(
     nan_means: str | None = None,
     item: str = "sample",
     first: int = 0,
+    strict: bool = True,
 ) -> Verdict:
-    """Pass when every sample has |x| < limit at every condition (and all required are there).
-    `item` and `first` name a list's entries in the verdict (DNL: "code", from code 1)."""
+    """Pass when every sample has |x| < limit (|x| <= limit with strict=False) at every condition
+    (and all required are there). `item` and `first` name a list's entries in the verdict (DNL:
+    "code", from code 1)."""
+    ok = (lambda x: abs(x) < limit) if strict else (lambda x: abs(x) <= limit)
     return _judge(samples_by_condition, limit, required_conditions, required_count,
-                  badness=abs, ok=lambda x: abs(x) < limit, test=f"|x| < {limit:g}", unit=unit,
+                  badness=abs, ok=ok, test=f"|x| {'<' if strict else '<='} {limit:g}", unit=unit,
                   nan_means=nan_means, item=item, first=first)
 
 

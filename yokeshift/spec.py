@@ -242,6 +242,23 @@ def budget_conditions(name: str) -> list[Condition]:
     return conditions_at(cell_budget(name)["at"], f"cell budget {name!r}")
 
 
+def power_shares() -> dict[str, float]:
+    """Section cell_budgets, power_share: each cell's share of the power row, in uW, by cell."""
+    shares = cell_budget("power_share").get("max_uw")
+    if not isinstance(shares, dict) or not shares:
+        raise SpecError(f"cell budget 'power_share': max_uw is not a share per cell: {shares!r}")
+    unknown = sorted(set(map(str, shares)) - set(cells()))
+    if unknown:
+        raise SpecError(f"cell budget 'power_share': share(s) of unknown cell(s) {unknown}")
+    return {str(c): float(v) for c, v in shares.items()}
+
+
+def dac_settling_time_s() -> float:
+    """When the DAC's residue is read after its MSB step (section cell_budgets, dac_settling):
+    within_fraction_of_bit_cycle of a bit cycle."""
+    return float(cell_budget("dac_settling")["within_fraction_of_bit_cycle"]) * bit_cycle_s()
+
+
 def known_conditions() -> list[Condition]:
     """Every condition the specification names anywhere; a figure at any other is an error."""
     found = set(all_conditions()) | set(ci_conditions()) | {typical(), power_condition()}

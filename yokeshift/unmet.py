@@ -26,7 +26,14 @@ status.yaml (repo root, committed) -- the project's own account:
                               # figures are judged and printed, and it stays unmet with the
                               # pending part as its reason (never recorded as met)
     budgets:                  # which cell's figures file holds each cell budget
-      comparator_decision: comparator
+      comparator_decision: comparator   # a cell name, or {cell: NAME, pending: TEXT} as for rows
+      power_share: {comparator: comparator, dac_switches: dac_switches, sar_logic: sar_logic,
+                    level_shifter: level_shifter}
+                              # judged per cell: {share: cell} for every share of power_share.max_uw,
+                              # each held by its own cell (its figures file carries its own power_uw),
+                              # listed one item a share: power_share.comparator, ... A share left
+                              # out, an unknown share or cell, or a share held by another cell is an
+                              # error.
     faults:                   # built: true needs the pytest node id that proves it
       offset_capacitor_shrunk:
         built: true
@@ -61,6 +68,14 @@ status.yaml (repo root, committed) -- the project's own account:
               tt_0C: {run: "signoff@3f2a1bc schematic tt_0C", decision_time_rise_s: 1.2e-06,
                       decision_time_fall_s: .nan}
           extracted: {conditions: {...}}
+      power_share:                        # the file's own cell's power, at the budget's `at`: tt_37C
+                                          # (a figure at tt_27C never stands in for it; if given,
+                                          # it is judged too, as every figure given is)
+        views:
+          schematic:
+            conditions:
+              tt_37C: {run: "signoff@3f2a1bc schematic tt_37C", power_uw: 0.41}
+          extracted: {conditions: {tt_37C: {...}}}
     cross_checks:                         # optional; each needs passed (true/false), run, detail
       offset_second_method: {passed: false, run: "signoff@3f2a1bc", detail: "16 of 40 samples differ"}
     gates:                                # one per sign-off gate
@@ -72,7 +87,8 @@ status.yaml (repo root, committed) -- the project's own account:
     notes: "..."                          # optional
 
   Each condition entry holds `run` (the run that made it) and the measures, unit in the
-  key (a bare number counts as one sample):
+  key, each a number (NaN allowed: it fails) or a list of numbers; a bare number counts as
+  one sample, and any other value (a text, null, true) is an error:
       comparator_offset  offset_mv           |x| < max_abs_mv, exactly `samples` samples
       dnl                dnl_lsb             |x| < max_abs_lsb (one value a code, from code 1)
       inl                inl_lsb             |x| < max_abs_lsb (one value a code, from code 1)
@@ -84,7 +100,20 @@ status.yaml (repo root, committed) -- the project's own account:
       low_voltage (str.) dnl_lsb |x| < dnl max_abs_lsb, conversion_time_s <= 1/sample_rate_sps
       comparator_decision (budget)
                          decision_time_rise_s and decision_time_fall_s, each
-                         <= max_fraction_of_bit_cycle / clock_hz (NaN: no decision in the cycle)
+                         <= max_fraction_of_bit_cycle / clock_hz (NaN: no decision in the cycle),
+                         the input settling as its input_settling says (the bench's part)
+      power_share (budget, per cell: item power_share.<cell>)
+                         power_uw            x <= max_uw[<cell>] ("stays within its share"): average
+                                             power over whole conversions, all the cell's supplies
+      dac_settling (budget)
+                         residue_fraction_of_half_lsb  |x| <= max_residue_fraction_of_half_lsb: the
+                                             top plate's distance from its final value, in half LSBs,
+                                             read within_fraction_of_bit_cycle of a bit cycle after
+                                             the MSB step (spec.dac_settling_time_s)
+      sampling (budget)  error_lsb           |x| <= max_error_lsb ("within a quarter LSB"), exactly
+                                             one value an input, in order 0, vref/2, vref (inputs 1-3)
+      hold (budget)      drift_lsb           |x| < max_drift_lsb ("less than a quarter LSB"), exactly
+                                             one value an input, in order 0, vref/2, vref (inputs 1-3)
   A row or budget is met only when its cell is marked built and it passes on BOTH netlist
   views at every condition its `at` requires (section conditions): all six process
   corner x temperature pairs, or the single condition it names; rows dnl and inl also at
@@ -101,9 +130,11 @@ its cross_checks; each miss is its own item. A garbled CI figures file is an err
 --no-ci-figures (collect(..., ci_figures=False)) leaves CI's figures out.
 
 met_rows.yaml (committed): binding rows and cell budgets once met, never removed; CI
-fails when one is missed (in the committed figures or in CI's):
+fails when one is missed (in the committed figures or in CI's). power_share is recorded a
+share at a time, by its item name:
 
     comparator_offset: {runs: ["runs/comparator/mc_tt_0C", ...]}
+    power_share.comparator: {runs: ["signoff@3f2a1bc schematic tt_37C", ...]}
 """
 from __future__ import annotations
 
@@ -124,6 +155,9 @@ MET_ROWS_FILE = "met_rows.yaml"
 CROSS_CHECK_KEYS = ("passed", "run", "detail")
 NO_DECISION = "no decision within the cycle"
 NEVER_ENDS = "the conversion never ended"
+PER_CELL = "power_share"      # the cell budget judged per cell: one item a share, power_share.<cell>
+# the inputs sections sampling and hold name in their limits; a figure holds one value each, in this order
+SAMPLED_INPUTS = ("0", "vref/2", "vref")
 
 
 class UnmetError(ValueError):
@@ -152,7 +186,8 @@ class Measure:
     def run(self, by_cond: dict[str, Any], required: list[str]) -> checks.Verdict:
         if self.judge == "abs_max":
             return checks.judge_abs_max(by_cond, self.limit, required, self.count, unit=self.unit,
-                                        nan_means=self.nan_means, item=self.item, first=self.first)
+                                        nan_means=self.nan_means, item=self.item, first=self.first,
+                                        strict=self.strict)
         fn = checks.judge_max if self.judge == "max" else checks.judge_min
         return fn(by_cond, self.limit, required, self.count, strict=self.strict, unit=self.unit,
                   nan_means=self.nan_means)
@@ -187,14 +222,50 @@ def row_measures(name: str) -> list[Measure]:
     raise spec.SpecError(f"row {name!r}: the project has no rule to judge it")
 
 
+def budget_items() -> list[str]:
+    """The budgets' names on the list: each cell budget, and power_share once a share
+    ('power_share.comparator'), in the specification's order."""
+    out: list[str] = []
+    for b in spec.cell_budgets():
+        out += [f"{b}.{c}" for c in spec.power_shares()] if b == PER_CELL else [b]
+    return out
+
+
+def budget_of(item: str) -> str:
+    """The cell budget of a budget item ('power_share.comparator' -> 'power_share')."""
+    return item.split(".", 1)[0]
+
+
 def budget_measures(name: str) -> list[Measure]:
-    """The measures of a cell budget, limits read from the specification."""
-    b = spec.cell_budget(name)
+    """The measures of a budget item (budget_items), limits read from the specification."""
+    budget, _, share = name.partition(".")
+    b = spec.cell_budget(budget)
+    if budget == PER_CELL:
+        shares = spec.power_shares()
+        if share not in shares:
+            raise spec.SpecError(f"cell budget {name!r}: {PER_CELL} is judged per cell; "
+                                 f"the specification has {[f'{PER_CELL}.{c}' for c in shares]}")
+        # "stays within its share": at the share passes
+        return [Measure("power_uw", "max", shares[share], False, "uW")]
+    if share:
+        raise spec.SpecError(f"cell budget {name!r}: {budget} is not judged per cell")
     if name == "comparator_decision":
         # "within half a bit cycle, rising and falling": each edge on its own
         limit = float(b["max_fraction_of_bit_cycle"]) / spec.clock_hz()
         return [Measure(f"decision_time_{edge}_s", "max", limit, False, "s", nan_means=NO_DECISION)
                 for edge in ("rise", "fall")]
+    if name == "dac_settling":
+        # "within 1 % of half an LSB of its final value": the residue of either sign, at the limit passes
+        return [Measure("residue_fraction_of_half_lsb", "abs_max", float(b["max_residue_fraction_of_half_lsb"]),
+                        False, "half-LSB")]
+    if name == "sampling":
+        # "within a quarter LSB of its final value": either sign, at the limit passes; one value an input
+        return [Measure("error_lsb", "abs_max", float(b["max_error_lsb"]), False, "LSB",
+                        len(SAMPLED_INPUTS), item="input", first=1)]
+    if name == "hold":
+        # "changes by less than a quarter LSB": either sign, strict; one value an input
+        return [Measure("drift_lsb", "abs_max", float(b["max_drift_lsb"]), True, "LSB",
+                        len(SAMPLED_INPUTS), item="input", first=1)]
     raise spec.SpecError(f"cell budget {name!r}: the project has no rule to judge it")
 
 
@@ -247,6 +318,39 @@ def pending_part(held: Any) -> str:
     return held.get("pending", "") if isinstance(held, dict) else ""
 
 
+def share_holders(held: Any, where: str) -> dict[str, str]:
+    """budgets.power_share of status.yaml: {share: cell} for every share of the specification,
+    each held by its own cell (a figures file carries its own cell's power_uw); returns
+    {budget item: cell}."""
+    shares = spec.power_shares()
+    if not isinstance(held, dict):
+        raise UnmetError(f"{where}: judged per cell: expected {{share: cell}} for the shares {list(shares)}, "
+                         f"found {held!r}")
+    for share in held:
+        if share not in shares:
+            raise UnmetError(f"{where}: unknown share {share!r}; the specification has shares of {list(shares)}")
+    for share in shares:
+        if share not in held:
+            raise UnmetError(f"{where}: share {share} is held by no cell")
+        cell = _text(held[share], f"{where}: {share}")
+        if cell not in spec.cells():
+            raise UnmetError(f"{where}: share {share} is held by unknown cell {cell!r}")
+        if cell != share:
+            raise UnmetError(f"{where}: share {share} is held by {cell}; each share is held by its own cell")
+    return {f"{PER_CELL}.{s}": held[s] for s in shares}
+
+
+def budget_holders(status: dict[str, Any]) -> dict[str, str]:
+    """{budget item: cell} from a checked status (power_share once a share)."""
+    out: dict[str, str] = {}
+    for b, held in _mapping(status.get("budgets"), "budgets").items():
+        if b == PER_CELL:
+            out |= share_holders(held, f"budgets: {b}")
+        else:
+            out[b] = holder_cell(held, f"budgets: {b}")
+    return out
+
+
 def load_status(path: Path) -> dict[str, Any]:
     """status.yaml, loaded and checked."""
     return check_status(_load_yaml(path, "status file"), path)
@@ -275,6 +379,9 @@ def check_status(doc: Any, path: Path | str = STATUS_FILE) -> dict[str, Any]:
             raise UnmetError(f"{path}: cell {name} is marked built but names no figures file")
     for section in ("rows", "budgets"):
         for name, held in _mapping(doc.get(section), section).items():
+            if section == "budgets" and name == PER_CELL:
+                share_holders(held, f"{path}: budget {name}")
+                continue
             cell = holder_cell(held, f"{path}: {section[:-1]} {name}")
             if cell not in known["cells"]:
                 raise UnmetError(f"{path}: {section[:-1]} {name} is held by unknown cell {cell!r}")
@@ -302,6 +409,12 @@ def load_figures(path: Path, cell: str) -> dict[str, Any]:
     return check_figures(_load_yaml(path, f"figures file of {cell}"), cell, path)
 
 
+def _figure(x: Any) -> bool:
+    def number(v: Any) -> bool:
+        return isinstance(v, (int, float)) and not isinstance(v, bool)
+    return number(x) or (isinstance(x, list) and all(map(number, x)))
+
+
 def _check_measured(section: Any, where: str, measures_of: dict[str, list[Measure]]) -> None:
     """The `rows` or `budgets` section of a figures file: names, views, conditions, keys, runs."""
     for name, body in _mapping(section, where).items():
@@ -321,6 +434,11 @@ def _check_measured(section: Any, where: str, measures_of: dict[str, list[Measur
                 entry = _mapping(entry, f"{where}: {name}: {view}: {cond}", keys)
                 if not isinstance(entry.get("run"), str) or not entry["run"]:
                     raise UnmetError(f"{where}: {name}: {view}: {cond}: no run named")
+                for m in measures_of[name]:
+                    # a value no judge can read is a garbled file, not a figure (NaN is a number)
+                    if m.key in entry and not _figure(entry[m.key]):
+                        raise UnmetError(f"{where}: {name}: {view}: {cond}: {m.key} is not a number or a list "
+                                         f"of numbers: {entry[m.key]!r}")
 
 
 def check_figures(doc: Any, cell: str, path: Path | str = "figures") -> dict[str, Any]:
@@ -336,8 +454,9 @@ def check_figures(doc: Any, cell: str, path: Path | str = "figures") -> dict[str
             raise UnmetError(f"{path}: {e}") from None
     _check_measured(doc.get("rows"), f"{path}: rows",
                     {r: row_measures(r) for r in spec.binding_rows() + spec.stretch_rows()})
+    # power_share's shares share one key (power_uw): the section is named by the budget
     _check_measured(doc.get("budgets"), f"{path}: budgets",
-                    {b: budget_measures(b) for b in spec.cell_budgets()})
+                    {budget_of(b): budget_measures(b) for b in budget_items()})
     for name, e in _mapping(doc.get("cross_checks"), f"{path}: cross_checks").items():
         where = f"{path}: cross check {name}"
         e = _mapping(e, where, set(CROSS_CHECK_KEYS))
@@ -354,10 +473,11 @@ def check_figures(doc: Any, cell: str, path: Path | str = "figures") -> dict[str
 
 
 def load_met_rows(path: Path) -> dict[str, Any]:
-    """met_rows.yaml: {row or budget: {runs: [...]}}; binding rows and cell budgets only."""
+    """met_rows.yaml: {row or budget: {runs: [...]}}; binding rows and budget items only
+    (power_share once a share: power_share.comparator)."""
     doc = _mapping(_load_yaml(path, "met-rows file"), str(path))
     for row, e in doc.items():
-        if row not in spec.binding_rows() and row not in spec.cell_budgets():
+        if row not in spec.binding_rows() and row not in budget_items():
             raise UnmetError(f"{path}: unknown binding row or cell budget {row!r}")
         e = _mapping(e, f"{path}: {row}", {"runs"})
         if not isinstance(e.get("runs"), list) or not e["runs"]:
@@ -481,10 +601,11 @@ def _ci_items(cell: str, doc: dict[str, Any], holder: dict[str, str], budget_hol
         if holder.get(r) == cell:
             items.append(judge(r, "ci-row", (doc.get("rows") or {}).get(r), row_measures(r),
                                ci_required(spec.row(r)["at"], spec.row_conditions(r), r), missing))
-    for b in spec.cell_budgets():
+    for b in budget_items():
         if budget_holder.get(b) == cell:
-            items.append(judge(b, "ci-budget", (doc.get("budgets") or {}).get(b), budget_measures(b),
-                               ci_required(spec.cell_budget(b)["at"], spec.budget_conditions(b)), missing))
+            items.append(judge(b, "ci-budget", (doc.get("budgets") or {}).get(budget_of(b)), budget_measures(b),
+                               ci_required(spec.cell_budget(budget_of(b))["at"], spec.budget_conditions(budget_of(b))),
+                               missing))
     for it in items:
         it.reason = prefix + it.reason
     return items + _cross_check_items(cell, doc, "ci-check", prefix)
@@ -497,28 +618,33 @@ def build_report(status: dict[str, Any], figures: dict[str, dict[str, Any]], roo
     cells = _mapping(status.get("cells"), "cells")
     row_entries = _mapping(status.get("rows"), "rows")
     holder = {r: holder_cell(e, f"rows: {r}") for r, e in row_entries.items()}
-    budget_holder = {b: holder_cell(e, f"budgets: {b}") for b, e in _mapping(status.get("budgets"), "budgets").items()}
+    budget_entries = _mapping(status.get("budgets"), "budgets")
+    budget_holder = budget_holders(status)
 
     def built(cell: str | None) -> bool:
         return bool(cell and (cells.get(cell) or {}).get("built"))
 
     def measured(name: str, kind: str, section: str, cell: str | None, measures: list[Measure],
-                 required: list[spec.Condition]) -> Item:
+                 required: list[spec.Condition], key: str | None = None) -> Item:
+        """`key`: the name in the figures file, when not the item's (power_share.comparator: power_share)."""
         if not cell:
             why = "not built (no cell holds it in status.yaml)"
         elif not built(cell):
             why = f"not built (cell {cell} not built)"
         else:
             why = f"not measured (no figures for it in {cell}'s figures file)"
-        body = ((figures.get(cell) or {}).get(section) or {}).get(name) if cell else None
+        body = ((figures.get(cell) or {}).get(section) or {}).get(key or name) if cell else None
         note = "" if built(cell) else f"figures pass but cell {cell} is not marked built"
         return judge(name, kind, body, measures, required, why, note)
 
     items = [with_pending(measured(r, "row", "rows", holder.get(r), row_measures(r), spec.row_conditions(r)),
                           pending_part(row_entries.get(r)))
              for r in spec.binding_rows()]
-    items += [measured(b, "budget", "budgets", budget_holder.get(b), budget_measures(b),
-                       spec.budget_conditions(b)) for b in spec.cell_budgets()]
+    # a budget entry may name a pending part as a row's may; it keeps the budget unmet too
+    items += [with_pending(measured(b, "budget", "budgets", budget_holder.get(b), budget_measures(b),
+                                    spec.budget_conditions(budget_of(b)), budget_of(b)),
+                           pending_part(budget_entries.get(b)))
+              for b in budget_items()]
     for c in spec.cells():
         if c in figures:
             items += _cross_check_items(c, figures[c], "check")

@@ -101,19 +101,27 @@ specification, sections architecture, binding_rows.comparator_offset, cell_budge
     own offset between store_a and store_b. Injection and clock coupling reach both alike.
   - Stage 2 is fully differential on NMOS current sources from ibias (its current is the bias's
     at every corner), with weak NMOS diodes that hold its common mode and a cross-coupled pair
-    of the same size that cancels their differential conductance. An equalizer (eq) shorts its
-    outputs over the second half of every clock, while the DAC settles; the comparator decides
-    in the first half of the next clock.
-  - Stage 3 (PMOS pair, NMOS mirror), stage 4 (replicas of stage 3's output branch, so it trips
-    where stage 3 balances) and an inverter give 0.6 V logic. `ibias` is a reference-current
-    pin driven by the bench (20 nA); the power figure counts it once.
+    of the same size that cancels their differential conductance; the diodes and the cross pair
+    return through MCM, a current source from ibias, so a large residue that drives store_a far
+    from its stored level can add MCM's current at most. An equalizer (eq) shorts its outputs
+    over the second half of every clock, while the DAC settles; the comparator decides in the
+    first half of the next clock.
+  - A PMOS bias (MBN copies ibias into the diode MBP, gate pbias) feeds stage 3 (the PMOS pair
+    M13/M14 on its tail MT3, an NMOS mirror) and the current-source loads of stage 4 (M18, half of MT3's units: stage 4 trips where stage 3
+    balances) and stage 5 (M20, against M19), which gives 0.6 V logic. Every branch between the
+    supplies is held by a current source from the 20 nA reference: at most 34 units (680 nA,
+    0.41 uW) whatever the input. `ibias` is a reference-current pin driven by the bench (20 nA);
+    the power figure counts it once.
 - **Sizing** (`comparator_sizing.py`, `make sizing`): at every condition the operating points
   and margins, the stage gains, and the offset budget by mechanism (injection, injection
   mismatch, clock coupling from the extracted capacitances, kT/C, settling, stage-2 and
   stage-3 offsets divided by the gain in front of them, previous-decision memory), each share
   bounded; the split of the bit cycle (the equalizing half for the DAC and the logic, the
   deciding half for the comparator: section cell_budgets.comparator_decision); kickback onto
-  an assumed 0.3 pF top plate (until the cdac exists). A bound missed is listed and fails.
+  an assumed 0.3 pF top plate (until the cdac exists); power branch by branch (each branch's
+  current in reset, the ceiling its current source sets, the average over whole conversions of
+  wide swings), bounded by the comparator's share at tt 37 C (section cell_budgets.power_share).
+  A bound missed is listed and fails.
 - **Benches** (`comparator_*.spice.j2`, run by `comparator_benches.py`; the clock timing is in
   `comparator_bench.j2`), each in run folders of its own, one thread a ngspice run, every run
   ended by a fixed time-out:

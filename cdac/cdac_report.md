@@ -10,26 +10,26 @@ Weights: each bottom plate stepped alone from 0 to vref, the top plate read, wit
 
 | view | condition | samples | worst DNL (LSB) | worst INL (LSB) | DNL at 127, 128 (nominal) | verdict |
 |---|---|---|---|---|---|---|
-| schematic | tt_0C | 40 | +0.3267 | +0.1868 | +0.1839, +0.0028 | pass |
-| schematic | tt_70C | 40 | +0.4327 | +0.2289 | +0.2911, +0.0013 | pass |
-| schematic | ss_0C | 40 | +0.3036 | -0.1658 | +0.1276, +0.0024 | pass |
-| schematic | ss_70C | 40 | +0.3523 | +0.2117 | +0.2044, +0.0017 | pass |
-| schematic | ff_0C | 40 | +0.4603 | -0.2683 | +0.1853, +0.0038 | pass |
-| schematic | ff_70C | 40 | +0.4986 | +0.2510 | +0.3391, +0.0002 | pass |
-| schematic | tt_27C | 0 | +0.2136 | -0.1334 | +0.2136, +0.0043 | pass |
-| schematic | hh_27C | 0 | -0.2058 | -0.1869 | +0.0316, +0.0135 | pass |
-| schematic | ll_27C | 0 | +0.4368 | +0.2221 | +0.4368, -0.0073 | pass |
-| extracted | tt_0C | 40 | -0.5284 | -0.3164 | -0.2154, +0.0075 | pass |
-| extracted | tt_70C | 40 | -0.3654 | -0.2648 | -0.0935, +0.0057 | pass |
-| extracted | ss_0C | 40 | -0.6421 | -0.3462 | -0.2865, +0.0071 | pass |
-| extracted | ss_70C | 40 | -0.4652 | -0.3025 | -0.1830, +0.0062 | pass |
-| extracted | ff_0C | 40 | -0.3884 | -0.2949 | -0.2007, +0.0082 | pass |
-| extracted | ff_70C | 40 | -0.3419 | -0.2314 | -0.0436, +0.0046 | pass |
-| extracted | tt_27C | 0 | -0.3119 | -0.2370 | -0.1769, +0.0089 | pass |
-| extracted | hh_27C | 0 | -0.4211 | -0.3480 | -0.3068, +0.0174 | pass |
-| extracted | ll_27C | 0 | -0.2167 | +0.1691 | -0.0162, -0.0019 | pass |
+| schematic | tt_0C | 40 | +0.4463 | +0.2237 | +0.2181, +0.0007 | pass |
+| schematic | tt_70C | 40 | +0.7895 | +0.3960 | +0.5754, +0.0010 | pass |
+| schematic | ss_0C | 40 | +0.3786 | +0.1898 | +0.1494, +0.0006 | pass |
+| schematic | ss_70C | 40 | +0.4453 | +0.2229 | +0.3063, -0.0057 | pass |
+| schematic | ff_0C | 40 | +0.5056 | +0.2535 | +0.2886, +0.0006 | pass |
+| schematic | ff_70C | 40 | +0.5554 | +0.2799 | +0.3634, -0.0018 | pass |
+| schematic | tt_27C | 0 | +0.2631 | -0.1323 | +0.2631, +0.0003 | pass |
+| schematic | hh_27C | 0 | -0.1781 | -0.1765 | +0.0689, +0.0098 | pass |
+| schematic | ll_27C | 0 | +0.5017 | +0.2697 | +0.5017, -0.0116 | pass |
+| extracted | tt_0C | 40 | -0.6637 | -0.3561 | -0.1994, +0.0054 | pass |
+| extracted | tt_70C | 40 | -0.3981 | -0.3292 | +0.1727, +0.0055 | pass |
+| extracted | ss_0C | 40 | -0.7892 | -0.3993 | -0.2836, +0.0053 | pass |
+| extracted | ss_70C | 40 | -0.4833 | -0.3187 | -0.0980, -0.0009 | pass |
+| extracted | ff_0C | 40 | -0.4941 | -0.3089 | -0.1131, +0.0051 | pass |
+| extracted | ff_70C | 40 | -0.3640 | -0.2556 | -0.0252, +0.0027 | pass |
+| extracted | tt_27C | 0 | -0.2734 | -0.2068 | -0.1426, +0.0049 | pass |
+| extracted | hh_27C | 0 | -0.3874 | -0.3219 | -0.2820, +0.0138 | pass |
+| extracted | ll_27C | 0 | -0.2063 | +0.1596 | +0.0307, -0.0062 | pass |
 
-- Second method (weights from the netlist's capacitances, cdac_benches.capacitance_weights), normalized weights: pass: normalized weights agree at 18 view-conditions (worst difference 6.74e-04).
+- Second method (weights from the netlist's capacitances, cdac_benches.capacitance_weights), normalized weights: pass: normalized weights agree at 18 view-conditions (worst difference 1.14e-03).
 
 ## Layout gates
 

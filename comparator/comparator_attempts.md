@@ -148,7 +148,28 @@ and W 4 L 3 (0.055 V) were weighed on their operating points and not run further
   for the branches in reset, 0.408 uW at the ceilings.
 - Decision, judged reading: rising 0.17 to 0.37 us from the release, falling 0 to 0.20 us (the
   output rests low while stage 3/4 are balanced in eq: the falling answer is held).
-Sign-off figures of this arrangement (both views, every condition, the strict reading) are in
+Its first sign-off (run signoff@652f15f): the schematic met the row at every condition
+(worst 0.506 mV, ff 70 C) and the decision budget; the extracted view did not: offset 1.82 mV
+(tt 70 C) and 2.89 mV (ff 70 C), sd 0.63 / 0.94 mV; rising decision at ss 0 C not clean by the
+read instant (1.3 to 1.6 us elsewhere, against 0.4 us on the schematic); kickback on the assumed
+0.3 pF top plate 0.76 to 0.93 LSB left at a read instant (0.08 to 0.12 LSB in signoff@56ff583).
+The extraction shows 17 to 22 fF on out3, out4, out and n3, driven by 20 to 40 nA, and out3's
+met3 riser 0.86 um beside inp's over 28 um (2.9 fF; out4 beside inn, 1.2 fF). Not adopted.
+
+### Attempt 9 (adopted): attempt 8 with faster stages 3 to 5, and the inputs' risers kept apart
+Trials on the extracted netlist (each size set laid out, extracted, then 40 samples at tt 70 C and
+ff 70 C, the decision at ss 0 C):
+- MT3 4 units, M18 and M20 2 each, MFB 4 (was 6; the follower's bias), M13/M14 W 12: 0.686 /
+  0.904 mV;
+- the same with M13/M14 W 6 (half the load on stage 2's outputs): 0.537 / 0.783 mV; rising decision
+  at ss 0 C 1.53 us, falling 0.73 us; 0.346 uW at tt 37 C;
+- that with MT3 6, M18 3 and MT1 10 units (stage 1's tail lower, to stay within the share):
+  0.607 / 0.924 mV: stage 1's current helps more than stage 3's; not adopted.
+Layout: an input's met3 riser keeps 8 um from any other net's (INPUT_RISER_CLEAR in
+comparator_layout.py; 4 um left 0.57 fF from out4 and a 0.36 LSB kickback). With it: inp to out4
+0.27 fF (0.24 fF in signoff@56ff583), kickback 0.21 LSB peak and 0.10 LSB left at a read instant
+(tt 27 C); offsets 0.549 mV (tt 70 C) and 0.768 mV (ff 70 C). Adopted: the ceilings add up to 36
+units (720 nA, 0.432 uW) against the 0.45 uW share. The sign-off figures are in
 comparator_report.md.
 
 ## Where it stands
