@@ -53,14 +53,16 @@ sizing: venv apt
 apt:
 	@missing=""; \
 	for t in $(TOOLS); do command -v $$t >/dev/null || missing="$$missing $$t"; done; \
-	if [ -z "$$missing" ]; then echo "apt: all tools present ($(TOOLS))"; exit 0; fi; \
+	ldconfig -p | grep -q libngspice.so.0 || [ -e /usr/local/lib/libngspice.so.0 ] || missing="$$missing libngspice"; \
+	if [ -z "$$missing" ]; then echo "apt: all tools present ($(TOOLS) libngspice)"; exit 0; fi; \
 	pkgs=""; for t in $$missing; do \
 	  case $$t in ngspice) p=$(APT_ngspice);; magic) p=$(APT_magic);; netgen) p=$(APT_netgen);; \
-	    klayout) p=$(APT_klayout);; xschem) p=$(APT_xschem);; esac; pkgs="$$pkgs $$p"; done; \
+	    klayout) p=$(APT_klayout);; xschem) p=$(APT_xschem);; libngspice) p=libngspice0;; esac; pkgs="$$pkgs $$p"; done; \
 	echo "apt: missing:$$missing; installing:$$pkgs"; \
 	if command -v apt-get >/dev/null; then \
 	  apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q $$pkgs || true; fi; \
-	still=""; for t in $$missing; do command -v $$t >/dev/null || still="$$still $$t"; done; \
+	still=""; for t in $$missing; do if [ $$t = libngspice ]; then ldconfig -p | grep -q libngspice.so.0 || still="$$still $$t"; \
+	  else command -v $$t >/dev/null || still="$$still $$t"; fi; done; \
 	if [ -n "$$still" ]; then \
 	  echo "apt: ERROR: still missing:$$still; install it (on PATH) by hand: this flow does not build EDA tools" >&2; \
 	  exit 1; fi

@@ -29,28 +29,26 @@ Then:
 
     make unmet       # print the unmet list: rows not met, cells, faults and views not built
 
-`make signoff` needs ngspice, Magic, netgen, KLayout and xschem on `PATH`; `make apt`
+`make signoff` and `make test` need ngspice (and its shared library `libngspice.so.0`, for the
+offset searches), Magic, netgen, KLayout and xschem on `PATH`; `make apt`
 checks them and installs a missing one from the Debian packages if it can (it never
 builds an EDA tool). The sky130A kit is found under `PDK_ROOT`. CI runs `.ci/run`:
 `make test`, then `make unmet`. The benches run as many ngspice processes at a time as the
 cores the process may use (`YOKESHIFT_JOBS` overrides it).
 
-Times: `make signoff` (run `signoff@cc07f7a`: the comparator on both views at seven conditions,
-both offset methods after both previous-decision signs, kickback, noise; then the cdac: layout
-gates, weights at nine conditions on both views with 40 mismatch samples at six, DNL and INL)
-took 42 min 48 s on 8 cores, the cdac's part 412 s of it. It prints each step as it starts and
-ends and counts runs as they finish (for instance "offset, extracted ss_0C after +2 LSB: 20 of 40
-samples"). The comparator's 36 minutes are nearly all bisection and sweep transients, 11 or 19 a
-sample and sign over 10.5 clocks; 40 DUT instances in one deck with one transient a search step
-were measured slower here (213 s against 134 s for the same 40 samples one after another) and
-are not used. `.ci/run` on a clean clone with shared/ beside it and an empty HOME, pinned to two
-cores (`taskset -c 0,1`, so the benches run two ngspice processes at a time), took 37 min 50 s
-for commit b0ef520 with nothing else running (626 passed, then the unmet list), within the
-specification's 60 minutes (section ci). An earlier run of commit 65b13f7, with a second
-clean-clone run on the other six cores beside it for its first 23 minutes, took 41 min 42 s.
-Of the two-core time the comparator's CI sign-off is the largest part (about 27 minutes in a
-profile of the commit before the cdac, run beside other work); the cdac's test files took about
-6 minutes when run one by one.
+Times: `make signoff` (run `signoff@c8169c2`: the comparator on both views at seven conditions
+and its power share at tt 37 C, both offset methods after both previous-decision signs, kickback,
+noise; then the cdac: layout gates, weights at nine conditions on both views with 40 mismatch
+samples at six, DNL and INL) took 849 s for the comparator and 695 s for the cdac, on six cores
+(`taskset -c 2-7`) beside other work. It prints each step as it starts and ends and counts runs
+as they finish. The offset searches run ngspice as its shared library (`libngspice.so.0`, the
+same ngspice 45 build as the executable; `comparator/comparator_search.py`): each sample's
+transient runs once to the previous decision, and each sign and each search step is a fork()ed
+copy of the paused simulation run on from where its input steps (a step is the very transient a
+run from t = 0 would be: same time points, same state; on the committed design of 73dd511 all 480
+offsets at three conditions and both views came out the same). `YOKESHIFT_JOBS` (default: the
+cores the process may use) bounds the ngspice processes running at once over the whole run.
+CI's two-core time is stated below with its run.
 
 The Python packages are named as in `requirements.txt`: numpy, scipy, spicelib,
 jinja2, pytest, PyYAML. The DNL/INL plot is an SVG written by hand (`cdac/cdac_plots.py`), so no
@@ -169,32 +167,32 @@ specification, sections architecture, binding_rows.comparator_offset, cell_budge
   (typical, 40 samples, worse of both signs): C1 shrunk to 2 x 2 um (offset_capacitor_shrunk) and
   the stage-1 load M4 3x wide (key_device_mis_sized; its LVS term is a test of its own).
 
-Figures of the sign-off run `signoff@cc07f7a` (`comparator_report.md`; the same figures as run
-`signoff@56ff583`: commit cc07f7a moved the layout picture's code out of `comparator_layout.py`):
+Figures of the sign-off run `signoff@c8169c2` (`comparator_report.md`; the arrangement of
+attempt 9 in `comparator_attempts.md`):
 - corrected offset, worst of 40 samples, each the worse of the searches after +2 LSB and after
-  -2 LSB: 0.127 to 0.361 mV on the schematic and 0.229 to 0.689 mV on the extracted layout
-  over the six corner x temperature pairs and typical (worst: extracted ff 70 C, 0.689 mV):
-  the comparator_offset row (1.17 mV) is **met** on both views and stands in `met_rows.yaml`
-  with its run. The second method agrees with the first on all 1120 sample-signs (28
-  view-condition-signs) within 29.7 uV; no sample at the search bound.
-- decision time (section cell_budgets.comparator_decision, 2.273 us of the 4.545 us bit cycle),
-  counted from the release of the equalizer with the DAC settling over its half: 0 to 0.09 us
-  on the schematic, 0 to 1.14 us on the extracted netlist (ss 0 C rising): **met**, in
-  `met_rows.yaml`.
-- kickback onto an assumed 0.3 pF top plate: peak 0.04 LSB (schematic) and 0.16 LSB
-  (extracted), at most 0.094 LSB left at a read instant.
-- noise played from fixed-seed files at tt 27 C: 0.30 / 0.31 mV rms at the input; the offsets
-  move by 0.10 / 0.11 mV rms, 0.21 / 0.32 mV at most (schematic / extracted), the noisy worst
-  0.28 / 0.31 mV.
-- supply current over whole conversions: 1.25 uA (ss 0 C) to 5.65 uA (ff 0 C), 4.40 uA at
-  tt 27 C, nearly always for the input near the top end: 0.75 to 3.39 uW. This is too much for
-  the ADC's power row (1 uW at tt 37 C, not yet built and on the unmet list): stage 2's PMOS
-  pair and its stage-3/4 replicas have no tail, and a large residue drives store_a far from its
-  stored level, so the pair conducts microamperes during the first decisions. Not addressed in
-  this issue.
+  -2 LSB: 0.107 to 0.400 mV on the schematic and 0.314 to 0.768 mV on the extracted layout over
+  the six corner x temperature pairs and typical (worst: extracted ff 70 C): the
+  comparator_offset row (1.17 mV) is **met** on both views. The second method agrees with the
+  first on all 1120 sample-signs within 29.7 uV; no sample at the search bound.
+- power share (section cell_budgets.power_share, 0.45 uW at tt 37 C, whole conversions of the six
+  stated inputs, the reference current included): 0.349 uW on the schematic, 0.346 uW on the
+  extracted netlist: **met** (in `met_rows.yaml`). Every branch's current at its operating point
+  is tabled in the report at the eight conditions of the sizing; the current sources' ceilings add
+  up to 0.432 uW. Power over whole conversions at the six pairs and typical: 0.307 to 0.374 uW.
+- decision time (section cell_budgets.comparator_decision, 2.273 us), revision 3's judged reading
+  (the input settles exponentially and leaves 1 % of the overdrive at the release): rising 0.13 to
+  0.27 us on the schematic, 0.49 to 1.54 us extracted (ss 0 C); falling held (the output rests low
+  during eq; each held answer passed its control run) on the schematic, 0.33 to 0.67 us extracted:
+  **met**. The strict reading (input at the other sign until the release, then a step; gates
+  nothing) is printed beside it: on the extracted netlist there is no decision by the read instant
+  at every condition rising and at five of seven falling; on the schematic the rising decision
+  misses at three conditions. This is written down, not met.
+- kickback onto an assumed 0.3 pF top plate: at most 0.23 LSB peak and 0.12 LSB left at a read
+  instant (extracted ff 70 C). Noise at tt 27 C: 0.30 / 0.33 mV rms at the input; offsets move by
+  0.12 / 0.10 mV rms (schematic / extracted).
 - DRC (Magic and KLayout) 0 and 0, LVS match with the schematic's port order, 8 of 8 guard
-  rings, 4 of 4 storage-node shields, clock coupling onto store_a/store_b at most 0.096 fF with
-  a difference of 0.003 fF.
+  rings, 4 of 4 storage-node shields, clock coupling onto store_a/store_b at most 0.115 fF with a
+  difference of 0.004 fF.
 
 ## Capacitor DAC
 
@@ -251,18 +249,21 @@ binding_rows dnl and inl; conditions, capacitor_corners; planted_faults).
   units instead of one) fails dnl at code 127 while the unpatched copy passes;
   `tests/cases/cdac/dac_bottom_plates_shorted.patch` (a strap across the b1 and b0 risers) fails LVS.
 
-Figures of the sign-off run `signoff@cc07f7a` (`cdac_report.md`):
+Figures of the sign-off run `signoff@c8169c2` (`cdac_report.md`; the cdac's design is that of
+cc07f7a, re-signed with the new comparator's extracted netlist on `top`):
 - DNL, worst over the nominal weights and 40 mismatch samples at each of the six corner x temperature
-  pairs, and nominal at typical, hh and ll: -0.64 LSB on the extracted netlist (ss 0 C, code 127),
-  +0.50 LSB on the schematic with the sized parasitics (ff 70 C, code 127); INL -0.35 LSB (extracted,
-  hh 27 C) and -0.27 LSB (schematic). Both rows pass on the DAC's figures at every condition of the
+  pairs, and nominal at typical, hh and ll: -0.79 LSB on the extracted netlist (ss 0 C, code 127),
+  +0.79 LSB on the schematic with the sized parasitics (tt 70 C, code 127); INL -0.40 LSB (extracted,
+  ss 0 C) and +0.40 LSB (schematic). Both rows pass on the DAC's figures at every condition of the
   specification; they stay on the unmet list because their method also needs transistor-level
-  conversions at the major-carry codes, which come with adc_top.
-- Second method: the normalized weights agree at all 18 view-conditions within 6.7e-4.
+  conversions at the major-carry codes, which come with adc_top. The weights are still read by the
+  full-step bench, which carries the comparator's nonlinear input charge (issue 13 moves them to
+  the trip point).
+- Second method: the normalized weights agree at all 18 view-conditions within 1.14e-3.
 - DRC (Magic and KLayout) 0 and 0, LVS match with the port order, layout check: 32 of 32 active
   units with four neighbours, every bit's centroid within 7.29 um (paired bits at 0.000 um, single
   units at 7.28 um), 26 of 26 shields; extracted parasitic of `top` 99.7 fF and of `topl` 101.4 fF.
-- The cdac's part of `make signoff` took 412 s.
+- The cdac's part of `make signoff` took 695 s (on six cores, beside other work).
 
 ## Documents cited
 

@@ -173,9 +173,10 @@ units (720 nA, 0.432 uW) against the 0.45 uW share. The sign-off figures are in
 comparator_report.md.
 
 ## Where it stands
-The comparator_offset row and the decision budget are met at all six conditions and typical on
-the schematic and the extracted layout (run `signoff@56ff583`, comparator_report.md; both in
-met_rows.yaml). Left open: the supply current over whole conversions is 1.25 to 5.65 uA
-(0.75 to 3.39 uW), because stage 2's PMOS pair and its replicas have no tail and large residues
-drive them hard in the first decisions; the ADC's power row (1 uW at tt 37 C) will need that
-current limited. The sign-off takes 38 min on 8 cores, not the issue's aim of 5 minutes.
+Sign-off run `signoff@c8169c2` (comparator_report.md): the comparator_offset row is met on both
+views at every condition (worst 0.400 mV schematic, 0.768 mV extracted, ff 70 C), the decision
+budget under revision 3's judged reading (at most 1.54 us from the release, extracted ss 0 C), and
+the power share at tt 37 C (0.349 uW schematic, 0.346 uW extracted, against 0.45 uW). Left open:
+the strict reading (the input held at the other sign until the release) gives no decision by the
+read instant on the extracted netlist at every condition rising and at five of seven falling;
+it gates nothing and is printed in the report.
