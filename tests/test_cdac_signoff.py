@@ -129,7 +129,10 @@ def test_ci_reproduces_the_committed_signoff_figures(doc):
     for view in ds.VIEWS:
         for c in ds.conditions("ci"):
             a, b = doc["figures"][view][c.name]["weights"], com["figures"][view][c.name]["weights"]
-            assert a == pytest.approx(b, rel=1e-5, abs=1e-7), (view, c.name)
+            # a re-extracted comparator lists the same capacitors in another order, and ngspice's
+            # solution then moves the weights by up to 3e-5 of themselves (measured: CI against
+            # signoff@c8169c2, identical netlists but for the order); 1e-4 is 0.013 LSB on the MSB
+            assert a == pytest.approx(b, rel=1e-4, abs=1e-7), (view, c.name)
         # the short Monte Carlo: the sign-off's first samples, sample by sample
         (c,), n = ds.mc_plan("ci")
         ci, so = doc["figures"][view][c.name]["mc"], com["figures"][view][c.name]["mc"]

@@ -335,7 +335,7 @@ def test_sizes_agree_with_the_topology_and_the_kit():
     (("M11", "w", 0.84), "matched pair"),       # the cross pair is the diodes' size
     (("M17", "l", 2.0), "matched pair"),        # stage 4 replicates M16
     (("M18", "l", 2.0), "MBP"),                 # gate pbias: unit copies of MBP
-    (("M18", "m", 2), "half of MT3"),           # stage 4's source: stage 3's half current
+    (("M18", "m", 1), "half of MT3"),           # stage 4's source: stage 3's half current
     (("MCM", "w", 4.0), "MB1"),
     (("MS2P", "model", "pfet_01v8_lvt"), "matched pair"),
     (("M3", "model", "pfet_01v8"), "matched pair"),

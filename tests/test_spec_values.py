@@ -156,9 +156,11 @@ def test_bench_phases_span_one_conversion():
     f0 = cb._frame(Path("x.spice"), spec.typical(), False)
     assert cb.read_instant(cb.lsb_clock(), f0["t_clk"]) == pytest.approx((n - 0.5) * f0["t_clk"] - 2 * f0["t_edge"])
     # the current bench runs to t_conv over an input that steps once a clock for n clocks
-    current = (cs.HERE / "comparator_current.spice.j2").read_text()
-    assert "tran {{ t_step }} {{ t_conv }}" in current and "to={{ t_conv }}" in current
-    assert 'clocks_per_conversion") * f["t_clk"]' in inspect.getsource(cb.supply_current)
+    # (the current bench is driven through ngspice's shared library: each input's transient
+    # stops at t_conv, and the average is taken from 0 to t_conv)
+    src = inspect.getsource(cb.supply_current)
+    assert 'clocks_per_conversion") * f["t_clk"]' in src
+    assert 'from=0 to={t_conv!r}' in src and '"t_stop": t_conv' in src
     f = cb._frame(Path("x.spice"), spec.typical(), False)
     pwl = cb.conversion_input_pwl(0.01, f["t_clk"], f["t_edge"])
     # the last residue arrives with the DAC's step at the start of the last eq half
