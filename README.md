@@ -48,7 +48,13 @@ copy of the paused simulation run on from where its input steps (a step is the v
 run from t = 0 would be: same time points, same state; on the committed design of 73dd511 all 480
 offsets at three conditions and both views came out the same). `YOKESHIFT_JOBS` (default: the
 cores the process may use) bounds the ngspice processes running at once over the whole run.
-CI's two-core time is stated below with its run.
+`.ci/run` on a clean clone with shared/ beside it and an empty HOME, pinned to two cores
+(`taskset -c 0,1`), took 21 min 29 s for commit 7aa4253 (807 passed, 2 failed: two test cases
+still written for the sizes and the current bench before issue 12, corrected in b5a4e26 with no
+bench or design change), with a second clean-clone run on cores 2-7 beside it for its first 17
+minutes; within the specification's 60 minutes (section ci). The comparator's part of it was
+16 min 31 s in a two-core measurement on a loaded machine (45 min 37 s before the shared-prefix
+searches, measured the same way); the issue's aim of 12 minutes was not shown.
 
 The Python packages are named as in `requirements.txt`: numpy, scipy, spicelib,
 jinja2, pytest, PyYAML. The DNL/INL plot is an SVG written by hand (`cdac/cdac_plots.py`), so no
