@@ -43,7 +43,7 @@ unmet: venv
 	$(PY) -m yokeshift.unmet
 
 signoff: venv apt
-	$(PY) -m yokeshift.signoff
+	$(PY) signoff.py
 
 sizing: venv apt
 	$(PY) -m comparator.comparator_sizing

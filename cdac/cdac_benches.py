@@ -1,42 +1,35 @@
 """Capacitor DAC benches: the weight of every bottom plate, by two methods of their own.
 
-Method 1 (ngspice, cdac_weights.spice.j2): on a DUT netlist holding `.subckt cdac top topl b7 b6
-b5 b4 b3 b2 b1 b0 bterm vssa` (the schematic's netlist or the extracted one), with the
-comparator's extracted netlist on `top` (inp; inn at the common mode 0 V; 20 nA into ibias from
-vdda; held equalizing: rst low, eq high), each bottom plate is stepped alone from 0 to vref and
-back, one after the other. The top plate is read before the rise, after it and after the fall:
-w_k = dV(top) / dV(b_k) (V/V).
-  Resting: switches (bench only) hold top and topl at the common mode until T_OPEN, half a phase
-  before the first reading, then leave R_OFF = 1e14 ohm. Over one phase (5 us) a top plate
-  displaced by vref/2 leaks T_PHASE / (R_OFF C_top) of it: 8e-8 of 0.3 V = 2.5e-8 V = 1e-5 LSB
-  with C_top near 0.6 pF (measured on the known DUT, 270 fF on top: 1.8e-7 to 3.5e-7 of a weight),
-  far below 0.01 LSB. The bench checks what it leaves: the top plate must start at the common
-  mode (START_LIMIT_LSB, 0.01 LSB) and come back where it was after each fall (RETURN_LIMIT_LSB,
-  0.1 LSB). The second bounds the leak and the comparator's memory together: after the MSB's
-  0.3 V excursion the comparator's internal nodes recover over tens of us, which leaves the top
-  plate up to 0.042 LSB off (its extracted netlist, ff 0 C; 0.003 LSB on its device table).
-  Reading: v(top) on the linearized grid, printed in two parts (ngspice prints 6 digits).
+Method 1, the judged weights (ngspice, cdac_weights_ac.spice.j2, nominal_weights and mc_weights):
+on a DUT netlist holding `.subckt cdac top topl b7 b6 b5 b4 b3 b2 b1 b0 bterm vssa` (the
+schematic's netlist or the extracted one), with the comparator's extracted netlist on `top` (inp;
+inn at the common mode 0 V; 20 nA into ibias from vdda) equalizing as while the DAC settles in a
+conversion (rst low, eq high), the top plate sits at the comparator's trip point (its input
+common mode, set at DC by R_REST). Each bottom plate in turn carries a 1 V AC signal at F_AC; the
+top plate's response, real(v(top)), is w_k = dV(top)/dV(b_k) of the network linearized there.
+  Why at the trip point: in a conversion the top plate is at the trip point at every code edge,
+  so the comparator's input charge there is the same at every edge and the edges follow the
+  linear capacitances there. A full step of vref (full_step_weights, the bench this one
+  replaces) makes the top plate swing by up to vref/2 and reads the comparator's nonlinear input
+  charge into every weight: on the extracted netlist at tt it read the DNL at code 127 about 0.2
+  LSB kinder than the trip point gives (issue 13).
+  The comparator's input (and R_REST on top) is a one-port to AC ground on `top`: it changes
+  every weight of its instance by one complex factor, so the normalized weights (what DNL and
+  INL read) are the capacitors' alone, whatever the comparator's input admittance at F_AC; its
+  imaginary part (the comparator's internal nodes, 3e-4 of the real part on its extracted
+  netlist at tt) is printed and bounded (IMAG_LIMIT) to prove the reading is capacitive.
+  R_REST on topl is the one element that is not common: its admittance is 1/(R_REST 2 pi F_AC)
+  = 1.6e-19 S against about 4e-11 S of topl's capacitance (0.6 pF) at F_AC: 4e-9 of topl's
+  weights, in quadrature (the real part moves by its square).
   nominal_weights: one deck a condition (any process corner x temperature, and the capacitor
     corners hh and ll), run in parallel (ngspice.run_many, YOKESHIFT_JOBS).
   mc_weights: instances of the DUT, each with its own comparator, in decks under the
-    condition's *_mm section: each instance draws its own mismatch (toolchain facts). Five
-    instances a deck, a fixed seed each (cdac_seeds.yaml, `.option seed`, one transient), run in
-    parallel: sample i is instance i % 5 of the deck of seed i // 5. One deck of 40 instances was
-    measured far slower (the matrix grows faster than the runs it saves): with the comparator's
-    extracted netlist, 5 instances 30 s, 10 instances 118 s, 40 instances over 10 min, and there
-    its operating point left one top plate 26 uV off the common mode (0.011 LSB), where the
-    5-instance decks start within 0.0002 LSB (40 samples in 8 decks: 118 s on two cores).
-  The comparator's input is not a linear capacitor: its charge depends on the top plate's
-  voltage and keeps settling for tens of us after a step (its internal nodes move on
-  sub-threshold currents). With its extracted netlist on the cdac's device table this moves the
-  normalized MSB weight against the capacitances by 1.8e-4 to 7.5e-4 (0.05 to 0.19 LSB; the most
-  at ff 70 C); with a linear 30 fF in its place the two methods agree to 3e-9. On the device table
-  with the parasitics the bridge was sized for, at tt 27 C, the DNL at code 127 is +0.21 LSB from
-  these weights and -0.0045 LSB from the capacitances. (A variant that rested the top plate at the
-  common mode before both a rise and a fall, and took the mean of the two steps, gave -0.21 LSB:
-  the slow settling, not a square-law term that such a mean cancels.) A real conversion decides
-  with the top plate near the same voltage each time, so its code edges follow the capacitances
-  more closely than these weights.
+    condition's *_mm section: each instance draws its own mismatch (toolchain facts) from the
+    kit's MIM model (sky130_fd_pr__cap_mim_m3_1: carea scaled by AGAUSS * sw_mm_cmim /
+    sqrt(wc lc mult)). Five instances a deck, a fixed seed each (cdac_seeds.yaml, `.option
+    seed`), run in parallel: sample i is instance i % 5 of the deck of seed i // 5. The
+    comparators draw their mismatch too, but as one-ports on `top` they leave the normalized
+    weights alone (above): the comparator's mismatch belongs to the offset row, not the weights.
 
 Method 2 (capacitance_weights, no ngspice): every capacitor of the netlist (MIM instances at
 C = m ca (w + dw)(l + dw) with the corner's ca and dw read from the kit's parameters_cap_*.spice;
@@ -46,6 +39,17 @@ topl and every other node are solved by charge conservation: dV_U = -C_UU^-1 C_U
 comparator's input is not in the DAC's netlist and scales every weight alike, so the two methods
 are compared on normalized weights (compare, AGREEMENT_TOLERANCE). Method 2 reads nominal
 capacitances: it runs at every nominal condition, not on the mismatch samples.
+
+Agreement: the two methods' normalized weights (each over the bit sum) within AGREEMENT_TOLERANCE.
+
+The full-step bench (full_step_weights, cdac_weights.spice.j2), not judged: each bottom plate
+stepped alone from 0 to vref and back, the top plate read before the rise, after it and after the
+fall, w_k = dV(top)/dV(b_k) for a full step. Resting switches (bench only) hold top and topl at
+the common mode until T_OPEN, then leave R_OFF = 1e14 ohm; the top plate must start at the common
+mode (START_LIMIT_LSB) and come back after each fall (RETURN_LIMIT_LSB, 0.1 LSB). With the
+comparator's extracted netlist on the top plate its weights move the normalized MSB weight
+against the capacitances by 1.8e-4 to 7.5e-4 (0.05 to 0.19 LSB), the comparator's nonlinear input
+charge and its slow internal nodes; with a linear 30 fF in its place the two agree to 3e-9.
 
 A dead DUT (a weight not above MIN_WEIGHT, or no capacitance on `top`) raises DeadDut in both
 methods: two zeros never agree.
@@ -95,10 +99,19 @@ TOLERANCES = dict(reltol=1e-5, vntol=1e-9)
 START_LIMIT_LSB = 0.01        # the top plate at the common mode before the first step
 RETURN_LIMIT_LSB = 0.1        # ... and back where it was after each fall (see the module's text)
 MIN_WEIGHT = 1e-6             # V/V; a live LSB weighs about 1/300: anything below is a dead plate
-# Normalized weights of the two methods must agree within half an ideal LSB (1/255 of the bit
-# sum): a factor of 2 on bit 0 or bits 0 and 1 swapped moves a normalized weight by 1/255 (twice
-# the tolerance), while the comparator's nonlinear input moves the MSB's by up to 0.19 LSB (above).
-AGREEMENT_TOLERANCE = 0.5 / (2 ** BITS - 1)
+# The trip-point bench (cdac_weights_ac.spice.j2): F_AC is low against every switch or settling
+# of a conversion and high enough that R_REST on topl is invisible (module text); R_REST sets the
+# DC level of the floating plates without loading them.
+F_AC = 1e4
+R_REST = 1e14
+IMAG_LIMIT = 0.01             # |imag| / |real| of a reading: a capacitive reading (3e-4 measured)
+AC_RESULTS = ("dc", "hi", "lo", "im")
+# Normalized weights of the two methods must agree within AGREEMENT_TOLERANCE. The DNL at code
+# 127 is 254 (2 n7 - 1) / (1 - n0) - 1 in normalized weights n (sum 1): a difference of 0.05 LSB
+# there is a difference of 0.05 / 508 = 9.8e-5 in n7, five times the tolerance (the issue's
+# bar); a factor of 2 on bit 0 moves n0 by 1/255, 200 times. Measured on the extracted netlist
+# at tt 27 C: 6.5e-11 (both read the same linear capacitances; the comparator cancels).
+AGREEMENT_TOLERANCE = 2e-5
 
 
 class DeadDut(ValueError):
@@ -267,39 +280,99 @@ def parse_weights(values: list[float], instances: int, condition: str, mc: bool,
     return out
 
 
-def nominal_weights(dut: Path, comparator: Path, conds: list[Condition], workdir: Path,
-                    on_done: Callable[[ngspice.Run], None] | None = None) -> dict[str, Weights]:
-    """Weights at each condition with nominal models, keyed by condition name; one deck a
-    condition, in parallel. on_done(run) is called as each deck ends (progress)."""
+def full_step_weights(dut: Path, comparator: Path, conds: list[Condition], workdir: Path,
+                      on_done: Callable[[ngspice.Run], None] | None = None) -> dict[str, Weights]:
+    """Large-signal weights (each plate stepped 0 -> vref, cdac_weights.spice.j2) at each condition
+    with nominal models, keyed by condition name; one deck a condition, in parallel. Not judged:
+    they carry the comparator's nonlinear input charge (the module's text); kept to show what a
+    full step reads against the trip point's weights (tests/test_cdac_benches.py)."""
     _check_ports(dut, comparator)
     if not conds:
         raise ValueError("no condition to run the weights at")
-    decks = [_deck(dut, comparator, c, Path(workdir) / f"weights_{c.name}" / "weights.spice", 1, None)
+    decks = [_deck(dut, comparator, c, Path(workdir) / f"steps_{c.name}" / "weights.spice", 1, None)
              for c in conds]
     runs = ngspice.run_many(decks, expect=("time", "hi", "lo"), on_done=on_done)
     return {c.name: parse_weights(readings(r, 1), 1, c.name, False, str(d))[0]
             for c, r, d in zip(conds, runs, decks)}
 
 
+def _ac_deck(dut: Path, comparator: Path, cond: Condition, deck: Path, instances: int, seed_: int | None) -> Path:
+    mismatch = seed_ is not None
+    return ngspice.render(
+        HERE / "cdac_weights_ac.spice.j2", deck, title=f"{cond.name}, {instances} instance(s)",
+        lib_line=ngspice.lib_line(cond, mismatch), seed=seed_, temp_c=cond.temp_c,
+        dut=str(Path(dut).resolve()), comparator=str(Path(comparator).resolve()), vdda=spec.supply_v("vdda"),
+        vcm=common_mode_v(), ibias=IBIAS_A, plates=list(PLATES), nplates=len(PLATES), instances=instances,
+        r_rest=R_REST, f_ac=F_AC)
+
+
+def parse_ac(run: ngspice.Run, instances: int, condition: str, mc: bool) -> list[Weights]:
+    """Weights of each instance from a trip-point deck: the operating point of every top plate
+    at the common mode (within START_LIMIT_LSB), then per plate the real part (coarse + rest) and
+    the imaginary part of v(top). A reading whose imaginary part exceeds IMAG_LIMIT of its real
+    part is not a charge-sharing reading (a resistive path at f_ac): SimError. So is a count that
+    is not instances x plates."""
+    source = str(run.deck)
+    dc, hi, lo, im = (run.values(k) for k in ("dc", "hi", "lo", "im"))
+    n = len(PLATES)
+    if len(dc) != instances or not len(hi) == len(lo) == len(im) == n * instances:
+        raise ngspice.SimError(f"{source}: {len(dc)} operating points and {len(hi)}/{len(lo)}/{len(im)} readings, "
+                               f"expected {instances} and {n * instances}")
+    vcm = common_mode_v()
+    out = []
+    for i in range(instances):
+        where = f"{source}: instance {i}"
+        if not abs(dc[i] - vcm) <= START_LIMIT_LSB * spec.lsb_v():
+            raise ngspice.SimError(f"{where}: the top plate sits at {dc[i]:.9g} V, not at the trip point {vcm:g} V")
+        w = {}
+        for p, plate in enumerate(PLATES):
+            k = i * n + p
+            re_, im_ = hi[k] + lo[k], im[k]
+            if not abs(im_) <= IMAG_LIMIT * abs(re_):
+                raise ngspice.SimError(f"{where}: {plate}: imaginary part {im_:.3g} against the real {re_:.3g} "
+                                       f"(more than {IMAG_LIMIT:g} of it): not a capacitive reading at {F_AC:g} Hz")
+            w[plate] = re_
+        out.append(check_alive(Weights(tuple(w[f"b{k}"] for k in range(BITS)), w["bterm"], condition,
+                                       i if mc else None)))
+    return out
+
+
+def nominal_weights(dut: Path, comparator: Path, conds: list[Condition], workdir: Path,
+                    on_done: Callable[[ngspice.Run], None] | None = None) -> dict[str, Weights]:
+    """The judged weights: at the trip point (cdac_weights_ac.spice.j2) at each condition with
+    nominal models, keyed by condition name; one deck a condition, in parallel. on_done(run) is
+    called as each deck ends (progress)."""
+    _check_ports(dut, comparator)
+    if not conds:
+        raise ValueError("no condition to run the weights at")
+    decks = [_ac_deck(dut, comparator, c, Path(workdir) / f"weights_{c.name}" / "weights.spice", 1, None)
+             for c in conds]
+    runs = ngspice.run_many(decks, expect=AC_RESULTS, on_done=on_done)
+    return {c.name: parse_ac(r, 1, c.name, False)[0] for c, r in zip(conds, runs)}
+
+
 def mc_weights(dut: Path, comparator: Path, cond: Condition, workdir: Path, samples: int,
                on_done: Callable[[ngspice.Run], None] | None = None) -> list[Weights]:
-    """Weights of the first `samples` Monte Carlo samples at `cond` (mismatch section of its
-    corner): decks of up to per_deck instances, a seed each (seed_split), run in parallel.
-    on_done(run) is called as each deck ends; the run's `samples` holds its instance count."""
+    """Trip-point weights of the first `samples` Monte Carlo samples at `cond` (mismatch section
+    of its corner): decks of up to per_deck instances, a seed each (seed_split), run in parallel.
+    on_done(run) is called as each deck ends; the run's `samples` holds its instance count.
+    The comparator of each instance draws its mismatch too, but it is a one-port on `top`: it
+    scales every weight of its instance alike, so it leaves the normalized weights, and DNL and
+    INL, as the capacitors alone make them (test_cdac_benches)."""
     _check_ports(dut, comparator)
     split = seed_split(samples)
-    decks = [_deck(dut, comparator, cond, Path(workdir) / f"weights_mc_{cond.name}_s{s}_{k}" / "weights.spice", k, s)
-             for s, k in split]
+    decks = [_ac_deck(dut, comparator, cond, Path(workdir) / f"weights_mc_{cond.name}_s{s}_{k}" / "weights.spice",
+                      k, s) for s, k in split]
     count = {d: k for d, (_, k) in zip(decks, split)}
 
     def done(run: ngspice.Run) -> None:
         run.samples = count[run.deck]
         if on_done is not None:
             on_done(run)
-    runs = ngspice.run_many(decks, expect=("time", "hi", "lo"), on_done=done)
+    runs = ngspice.run_many(decks, expect=AC_RESULTS, on_done=done)
     out: list[Weights] = []
-    for d, (_, k), r in zip(decks, split, runs):
-        for w in parse_weights(readings(r, k), k, cond.name, True, str(d)):
+    for (_, k), r in zip(split, runs):
+        for w in parse_ac(r, k, cond.name, True):
             w.sample = len(out)
             out.append(w)
     return out
@@ -478,21 +551,30 @@ class SizedParasiticsError(ValueError):
     """The params file names no parasitics the bridge was sized for."""
 
 
-def sized_parasitics(params: Path) -> dict[str, float]:
+def sized_parasitics(params: Path) -> dict:
     """The parasitics cdac_sizing.py sized the bridge for (sizing.parasitics[used] of the params
-    file): C_P from topl to vssa, top's own to vssa, the coupling across the bridge (F)."""
+    file): C_P from topl to vssa, top's own to vssa, the coupling across the bridge (F), and, when
+    the layout's were used, each bottom plate's coupling to top and to topl (to_top_f, to_topl_f:
+    {plate: F})."""
     try:
         par = yaml.safe_load(Path(params).read_text())["sizing"]["parasitics"]
         p = par[par["used"]]
-        return {k: float(p[k]) for k in ("c_p_f", "c_top_f", "c_tl_f")} | {"used": par["used"]}
+        out = {k: float(p[k]) for k in ("c_p_f", "c_top_f", "c_tl_f")} | {"used": par["used"]}
+        for k in ("to_top_f", "to_topl_f"):
+            if k in p:
+                if not isinstance(p[k], dict) or set(p[k]) != set(PLATES):
+                    raise ValueError(f"{k} must name the plates {list(PLATES)}")
+                out[k] = {plate: float(p[k][plate]) for plate in PLATES}
+        return out
     except (OSError, KeyError, TypeError, ValueError, yaml.YAMLError) as e:
         raise SizedParasiticsError(f"{params}: no sizing.parasitics with c_p_f, c_top_f and c_tl_f ({e!r})") from None
 
 
 def with_sized_parasitics(subckt_text: str, params: Path) -> str:
     """A DUT netlist's text with the sized parasitics added inside `.subckt cdac` as bench-only
-    capacitors: the schematic has no parasitics, and the bridge is sized for the layout's C_P, so a
-    bare schematic would read the bridge as mis-sized (cdac_sizing.py; about -1 LSB at the wraps)."""
+    capacitors: the schematic has no parasitics, and the bridge is sized for the layout's C_P and
+    the plates' couplings to top and topl, so a bare schematic would read the bridge as mis-sized
+    (cdac_sizing.py; about -1 LSB at the wraps)."""
     p = sized_parasitics(params)
     if subckt_text.lower().count(".ends") != 1:
         raise SizedParasiticsError("the DUT netlist must hold exactly one subcircuit (one .ends)")
@@ -500,4 +582,8 @@ def with_sized_parasitics(subckt_text: str, params: Path) -> str:
     cards = (f"* bench only: the parasitics the bridge was sized for ({p['used']}, cdac_params.yaml)\n"
              f"CPAR_P topl vssa {p['c_p_f']:.6g}\nCPAR_TOP top vssa {p['c_top_f']:.6g}\n"
              f"CPAR_TL top topl {p['c_tl_f']:.6g}\n")
+    for key, node in (("to_top_f", "top"), ("to_topl_f", "topl")):
+        for plate, c in p.get(key, {}).items():
+            if c > 0:
+                cards += f"CPAR_{node.upper()}_{plate.upper()} {node} {plate} {c:.6g}\n"
     return subckt_text[:i] + cards + subckt_text[i:]

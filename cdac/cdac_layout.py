@@ -1,12 +1,13 @@
 """Capacitor DAC layout by code (klayout.db): MIM units from Magic's generator, placed and wired.
 
-Usage: python cdac_layout.py DEVICE_DIR OUT.gds [PARAMS.yaml] [--swap R1,C1:R2,C2]
-       python cdac_layout.py --units IN.gds   (the units and their plates' nets, as JSON)
+Usage: python cdac_layout.py DEVICE_DIR OUT.gds [PARAMS.yaml] [--swap R1,C1:R2,C2[;R3,C3:R4,C4]]
+       python cdac_layout.py --units IN.gds [PARAMS.yaml]   (the units, their plates' nets, the
+                                                             plan's pitch, as JSON)
 (run in a Python with klayout.db, e.g. $PYTHON_EXE, with the repo root on PYTHONPATH).
 DEVICE_DIR holds one generator cell per distinct MIM size (`cell_name`). PARAMS.yaml defaults
-to cdac_params.yaml. --swap exchanges two slots of the active grid (a planted placement fault
-for the layout check's tests). Writes OUT.gds (top cell `cdac`) and OUT.json (size, pitch, the
-grid slot -> device, the centre, the shield plan, ports).
+to cdac_params.yaml. --swap exchanges two slots of the active grid, pair after pair (planted
+placement faults for the layout check's tests). Writes OUT.gds (top cell `cdac`) and OUT.json
+(size, pitch, the grid slot -> device, the centre, the shield plan, ports).
 
 Floor plan: 6 rows x 10 columns of units at one pitch; the ring of dummies (CD, both plates on
 vssa) around an active grid of 4 x 8 (GRID below; rows bottom to top). Every bit of two or more
@@ -18,7 +19,9 @@ Channels between rows alternate (c1..c5, bottom to top; rows 0 and 5 are dummies
     shield line on both sides; met4 straps come in from the units' top plates through gaps in
     the shield line next to their row. Each row's straps of one net run (consecutive columns)
     land on one track; a track ends before the next run's straps pass it, so no strap crosses
-    another net's track. The shields are tied by via3 to met3 vssa strips under them.
+    another net's track. The shields are tied by via3 to met3 vssa strips under them, at most
+    TIE_EVERY apart. In BRIDGE_SHARE_CHANNELS (c1) the shield between the topl and the top track is
+    left out: their coupling is a metal share of the bridge (see BRIDGE_SHARE_CHANNELS).
   B channels c2, c4: the bottom plates (b7..b0, bterm). met2 tracks; met3 tabs from the plates
     with via2 onto them. No top-plate shape in a B channel.
 Every row has one side on a T channel and one on a B channel. Dummies strap both plates (the
@@ -82,6 +85,12 @@ STRAP_W = 0.6            # met4 strap from a top plate to its track
 CUT = 0.35               # shield line to a strap of another line's net (met4 spacing 0.3)
 B_PITCH, B_W = 0.8, 0.5  # B tracks (met2) and tabs (met3, 0.5 = via2 pad)
 TAB_DX = (-1.5, 1.0)     # tab x from the capm centre: unit below a B channel, unit above it
+# T channels where the shield between a topl track and a top track is left out: the two tracks
+# then run side by side (1.1 um apart over about 57 um in c1: 3.2 fF across the bridge, and 6 fF
+# less of C_P and of top's parasitic). That share of the bridge is metal, like C_P: it follows C_P
+# where the MIM's capacitance per area moves (hh, ll), which a MIM bridge alone cannot (issue 13:
+# the carry re-centred at tt left ll at 0.256 LSB of systematic DNL with the shield, 0.235 without).
+BRIDGE_SHARE_CHANNELS = (1,)
 TIE_EVERY = 4.0          # via ties along shields at most this far apart
 RISER_MARGIN, RISER_PITCH = 1.5, 0.9
 DROP_GAP = 2.0           # array's left edge to the topl drops
@@ -258,32 +267,34 @@ def t_lines(lower: list[Point], upper: list[Point]) -> tuple[list[Line], dict[in
     return lines, land
 
 
-def build(device_dir: Path, out: Path, params_file: Path | None = None,
-          swap: tuple[tuple[int, int], tuple[int, int]] | None = None) -> dict:
-    """Place, wire and write the DAC; returns the metadata also written to OUT.json."""
-    from yokeshift import netlist
+@dataclass
+class ChannelPlan:
+    """The pitch and the channel contents of one arrangement of slots (steps 1 and 2 of build)."""
 
-    cell = netlist.load_cell(TOP, params_file)
+    px: float
+    py: float
+    xs: list[float]
+    half_h: float
+    unit_of: dict[str, UnitGeom]
+    t_plan: dict[int, tuple[list[Line], dict[int, int], list[Point]]]
+    b_plan: dict[int, tuple[list[str], list[Point]]]
+
+
+def bridge_share(k: int, lines: list[Line]) -> set[int]:
+    """The shield lines left out in T channel k: in BRIDGE_SHARE_CHANNELS, each shield between a
+    topl track and a top track, so that the two run side by side there."""
+    if k not in BRIDGE_SHARE_CHANNELS:
+        return set()
+    return {i for i in range(1, len(lines) - 1) if lines[i].shield
+            and {lines[i - 1].net, lines[i + 1].net} == {"top", "topl"}}
+
+
+def channel_plan(cell, geo: dict[str, UnitGeom], slots: list[list[str]]) -> ChannelPlan:
+    """The pitch for `slots` (full_grid rows) drawn with the unit cells `geo` (by cell name): x
+    from the widest plates, y from the fullest channel. The layout check calls it on the plan's
+    own GRID to get the pitch the plan draws at, whatever a drawn layout's slots hold."""
     dev = {d.name: d for d in cell.devices}
-    check_plan(cell)
-    active = [list(r) for r in GRID]
-    if swap:
-        (r1, c1), (r2, c2) = swap
-        active[r1][c1], active[r2][c2] = active[r2][c2], active[r1][c1]
-    slots = full_grid(active)
-    n_rows, n_cols = len(slots), len(slots[0])
-
-    ly = db.Layout()
-    ly.dbu = 0.001
-    names = [n for n, *_ in distinct_cells(cell.devices)]
-    missing = [n for n in names if not (Path(device_dir) / f"{n}.gds").is_file()]
-    if missing:
-        raise FileNotFoundError(f"device cells missing in {device_dir}: {missing}")
-    for n in names:
-        ly.read(str(Path(device_dir) / f"{n}.gds"))  # cells merge by name
-    top = ly.create_cell(TOP)
-    pen = Pen(ly, top)
-    geo = {n: read_unit(ly, n) for n in names}
+    n_cols = len(slots[0])
     unit_of = {d: geo[cell_name(dev[d].model, dev[d].w, dev[d].l)] for d in dev}
 
     # 1. pitch: the widest neighbours' plates PLATE_GAP apart; rows far enough apart for the
@@ -329,6 +340,37 @@ def build(device_dir: Path, out: Path, params_file: Path | None = None,
     t_need = 2 * T_EDGE + LINE_PITCH * (max(len(v[0]) for v in t_plan.values()) - 1)
     b_need = 2 * B_EDGE + B_PITCH * (max(len(v[0]) for v in b_plan.values()) - 1)
     py = snap(math.ceil((2 * half_h + max(t_need, b_need)) / 0.05) * 0.05)
+    return ChannelPlan(px, py, xs, half_h, unit_of, t_plan, b_plan)
+
+
+def build(device_dir: Path, out: Path, params_file: Path | None = None,
+          swaps: list[tuple[tuple[int, int], tuple[int, int]]] | None = None) -> dict:
+    """Place, wire and write the DAC; returns the metadata also written to OUT.json. `swaps`
+    (planted placement faults only) exchange pairs of active-grid slots, in order."""
+    from yokeshift import netlist
+
+    cell = netlist.load_cell(TOP, params_file)
+    check_plan(cell)
+    active = [list(r) for r in GRID]
+    for (r1, c1), (r2, c2) in swaps or []:
+        active[r1][c1], active[r2][c2] = active[r2][c2], active[r1][c1]
+    slots = full_grid(active)
+    n_rows = len(slots)
+
+    ly = db.Layout()
+    ly.dbu = 0.001
+    names = [n for n, *_ in distinct_cells(cell.devices)]
+    missing = [n for n in names if not (Path(device_dir) / f"{n}.gds").is_file()]
+    if missing:
+        raise FileNotFoundError(f"device cells missing in {device_dir}: {missing}")
+    for n in names:
+        ly.read(str(Path(device_dir) / f"{n}.gds"))  # cells merge by name
+    top = ly.create_cell(TOP)
+    pen = Pen(ly, top)
+    geo = {n: read_unit(ly, n) for n in names}
+    plan = channel_plan(cell, geo, slots)
+    px, py, xs, half_h, unit_of = plan.px, plan.py, plan.xs, plan.half_h, plan.unit_of
+    t_plan, b_plan = plan.t_plan, plan.b_plan
     ys = [snap(r * py) for r in range(n_rows)]
 
     # 3. the units
@@ -352,6 +394,7 @@ def build(device_dir: Path, out: Path, params_file: Path | None = None,
 
     # 4. T channels: lines, straps through the shields, ties, the left exits
     shields: list[dict] = []
+    shield_ys: set[float] = set()   # y of each T-channel shield line drawn (the buses' shields join them)
     top_ends: list[float] = []      # y of each top track (joins the met4 bus)
     topl_runs: list[float] = []     # y of each topl track (drops to met2)
     tracks_meta: list[dict] = []
@@ -375,8 +418,12 @@ def build(device_dir: Path, out: Path, params_file: Path | None = None,
             half = (SHIELD_W if lines[i].shield else TRACK_W) / 2
             y_line = lines[i].y + (half if from_below else -half)
             pen.rect(MET4, p.x - p.width / 2, y_plate, p.x + p.width / 2, y_line)
+        shared = bridge_share(k, lines)
         for i, ln in enumerate(lines):
+            if i in shared:
+                continue
             if ln.shield:
+                shield_ys.add(ln.y)
                 x1 = snap(x_topbus + LINE_PITCH - SHIELD_W / 2)   # merges into the top bus's right shield
                 # the met3 strip under the line (ties its segments) merges into the left plane
                 pen.rect(MET3, x_plane_r - 0.1, ln.y - SHIELD_W / 2, line_end, ln.y + SHIELD_W / 2)
@@ -385,7 +432,7 @@ def build(device_dir: Path, out: Path, params_file: Path | None = None,
                     if b - a < 0.8:
                         raise RuntimeError(f"c{k}: shield segment {a}..{b} too short to tie")
                     pen.rect(MET4, a, ln.y - SHIELD_W / 2, b, ln.y + SHIELD_W / 2)
-                    n = max(1, math.ceil((b - a - 0.6) / TIE_EVERY))
+                    n = max(1, math.ceil((b - a) / TIE_EVERY))
                     for t in range(n):
                         pen.via(VIA3, a + (b - a) * (t + 0.5) / n, ln.y, pad=SHIELD_W)
             else:
@@ -396,6 +443,8 @@ def build(device_dir: Path, out: Path, params_file: Path | None = None,
                 run = [run_x1, snap(ln.y - TRACK_W / 2), ln.x2, snap(ln.y + TRACK_W / 2)]
                 tracks_meta.append({"channel": k, "net": ln.net, "line": i, "run": run})
                 for side in ("below", "above"):
+                    if (i - 1 if side == "below" else i + 1) in shared:
+                        continue        # the bridge's metal share: the other top-plate net beside it
                     shields.append({"name": f"c{k} {ln.net} line {i} {side}", "net": ln.net, "side": side,
                                     "run": run, "supply": SUPPLY, "layer": "met4", "via": "via3", "tie": "met3"})
                 if ln.net == "top":
@@ -424,10 +473,12 @@ def build(device_dir: Path, out: Path, params_file: Path | None = None,
             # from the shield line below the lowest join (they merge) to the pin row
             edges = [min(joins) - LINE_PITCH - SHIELD_W / 2] + [v for o in opens for v in o] + [y_pin + 0.25]
             for a, b in zip(edges[::2], edges[1::2]):
+                if b - a < 0.8 and a == edges[0] and snap(min(joins) - LINE_PITCH) not in shield_ys:
+                    continue  # no shield line below the lowest join to merge with (the bridge share)
                 pen.rect(layer, sx - SHIELD_W / 2, a, sx + SHIELD_W / 2, b)
                 if b - a < 0.8:
                     continue  # a stub between a join and the line below: tied through that line
-                n = max(1, math.ceil((b - a - 0.6) / TIE_EVERY))
+                n = max(1, math.ceil((b - a) / TIE_EVERY))
                 for t in range(n):
                     pen.via(via, sx, a + (b - a) * (t + 0.5) / n, pad=SHIELD_W)
             shields.append({"name": f"{net} bus {side}", "net": net, "side": side, "run": run,
@@ -445,7 +496,7 @@ def build(device_dir: Path, out: Path, params_file: Path | None = None,
         for side, dy in (("below", -LINE_PITCH), ("above", LINE_PITCH)):
             a, b = snap(x_toplbus + LINE_PITCH - SHIELD_W / 2), snap(x_drop + 0.5)
             pen.rect(MET2, a, y + dy - SHIELD_W / 2, b, y + dy + SHIELD_W / 2)
-            n = max(1, math.ceil((b - a - 0.6) / TIE_EVERY))
+            n = max(1, math.ceil((b - a) / TIE_EVERY))
             for t in range(n):
                 pen.via(VIA2, a + (b - a) * (t + 0.5) / n, y + dy, pad=SHIELD_W)
             shields.append({"name": f"topl met2 run y={y} {side}", "net": "topl", "side": side, "run": run,
@@ -494,7 +545,7 @@ def build(device_dir: Path, out: Path, params_file: Path | None = None,
         "centre_um": [snap((xs[0] + xs[-1]) / 2), snap((ys[0] + ys[-1]) / 2)],
         # slot "row,col" (rows bottom to top, the dummy ring included) -> [device, x, y] of its capm centre
         "grid": centres,
-        "swap": [list(s) for s in swap] if swap else None,
+        "swap": [[list(a), list(b)] for a, b in swaps] if swaps else None,
         "shields": shields,
         "tracks": tracks_meta,
         "risers": {n: [riser_x[n], min(riser_ys[n]), y_pin] for n in RISER_ORDER},
@@ -507,22 +558,47 @@ def build(device_dir: Path, out: Path, params_file: Path | None = None,
 
 # --- reading the units back from a GDS (the layout check's geometry) --------------------------------
 
-def read_units(gds: Path, top: str = TOP) -> dict:
+# every metal the plates' routing may use, with the via above it; the label layer of each metal
+METALS = {"li": ((67, 20), (67, 5)), "met1": ((68, 20), (68, 5)), "met2": (MET2, LABEL[MET2]),
+          "met3": (MET3, LABEL[MET3]), "met4": (MET4, LABEL[MET4]), "met5": ((72, 20), (72, 5))}
+VIA4, CAPM2 = (71, 44), (97, 44)
+
+
+def plan_pitch(ly: "db.Layout", cell) -> list[float]:
+    """[px, py]: the pitch the plan's own GRID is drawn at with the unit cells held in `ly` (the
+    generator cells, by cell_name, as build reads them). A drawn layout's slots (a swap may
+    stretch its rows) do not enter it. ValueError if a unit cell is missing or garbled."""
+    geo = {}
+    for name, *_ in distinct_cells(cell.devices):
+        if not ly.has_cell(name):
+            raise ValueError(f"unit cell {name} is not in the layout: the plan's pitch cannot be read")
+        geo[name] = read_unit(ly, name)
+    plan = channel_plan(cell, geo, full_grid(GRID))
+    return [plan.px, plan.py]
+
+
+def read_units(gds: Path, top: str = TOP, params_file: Path | None = None) -> dict:
     """The MIM units of `top` in `gds` and how the plates' routing lies, from the geometry alone.
 
-    Returns {"units": [{"x", "y": capm centre, "w", "h": capm size (um), "top", "bottom": the
-    nets of its plates}], "crossings": [...]}. Connectivity: met2-via2-met3, met3-via3-met4 where
-    the via3 is off capm, and met4-via3-capm where it is on capm (a MIM's top-plate contact; it
-    does not touch the met3 under it). A net is named by its labels (xx/5); an unlabelled net is
-    None, two names join with '+'. A crossing is a shape of a bottom-plate net (b*, bterm) on
-    met2..met4 over or under a top-plate net's shape (top, topl) outside the units, or inside
-    another unit's footprint (its generator cell's box), or a top-plate net's shape inside the
-    footprint of a unit neither of whose plates is that net. Raises ValueError for a missing top
-    cell."""
+    Returns {"units": [{"x", "y": capm centre, "w", "h": capm size (um), "rect": capm is one
+    rectangle, "top", "bottom": the nets of its plates}], "crossings": [...], "unnamed": [...],
+    "plan_pitch_um": plan_pitch, "layers": the metals read}. Connectivity: li-mcon-met1-via1-
+    met2-via2-met3, met3-via3-met4 where the via3 is off capm, met4-via3-capm where it is on capm
+    (a MIM's top-plate contact; it does not touch the met3 under it), met4-via4-met5 off capm2
+    and met5-via4-capm2 on it. A net is named by its labels (xx/5 on li, met1..met5); an
+    unlabelled net is None, two names join with '+'. A crossing is a shape of a bottom-plate net
+    (b*, bterm) on any of li, met1..met5 over or under a top-plate net's shape (top, topl) on any
+    of them outside the units, or inside another unit's footprint (its generator cell's box), or
+    a top-plate net's shape inside the footprint of a unit neither of whose plates is that net.
+    `unnamed` lists the units whose plates carry no net name (their routing cannot be judged).
+    Raises ValueError for a missing top cell or unit cell."""
+    from yokeshift import netlist
+
     ly = db.Layout()
     ly.read(str(gds))
     if not ly.has_cell(top):
         raise ValueError(f"no cell {top} in {gds}")
+    pitch = plan_pitch(ly, netlist.load_cell(TOP, params_file))
     cell = ly.cell(top)
     li_capm = ly.find_layer(*CAPM)
     footprints = []  # (footprint box, capm centre) of every instance that holds a MIM
@@ -538,19 +614,24 @@ def read_units(gds: Path, top: str = TOP) -> dict:
         li = ly.find_layer(*spec)
         return l2n.make_layer(li, name) if li is not None else l2n.make_layer(name)
 
-    m2, v2, m3, v3, m4, capm = (layer(MET2, "m2"), layer(VIA2, "v2"), layer(MET3, "m3"), layer(VIA3, "v3"),
-                                layer(MET4, "m4"), layer(CAPM, "capm"))
-    v3_plate, v3_free = v3 & capm, v3 - capm
-    l2n.register(v3_plate, "v3_plate")
-    l2n.register(v3_free, "v3_free")
-    for conductor in (m2, v2, m3, v3_free, m4, v3_plate, capm):
+    metal = {m: layer(spec, m) for m, (spec, _) in METALS.items()}
+    mcon, v1, v2, v3, v4 = (layer(MCON, "mcon"), layer(VIA1, "v1"), layer(VIA2, "v2"), layer(VIA3, "v3"),
+                            layer(VIA4, "v4"))
+    capm, capm2 = layer(CAPM, "capm"), layer(CAPM2, "capm2")
+    v3_plate, v3_free, v4_plate, v4_free = v3 & capm, v3 - capm, v4 & capm2, v4 - capm2
+    for r, n in ((v3_plate, "v3_plate"), (v3_free, "v3_free"), (v4_plate, "v4_plate"), (v4_free, "v4_free")):
+        l2n.register(r, n)
+    li_, m1, m2, m3, m4, m5 = (metal[m] for m in METALS)
+    for conductor in (li_, mcon, m1, v1, m2, v2, m3, v3_free, m4, v3_plate, capm, v4_free, m5, v4_plate, capm2):
         l2n.connect(conductor)
-    for a, b in ((m2, v2), (v2, m3), (m3, v3_free), (v3_free, m4), (m4, v3_plate), (v3_plate, capm)):
+    for a, b in ((li_, mcon), (mcon, m1), (m1, v1), (v1, m2), (m2, v2), (v2, m3), (m3, v3_free), (v3_free, m4),
+                 (m4, v3_plate), (v3_plate, capm), (m4, v4_free), (v4_free, m5), (m5, v4_plate),
+                 (v4_plate, capm2)):
         l2n.connect(a, b)
-    for metal, spec, name in ((m2, MET2, "t2"), (m3, MET3, "t3"), (m4, MET4, "t4")):
-        li = ly.find_layer(*LABEL[spec])
+    for m, (_, label) in METALS.items():
+        li = ly.find_layer(*label)
         if li is not None:
-            l2n.connect(metal, l2n.make_text_layer(li, name))
+            l2n.connect(metal[m], l2n.make_text_layer(li, f"t_{m}"))
     l2n.extract_netlist()
 
     def name(net) -> str | None:
@@ -564,14 +645,16 @@ def read_units(gds: Path, top: str = TOP) -> dict:
         p = db.DPoint(c.x * ly.dbu, c.y * ly.dbu)
         u = {"x": round(p.x, 4), "y": round(p.y, 4), "top": name(l2n.probe_net(capm, p)),
              "bottom": name(l2n.probe_net(m3, p))}
-        cap = capm.interacting(db.Region(db.Box(c, c).enlarged(1, 1))).bbox()
-        u.update(w=round(cap.width() * ly.dbu, 4), h=round(cap.height() * ly.dbu, 4))
+        poly = capm.interacting(db.Region(db.Box(c, c).enlarged(1, 1))).merged()
+        cap = poly.bbox()
+        u.update(w=round(cap.width() * ly.dbu, 4), h=round(cap.height() * ly.dbu, 4),
+                 rect=poly.count() == 1 and poly.area() == cap.area())
         units.append(u)
         owner.append((box, u))
     if len(units) != capm.merged().count():
         raise ValueError(f"{gds}: capm outside the MIM cells (found {capm.merged().count()}, {len(units)} in cells)")
 
-    # every net's metal (met2..met4), by name
+    # every net's metal (li, met1..met5), by name
     shapes: dict[str, "db.Region"] = {}
     circuit = l2n.netlist().circuit_by_name(top)
     for net in circuit.each_net():
@@ -579,8 +662,8 @@ def read_units(gds: Path, top: str = TOP) -> dict:
         if n is None:
             continue
         r = shapes.setdefault(n, db.Region())
-        for metal in (m2, m3, m4):
-            r += l2n.shapes_of_net(net, metal, True)
+        for m in metal.values():
+            r += l2n.shapes_of_net(net, m, True)
     inside = db.Region()
     for box, _ in owner:
         inside.insert(box)
@@ -602,24 +685,32 @@ def read_units(gds: Path, top: str = TOP) -> dict:
         for box, u in owner:
             if n not in (u["top"], u["bottom"]) and not (shapes.get(n, db.Region()) & db.Region(box)).is_empty():
                 crossings.append({"net": n, "with": f"the unit at ({u['x']}, {u['y']})", "box": um(box)})
-    return {"units": units, "crossings": crossings}
+    unnamed = [f"({u['x']}, {u['y']})" for u in units if u["top"] is None or u["bottom"] is None]
+    return {"units": units, "crossings": crossings, "unnamed": unnamed, "plan_pitch_um": pitch,
+            "layers": list(METALS)}
 
 
-def _parse_swap(text: str) -> tuple[tuple[int, int], tuple[int, int]]:
-    a, b = (tuple(int(v) for v in part.split(",")) for part in text.split(":"))
-    return a, b
+def _parse_swaps(text: str) -> list[tuple[tuple[int, int], tuple[int, int]]]:
+    """"R1,C1:R2,C2[;R3,C3:R4,C4...]" as a list of slot pairs."""
+    out = []
+    for pair in text.split(";"):
+        a, b = (tuple(int(v) for v in part.split(",")) for part in pair.split(":"))
+        if len(a) != 2 or len(b) != 2:
+            raise ValueError(f"garbled swap {pair!r}")
+        out.append((a, b))
+    return out
 
 
 if __name__ == "__main__":
     args = sys.argv[1:]
-    if len(args) == 2 and args[0] == "--units":
-        print(json.dumps(read_units(Path(args[1]))))
+    if args[:1] == ["--units"] and len(args) in (2, 3):
+        print(json.dumps(read_units(Path(args[1]), params_file=Path(args[2]) if len(args) == 3 else None)))
         sys.exit(0)
-    swap = None
+    swaps = None
     if "--swap" in args:
         i = args.index("--swap")
-        swap = _parse_swap(args[i + 1])
+        swaps = _parse_swaps(args[i + 1])
         del args[i:i + 2]
     if len(args) not in (2, 3):
         sys.exit(__doc__)
-    print(json.dumps(build(Path(args[0]), Path(args[1]), Path(args[2]) if len(args) == 3 else None, swap)))
+    print(json.dumps(build(Path(args[0]), Path(args[1]), Path(args[2]) if len(args) == 3 else None, swaps)))

@@ -136,15 +136,35 @@ def failing_codes(lin: Linearity, row: str) -> list[int]:
     return [int(c) for c, x in zip(codes, values) if not abs(x) < lim]
 
 
+def first_code(results: Mapping[str, Linearity], row: str) -> int:
+    """The code of the first entry of `row` in every result; ValueError unless each result's codes
+    run one by one from that code (the judge names an entry by first + its place in the list)."""
+    firsts = set()
+    for name, lin in results.items():
+        codes = np.asarray(getattr(lin, f"{row}_codes"))
+        values = getattr(lin, row)
+        if codes.ndim != 1 or codes.size == 0 or len(values) != codes.size:
+            raise ValueError(f"{name}: {row.upper()} has {len(values)} values for {codes.size} codes")
+        if not np.array_equal(codes, np.arange(codes[0], codes[0] + codes.size)):
+            raise ValueError(f"{name}: {row.upper()} codes are not consecutive: cannot name a code")
+        firsts.add(int(codes[0]))
+    if len(firsts) > 1:
+        raise ValueError(f"{row.upper()} codes start at different codes {sorted(firsts)} across results")
+    return firsts.pop() if firsts else 0
+
+
 def judge(results: Mapping[str, Linearity], required_conditions: Sequence[str] | None = None) -> dict[str, checks.Verdict]:
     """Rows dnl and inl: |x| < max_abs_lsb at every code of every result (keyed by condition, or
     by any name such as 'tt_27C sample 3'); a missing required condition fails. Each failing
-    result's reason names its failing codes."""
+    result's reason names its failing codes; a non-finite value is named by its result and code
+    ('tt_27C sample 3 code 127: not a finite number'), as is the worst value (Verdict.where)."""
     out = {}
     for row in ROWS:
         lim = limit(row)
+        # the verdict names a list entry by its code (not its place in the list): "tt_27C code 127"
         v = checks.judge_abs_max({name: [float(x) for x in getattr(lin, row)] for name, lin in results.items()},
-                                 lim, required_conditions=required_conditions, unit="LSB")
+                                 lim, required_conditions=required_conditions, unit="LSB",
+                                 item="code", first=first_code(results, row))
         for name, lin in results.items():
             bad = failing_codes(lin, row)
             if bad:

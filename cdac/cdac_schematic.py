@@ -10,6 +10,10 @@ MSB side (bits 7..4 on `top`), the bridge CBR lying across from `top` to `topl`,
 one port pin a side (top at the left end, topl at the right end), each bit's bottom plate has
 its own port pin below it, and the dummies stand apart on the right with vssa.
 
+C_P, topl's parasitic to the fixed nodes (it sets the bridge: cdac_sizing.py), is drawn between
+the bridge and bit 3 as annotation only: dashed lines and a text, no instance and no wire, so
+neither xschem's SPICE netlist nor its LVS netlist changes (tests/test_cdac_schematic.py).
+
 Before writing, the drawing's connectivity is recomputed from its wires and pins with xschem's
 rules (a pin or a wire end on a wire joins it; wires that only cross do not) and refused unless
 every device pin lands on the device table's net. The .subckt port order xschem writes comes
@@ -39,9 +43,10 @@ C0, C1 = (0, -30), (0, 30)
 MSB = ("CB7", "CB6", "CB5", "CB4")
 LSB = ("CB3", "CB2", "CB1", "CB0", "CT")
 X_OF = {**{n: 120 + STEP * i for i, n in enumerate(MSB)},
-        **{n: 880 + STEP * i for i, n in enumerate(LSB)}}
-BRIDGE_X = 720                   # CBR's centre on the top wire: c1 on top (left), c0 on topl (right)
-DUMMY_X = 1800                   # CD, apart
+        **{n: 1000 + STEP * i for i, n in enumerate(LSB)}}
+BRIDGE_X = 720                   # CBR's centre on the top wire: the plate on top left, on topl right
+CP_X = 840                       # the C_P annotation, between the bridge and bit 3 (room for its label)
+DUMMY_X = 1920                   # CD, apart
 VSSA_X = DUMMY_X - 80            # the dummies' plates tied together (left of them) and to vssa
 TOP_SPAN = (40, BRIDGE_X - 30)   # the top wire: from its port pin to the bridge's c1
 TOPL_SPAN = (BRIDGE_X + 30, X_OF["CT"] + 100)   # the topl wire: from the bridge's c0 to its port pin
@@ -54,6 +59,8 @@ GROUPS = {   # titles over the groups, left to right
 }
 
 Point = tuple[float, float]
+CP_LABEL = "C_P parasitic, not a device"
+ANNOTATION_LAYER = 8             # xschem's layer for the annotation's dashed lines (not a wire layer)
 
 
 class DrawingError(ValueError):
@@ -72,7 +79,10 @@ def port_kind(port: str) -> str:
 def placement(d: Device) -> tuple[float, float, int]:
     """(x, y, rotation) of a device's symbol."""
     if d.name == "CBR":
-        return BRIDGE_X, TOP_Y, 1
+        # turned a quarter so that its plate on top faces left: c0 right (1) or c0 left (3)
+        if set(d.nets) != {"top", "topl"}:
+            raise DrawingError(f"CBR joins {d.nets}, not top and topl: no place for it on the top wire")
+        return BRIDGE_X, TOP_Y, 1 if d.nets[0] == "topl" else 3
     if d.name == "CD":
         return DUMMY_X, CAP_Y, 0
     if d.name not in X_OF:
@@ -81,12 +91,13 @@ def placement(d: Device) -> tuple[float, float, int]:
 
 
 def pins_of(d: Device) -> dict[str, Point]:
-    """Absolute c0/c1 positions. A quarter turn (xschem rotation 1) takes (x, y) to (-y, x):
-    the bridge's c0 goes right, c1 left."""
+    """Absolute c0/c1 positions. A quarter turn (xschem rotation 1) takes (x, y) to (-y, x), three
+    quarters (3) to (y, -x): the bridge's c0 goes right with 1, left with 3."""
     x, y, rot = placement(d)
     out = {}
+    turn = {0: lambda px, py: (px, py), 1: lambda px, py: (-py, px), 3: lambda px, py: (py, -px)}
     for pin, (px, py) in (("c0", C0), ("c1", C1)):
-        dx, dy = (px, py) if rot == 0 else (-py, px)
+        dx, dy = turn[rot](px, py)
         out[pin] = (x + dx, y + dy)
     return out
 
@@ -201,14 +212,35 @@ def note(c: Cell) -> str:
     par = (s.get("parasitics") or {}).get("used", "?")
     lines = ["Split binary MIM array, 4 + 4 bits (cdac_topology.yaml). c0 = the MIM's top plate (capm), c1 = its bottom plate (met3).",
              "Top plates rest at the comparator's common mode (0 V); each bottom plate switches between 0 and vref.",
-             "A unit on topl weighs CBR / C_L of a unit on top: binary (1/16) when CBR = (16 units + C_P) / 15",
-             "less any parasitic across the bridge; C_P = topl's parasitic to every other node (cdac_sizing.py)."]
+             "A unit on topl weighs CBR/(CBR + C_L) of a unit on top, C_L = topl's capacitance besides the bridge:",
+             "its 16 units (C_L,total: bits 3..0, termination) + C_P. Binary (1/16) when CBR = (C_L,total + C_P)/15,",
+             "less any parasitic across the bridge (the layout runs topl and top side by side in one channel: a metal",
+             "share of the bridge that follows C_P). C_P (dashed) = topl's parasitic to the fixed nodes, drawn as a note,",
+             "not a device: it is in neither netlist; the layout has it, and each bottom plate's coupling (cdac_sizing.py)."]
     if br:
-        lines.append(f"Sized: CBR ideal {br['ideal_f'] * 1e15:.2f} fF (C_P {par}) -> W = L = {br['w_um']:g} um, "
-                     f"wrap DNL from the 0.01 um grid {br['wrap_dnl_exact_lsb']:+.3f} LSB.")
+        lines.append(f"Sized ({par} parasitics): CBR {_n(br['w_um'])} x {_n(br['l_um'])} um, chosen on the 0.01 um grid "
+                     f"for the mid-code carry: DNL at code 127 {br['carry_dnl_lsb']:+.3f} LSB at typical, systematic "
+                     f"worst {br['systematic_worst_lsb']:.3f} LSB ({br['systematic_worst_at']}).")
     lines.append("Dummies: a ring of units around the active grid, both plates on vssa.")
     lines.append("Generated by cdac/cdac_schematic.py from cdac_topology.yaml and cdac_params.yaml: do not edit, re-run it.")
     return "\n".join(lines)
+
+
+def parasitic_annotation() -> list[str]:
+    """C_P drawn as graphics only: a dashed capacitor from the topl wire down to a fixed-node
+    mark, and its label. L and T lines are not netlisted by xschem (only N wires and symbols
+    are), and no line ends on a device pin."""
+    x, y0, y1 = CP_X, CAP_Y - 5, CAP_Y + 5          # the plates
+    dash = "{dash=4}"
+    ground = PIN_Y - 50
+    lines = [(x, TOP_Y, x, y0), (x - 20, y0, x + 20, y0), (x - 20, y1, x + 20, y1), (x, y1, x, ground),
+             (x - 18, ground, x + 18, ground), (x - 11, ground + 6, x + 11, ground + 6),
+             (x - 4, ground + 12, x + 4, ground + 12)]
+    out = [f"L {ANNOTATION_LAYER} {_n(a)} {_n(b)} {_n(c)} {_n(d)} {dash}" for a, b, c, d in lines]
+    out.append(f"T {{C_P}} {_n(x + 26)} {_n(CAP_Y - 14)} 0 0 0.3 0.3 {{layer={ANNOTATION_LAYER}}}")
+    out.append(f"T {{{CP_LABEL}\n(topl to the fixed nodes)}} {_n(x - 80)} {_n(ground + 22)} 0 0 0.22 0.22 "
+               f"{{layer={ANNOTATION_LAYER}}}")
+    return out
 
 
 def schematic_text(c: Cell) -> str:
@@ -226,6 +258,7 @@ def schematic_text(c: Cell) -> str:
         out.append(f"C {{{port_kind(port)}.sym}} {_n(x)} {_n(y)} {rot} 0 {{name=p{i + 1} lab={port} sim_pinnumber={i + 1}}}")
     for d in c.devices:
         out += device_lines(d)
+    out += parasitic_annotation()
     return "\n".join(out) + "\n"
 
 

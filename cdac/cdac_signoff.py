@@ -126,6 +126,24 @@ def measure_view(dut: Path, comparator: Path, view: str, mode: str, workdir: Pat
             "linearity_mc": lin_mc}
 
 
+def carry_check(meas: dict[str, dict], rid: str) -> dict:
+    """The carry re-centred (issue 13): the nominal DNL at code 127 on the extracted view at
+    typical within cdac_sizing.CARRY_LIMIT_LSB; the capacitor corners' reported beside it. A view
+    or condition that did not run fails."""
+    from .cdac_sizing import CARRY_LIMIT_LSB, carry_code
+    code, typ = carry_code(), spec.typical().name
+    corners = [c.name for c in spec.capacitor_corners().conditions]
+    try:
+        lin = meas["extracted"]["linearity_nominal"]
+        at = {c: float(lin[c].dnl_at(code)) for c in [typ, *corners]}
+    except KeyError as e:
+        return {"passed": False, "run": rid, "detail": f"no nominal extracted linearity at {e}"}
+    ok = math.isfinite(at[typ]) and abs(at[typ]) <= CARRY_LIMIT_LSB
+    return {"passed": ok, "run": rid,
+            "detail": f"extracted, nominal: DNL at code {code} {at[typ]:+.4f} LSB at {typ} (limit +-{CARRY_LIMIT_LSB:g}); "
+                      + ", ".join(f"{c} {at[c]:+.4f}" for c in corners) + " (reported)"}
+
+
 def second_method_check(meas: dict[str, dict], rid: str) -> dict:
     """First method (ngspice steps) against the second (capacitance matrix) on the normalized
     weights at every nominal condition of both views."""
@@ -141,7 +159,7 @@ def second_method_check(meas: dict[str, dict], rid: str) -> dict:
         return {"passed": False, "run": rid, "detail": "the second method ran nowhere"}
     return {"passed": not bad, "run": rid,
             "detail": "; ".join(bad) if bad else f"normalized weights agree at {n} view-conditions "
-                                                 f"(worst difference {worst:.2e})"}
+                                                 f"(worst difference {worst:.2e}, tolerance {benches.AGREEMENT_TOLERANCE:g})"}
 
 
 # --- the figures file and the report -----------------------------------------------------------
@@ -175,7 +193,8 @@ def figures_doc(mode: str, meas: dict[str, dict], gates: dict, rid: str) -> dict
     figs["mode"], figs["run"] = mode, rid
     figs["layout"] = cellflow.layout_figures(gates)
     return {"block": CELL, "kit": spec.kit(), "rows": rows,
-            "cross_checks": {"weights_second_method": second_method_check(meas, rid)},
+            "cross_checks": {"weights_second_method": second_method_check(meas, rid),
+                             "carry_recentred": carry_check(meas, rid)},
             "gates": cellflow.gates_section(gates, rid), "figures": figs}
 
 
@@ -199,8 +218,12 @@ def report(doc: dict, meas: dict[str, dict]) -> str:
          "conversions at the major-carry codes. This report holds the first part only; the second comes with "
          "adc_top, and the unmet list keeps both rows until then.", "",
          "## Weights and linearity", "",
-         "Weights: each bottom plate stepped alone from 0 to vref, the top plate read, with the comparator's "
-         "extracted netlist on `top` (cdac_benches.nominal_weights). DNL and INL: code-edge search in the "
+         "Weights at the trip point: the top plate held at the comparator's trip point (its input common mode) "
+         "with the comparator's extracted netlist on `top`, equalizing as while the DAC settles; each bottom "
+         "plate in turn driven by a small signal (AC at "
+         f"{benches.F_AC:g} Hz), dV(top)/dV(b_k) read (cdac_benches.nominal_weights). The Monte Carlo draws each "
+         "MIM unit's mismatch from the kit's model (the *_mm sections); the comparator, a one-port on `top`, "
+         "scales each sample's weights alike and leaves DNL and INL to the capacitors. DNL and INL: code-edge search in the "
          "behavioural SAR loop (cdac_sar.py), every transition 1..255. Where a Monte Carlo ran, the row's "
          "figure at that condition is, per code, the worst over the nominal weights and every sample.", "",
          "| view | condition | samples | worst DNL (LSB) | worst INL (LSB) | DNL at 127, 128 (nominal) | verdict |",
@@ -213,8 +236,12 @@ def report(doc: dict, meas: dict[str, dict]) -> str:
             L.append(f"| {view} | {c} | {len(m['mc'].get(c, []))} | {dn:+.4f} | {il:+.4f} | "
                      f"{f['mid_code_dnl_lsb'][0]:+.4f}, {f['mid_code_dnl_lsb'][1]:+.4f} | {'pass' if ok else 'FAIL'} |")
     cross = doc["cross_checks"]["weights_second_method"]
-    L += ["", f"- Second method (weights from the netlist's capacitances, cdac_benches.capacitance_weights), "
-              f"normalized weights: {'pass' if cross['passed'] else 'FAIL'}: {cross['detail']}.", ""]
+    carry = doc["cross_checks"]["carry_recentred"]
+    L += ["", f"- Second method (weights from the netlist's capacitance matrix, cdac_benches.capacitance_weights), "
+              f"normalized weights within {benches.AGREEMENT_TOLERANCE:g} (0.05 LSB at code 127 is 9.8e-5): "
+              f"{'pass' if cross['passed'] else 'FAIL'}: {cross['detail']}.",
+          f"- Carry re-centred (the bridge sized on the extraction's plate couplings, cdac_sizing.derive_bridge): "
+          f"{'pass' if carry['passed'] else 'FAIL'}: {carry['detail']}.", ""]
     L += cellflow.layout_report_lines(doc, layout_detail)
     L += ["", "## What was run and what was not", "",
           "- Run: every step above at the conditions listed ("
@@ -235,12 +262,21 @@ def layout_detail(gate: str, v: dict) -> str:
             extra.append(f"neighbours: {'pass' if n.get('passed') else 'FAIL'}, {n.get('active')} active units each "
                          f"with a unit on all four sides at the pitch {n.get('pitch_um')} um (missing: {n.get('missing')})")
         if c:
-            extra.append(f"centroids: {'pass' if c.get('passed') else 'FAIL'}, within {c.get('limit_um')} um of the "
-                         "centre: " + ", ".join(f"{b} {x.get('distance_um')} um ({x.get('units')} units)"
-                                               for b, x in (c.get("bits") or {}).items()))
-        for k in ("units", "plates_apart"):
-            if isinstance(v.get(k), dict):
-                extra.append(f"{k.replace('_', ' ')}: {'pass' if v[k].get('passed') else 'FAIL'}")
+            extra.append(f"centroids: {'pass' if c.get('passed') else 'FAIL'}, plan pitch {c.get('plan_pitch_um')} um "
+                         f"(drawn {c.get('drawn_pitch_um')}), pairs within {c.get('pair_bound_um')} um, singles within "
+                         f"{c.get('single_bound_um')} um: "
+                         + ", ".join(f"{b} {x.get('distance_um')}/{x.get('bound_um')} um ({x.get('units')} units)"
+                                     for b, x in (c.get("bits") or {}).items()))
+        if isinstance(v.get("units"), dict):
+            extra.append(f"units: {'pass' if v['units'].get('passed') else 'FAIL'}")
+        if isinstance(v.get("plates_apart"), dict):
+            pa = v["plates_apart"]
+            extra.append(f"plates apart: {'pass' if pa.get('passed') else 'FAIL'} on {', '.join(pa.get('layers') or [])}")
+        if isinstance(v.get("shield_ties"), dict):
+            t = v["shield_ties"]
+            extra.append(f"shield ties: {'pass' if t.get('passed') else 'FAIL'}, {t.get('ties')} ties on {t.get('shields')} "
+                         f"shields, worst gap {t.get('max_gap_um')} um and end {t.get('max_end_um')} um against "
+                         f"TIE_EVERY {t.get('limit_um')} um")
     if gate == "extraction" and isinstance(v.get("plate_capacitance"), dict):
         nets = v["plate_capacitance"].get("nets") or {}
         extra.append("top plates' extracted parasitic capacitance: " + ", ".join(
@@ -272,25 +308,25 @@ def run(mode: str, gates: dict | None = None, comparator_pex: Path | None = None
     doc = figures_doc(mode, meas, gates, rid)
     out = cellflow.write_outputs(CELL, mode, doc, report(doc, meas))
     if mode == "signoff":
-        write_plots(meas)
+        write_plots(doc)
     progress(f"done: {out}")
     return doc
 
 
-def write_plots(meas: dict[str, dict]) -> Path:
-    """DNL and INL against code at every condition of both views, committed beside the report."""
+def write_plots(doc: dict) -> Path:
+    """DNL and INL against code at every condition of both views (cdac_plots.plot_linearity reads
+    which conditions hold mismatch samples from the figures' run strings), beside the report."""
     from . import cdac_plots
-    lin = {f"{v} {c}": x for v, m in meas.items() for c, x in m["linearity"].items()}
-    return cdac_plots.plot_linearity(lin, HERE / "cdac_linearity.svg",
-                                     "cdac: DNL and INL from the weights (worst over mismatch samples)")
+    return cdac_plots.plot_linearity(doc, HERE / "cdac_linearity.svg")
 
 
 def write_views(root: Path) -> list[Path]:
     """The small committed views beside the report: schematic SVG, layout PNG."""
-    from yokeshift import layoutflow, xschem
-    progress("views: schematic SVG, layout PNG")
+    from yokeshift import xschem
+    from . import cdac_plots
+    progress("views: schematic SVG, layout PNG (units coloured and labelled by bit)")
     return [xschem.svg(HERE / "cdac.sch", HERE / "cdac_schematic.svg", root / "views"),
-            layoutflow.layout_png(root / "layout" / "cdac.gds", HERE / "cdac_layout.png")]
+            cdac_plots.layout_picture(root / "layout" / "cdac.gds", HERE / "cdac_layout.png")]
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -4,7 +4,7 @@ cdac/cdac_params.yaml (the device table's sizes and a `sizing:` section with the
 
     python -m cdac.cdac_sizing                  derive, check every bound, write the yaml
     python -m cdac.cdac_sizing --check          the same, but fail if the yaml differs
-    python -m cdac.cdac_sizing --extracted PEX  C_P (topl's parasitic) from an extracted netlist
+    python -m cdac.cdac_sizing --extracted PEX  the parasitics (C_P, the plates' couplings) from a PEX netlist
     python -m cdac.cdac_sizing --estimate       forget extracted parasitics kept in the yaml
 
 A bound missed is listed plainly (printed, and under sizing.violations in the yaml) and the run
@@ -23,6 +23,14 @@ every fixed node. A parasitic between topl and top sits in parallel with the bri
 taken off the drawn bridge. The code edges of an ideal SAR loop are the DAC's levels
 T(k) = sum_b bit_b(k) w_b; DNL and INL follow (end-point line), as in the benches' SAR model.
 
+With the layout's extraction, each bottom plate's couplings to top and to topl enter the network
+as they are (Array.to_top, to_topl): a plate with a_j to top and b_j to topl weighs
+(a_j C_L + b_j CBR) / D, so a topl bit's coupling to top weighs about 16 times its coupling to topl
+(its wiring's 0.55 fF to top cost about -0.24 LSB at every wrap before the model held it; issue
+13). Then no bridge makes every weight binary: the bridge is chosen on the grid (derive_bridge) to
+put the mid-code carry within CARRY_LIMIT_LSB at typical and, among those, to give the smallest
+systematic |DNL| or |INL| over every condition, the capacitor corners included.
+
 Mismatch: each unit draws its own error, sigma = A / sqrt(wc lc) with wc = W + dw, lc = L + dw
 (the combined models' formula). A = 0.47 %um from the specification's models
 (libs.tech/combined), and 2.8 %um from the kit's older per-device model (libs.ref), six times
@@ -32,6 +40,7 @@ The sizing signs off on the specification's models; the libs.ref margin is state
 from __future__ import annotations
 
 import argparse
+import dataclasses
 import math
 import re
 import sys
@@ -228,34 +237,57 @@ def k_sigma(samples: int | None = None, codes: int | None = None, miss: float = 
 # ---------------------------------------------------------------------------------------------
 # The network: weights, code edges, DNL and INL
 # ---------------------------------------------------------------------------------------------
+PLATE_NAMES = tuple(f"b{k}" for k in range(8)) + ("bterm",)   # bottom plates, bit 0 first
+
+
 @dataclass(frozen=True)
 class Array:
     """Capacitances (F) of one array: bits[k] = bit k's total (k = 0..N-1), the termination,
-    the bridge (drawn), and the parasitics: c_p (topl to fixed nodes), c_tl (topl to top,
-    in parallel with the bridge), c_top (top to fixed nodes, the comparator's input included
-    where wanted)."""
+    the bridge (drawn), and the parasitics: c_p (topl to fixed nodes other than the bottom
+    plates), c_tl (topl to top, in parallel with the bridge), c_top (top to fixed nodes other than
+    the bottom plates, the comparator's input included where wanted), and each bottom plate's
+    (bits 0..N-1, then the termination's) parasitic coupling to top (to_top) and to topl
+    (to_topl): the units' own fringe and the bottom-plate wiring's coupling, which add to that
+    plate's weight through whichever node they reach (empty: none)."""
     bits: tuple[float, ...]
     term: float
     bridge: float
     c_p: float
     c_tl: float
     c_top: float
+    to_top: tuple[float, ...] = ()
+    to_topl: tuple[float, ...] = ()
+
+    def _couplings(self) -> tuple[np.ndarray, np.ndarray]:
+        n = len(self.bits) + 1
+        out = []
+        for c in (self.to_top, self.to_topl):
+            c = np.zeros(n) if len(c) == 0 else np.asarray(c, dtype=float)
+            if c.shape != (n,) or not np.all(np.isfinite(c)) or np.any(c < 0):
+                raise SizingError(f"plate couplings {c!r}: need {n} finite values >= 0 (bits 0..{n - 2}, term)")
+            out.append(c)
+        return out[0], out[1]
 
     def totals(self) -> tuple[float, float, float]:
         """(C_T, C_L, effective bridge)."""
+        to_top, to_topl = self._couplings()
         cb = self.bridge + self.c_tl
-        c_t = sum(self.bits[L_BITS:]) + self.c_top + cb
-        c_l = sum(self.bits[:L_BITS]) + self.term + self.c_p + cb
+        c_t = sum(self.bits[L_BITS:]) + self.c_top + cb + float(to_top.sum())
+        c_l = sum(self.bits[:L_BITS]) + self.term + self.c_p + cb + float(to_topl.sum())
         return c_t, c_l, cb
 
     def weights(self) -> tuple[np.ndarray, float]:
-        """dV(top)/dV(bottom plate) of each bit (0..N-1) and of the termination unit."""
+        """dV(top)/dV(bottom plate) of each bit (0..N-1) and of the termination unit: with a_j and
+        b_j a plate's capacitance to top and to topl, w_j = (a_j C_L + b_j CBR) / (C_T C_L - CBR^2)."""
         c_t, c_l, cb = self.totals()
         d = c_t * c_l - cb * cb
         if not d > 0:
             raise SizingError(f"array network singular: C_T {c_t!r}, C_L {c_l!r}, bridge {cb!r}")
-        w = np.array([c * (cb if k < L_BITS else c_l) / d for k, c in enumerate(self.bits)])
-        return w, self.term * cb / d
+        to_top, to_topl = self._couplings()
+        on_top = np.array([c if k >= L_BITS else 0.0 for k, c in enumerate(self.bits)] + [0.0]) + to_top
+        on_topl = np.array([c if k < L_BITS else 0.0 for k, c in enumerate(self.bits)] + [self.term]) + to_topl
+        w = (on_top * c_l + on_topl * cb) / d
+        return w[:-1], float(w[-1])
 
     def seen_from_top(self) -> float:
         """Capacitance the top plate presents to a switch or the comparator: C_T - CBR^2 / C_L."""
@@ -297,12 +329,12 @@ DEVICE_NAMES = LSB_DEVICES[::-1] + MSB_DEVICES[::-1] + ("CT", "CBR")   # bit 0 f
 def _with(a: Array, name: str, c: float) -> Array:
     """The array with one device's total capacitance replaced."""
     if name == "CT":
-        return Array(a.bits, c, a.bridge, a.c_p, a.c_tl, a.c_top)
+        return dataclasses.replace(a, term=c)
     if name == "CBR":
-        return Array(a.bits, a.term, c, a.c_p, a.c_tl, a.c_top)
+        return dataclasses.replace(a, bridge=c)
     bits = list(a.bits)
     bits[DEVICE_NAMES.index(name)] = c
-    return Array(tuple(bits), a.term, a.bridge, a.c_p, a.c_tl, a.c_top)
+    return dataclasses.replace(a, bits=tuple(bits))
 
 
 def _device_caps(a: Array) -> dict[str, float]:
@@ -368,11 +400,13 @@ def parasitic_estimate(unit_um: float = UNIT_UM) -> dict[str, float]:
             "top_plate_par_f": top_plate, "bottom_plate_par_f": bottom_plate}
 
 
-def extracted_parasitics(pex: Path) -> dict[str, float]:
-    """From a PEX netlist of .subckt cdac (yokeshift.extraction's parser): every C element at
-    topl to a net other than top (C_P), between topl and top (in parallel with the bridge), and
-    at top to a net other than topl. The MIM devices are X lines, not counted. A netlist that
-    cannot be read, or that lacks topl or top, or has no C element at topl, is an error."""
+def extracted_parasitics(pex: Path) -> dict:
+    """From a PEX netlist of .subckt cdac (yokeshift.extraction's parser): every C element between
+    topl and top (in parallel with the bridge, c_tl_f); from each bottom plate (b0..b7, bterm) to
+    top and to topl (to_top_f, to_topl_f: the units' own fringe and the bottom-plate wiring's
+    coupling, which weigh as part of that plate); and from topl and top to any other net (c_p_f,
+    c_top_f: to fixed nodes). The MIM devices are X lines, not counted. A netlist that cannot be
+    read, or that lacks topl or top, or has no C element at topl, is an error."""
     pex = Path(pex)
     try:
         pairs = extraction.coupling(pex, CELL)
@@ -382,25 +416,49 @@ def extracted_parasitics(pex: Path) -> dict[str, float]:
     missing = [n for n in ("top", "topl") if n not in nets]
     if missing:
         raise SizingError(f"{pex}: nets {missing} not in .subckt {CELL}")
-    out = {"c_p_f": 0.0, "c_tl_f": 0.0, "c_top_f": 0.0, "c_p_to_bottom_plates_f": 0.0}
-    bottom_plates = {f"b{k}" for k in range(n_bits())} | {"bterm"}
+    out = {"c_p_f": 0.0, "c_tl_f": 0.0, "c_top_f": 0.0,
+           "to_top_f": {p: 0.0 for p in PLATE_NAMES}, "to_topl_f": {p: 0.0 for p in PLATE_NAMES}}
     n_topl = 0
     for key, c in pairs.items():
         ends = sorted(key)
         if len(ends) != 2:          # a C element from a net to itself carries nothing
             continue
+        plate = next((e for e in ends if e in PLATE_NAMES), None)
         if set(ends) == {"top", "topl"}:
             out["c_tl_f"] += c
         elif "topl" in ends:
-            out["c_p_f"] += c
-            if set(ends) & bottom_plates:      # for the record: the units' own fringe, mostly
-                out["c_p_to_bottom_plates_f"] += c
+            if plate:
+                out["to_topl_f"][plate] += c
+            else:
+                out["c_p_f"] += c
         elif "top" in ends:
-            out["c_top_f"] += c
+            if plate:
+                out["to_top_f"][plate] += c
+            else:
+                out["c_top_f"] += c
         n_topl += "topl" in ends
     if not n_topl:
         raise SizingError(f"{pex}: no C element at topl: not a parasitic extraction of the DAC")
     return out
+
+
+def plate_couplings(par: dict) -> tuple[tuple[float, ...], tuple[float, ...]]:
+    """(to_top, to_topl) of a parasitics mapping as tuples in PLATE_NAMES order (bit 0 first,
+    then bterm); none given: empty (no couplings, the estimate's case). A mapping naming other
+    plates, or missing one, is an error."""
+    out = []
+    for key in ("to_top_f", "to_topl_f"):
+        d = par.get(key)
+        if d is None:
+            out.append(())
+            continue
+        if not isinstance(d, dict) or set(d) != set(PLATE_NAMES):
+            raise SizingError(f"parasitics {key}: {d!r} must name exactly the plates {list(PLATE_NAMES)}")
+        try:
+            out.append(tuple(float(d[p]) for p in PLATE_NAMES))
+        except (TypeError, ValueError):
+            raise SizingError(f"parasitics {key}: {d!r} holds a value that is not a number") from None
+    return out[0], out[1]
 
 
 def bridge_ideal_f(c_unit: float, c_p: float, c_tl: float = 0.0) -> float:
@@ -409,7 +467,7 @@ def bridge_ideal_f(c_unit: float, c_p: float, c_tl: float = 0.0) -> float:
     return (2 ** L_BITS * c_unit + c_p) / (2 ** L_BITS - 1) - c_tl
 
 
-def sizes_for(unit_um: float, bridge_um: float) -> dict[str, dict]:
+def sizes_for(unit_um: float, bridge_um: float | tuple[float, float]) -> dict[str, dict]:
     """The device table: binary bits of units on each side, one termination unit, one bridge,
     the dummies. Every device is cap_mim_m3_1."""
     u = {"model": "cap_mim_m3_1", "w": unit_um, "l": unit_um}
@@ -418,15 +476,17 @@ def sizes_for(unit_um: float, bridge_um: float) -> dict[str, dict]:
         for i, name in enumerate(names):
             out[name] = {**u, "m": 2 ** (len(names) - 1 - i)}
     out["CT"] = {**u, "m": 1}
-    out["CBR"] = {"model": "cap_mim_m3_1", "w": bridge_um, "l": bridge_um, "m": 1}
+    bw, bl = bridge_um if isinstance(bridge_um, tuple) else (bridge_um, bridge_um)
+    out["CBR"] = {"model": "cap_mim_m3_1", "w": bw, "l": bl, "m": 1}
     out["CD"] = {**u, "m": DUMMIES}
     return out
 
 
 def array_of(sizes: dict[str, dict], m: Mim, par: dict[str, float], c_top_extra: float = 0.0) -> Array:
     cap = lambda n: m.cap(sizes[n]["w"], sizes[n]["l"], sizes[n]["m"])   # noqa: E731
+    to_top, to_topl = plate_couplings(par)
     return Array(tuple(cap(n) for n in DEVICE_NAMES[:-2]), cap("CT"), cap("CBR"),
-                 par["c_p_f"], par["c_tl_f"], par["c_top_f"] + c_top_extra)
+                 par["c_p_f"], par["c_tl_f"], par["c_top_f"] + c_top_extra, to_top, to_topl)
 
 
 def check_sizes(sizes: dict[str, dict], topology_file: Path = TOPOLOGY_FILE) -> None:
@@ -518,13 +578,13 @@ def evaluate(sizes: dict[str, dict], cond: Condition, par: dict[str, float],
     loaded = array_of(sizes, m, par, COMPARATOR_INPUT_F)       # with the comparator's input
     w, wt = loaded.weights()
     dnl, inl = dnl_inl(w)
-    carry = 2 ** (n_bits() - 1) - 1                              # code 127: the 127 -> 128 width
+    carry = carry_code()                                         # code 127: the 127 -> 128 width
     wraps = [c for c in wrap_codes() if c != carry]              # the other 16-code wraps
     fig: dict = {
         "mim": {"ca_f_per_um2": _r(m.ca), "dw_um": _r(m.dw)},
         "unit_f": _r(m.cap(sizes["CB0"]["w"], sizes["CB0"]["l"])),
         "bridge_f": _r(dac.bridge),
-        "bridge_ideal_f": _r(bridge_ideal_f(m.cap(sizes["CB0"]["w"], sizes["CB0"]["l"]), par["c_p_f"], par["c_tl_f"])),
+        "bridge_ideal_f": _r(bridge_for_carry(sizes["CB0"]["w"], m, par)),
         "top_plate_f": _r(dac.seen_from_top()),
         "top_plate_with_comparator_f": _r(loaded.seen_from_top()),
         "gain": _r(float(w.sum() + wt)),
@@ -542,6 +602,9 @@ def evaluate(sizes: dict[str, dict], cond: Condition, par: dict[str, float],
                 f"{SYSTEMATIC_SHARE_LSB:g} of the inl row's {lim_i:g} LSB"),
           Bound("top plate", fig["top_plate_f"], None, kick_top_f, "F",
                 "at least the top plate the comparator's kickback budget assumed")]
+    if cond == spec.typical():
+        bl.append(Bound("carry dnl", _r(abs(float(dnl[carry - 1]))), CARRY_LIMIT_LSB, None, "LSB",
+                        "|DNL| at the mid-code carry at typical: the bridge re-centred on it"))
     for model, a in coeffs.items():
         s_d, s_i = linearity_sigma(loaded, device_sigmas(sizes, m, a))
         margin_d, margin_i = sigma_margin(dnl, s_d, lim_d), sigma_margin(inl, s_i, lim_i)
@@ -562,23 +625,99 @@ def evaluate(sizes: dict[str, dict], cond: Condition, par: dict[str, float],
     return fig, bl
 
 
-def derive_bridge(unit_um: float, par: dict[str, float]) -> dict:
-    """The ideal bridge at the nominal capacitor parameters (typical's section), its W = L on the
-    grid, and the DNL at the wraps that the rounding leaves (first order and exact). The relative
-    error is the effective bridge's (drawn + the parasitic across it) against its ideal."""
+def carry_code() -> int:
+    """The mid-code carry 127 -> 128: the width of code 2^(N-1) - 1, where every bit changes."""
+    return 2 ** (n_bits() - 1) - 1
+
+
+def carry_dnl(a: Array) -> float:
+    """DNL at the mid-code carry (LSB) of an array's weights."""
+    dnl, _ = dnl_inl(a.weights()[0])
+    return float(dnl[carry_code() - 1])
+
+
+def bridge_for_carry(unit_um: float, m: Mim, par: dict) -> float:
+    """The drawn bridge capacitance (F) that puts the carry's DNL at 0 at MIM parameters m, with
+    every parasitic of `par`, the plates' couplings to top and topl included (bisection; the
+    carry's DNL falls as the bridge grows, which makes every bit on topl heavier). Without plate
+    couplings this is the closed form bridge_ideal_f, whose exact binary weights give DNL 0 at
+    every code."""
+    base = array_of(sizes_for(unit_um, unit_um), m, par)
+    guess = bridge_ideal_f(m.cap(unit_um), par["c_p_f"] + sum(base.to_topl), par["c_tl_f"])
+    lo, hi = 0.5 * guess, 2.0 * guess
+    f = lambda cb: carry_dnl(dataclasses.replace(base, bridge=cb))   # noqa: E731
+    if not f(lo) > 0 > f(hi):
+        raise SizingError(f"no bridge between {lo:.4g} and {hi:.4g} F puts the carry's DNL at 0 "
+                          f"({f(lo):.3g} and {f(hi):.3g} LSB there)")
+    for _ in range(100):
+        mid = 0.5 * (lo + hi)
+        lo, hi = (mid, hi) if f(mid) > 0 else (lo, mid)
+    return 0.5 * (lo + hi)
+
+
+CARRY_LIMIT_LSB = 0.1    # |DNL| at the mid-code carry on the extracted view at typical (issue 13:
+#                          the carry re-centred); the rest of the systematic share is for what the
+#                          bridge cannot re-centre (bits made unequal by their neighbours' fringe,
+#                          C_P not following the MIM at hh and ll)
+BRIDGE_SEARCH_STEPS = 6  # grid steps either side of the ideal W = L searched for the bridge
+
+
+def bridge_choices(w_exact: float) -> list[tuple[float, float]]:
+    """(W, L) on the grid near a square of side w_exact: squares and W = L - one grid step, so that
+    the bridge can move by half a grid step's capacitance (about 0.03 LSB at the wraps)."""
+    base = math.floor(w_exact / GRID_UM + 1e-9)
+    out = []
+    for k in range(base - BRIDGE_SEARCH_STEPS, base + BRIDGE_SEARCH_STEPS + 1):
+        w = on_grid(k * GRID_UM)
+        out += [(w, w), (w, on_grid((k + 1) * GRID_UM))]
+    for w, l in out:
+        if not (MIM_RANGE_UM[0] <= w <= MIM_RANGE_UM[1] and MIM_RANGE_UM[0] <= l <= MIM_RANGE_UM[1]):
+            raise SizingError(f"bridge {w} x {l} um outside the generator's {MIM_RANGE_UM}")
+    return out
+
+
+def systematic_worst(unit_um: float, bridge: tuple[float, float], par: dict, conds: list[Condition]) -> tuple[float, str]:
+    """The largest nominal |DNL| or |INL| (LSB) over the conditions, and where, for a bridge."""
+    worst, where = -1.0, ""
+    for c in conds:
+        dnl, inl = dnl_inl(array_of(sizes_for(unit_um, bridge), mim(c.corner), par).weights()[0])
+        x = float(max(np.abs(dnl).max(), np.abs(inl).max()))
+        if x > worst:
+            worst, where = x, c.name
+    return worst, where
+
+
+def derive_bridge(unit_um: float, par: dict, conds: list[Condition] | None = None) -> dict:
+    """The bridge: the capacitance that puts the carry's DNL at 0 at the nominal capacitor
+    parameters (typical's section) with every parasitic given (bridge_for_carry, for the record),
+    then the drawn (W, L) on the grid (bridge_choices) chosen by two rules in turn:
+      1. the carry's DNL at typical within CARRY_LIMIT_LSB (if no choice has it: the smallest);
+      2. among those, the smallest systematic |DNL| or |INL| over the conditions (hh and ll
+         included): the carry at tt is not centred at the cost of the capacitor corners.
+    Returns the choice's figures: the carry's DNL and the first wrap's at typical, the worst."""
+    conds = conditions() if conds is None else conds
     m = mim(spec.typical().corner)
-    c_u = m.cap(unit_um)
-    ideal = bridge_ideal_f(c_u, par["c_p_f"], par["c_tl_f"])
+    ideal = bridge_for_carry(unit_um, m, par)
     w_exact = m.side_for(ideal)
-    w = on_grid(w_exact)
-    d = (m.cap(w) + par["c_tl_f"]) / (ideal + par["c_tl_f"]) - 1.0   # as the network sees it
-    if not MIM_RANGE_UM[0] <= w <= MIM_RANGE_UM[1]:
-        raise SizingError(f"bridge W = L = {w} um outside the generator's {MIM_RANGE_UM}")
-    arr = array_of(sizes_for(unit_um, w), m, par)
-    dnl, _ = dnl_inl(arr.weights()[0])
-    return {"ideal_f": ideal, "w_exact_um": w_exact, "w_um": w, "drawn_f": m.cap(w), "relative_error": d,
-            "wrap_dnl_linear_lsb": wrap_dnl_linear(d),
-            "wrap_dnl_exact_lsb": float(dnl[wrap_codes()[0] - 1])}
+    scored = []
+    for bw, bl in bridge_choices(w_exact):
+        carry = carry_dnl(array_of(sizes_for(unit_um, (bw, bl)), m, par))
+        worst, where = systematic_worst(unit_um, (bw, bl), par, conds)
+        scored.append({"w": bw, "l": bl, "carry": carry, "worst": worst, "where": where})
+    inside = [x for x in scored if abs(x["carry"]) <= CARRY_LIMIT_LSB]
+    pick = (min(inside, key=lambda x: (x["worst"], abs(x["carry"]))) if inside
+            else min(scored, key=lambda x: abs(x["carry"])))
+    drawn = m.cap(pick["w"], pick["l"])
+    d = (drawn + par["c_tl_f"]) / (ideal + par["c_tl_f"]) - 1.0   # as the network sees it
+    dnl, _ = dnl_inl(array_of(sizes_for(unit_um, (pick["w"], pick["l"])), m, par).weights()[0])
+    return {"ideal_f": ideal,
+            "closed_form_f": bridge_ideal_f(m.cap(unit_um), par["c_p_f"] + sum(plate_couplings(par)[1]), par["c_tl_f"]),
+            "w_exact_um": w_exact, "w_um": pick["w"], "l_um": pick["l"], "drawn_f": drawn, "relative_error": d,
+            "wrap_dnl_linear_lsb": wrap_dnl_linear(d), "carry_dnl_lsb": float(dnl[carry_code() - 1]),
+            "carry_limit_lsb": CARRY_LIMIT_LSB, "carry_within_limit": bool(inside),
+            "wrap_dnl_exact_lsb": float(dnl[wrap_codes()[0] - 1]),
+            "systematic_worst_lsb": pick["worst"], "systematic_worst_at": pick["where"],
+            "choices": len(scored), "choices_with_carry_within_limit": len(inside)}
 
 
 def split_table(n: int | None = None) -> list[dict]:
@@ -599,7 +738,7 @@ def design_at(unit_um: float, par: dict[str, float] | None = None) -> tuple[dict
     """Sizes for a unit: the bridge derived from C_P (given, else estimated for that unit)."""
     par = parasitic_estimate(unit_um) if par is None else par
     br = derive_bridge(unit_um, par)
-    return sizes_for(unit_um, br["w_um"]), br
+    return sizes_for(unit_um, (br["w_um"], br["l_um"])), br
 
 
 def worst_over(unit_um: float, conds: list[Condition], coeffs: dict[str, float], k: float,
@@ -663,19 +802,32 @@ def unit_figures(conds: list[Condition], coeffs: dict[str, float], k: float, kic
 # ---------------------------------------------------------------------------------------------
 # The run and the file
 # ---------------------------------------------------------------------------------------------
+PARASITIC_KEYS = ("c_p_f", "c_tl_f", "c_top_f", "to_top_f", "to_topl_f")
+
+
+def rounded_parasitics(par: dict) -> dict:
+    """The parasitics as the yaml keeps them (4 digits, the plates' couplings a mapping each):
+    a re-run from the yaml gives the same text."""
+    return {k: ({p: _r(float(x)) for p, x in v.items()} if isinstance(v, dict) else _r(float(v)))
+            for k, v in par.items() if k != "netlist"}
+
+
 def previous_extracted(params_file: Path) -> dict | None:
-    """Extracted parasitics kept in an earlier params file (so a re-run keeps the layout's C_P)."""
+    """Extracted parasitics kept in an earlier params file (so a re-run keeps the layout's)."""
     if not Path(params_file).is_file():
         return None
     doc = yaml.safe_load(Path(params_file).read_text()) or {}
     ex = ((doc.get("sizing") or {}).get("parasitics") or {}).get("extracted")
     if ex is None:
         return None
-    if not isinstance(ex, dict):
-        raise SizingError(f"{params_file}: sizing.parasitics.extracted is garbled")
+    if not isinstance(ex, dict) or set(ex) != {*PARASITIC_KEYS, "netlist"}:
+        raise SizingError(f"{params_file}: sizing.parasitics.extracted is garbled (needs {list(PARASITIC_KEYS)} "
+                          "and netlist)")
     try:
-        out = {**{k: float(v) for k, v in ex.items() if k != "netlist"}, "netlist": str(ex["netlist"])}
-        return {k: out[k] for k in ("c_p_f", "c_tl_f", "c_top_f")} | out
+        out = {k: float(ex[k]) for k in ("c_p_f", "c_tl_f", "c_top_f")}
+        for k in ("to_top_f", "to_topl_f"):
+            out[k] = dict(zip(PLATE_NAMES, plate_couplings({k: ex[k]})[0 if k == "to_top_f" else 1]))
+        return out | {"netlist": str(ex["netlist"])}
     except (KeyError, TypeError, ValueError):
         raise SizingError(f"{params_file}: sizing.parasitics.extracted is garbled") from None
 
@@ -689,7 +841,7 @@ def run(extracted: dict | None = None, conds: list[Condition] | None = None,
     k = k_sigma()
     kick_top_f = comparator_kickback_top_plate_f()
     estimate = parasitic_estimate(UNIT_UM)
-    par = {kk: extracted[kk] for kk in ("c_p_f", "c_tl_f", "c_top_f")} if extracted else estimate
+    par = {kk: extracted[kk] for kk in PARASITIC_KEYS} if extracted else estimate
     sizes, bridge = design_at(UNIT_UM, par)
     check_sizes(sizes, topology_file)
     conds = conditions() if conds is None else conds
@@ -706,7 +858,7 @@ def run(extracted: dict | None = None, conds: list[Condition] | None = None,
         "parasitics": {
             "used": "extracted" if extracted else "estimate",
             "estimate": {kk: _r(v) for kk, v in estimate.items()},
-            "extracted": None if not extracted else {**{kk: _r(v) for kk, v in extracted.items() if kk != "netlist"},
+            "extracted": None if not extracted else {**rounded_parasitics(extracted),
                                                      "netlist": str(extracted["netlist"])},
             "comparator_input_f_assumed": COMPARATOR_INPUT_F,
         },
@@ -764,7 +916,7 @@ def main(argv: list[str] | None = None) -> int:
             shown = a.extracted.resolve()
             shown = shown.relative_to(paths.ROOT) if shown.is_relative_to(paths.ROOT) else shown
             # the figures as the yaml keeps them (4 digits): a re-run from the yaml gives the same text
-            extracted = {**{k: _r(v) for k, v in extracted_parasitics(a.extracted).items()}, "netlist": str(shown)}
+            extracted = {**rounded_parasitics(extracted_parasitics(a.extracted)), "netlist": str(shown)}
         else:
             extracted = None if a.estimate else previous_extracted(a.out)
         doc, violations = run(extracted)
@@ -779,8 +931,10 @@ def main(argv: list[str] | None = None) -> int:
             lim = f"max {b['max']}" if b["max"] is not None else f"min {b['min']}"
             print(f"{cname:8s} {bname:16s} {b['value']} {b['unit']} {lim} {'ok' if b['ok'] else 'MISSED'}")
     s = doc["sizing"]
-    print(f"bridge: ideal {s['bridge']['ideal_f']:.4g} F -> W = L = {s['bridge']['w_um']} um "
-          f"(wrap DNL from rounding {s['bridge']['wrap_dnl_exact_lsb']:.3g} LSB); C_P {s['parasitics']['used']}")
+    b = s["bridge"]
+    print(f"bridge: carry at 0 with {b['ideal_f']:.4g} F; drawn W x L = {b['w_um']} x {b['l_um']} um: carry DNL "
+          f"{b['carry_dnl_lsb']:.3g} LSB at typical, systematic worst {b['systematic_worst_lsb']:.3g} LSB "
+          f"({b['systematic_worst_at']}); parasitics {s['parasitics']['used']}")
     return cellflow.write_or_check("cdac.cdac_sizing", a.out, text, a.check, work / "last_params.yaml", violations)
 
 

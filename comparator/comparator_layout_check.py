@@ -11,10 +11,12 @@ Steps (each raises on a missing tool or file; nothing passes on missing output):
    count 0, each report proving its deck ran (yokeshift/drc.py); LVS (netgen, kit set-up, judged strictly) against the schematic's netlist
    (xschem, comparator.sch) plus the .subckt port order; the guard-ring check ring by ring
    against the metadata's ring plan (each row's ring, the input pair's row A included, and the
-   outer ring: present, closed, implanted, contacted, tied, holding its own gates); Magic parasitic
-   extraction into comparator_pex.spice, judged by yokeshift/extraction.py (ports in schematic
+   outer ring: present, closed, implanted, contacted, tied, holding its own gates), the storage
+   tracks' shields, and every finger's and MIM unit's W and L exactly (yokeshift/device_sizes.py);
+   Magic parasitic extraction into comparator_pex.spice, judged by yokeshift/extraction.py (ports in schematic
    order, every finger a kit device, parasitic capacitance present). The gates themselves are the
-   flow's (yokeshift/layoutflow.py); the ring, shield and clock-coupling checks are this cell's.
+   flow's (yokeshift/layoutflow.py); the ring, shield, size and clock-coupling checks are this
+   cell's.
 Sizes are never written here: a size change in comparator_params.yaml needs only a re-run.
 """
 from __future__ import annotations
@@ -30,7 +32,7 @@ HERE = Path(__file__).resolve().parent
 if str(HERE.parent) not in sys.path:  # run as a script from anywhere
     sys.path.insert(0, str(HERE.parent))
 
-from yokeshift import extraction, guardring, layoutflow, magic, netlist, shield  # noqa: E402
+from yokeshift import device_sizes, extraction, guardring, layoutflow, magic, netlist, shield  # noqa: E402
 from yokeshift.paths import run_dir  # noqa: E402
 
 TOP = "comparator"
@@ -120,19 +122,50 @@ def shield_plan(meta: dict) -> list[dict]:
     return plan
 
 
-def layout_check(gds: Path, meta: dict) -> dict:
-    """The layout_check gate: every ring of the metadata's plan (guardring.check_rings) and every
-    shield of its shield plan (shield.check_shields) checked from the geometry. `rings` and
-    `shields` give each one's verdict by name ('ok' or its faults), `count` the rings found good
-    against the plan, `shield_count` the shields; raises when a check cannot run."""
+def size_plan(meta: dict, cell: netlist.Cell) -> list[dict]:
+    """Every finger and MIM unit the layout metadata places (device_sizes.PlannedDevice fields):
+    each row's fingers at their gate points, each storage capacitor at its centre, with the
+    device table's size for one finger. ValueError if the metadata has no usable plan, or if it
+    places a device a number of times other than the device table's finger count (a plan that
+    misses a finger cannot vouch for it)."""
+    try:
+        placed = [(name, at) for row in meta["rows"].values()
+                  for name, at in zip(row["devices"], row["gates"], strict=True)]
+        placed += [(name, c["centre"]) for name, c in meta["storage"]["caps"].items()]
+        plan = [{"name": name, "kind": "cap" if cell.device(name).is_cap else "mos", "at": list(at),
+                 "w": cell.device(name).w, "l": cell.device(name).l} for name, at in placed]
+    except (KeyError, TypeError, AttributeError, ValueError) as e:
+        raise ValueError(f"layout metadata has no usable finger plan: {e!r}") from e
+    counts: dict[str, int] = {}
+    for name, _ in placed:
+        counts[name] = counts.get(name, 0) + 1
+    want = {d.name: d.m for d in cell.devices}
+    if counts != want:
+        raise ValueError(f"layout metadata places {counts}, the device table has {want}")
+    return plan
+
+
+def layout_check(gds: Path, meta: dict, params_file: Path | None = None) -> dict:
+    """The layout_check gate: every ring of the metadata's plan (guardring.check_rings), every
+    shield of its shield plan (shield.check_shields), and every finger's and MIM unit's W and L
+    against the device table's size for one finger, exactly (device_sizes.check_sizes: netgen's
+    1 % on a summed width lets one finger of N drift by nearly N %), all from the geometry.
+    `rings` and `shields` give each one's verdict by name ('ok' or its faults), `count` the rings
+    found good against the plan, `shield_count` the shields, `sizes` the fingers and units
+    compared; raises when a check cannot run."""
     t0 = time.monotonic()
+    cell = netlist.load_cell(TOP, params_file)
     rings = guardring.check_rings(gds, TOP, ring_plan(meta))
     shields = shield.check_shields(gds, TOP, shield_plan(meta))
-    return {"passed": bool(rings.ok and shields.ok), "rings": rings.rings, "count": rings.count,
+    sizes = device_sizes.check_sizes(gds, TOP, size_plan(meta, cell))
+    return {"passed": bool(rings.ok and shields.ok and sizes.ok), "rings": rings.rings, "count": rings.count,
             "rings_good": rings.good, "rings_planned": rings.planned, "gates": rings.gates,
             "offending": rings.offending,
             "shields": shields.shields, "shield_count": shields.count, "shields_good": shields.good,
             "shields_planned": shields.planned, "shield_offending": shields.offending,
+            "sizes": {"passed": sizes.ok, "fingers": sizes.fingers, "units": sizes.units,
+                      "planned": sizes.planned, "count": sizes.count, "devices": sizes.devices,
+                      "offending": sizes.offending},
             "seconds": round(time.monotonic() - t0, 1)}
 
 
@@ -173,7 +206,8 @@ def signoff_layout(workdir: Path, gds: Path | None = None, meta: dict | None = N
     gds, meta = layoutflow.layout_in_hand(workdir, gds, meta, lambda w: build_layout(w, params_file))
     cell = netlist.load_cell(TOP, params_file)
     return layoutflow.signoff_layout(TOP, gds, meta, list(cell.ports), schematic_netlist(workdir, params_file),
-                                     cell.devices, workdir, layout_check, clock_coupling,
+                                     cell.devices, workdir, lambda g, m: layout_check(g, m, params_file),
+                                     clock_coupling,
                                      pex_checks_key="clock_coupling")
 
 

@@ -1,7 +1,9 @@
 """cdac weights benches (cdac/cdac_benches.py): both methods return the analytic weights of
-known DUTs (tests/cases/cdac/known_duts.spice), fail on a dead one, tell a factor of 2 and two
-swapped bits apart, and agree on the device-table netlist with the comparator's extracted
-netlist on the top plate at the ci_conditions and the capacitor corners, plus a short Monte Carlo."""
+known DUTs (tests/cases/cdac/known_duts.spice), fail on a dead one, tell a factor of 2, two
+swapped bits and 0.05 LSB at code 127 apart, read a nonlinear capacitance on top at the trip
+point as the full-step bench cannot, and agree on the device-table netlist with the
+comparator's extracted netlist on the top plate at the ci_conditions and the capacitor corners,
+plus a short Monte Carlo."""
 from __future__ import annotations
 
 import math
@@ -61,7 +63,7 @@ def device_table(work) -> Path:
 # --- known answers ----------------------------------------------------------------------------
 
 def test_exact_dut_gives_the_analytic_weights_by_simulation(exact_sim):
-    # the 1e14 ohm leak of the open resting switches costs 2e-7 of a weight over a phase
+    # the resting resistors' admittance at F_AC is 1e-6 of the plates' and in quadrature
     assert np.allclose(exact_sim.bits, EXACT, rtol=2e-6, atol=0)
     assert math.isclose(exact_sim.term, EXACT_TERM, rel_tol=2e-6)
     assert np.allclose(exact_sim.normalized(), NORMALIZED, rtol=2e-6, atol=0)
@@ -121,6 +123,74 @@ def test_compare_catches_a_factor_of_two_and_two_swapped_bits_on_known_duts(exac
         swapped = list(exact_sim.bits)
         swapped[k], swapped[k + 1] = swapped[k + 1], swapped[k]
         assert not cb.compare(exact_sim, cb.Weights(tuple(swapped), exact_sim.term, "swapped")).passed, k
+
+
+def _with_msb_moved(w: cb.Weights, dnl127_lsb: float) -> cb.Weights:
+    """w with bit 7 changed so that the DNL at code 127 moves by about dnl127_lsb (d n7 = x / 508)."""
+    s = sum(w.bits)
+    n7 = w.bits[7] / s + dnl127_lsb / 508
+    rest = s - w.bits[7]
+    b7 = n7 * rest / (1 - n7)          # normalized n7 with the other bits as they are
+    return cb.Weights(w.bits[:7] + (b7,), w.term, w.condition + " (msb moved)")
+
+
+def test_agreement_catches_005_lsb_at_code_127_and_its_tolerance_on_each_side(exact_sim):
+    moved = _with_msb_moved(exact_sim, 0.05)
+    shift = sar.dnl_inl(moved).dnl_at(127) - sar.dnl_inl(exact_sim).dnl_at(127)
+    assert 0.045 < shift < 0.055, shift
+    a = cb.compare(exact_sim, moved)
+    assert not a.passed and a.worst_at == "b7" and a.worst > 4 * cb.AGREEMENT_TOLERANCE, a.detail
+    assert not cb.compare(exact_sim, _with_msb_moved(exact_sim, -0.05)).passed
+    # just inside and just outside the tolerance, on bit 0 (each direction)
+    s = sum(exact_sim.bits)
+    for factor, ok in ((0.99, True), (1.01, False)):
+        for sign in (1, -1):
+            bits = list(exact_sim.bits)
+            # moving bit 0 by x moves its normalized weight by x (1 - n0) / s, to first order
+            bits[0] += sign * factor * cb.AGREEMENT_TOLERANCE * s / (1 - bits[0] / s) / (1 + sign * 1e-3)
+            got = cb.compare(exact_sim, cb.Weights(tuple(bits), exact_sim.term, "b0 moved"))
+            assert got.passed is ok, (factor, sign, got.detail)
+
+
+def test_a_nonlinear_capacitance_on_top_is_read_at_the_trip_point_and_misread_by_a_full_step(work):
+    """The known DUT of issue 13: ideal capacitors with a junction's capacitance on top. At the trip
+    point it is a one-port: the weights are binary; a full step reads its capacitance over the
+    swing: the MSB light, code 127 off by far more than the agreement tolerance allows."""
+    dut = known_dut("cdac_nonlinear_top", work / "duts")
+    trip = cb.nominal_weights(dut, LINEAR_COMPARATOR, [spec.typical()], work / "nonlinear_ac")["tt_27C"]
+    step = cb.full_step_weights(dut, LINEAR_COMPARATOR, [spec.typical()], work / "nonlinear_step")["tt_27C"]
+    exact = cb.Weights(tuple(NORMALIZED), 1 / 255, "exact")
+    assert cb.compare(trip, exact).passed and cb.compare(trip, exact).worst < 1e-8
+    assert abs(sar.dnl_inl(trip).dnl_at(127)) < 1e-4
+    bad = cb.compare(step, exact)
+    assert not bad.passed and bad.worst_at == "b7" and step.normalized()[7] < NORMALIZED[7]
+    assert abs(sar.dnl_inl(step).dnl_at(127)) > 0.5
+
+
+def test_parse_ac_checks_the_trip_point_the_phase_and_the_count(tmp_path):
+    n = len(cb.PLATES)
+    ws = [2.0 ** (7 - k) / 300 for k in range(8)] + [1 / 300]     # plates b7..b0, bterm
+
+    def run(dc=0.0, im=1e-4, count=n):
+        hi = [math.floor(w * 1e4) / 1e4 for w in ws][:count]
+        res = {"dc": {0: dc}, "hi": dict(enumerate(hi)), "lo": {j: ws[j] - hi[j] for j in range(count)},
+               "im": {j: im * ws[j] for j in range(count)}}
+        return ngspice.Run(tmp_path / "d", "", res)
+    w = cb.parse_ac(run(), 1, "tt_27C", False)[0]
+    assert np.allclose(w.bits, [2.0 ** k / 300 for k in range(8)], rtol=1e-12) and math.isclose(w.term, 1 / 300)
+    limit = cb.START_LIMIT_LSB * spec.lsb_v()
+    cb.parse_ac(run(dc=0.99 * limit), 1, "tt_27C", False)
+    for dc in (1.01 * limit, -1.01 * limit):
+        with pytest.raises(ngspice.SimError, match="trip point"):
+            cb.parse_ac(run(dc=dc), 1, "tt_27C", False)
+    cb.parse_ac(run(im=0.99 * cb.IMAG_LIMIT), 1, "tt_27C", False)
+    for im in (1.01 * cb.IMAG_LIMIT, -1.01 * cb.IMAG_LIMIT):
+        with pytest.raises(ngspice.SimError, match="imaginary"):
+            cb.parse_ac(run(im=im), 1, "tt_27C", False)
+    with pytest.raises(ngspice.SimError, match="expected"):
+        cb.parse_ac(run(count=n - 1), 1, "tt_27C", False)
+    with pytest.raises(ngspice.SimError, match="no RESULT"):
+        cb.parse_ac(ngspice.Run(tmp_path / "d", "", {"dc": {0: 0.0}}), 1, "tt_27C", False)
 
 
 # --- the second method's reading of a netlist -------------------------------------------------
@@ -272,6 +342,15 @@ def test_the_methods_agree_on_the_device_table_at_ci_and_capacitor_corners(devic
         assert np.all(np.isfinite(lin.dnl)) and np.all(np.isfinite(lin.inl))
     # the capacitor corners move the MIMs against fixed parasitics: the weights differ from tt's
     assert nominal["hh_27C"].bits != nominal["tt_27C"].bits != nominal["ll_27C"].bits
+
+
+def test_the_comparator_does_not_enter_the_normalized_weights(device_table, comparator_pex, work):
+    """Its input is a one-port on top: the extracted comparator and a linear 30 fF give the same
+    normalized weights (to the agreement tolerance's 1/100), though the gains differ."""
+    real = cb.nominal_weights(device_table, comparator_pex, [spec.typical()], work / "one_port_real")["tt_27C"]
+    linear = cb.nominal_weights(device_table, LINEAR_COMPARATOR, [spec.typical()], work / "one_port_lin")["tt_27C"]
+    assert cb.compare(real, linear).worst < cb.AGREEMENT_TOLERANCE / 100
+    assert not math.isclose(sum(real.bits), sum(linear.bits), rel_tol=1e-3)
 
 
 def test_short_monte_carlo_is_fixed_by_its_seed(device_table, comparator_pex, work):

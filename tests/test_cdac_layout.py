@@ -3,9 +3,10 @@ DRC decks 0, strict LVS in port order, the layout check, extraction with the top
 parasitics), failing on each planted case.
 
 The good layout is built and signed off once per session (tests/conftest.py, cdac_signoff);
-layout-check faults are planted on copies by tests/cases/cdac/damage.py or built with two grid
-slots swapped; the LVS fault dac_bottom_plates_shorted is a patch applied with `git apply` to a
-copy of the cdac folder. Nothing here skips: a missing tool fails.
+layout-check faults are planted on copies by tests/cases/cdac/damage.py and plant.py or built
+with grid slots swapped (cdac_layout_check.build_layout(swap=...)); the LVS fault
+dac_bottom_plates_shorted is a patch applied with `git apply` to a copy of the cdac folder.
+Nothing here skips: a missing tool fails.
 """
 from __future__ import annotations
 
@@ -26,8 +27,11 @@ TOP = "cdac"
 CASE = ROOT / "tests" / "cases" / "cdac"
 CELL = netlist.load_cell(TOP)
 PORTS = list(CELL.ports)
-BITS = {"b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "bterm", "top"}  # "top": the bridge's bottom plate
+# each bit by its bottom plate's net (the bridge's too) and its unit count, from the device table
+TABLE_BITS = {d.nets[1]: d.m for d in CELL.devices if d.nets[1] != "vssa"}
+BITS = set(TABLE_BITS)
 FAULT_PATCH = CASE / "dac_bottom_plates_shorted.patch"
+GATE_TERMS = ("neighbours", "centroids", "units", "sizes", "plates_apart", "shield_ties")
 
 
 def judged(gds: Path) -> dict:
@@ -35,13 +39,20 @@ def judged(gds: Path) -> dict:
     return clc.layout_check(gds, json.loads(gds.with_suffix(".json").read_text()))
 
 
-def damaged(good: Path, work: Path, kind: str) -> dict:
-    """The layout check of a copy of the good layout with one planted fault (damage.py)."""
+def damaged(good: Path, work: Path, kind: str, script: str = "damage.py") -> dict:
+    """The layout check of a copy of the good layout with one planted fault (damage.py, or
+    plant.py for issue 13's cases)."""
     bad = work / f"bad_{kind}" / f"{TOP}.gds"
     bad.parent.mkdir(parents=True, exist_ok=True)
     shutil.copy(good.with_suffix(".json"), bad.with_suffix(".json"))
-    guardring.run_klayout_python(CASE / "damage.py", [str(good), str(bad), kind])
+    guardring.run_klayout_python(CASE / script, [str(good), str(bad), kind])
     return judged(bad)
+
+
+def failing(gate: dict) -> set[str]:
+    """The layout check's terms that fail (plus "shields" when a shield's verdict is not ok)."""
+    bad = {k for k in GATE_TERMS if not gate[k]["passed"]}
+    return bad | ({"shields"} if set(gate["shields"].values()) != {"ok"} else set())
 
 
 # --- the good layout ---------------------------------------------------------------------------
@@ -72,18 +83,50 @@ def test_top_plate_parasitics_are_reported(cdac_signoff: dict) -> None:
 def test_layout_check_verdicts(cdac_signoff: dict) -> None:
     gate = cdac_signoff["layout_check"]
     nb, cen, units = gate["neighbours"], gate["centroids"], gate["units"]
-    assert nb["passed"] and nb["missing"] == {} and nb["active"] == 32
-    px, py = nb["pitch_um"]
-    assert cen["limit_um"] == pytest.approx(math.hypot(px, py) / 2 + 0.01, abs=1e-4)
-    assert set(cen["bits"]) == BITS and all(b["passed"] for b in cen["bits"].values())
-    pairs = {b: v for b, v in cen["bits"].items() if v["units"] > 1}  # point-symmetric pairs
-    assert pairs and all(v["distance_um"] == pytest.approx(0, abs=1e-3) for v in pairs.values()), pairs
+    assert failing(gate) == set() and gate["passed"]
+    assert nb["passed"] and nb["missing"] == {} and nb["active"] == sum(TABLE_BITS.values())
     assert units["passed"] and units["found"] == units["wanted"]
-    assert gate["plates_apart"] == {"passed": True, "crossings": []}
+    assert gate["plates_apart"] == {"passed": True, "crossings": [], "unnamed": [],
+                                    "layers": ["li", "met1", "met2", "met3", "met4", "met5"]}
     assert gate["shields"] and set(gate["shields"].values()) == {"ok"}
     assert gate["shields_good"] == gate["shields_planned"] == len(gate["shields"])
     assert {s["net"] for s in json.loads(Path(cdac_signoff["drc"]["gds"]).with_suffix(".json")
                                            .read_text())["shields"]} == {"top", "topl"}
+
+
+def test_centroid_bound_per_bit(cdac_signoff: dict) -> None:
+    """Each bit has its own bound: pairs at the centre within the read's resolution, a single
+    unit within half the plan's pitch diagonal (where a centre slot sits); the good layout is
+    drawn at the plan's pitch, which the metadata records too."""
+    cen = cdac_signoff["layout_check"]["centroids"]
+    meta = json.loads(Path(cdac_signoff["drc"]["gds"]).with_suffix(".json").read_text())
+    px, py = cen["plan_pitch_um"]
+    assert cen["drawn_pitch_um"] == [px, py] == meta["pitch_um"]
+    assert cen["single_bound_um"] == pytest.approx(math.hypot(px, py) / 2 + clc.CENTROID_EXTRA_UM, abs=1e-4)
+    assert cen["pair_bound_um"] == clc.PAIR_RESOLUTION_UM == 0.0005
+    assert set(cen["bits"]) == BITS
+    for net, b in cen["bits"].items():
+        assert b["passed"] and b["units"] == b["table_units"] == TABLE_BITS[net], (net, b)
+        if b["units"] == 1:  # a single sits exactly half a diagonal out
+            assert b["kind"] == "single" and b["bound_um"] == cen["single_bound_um"]
+            assert b["distance_um"] == pytest.approx(math.hypot(px, py) / 2, abs=1e-3), (net, b)
+        else:
+            assert b["kind"] == "pairs" and b["bound_um"] == cen["pair_bound_um"] and b["distance_um"] == 0, (net, b)
+
+
+def test_unit_sizes_and_shield_ties_are_recorded(cdac_signoff: dict) -> None:
+    """Every unit's W and L compared exactly with the device table; every planned shield's ties
+    measured against the layout's own TIE_EVERY."""
+    gate = cdac_signoff["layout_check"]
+    sizes, ties = gate["sizes"], gate["shield_ties"]
+    n = sum(d.m for d in CELL.devices)
+    assert sizes["passed"] and (sizes["units"], sizes["planned"]) == (n, n) and sizes["offending"] == []
+    for d in CELL.devices:
+        assert sizes["devices"][d.name]["found"] == [[d.w, d.l]] and sizes["devices"][d.name]["count"] == d.m
+    assert ties["passed"] and ties["limit_um"] == clc.layout_module().TIE_EVERY == 4.0
+    assert ties["shields"] == gate["shields_planned"] and ties["ties"] > ties["shields"]
+    assert 0 < ties["max_gap_um"] <= ties["limit_um"] and 0 < ties["max_end_um"] <= ties["limit_um"] / 2
+    assert all(t["ties"] >= t["stretches"] >= 1 for t in ties["per_shield"].values())
 
 
 def test_shield_check_options_matter_here(cdac_gds: Path) -> None:
@@ -131,16 +174,43 @@ def test_unit_removed_leaves_a_neighbour_missing(cdac_gds: Path, cdac_work: Path
     assert list(gate["neighbours"]["missing"].values()) == [["below"]], gate["neighbours"]["missing"]
 
 
-def test_swapped_units_move_a_bits_centroid(cdac_work: Path) -> None:
-    """CB1's unit at (0, 7) swapped with a CB7 unit at (3, 7): b1's pair is no longer
-    point-symmetric and its centroid leaves the centre; the layout is otherwise whole."""
-    gds, meta = clc.build_layout(cdac_work / "swapped", swap="0,7:3,7")
+SWAPS = [  # (slots swapped, the bits whose centroid leaves its bound)
+    ("0,7:3,7", {"b1", "b7"}),           # CB1 with a CB7 unit across the array
+    ("0,3:0,4", {"b5", "b7"}),           # issue 13: adjacent units of two bits (b5 off by 3.725 um)
+    ("0,7:0,6", {"b1", "b7"}),
+    ("3,4:3,3", {"b5", "b7"}),
+    ("0,3:0,4;3,4:3,5", {"b5", "b7"}),   # b5's pair moved one slot right (both units)
+]
+
+
+@pytest.mark.parametrize("swap, bad_bits", SWAPS)
+def test_swapped_units_move_a_bits_centroid(swap: str, bad_bits: set[str], cdac_work: Path,
+                                            cdac_signoff: dict) -> None:
+    """Units of two bits swapped (built with the swap): the pairs are no longer point-symmetric and
+    their centroids leave the centre; the layout is otherwise whole. The control beside it: the
+    unswapped layout, judged the same way in the session's sign-off, passes."""
+    assert cdac_signoff["layout_check"]["passed"]
+    gds, meta = clc.build_layout(cdac_work / f"swapped_{swap.replace(';', '+')}", swap=swap)
     gate = clc.layout_check(gds, meta)
-    bad = {b for b, v in gate["centroids"]["bits"].items() if not v["passed"]}
-    assert not gate["passed"] and bad == {"b1"}, gate["centroids"]
-    assert gate["centroids"]["bits"]["b1"]["distance_um"] > gate["centroids"]["limit_um"]
-    assert gate["neighbours"]["passed"] and gate["units"]["passed"]
-    assert set(gate["shields"].values()) == {"ok"}
+    bits = gate["centroids"]["bits"]
+    assert not gate["passed"] and failing(gate) == {"centroids"}, gate["centroids"]
+    assert {b for b, v in bits.items() if not v["passed"]} == bad_bits, bits
+    assert all(bits[b]["kind"] == "pairs" and bits[b]["distance_um"] > 0.5 for b in bad_bits), bits
+
+
+def test_swap_that_stretches_the_rows_keeps_the_plans_bound(cdac_work: Path, cdac_signoff: dict) -> None:
+    """CB2 swapped with CB6 below it ("2,2:3,2") adds tracks to a channel and stretches the drawn
+    rows; the singles' bound stays the plan's (the good layout's), so the stretched singles fail
+    beside the broken pairs."""
+    good = cdac_signoff["layout_check"]["centroids"]
+    gds, meta = clc.build_layout(cdac_work / "swapped_stretch", swap="2,2:3,2")
+    gate = clc.layout_check(gds, meta)
+    cen = gate["centroids"]
+    assert meta["pitch_um"][1] > good["plan_pitch_um"][1] and cen["drawn_pitch_um"] == meta["pitch_um"]
+    assert cen["plan_pitch_um"] == good["plan_pitch_um"] and cen["single_bound_um"] == good["single_bound_um"]
+    assert not gate["passed"] and failing(gate) == {"centroids"}
+    singles = {b for b, n in TABLE_BITS.items() if n == 1}
+    assert {b for b, v in cen["bits"].items() if not v["passed"]} == {"b2", "b6"} | singles, cen["bits"]
 
 
 def test_shield_removed_fails(cdac_gds: Path, cdac_work: Path) -> None:
@@ -150,6 +220,33 @@ def test_shield_removed_fails(cdac_gds: Path, cdac_work: Path) -> None:
     assert gate["neighbours"]["passed"] and gate["centroids"]["passed"] and gate["units"]["passed"]
 
 
+def test_only_the_bridge_share_goes_unshielded_in_the_plan(cdac_gds: Path) -> None:
+    """The plan leaves out exactly the sides of c1's topl and top tracks that face each other (the
+    bridge's metal share); dropping any other planned shield from the plan is refused, and so is a
+    plan that leaves out the share's sides in a channel not named for it."""
+    import json
+    meta = json.loads(cdac_gds.with_suffix(".json").read_text())
+    from cdac import cdac_layout_check
+    plan = cdac_layout_check.shield_plan(meta)
+    names = {s["name"] for s in plan}
+    c1 = {t["net"]: t["line"] for t in meta["tracks"] if t.get("channel") == 1}
+    assert abs(c1["top"] - c1["topl"]) == 2
+    lo, hi = sorted(c1, key=c1.get)
+    assert f"c1 {lo} line {c1[lo]} above" not in names and f"c1 {hi} line {c1[hi]} below" not in names
+    assert f"c1 {lo} line {c1[lo]} below" in names and f"c1 {hi} line {c1[hi]} above" in names
+    for drop in ("c3 topl line 1 above", f"c1 {lo} line {c1[lo]} below"):
+        cut = dict(meta, shields=[s for s in meta["shields"] if s["name"] != drop])
+        with pytest.raises(ValueError, match="leaves out"):
+            cdac_layout_check.shield_plan(cut)
+    moved = dict(meta, tracks=[dict(t, channel=3 if t.get("channel") == 1 else t.get("channel"),
+                                    line=t.get("line", 0) + (100 if t.get("channel") == 1 else 0))
+                               for t in meta["tracks"]])
+    with pytest.raises(ValueError, match="leaves out"):
+        cdac_layout_check.shield_plan(moved)
+    with pytest.raises(ValueError, match="track list"):
+        cdac_layout_check.shield_plan(dict(meta, tracks=None))
+
+
 def test_shield_untied_fails(cdac_gds: Path, cdac_work: Path) -> None:
     gate = damaged(cdac_gds, cdac_work, "untied_shield")
     assert not gate["passed"]
@@ -157,11 +254,75 @@ def test_shield_untied_fails(cdac_gds: Path, cdac_work: Path) -> None:
     assert "not tied to vssa" in gate["shields"]["c1 top line 3 above"]
 
 
-def test_bottom_plate_shape_under_a_top_plate_track_fails(cdac_gds: Path, cdac_work: Path) -> None:
-    gate = damaged(cdac_gds, cdac_work, "bottom_under_top")
-    assert not gate["passed"] and not gate["plates_apart"]["passed"]
+@pytest.mark.parametrize("kind, script", [("bottom_under_top", "damage.py"),           # met3
+                                          ("b7_met5_over_top", "plant.py"),           # issue 13
+                                          ("b7_met1_under_top", "plant.py")])
+def test_bottom_plate_shape_over_or_under_a_top_plate_track_fails(kind: str, script: str, cdac_gds: Path,
+                                                                 cdac_work: Path) -> None:
+    """A b7 bar over or under the end of c5's top track, on met3, met5 or met1: plates_apart
+    fails, naming b7 against the top-plate routing, and nothing else does."""
+    gate = damaged(cdac_gds, cdac_work, kind, script)
+    assert not gate["passed"] and failing(gate) == {"plates_apart"}, failing(gate)
     assert [(c["net"], c["with"]) for c in gate["plates_apart"]["crossings"]] == [("b7", "top-plate routing")]
-    assert gate["neighbours"]["passed"] and gate["centroids"]["passed"] and set(gate["shields"].values()) == {"ok"}
+
+
+def test_unlabelled_plates_fail_plates_apart(cdac_gds: Path, cdac_work: Path) -> None:
+    """The check's input garbled: with the met3 labels gone the bottom plates have no names, so
+    no crossing could be named; plates_apart fails on the unnamed units instead of passing."""
+    gate = damaged(cdac_gds, cdac_work, "met3_labels_removed", "plant.py")
+    assert not gate["passed"] and not gate["plates_apart"]["passed"]
+    assert len(gate["plates_apart"]["unnamed"]) >= sum(m for b, m in TABLE_BITS.items() if b.startswith("b"))
+
+
+def test_unit_half_a_percent_wide_fails_its_size(cdac_gds: Path, cdac_work: Path) -> None:
+    """One CB7 unit's capm 4.02 um wide (netgen's 1 % passes it): the size check names it alone."""
+    gate = damaged(cdac_gds, cdac_work, "unit_wide", "plant.py")
+    assert not gate["passed"] and failing(gate) == {"sizes"}, failing(gate)
+    off = gate["sizes"]["offending"]
+    assert [(o["device"], o["fault"]) for o in off] == [("CB7", "size")] and "W 4.02 L 4.0" in off[0]["why"], off
+
+
+def test_one_shield_tie_removed_fails(cdac_gds: Path, cdac_work: Path) -> None:
+    """The middle tie of c1's line 0 removed: its ties are then further apart than TIE_EVERY; that
+    shield alone fails, on its ties."""
+    gate = damaged(cdac_gds, cdac_work, "one_tie_removed", "plant.py")
+    assert not gate["passed"] and failing(gate) == {"shield_ties", "shields"}, failing(gate)
+    assert [(o["shield"], o["fault"]) for o in gate["shield_offending"]] == [("c1 topl line 1 below", "ties")]
+    t = gate["shield_ties"]["per_shield"]["c1 topl line 1 below"]
+    assert t["max_gap_um"] > 2 * clc.layout_module().TIE_EVERY - 1, t
+
+
+def test_garbled_tie_rule_or_plan_pitch_raises(cdac_gds: Path, cdac_work: Path,
+                                              monkeypatch: pytest.MonkeyPatch) -> None:
+    """The new checks' inputs garbled or gone: a tie rule that is no positive number, a layout
+    whose unit cells are renamed (no plan pitch can be read), a reading without the plan pitch."""
+    from yokeshift import shield
+    meta = json.loads(cdac_gds.with_suffix(".json").read_text())
+    plan = clc.shield_plan(meta)
+    for bad in (0, -4.0, float("nan"), float("inf"), "four", True):
+        with pytest.raises(ValueError, match="tie spacing"):
+            shield.check_shields(cdac_gds, TOP, plan, excuse_branches=True, runs_only=False, tie_every=bad)
+    bad = cdac_work / "bad_unit_cells_renamed" / f"{TOP}.gds"
+    bad.parent.mkdir(parents=True, exist_ok=True)
+    guardring.run_klayout_python(CASE / "plant.py", [str(cdac_gds), str(bad), "unit_cells_renamed"])
+    with pytest.raises(RuntimeError, match="plan's pitch"):
+        clc.layout_check(bad, meta)
+    real = guardring.run_klayout_python
+    for garble in (lambda d: d.pop("plan_pitch_um"), lambda d: d.__setitem__("plan_pitch_um", [0, 12.5]),
+                   lambda d: d.pop("unnamed")):
+        def fake(target, args, timeout=600, garble=garble):
+            out = real(target, args, timeout)
+            if "--units" not in args:
+                return out
+            d = json.loads(out.strip().splitlines()[-1])
+            garble(d)
+            return json.dumps(d)
+        monkeypatch.setattr(guardring, "run_klayout_python", fake)
+        with pytest.raises(RuntimeError, match="garbled|plan pitch"):
+            clc.layout_check(cdac_gds, meta)
+    monkeypatch.undo()
+    with pytest.raises(ValueError, match="empty"):
+        clc.unit_sizes(cdac_gds, [], CELL)
 
 
 def test_missing_or_garbled_layout_raises(cdac_gds: Path, cdac_work: Path) -> None:

@@ -1,15 +1,14 @@
 """The behavioural SAR loop (cdac/cdac_sar.py): code edges, DNL and INL of known weights, the
-judge against the rows dnl and inl, worst-case aggregation, weights files and the plots."""
+judge against the rows dnl and inl, worst-case aggregation and weights files (the plots:
+test_cdac_plots.py)."""
 from __future__ import annotations
 
 import math
-import xml.dom.minidom
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from cdac import cdac_plots as plots
 from cdac import cdac_sar as sar
 from cdac.cdac_benches import DeadDut, Weights, WeightsFileError, load_weights, save_weights
 from yokeshift import spec
@@ -118,6 +117,39 @@ def test_a_missing_required_condition_or_a_nan_fails():
     assert not sar.judge({"tt_27C": bad})["dnl"].passed
 
 
+@pytest.mark.parametrize("row, code", [("dnl", 127), ("dnl", 1), ("dnl", 254), ("inl", 127), ("inl", 255)])
+def test_a_nan_is_reported_at_its_code_and_its_sample(row, code):
+    # a NaN at code 127 was reported as "sample 126" (its place in the list)
+    bad = flat()
+    getattr(bad, row)[code - 1] = math.nan
+    name = "tt_27C sample 3"
+    v = sar.judge({name: bad, "tt_27C": flat()})[row]
+    assert not v.passed
+    assert f"{name} code {code}: not a finite number (nan)" in v.reasons
+    assert not any(f"sample {code - 1}" in r for r in v.reasons if r.startswith(name + " "))
+    assert any(f"{name}: |{row.upper()}| < " in r and f"code(s) {code}" in r for r in v.reasons)
+
+
+def test_the_worst_is_named_by_its_code():
+    v = sar.judge({"ss_0C sample 17": flat({100: 1.5}), "ss_0C": flat({3: 0.2})})["dnl"]
+    assert v.where("LSB") == "worst 1.5 LSB at ss_0C sample 17 code 100"
+
+
+def test_codes_that_cannot_be_named_are_refused():
+    gap = flat()
+    gap.dnl_codes = np.concatenate([np.arange(1, 127), np.arange(128, 256)])
+    with pytest.raises(ValueError, match="not consecutive"):
+        sar.judge({"tt_27C": gap})
+    moved = flat()
+    moved.inl_codes = np.arange(0, 255)
+    with pytest.raises(ValueError, match="different codes"):
+        sar.judge({"tt_27C": flat(), "ss_0C": moved})
+    short = flat()
+    short.dnl = short.dnl[:-1]
+    with pytest.raises(ValueError, match="253 values for 254 codes"):
+        sar.judge({"tt_27C": short})
+
+
 def test_worst_keeps_the_largest_magnitude_with_its_sign_in_both_orders():
     a = flat({10: 0.5, 20: -0.2, 30: 0.1}, {10: -0.4, 40: 0.3})
     b = flat({10: -0.7, 20: 0.1, 30: 0.3}, {10: 0.2, 40: -0.6})
@@ -165,41 +197,3 @@ def test_a_garbled_weights_file_fails(tmp_path, text, why):
 def test_a_missing_weights_file_fails(tmp_path):
     with pytest.raises(WeightsFileError, match="not found"):
         load_weights(tmp_path / "none.yaml")
-
-
-# --- plots ---------------------------------------------------------------------------------------
-
-def test_the_plot_is_a_small_svg_with_every_series(tmp_path):
-    rng = np.random.default_rng(7)
-    results = {}
-    for name in [f"{v} {c.name}" for v in ("schematic", "extracted")
-                 for c in spec.all_conditions() + spec.capacitor_corners().conditions]:
-        bits = [2.0 ** k * (1 + rng.normal(0, 3e-3)) / 300 for k in range(8)]
-        results[name] = sar.dnl_inl(Weights(tuple(bits), 1 / 300, name))
-    results["Monte Carlo worst"] = sar.worst(list(results.values()))
-    out = plots.plot_linearity(results, tmp_path / "lin.svg", "cdac <test> & plot")
-    assert out.stat().st_size < plots.MAX_BYTES
-    doc = xml.dom.minidom.parse(str(out))
-    texts = " ".join(t.firstChild.data for t in doc.getElementsByTagName("text") if t.firstChild)
-    assert all(name in texts for name in results) and "DNL" in texts and "INL" in texts
-    assert len(doc.getElementsByTagName("path")) == 2 * len(results)
-    one = plots.plot_linearity(results, tmp_path / "dnl.svg", "DNL", rows=("dnl",))
-    assert len(xml.dom.minidom.parse(str(one)).getElementsByTagName("path")) == len(results)
-
-
-def test_the_plot_refuses_bad_input(tmp_path):
-    lin = flat()
-    with pytest.raises(ValueError, match="SVG"):
-        plots.plot_linearity({"a": lin}, tmp_path / "a.png", "t")
-    with pytest.raises(ValueError, match="no results"):
-        plots.plot_linearity({}, tmp_path / "a.svg", "t")
-    bad = flat()
-    bad.inl[5] = math.inf
-    with pytest.raises(ValueError, match="non-finite"):
-        plots.plot_linearity({"a": bad}, tmp_path / "a.svg", "t")
-    rng = np.random.default_rng(1)
-    many = {f"s{i}": flat({c: float(rng.normal(0, 0.3)) for c in range(1, 255)},
-                          {c: float(rng.normal(0, 0.3)) for c in range(1, 256)}) for i in range(60)}
-    with pytest.raises(ValueError, match="bytes"):
-        plots.plot_linearity(many, tmp_path / "a.svg", "t")
-    assert not (tmp_path / "a.svg").exists()

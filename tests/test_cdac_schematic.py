@@ -5,6 +5,7 @@ is refused by the generator and by xschem; the SVG picture names every device. A
 fails, never skips (the tool's absence itself is tested with the comparator's views)."""
 from __future__ import annotations
 
+import dataclasses
 import re
 import shutil
 from pathlib import Path
@@ -181,5 +182,68 @@ def test_committed_svg_is_this_schematic() -> None:
     text = svg.read_text()
     for d in CELL.devices:
         assert f">{d.name}<" in text, d.name
-    w = CELL.device("CBR").w
-    assert f"{w:g} x {w:g} um" in text, "cdac_schematic.svg is stale: run python cdac/cdac_schematic.py --svg"
+    d = CELL.device("CBR")
+    assert f"{d.w:g} x {d.l:g} um" in text, "cdac_schematic.svg is stale: run python cdac/cdac_schematic.py --svg"
+
+
+# ---- C_P: drawn as annotation, never netlisted ------------------------------------------------
+
+def _netlist_body(path: Path) -> list[str]:
+    """A netlist's lines without xschem's comment naming the .sch's path."""
+    return [l for l in path.read_text().splitlines() if not l.startswith("** sch_path:")]
+
+
+def test_c_p_is_drawn_as_annotation_only() -> None:
+    text = SCH.read_text()
+    notes = G.parasitic_annotation()
+    assert all(l in text.splitlines() or l.startswith("T ") for l in notes)
+    assert G.CP_LABEL in text and G.CP_LABEL == "C_P parasitic, not a device"
+    lines = [l for l in notes if l.startswith("L ")]
+    assert len(lines) >= 3 and all(l.endswith("{dash=4}") for l in lines)
+    # graphics only: no wire, instance or pin of the annotation; one device per table entry
+    assert all(l[0] in "LT" for l in notes)
+    assert len(re.findall(r"^C \{sky130_fd_pr/", text, re.M)) == len(CELL.devices)
+    assert not re.search(r"^[NC] .*C_P", text, re.M)
+    # it hangs from the topl wire, between the bridge and bit 3
+    x = G.CP_X
+    assert G.TOPL_SPAN[0] < x < G.pins_of(CELL.device("CB3"))["c0"][0]
+    assert f"L {G.ANNOTATION_LAYER} {x} {G.TOP_Y} {x} " in text
+
+
+@pytest.mark.parametrize("lvs_mode", [True, False])
+def test_c_p_annotation_leaves_both_netlists_unchanged(work: Path, lvs_mode: bool,
+                                                       monkeypatch: pytest.MonkeyPatch) -> None:
+    """The committed schematic (with C_P) and the same drawing without the annotation give the
+    same xschem netlist, SPICE and LVS, line for line."""
+    kind = "lvs" if lvs_mode else "spice"
+    with_cp = xschem.netlist(SCH, work / f"cp_{kind}", lvs=lvs_mode)
+    monkeypatch.setattr(G, "parasitic_annotation", lambda: [])
+    bare = work / f"bare_{kind}"
+    G.write(bare)
+    assert G.CP_LABEL not in (bare / SCH.name).read_text()
+    without = xschem.netlist(bare / SCH.name, work / f"bare_{kind}_out", lvs=lvs_mode)
+    assert _netlist_body(with_cp) == _netlist_body(without)
+    assert len(caps(with_cp.read_text())) == len(CELL.devices)
+
+
+def test_the_note_gives_the_bridge_formula() -> None:
+    text = SCH.read_text()
+    assert "CBR/(CBR + C_L)" in text and "CBR = (C_L,total + C_P)/15" in text
+    assert "CBR / C_L" not in text and "CBR / C_L" not in Path(G.__file__).read_text()
+
+
+def test_the_bridge_follows_the_table_either_way_round() -> None:
+    for nets in (("top", "topl"), ("topl", "top")):
+        d = CELL.device("CBR")
+        flipped = dataclasses.replace(d, nets=nets)
+        p = G.pins_of(flipped)
+        side = {n: p[pin][0] for pin, n in zip(("c0", "c1"), nets)}
+        assert side["top"] == G.TOP_SPAN[1] and side["topl"] == G.TOPL_SPAN[0]
+    with pytest.raises(G.DrawingError, match="CBR joins"):
+        G.placement(dataclasses.replace(d, nets=("top", "vssa")))
+
+
+def test_committed_svg_shows_c_p() -> None:
+    text = (ROOT / "cdac" / "cdac_schematic.svg").read_text()
+    assert ">C_P parasitic, not a device<" in text and ">C_P<" in text
+    assert "CBR/(CBR + C_L)" in text

@@ -96,6 +96,41 @@ def test_second_method_agrees(doc):
     assert c["passed"], c["detail"]
 
 
+def test_carry_recentred_on_the_extracted_view(doc):
+    """Issue 13: |DNL| at code 127 within cdac_sizing.CARRY_LIMIT_LSB at typical, extracted, nominal;
+    hh and ll reported."""
+    c = doc["cross_checks"]["carry_recentred"]
+    assert c["passed"], c["detail"]
+    for name in [spec.typical().name] + [x.name for x in spec.capacitor_corners().conditions]:
+        assert name in c["detail"], c["detail"]
+
+
+class _Lin:
+    def __init__(self, v: float):
+        self.v = v
+
+    def dnl_at(self, code: int) -> float:
+        assert code == 127
+        return self.v
+
+
+@pytest.mark.parametrize("value, ok", [(0.099, True), (-0.099, True), (0.101, False), (-0.101, False),
+                                       (float("nan"), False)])
+def test_carry_check_just_inside_and_past_its_limit_on_each_side(value, ok):
+    from cdac.cdac_sizing import CARRY_LIMIT_LSB
+    assert CARRY_LIMIT_LSB == 0.1
+    nominal = {spec.typical().name: _Lin(value)} | {c.name: _Lin(0.3) for c in spec.capacitor_corners().conditions}
+    got = ds.carry_check({"extracted": {"linearity_nominal": nominal}}, "run")
+    assert got["passed"] is ok, got["detail"]
+
+
+def test_carry_check_fails_without_the_extracted_view_or_a_condition():
+    assert not ds.carry_check({"schematic": {}}, "run")["passed"]
+    only_tt = {"extracted": {"linearity_nominal": {spec.typical().name: _Lin(0.0)}}}
+    got = ds.carry_check(only_tt, "run")
+    assert not got["passed"] and "no nominal extracted linearity" in got["detail"]
+
+
 def test_short_monte_carlo_ran_where_planned(doc):
     (c,), n = ds.mc_plan("ci")
     for view in ds.VIEWS:

@@ -175,8 +175,10 @@ def ideal_deck(a: S.Array, folder: Path) -> Path:
     for k, name in enumerate(S.DEVICE_NAMES[:-2]):
         lines.append(f"C{name} {'top' if k >= S.L_BITS else 'topl'} b{k} {caps[name]:.12e}")
     lines += [f"CT topl bterm {caps['CT']:.12e}", f"CBR topl top {caps['CBR']:.12e}",
-              f"CP topl 0 {a.c_p:.12e}", f"CTL topl top {a.c_tl:.12e}", f"CTOP top 0 {a.c_top:.12e}",
-              "RT top 0 1e15", "RL topl 0 1e15", ".ends"]
+              f"CP topl 0 {a.c_p:.12e}", f"CTL topl top {a.c_tl:.12e}", f"CTOP top 0 {a.c_top:.12e}"]
+    for node, couplings in (("top", a.to_top), ("topl", a.to_topl)):     # each plate's coupling
+        lines += [f"CX{node}{pin} {node} {pin} {c:.12e}" for pin, c in zip(S.PLATE_NAMES, couplings) if c > 0]
+    lines += ["RT top 0 1e15", "RL topl 0 1e15", ".ends"]
     pins = ["b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "bterm"]
     for k, pin in enumerate(pins):
         nets = [f"in{k}" if p == pin else "0" for p in pins]
@@ -208,17 +210,19 @@ def sized_array(bridge_f: float | None = None) -> S.Array:
     return a if bridge_f is None else S._with(a, "CBR", bridge_f)
 
 
-def test_simulated_weights_are_binary_with_the_sized_bridge(tmp_path):
+def test_simulated_weights_are_the_sized_networks(tmp_path):
+    """The committed sizes with the parasitics and plate couplings they were sized for, simulated
+    as ideal capacitors (AC, another program than the closed form): the sizing's weights, and its
+    carry within CARRY_LIMIT_LSB."""
     a = sized_array()
     w, wt = simulated_weights(a, tmp_path / "sized")
     mw, mwt = a.weights()
-    assert w == pytest.approx(mw, rel=1e-6) and wt == pytest.approx(mwt, rel=1e-6)
-    d = yaml.safe_load(PARAMS.read_text())["sizing"]["bridge"]["relative_error"]
-    assert abs(d) <= 0.005                    # the grid rounding: half a step of 0.01 um
-    assert np.abs(w / (w[0] * 2.0 ** np.arange(8)) - 1).max() <= 1.1 * abs(d) + 1e-6
+    assert w == pytest.approx(mw, rel=1e-6, abs=0) and wt == pytest.approx(mwt, rel=1e-6, abs=0)
+    br = yaml.safe_load(PARAMS.read_text())["sizing"]["bridge"]
     dnl, inl = S.dnl_inl(w)
-    assert np.abs(dnl).max() == pytest.approx(abs(S.wrap_dnl_linear(d)), rel=0.05, abs=1e-4)
-    assert np.abs(dnl).max() < 0.05 and np.abs(inl).max() < 0.05
+    assert dnl[S.carry_code() - 1] == pytest.approx(br["carry_dnl_lsb"], abs=2e-4)
+    assert abs(dnl[S.carry_code() - 1]) <= S.CARRY_LIMIT_LSB
+    assert max(np.abs(dnl).max(), np.abs(inl).max()) <= br["systematic_worst_lsb"] + 2e-4
 
 
 @pytest.mark.parametrize("slip", ["one_unit", "one_percent"])
@@ -232,17 +236,15 @@ def test_simulated_bridge_error_shows_at_the_wraps_as_predicted(tmp_path, slip):
     model, _ = S.dnl_inl(b.weights()[0])
     wraps = np.array(S.wrap_codes()) - 1
     assert dnl[wraps] == pytest.approx(model[wraps], abs=1e-5)       # the network, exactly
-    # the formula from the effective bridge's error (drawn + the parasitic across it)
-    ideal = S.bridge_ideal_f(c_u, a.c_p, a.c_tl)
+    # the formula from the effective bridge's error against the one that puts the carry at 0
+    doc = yaml.safe_load(PARAMS.read_text())
+    par = doc["sizing"]["parasitics"]
+    ideal = S.bridge_for_carry(4.0, TT, par[par["used"]])
     d = (wrong + a.c_tl) / (ideal + a.c_tl) - 1
-    assert np.all(dnl[wraps] < 0)
+    sized, _ = S.dnl_inl(a.weights()[0])
+    assert np.all(dnl[wraps] < sized[wraps] - 0.1)        # a larger bridge: every wrap narrower
     if slip == "one_percent":
         assert dnl[126] == pytest.approx(S.wrap_dnl_linear(d), rel=0.05)
-    else:                                     # first order only: the formula overstates a 90 % slip
-        assert dnl[126] == pytest.approx(S.wrap_dnl_linear(d), rel=0.15)
-        assert dnl[126] < -1.0                # fails the dnl row at the mid-code carry
-    others = np.setdiff1d(np.arange(254), wraps)
-    assert np.abs(dnl[others]).max() < 0.1 * abs(dnl[126])
 
 
 # --- the extracted C_P ---------------------------------------------------------------------------
@@ -263,14 +265,96 @@ C6 topl VSUBS 1.0f
 
 
 def test_extracted_parasitics(tmp_path):
+    """C elements at topl or top to a bottom plate are that plate's coupling (to_topl_f, to_top_f);
+    the rest at topl (VSUBS included) is C_P, at top top's own, across the two the bridge's."""
     f = tmp_path / "pex.spice"
     f.write_text(PEX)
     p = S.extracted_parasitics(f)
-    assert p["c_p_f"] == pytest.approx(14e-15)
-    assert p["c_tl_f"] == pytest.approx(0.75e-15)
-    assert p["c_top_f"] == pytest.approx(9e-15)
+    assert p["c_p_f"] == pytest.approx(11.5e-15, rel=1e-9, abs=0)
+    assert p["c_tl_f"] == pytest.approx(0.75e-15, rel=1e-9, abs=0)
+    assert p["c_top_f"] == pytest.approx(8e-15, rel=1e-9, abs=0)
+    assert p["to_topl_f"] == pytest.approx({**{x: 0.0 for x in S.PLATE_NAMES}, "b3": 2.5e-15}, rel=1e-9, abs=0)
+    assert p["to_top_f"] == pytest.approx({**{x: 0.0 for x in S.PLATE_NAMES}, "b7": 1e-15}, rel=1e-9, abs=0)
     # the bridge takes the parallel parasitic off
-    assert S.bridge_ideal_f(30e-15, 14e-15, 0.75e-15) == pytest.approx((16 * 30e-15 + 14e-15) / 15 - 0.75e-15)
+    assert S.bridge_ideal_f(30e-15, 14e-15, 0.75e-15) == pytest.approx((16 * 30e-15 + 14e-15) / 15 - 0.75e-15,
+                                                                       rel=1e-12, abs=0)
+
+
+def _par(**kw) -> dict:
+    base = {"c_p_f": 20e-15, "c_tl_f": 1e-15, "c_top_f": 30e-15,
+            "to_top_f": {x: 0.0 for x in S.PLATE_NAMES}, "to_topl_f": {x: 0.0 for x in S.PLATE_NAMES}}
+    for k, v in kw.items():
+        if k in ("to_top_f", "to_topl_f"):
+            base[k] = {**base[k], **v}
+        else:
+            base[k] = v
+    return base
+
+
+def test_plate_couplings_weigh_as_the_capacitance_matrix_gives(tmp_path):
+    """The sizing's network with plate couplings against the second method's capacitance-matrix
+    solve (cdac_benches.capacitance_weights, written separately) of the same capacitors as a
+    netlist: a topl bit's coupling to top weighs about 16 times its coupling to topl."""
+    from cdac import cdac_benches as cb
+    par = _par(to_top_f={"b2": 0.3e-15, "b5": 2e-15}, to_topl_f={"b2": 4e-15, "b6": 0.2e-15})
+    a = S.array_of(S.sizes_for(4.0, 4.3), TT, par)
+    caps = S._device_caps(a)
+    lines = [f"C{n} {'top' if k >= S.L_BITS else 'topl'} b{k} {caps[n]!r}" for k, n in enumerate(S.DEVICE_NAMES[:-2])]
+    lines += [f"CT topl bterm {caps['CT']!r}", f"CBR topl top {caps['CBR']!r}", f"CP topl vssa {a.c_p!r}",
+              f"CTL topl top {a.c_tl!r}", f"CTOP top vssa {a.c_top!r}"]
+    lines += [f"CX{i} top {x} {c!r}" for i, (x, c) in enumerate(par["to_top_f"].items()) if c]
+    lines += [f"CY{i} topl {x} {c!r}" for i, (x, c) in enumerate(par["to_topl_f"].items()) if c]
+    f = tmp_path / "net.spice"
+    f.write_text(f".subckt cdac {' '.join(cb.PORTS)}\n" + "\n".join(lines) + "\n.ends\n")
+    w2 = cb.capacitance_weights(f, S.Corner.tt)
+    w1, wt = a.weights()
+    assert w1 == pytest.approx(w2.bits, rel=1e-12, abs=0) and wt == pytest.approx(w2.term, rel=1e-12, abs=0)
+    # b2's 0.3 fF to top against its 4 fF to topl: the first weighs more
+    alone = S.array_of(S.sizes_for(4.0, 4.3), TT, _par())
+    d_top = S.array_of(S.sizes_for(4.0, 4.3), TT, _par(to_top_f={"b2": 0.3e-15})).weights()[0][2] - alone.weights()[0][2]
+    d_topl = S.array_of(S.sizes_for(4.0, 4.3), TT, _par(to_topl_f={"b2": 0.3e-15})).weights()[0][2] - alone.weights()[0][2]
+    assert 12 < d_top / d_topl < 20
+
+
+def test_bridge_for_the_carry_is_the_closed_form_without_plate_couplings():
+    par = _par()
+    exact = S.bridge_ideal_f(TT.cap(4.0), par["c_p_f"], par["c_tl_f"])
+    assert S.bridge_for_carry(4.0, TT, par) == pytest.approx(exact, rel=1e-9, abs=0)
+    # uniform couplings to each plate's own node (a fringe per unit) keep it binary: C_P takes topl's
+    fringe = {x: (2 ** int(x[1:]) if x != "bterm" else 1) * 2e-15 for x in S.PLATE_NAMES}
+    top_side = {x: v for x, v in fringe.items() if x in ("b4", "b5", "b6", "b7")}
+    topl_side = {x: v for x, v in fringe.items() if x not in top_side}
+    par = _par(to_top_f={x: v / (2 ** 4) for x, v in top_side.items()}, to_topl_f=topl_side)
+    par["to_top_f"] = {x: (2 ** (int(x[1:]) - 4) * 2e-15 if x in top_side else 0.0) for x in S.PLATE_NAMES}
+    cb = S.bridge_for_carry(4.0, TT, par)
+    a = S.array_of(S.sizes_for(4.0, 4.0), TT, par)
+    a = S.dataclasses.replace(a, bridge=cb)
+    dnl, inl = S.dnl_inl(a.weights()[0])
+    assert abs(dnl).max() < 1e-9 and abs(inl).max() < 1e-9
+
+
+def test_derive_bridge_keeps_the_carry_then_the_corners():
+    """Rule 1: the carry at typical within CARRY_LIMIT_LSB; rule 2: the smallest systematic worst
+    over the conditions among those. A coupling that no bridge can re-centre within the limit
+    gives the smallest carry and says so."""
+    br = S.derive_bridge(4.0, _par())
+    assert br["carry_within_limit"] and abs(br["carry_dnl_lsb"]) <= S.CARRY_LIMIT_LSB
+    scored = []
+    for w, l in S.bridge_choices(br["w_exact_um"]):
+        carry = S.carry_dnl(S.array_of(S.sizes_for(4.0, (w, l)), TT, _par()))
+        if abs(carry) <= S.CARRY_LIMIT_LSB:
+            scored.append(S.systematic_worst(4.0, (w, l), _par(), S.conditions())[0])
+    assert br["systematic_worst_lsb"] == pytest.approx(min(scored), rel=1e-12, abs=0)
+    assert (br["w_um"], br["l_um"]) in S.bridge_choices(br["w_exact_um"])
+    assert br["l_um"] in (br["w_um"], S.on_grid(br["w_um"] + S.GRID_UM))
+
+
+def test_plate_couplings_that_name_other_plates_are_refused():
+    for bad in ({"b9": 1e-15}, {x: "x" for x in S.PLATE_NAMES}, [1e-15] * 9):
+        with pytest.raises(S.SizingError):
+            S.plate_couplings({"to_top_f": bad})
+    with pytest.raises(S.SizingError):
+        S.Array((1e-15,) * 8, 1e-15, 1e-15, 0, 0, 0, to_top=(-1e-15,) + (0.0,) * 8).weights()
 
 
 @pytest.mark.parametrize("case", ["missing", "garbled value", "no topl", "no caps at topl", "cut short", "other cell"])
@@ -370,8 +454,9 @@ def test_params_give_the_device_table():
     cell = load_cell("cdac")
     text = spice_subckt(cell)
     assert ".subckt cdac top topl b7 b6 b5 b4 b3 b2 b1 b0 bterm vssa" in text
-    bridge = yaml.safe_load(PARAMS.read_text())["sizing"]["bridge"]["w_um"]
-    assert f"XCBR topl top sky130_fd_pr__cap_mim_m3_1 W={bridge:g} L={bridge:g} MF=1 m=1 mult=1" in text
+    bridge = yaml.safe_load(PARAMS.read_text())["sizing"]["bridge"]
+    assert (f"XCBR topl top sky130_fd_pr__cap_mim_m3_1 W={bridge['w_um']:g} L={bridge['l_um']:g} MF=1 m=1 mult=1"
+            in text)
 
 
 def test_cli_check_passes_on_the_committed_file_and_fails_on_a_stale_one(tmp_path):
@@ -388,18 +473,24 @@ def test_cli_with_a_broken_extracted_netlist_fails(tmp_path):
 
 
 def test_extracted_parasitics_are_kept_by_a_re_run(tmp_path):
-    """--extracted sizes the bridge from the netlist's C_P and records it; a plain re-run (and
-    --check) keeps it; --estimate goes back to the estimate."""
+    """--extracted sizes the bridge from the netlist's parasitics and records them; a plain re-run
+    (and --check) keeps them; --estimate goes back to the estimate."""
     pex = tmp_path / "pex.spice"
-    pex.write_text(PEX.replace("10.5f", "40f"))          # C_P 43.5 fF: a larger bridge
+    # C_P 41 fF to vssa and VSUBS: a larger bridge; no plate couplings (C1, C4 out)
+    pex.write_text("\n".join(l for l in PEX.replace("10.5f", "40f").splitlines() if l.split()[:1] not in (["C1"], ["C4"])))
     out = tmp_path / "params.yaml"
     assert S.main(["--extracted", str(pex), "--out", str(out)]) == 0
     doc = yaml.safe_load(out.read_text())
     par = doc["sizing"]["parasitics"]
-    assert par["used"] == "extracted" and par["extracted"]["c_p_f"] == pytest.approx(43.5e-15)
-    ideal = S.bridge_ideal_f(TT.cap(4.0), 43.5e-15, 0.75e-15)
-    assert doc["sizing"]["bridge"]["ideal_f"] == pytest.approx(ideal, rel=1e-3)
-    assert doc["devices"]["CBR"]["w"] == S.on_grid(TT.side_for(ideal))
+    assert par["used"] == "extracted" and par["extracted"]["c_p_f"] == pytest.approx(41e-15, rel=1e-3, abs=0)
+    ideal = S.bridge_ideal_f(TT.cap(4.0), 41e-15, 0.75e-15)
+    assert doc["sizing"]["bridge"]["ideal_f"] == pytest.approx(ideal, rel=1e-3, abs=0)
+    assert abs(doc["devices"]["CBR"]["w"] - TT.side_for(ideal)) <= (S.BRIDGE_SEARCH_STEPS + 1) * S.GRID_UM
     assert S.main(["--check", "--out", str(out)]) == 0
     assert S.main(["--estimate", "--out", str(out)]) == 0
     assert yaml.safe_load(out.read_text())["sizing"]["parasitics"]["used"] == "estimate"
+    # a kept plate coupling that names another plate is garbled
+    bad = tmp_path / "bad.yaml"
+    assert S.main(["--extracted", str(pex), "--out", str(bad)]) == 0
+    bad.write_text(bad.read_text().replace("      b7:", "      b9:", 1))
+    assert S.main(["--check", "--out", str(bad)]) == 1

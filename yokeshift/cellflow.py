@@ -179,6 +179,9 @@ def layout_detail(gate: str, v: dict, extra: Sequence[str] = (), coupled_to: str
         out.append(f"clock coupling to {coupled_to} (fF, {'/'.join(pair)}): "
                    + ", ".join(f"{k} " + "/".join(f"{_femto(x[n]):.4g}" for n in pair) for k, x in clocks.items())
                    + f" (bound on the difference {cc.get('bound_fF')} fF)")
+    if gate == "layout_check" and isinstance(v.get("sizes"), dict):
+        out.append(f"finger and unit sizes (yokeshift/device_sizes.py): {'pass' if v['sizes'].get('passed') else 'FAIL'}, "
+                   f"{v['sizes'].get('count')}")
     if gate == "drc" and isinstance(v.get("groups"), dict):
         out.append("decks proven to run: " + ", ".join(f"{tool} {' '.join(g)}" for tool, g in v["groups"].items()))
     out += list(extra)

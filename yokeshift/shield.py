@@ -15,8 +15,14 @@ length), the shield there but untied. With `runs_only`, every shape of a planned
 layer must lie in a planned run (a run with no shield plan is a fault, not a pass). With
 `excuse_branches`, where the run's own net leaves it sideways (a strap or a branch that merges
 with the run) the shield may open for it: the branch and BRANCH_CLEARANCE either side of it
-count as covered. When klayout.db is not importable (the project venv), the check runs itself
-in $PYTHON_EXE (a Python with klayout) or in KLayout's own Python and returns its result as JSON.
+count as covered. With `tie_every` (the layout's own rule for how far apart its ties may be),
+each tied shield's ties are checked along it: on every straight stretch of shield metal beside
+the run (a shield line between two openings, the part inside the band's width), the via cuts
+that tie it to the supply at most `tie_every` apart and its ends at most `tie_every` / 2 from
+the nearest cut, both measured edge to edge as DRC measures spacing (a shield is only as quiet
+as the resistance from its farthest point to a tie); a stretch with no cut fails. When
+klayout.db is not importable (the project venv), the check runs itself in $PYTHON_EXE (a Python
+with klayout) or in KLayout's own Python and returns its result as JSON.
 """
 from __future__ import annotations
 
@@ -60,6 +66,9 @@ class ShieldsResult:
     good: int
     planned: int
     offending: list[dict] = field(default_factory=list)
+    # with tie_every: per shield {"ties": cuts counted, "stretches", "max_gap_um", "max_end_um",
+    # "limit_um"}
+    ties: dict[str, dict] = field(default_factory=dict)
 
     @property
     def count(self) -> str:
@@ -67,20 +76,38 @@ class ShieldsResult:
 
 
 def check_shields(gds: Path, top: str, plan: Sequence[dict | PlannedShield], excuse_branches: bool = False,
-                  runs_only: bool = True) -> ShieldsResult:
-    """Check every shield of `plan` (PlannedShield fields, as dicts or dataclasses) from geometry.
+                  runs_only: bool = True, tie_every: float | None = None) -> ShieldsResult:
+    """Check every shield of `plan` (PlannedShield fields, as dicts or dataclasses) from geometry;
+    with `tie_every` (um) also the spacing of each shield's ties.
 
     Raises FileNotFoundError for a missing layout, ValueError for an empty layout, a missing top
-    cell or a bad plan (empty, garbled); RuntimeError if the check cannot run in another Python.
+    cell, a bad plan (empty, garbled) or a `tie_every` that is not a positive number;
+    RuntimeError if the check cannot run in another Python.
     """
     from .guardring import has_klayout, in_klayout_python, layout_file
     shields = _plan(plan)
+    tie_every = _tie_rule(tie_every)
     gds = layout_file(gds)
     if not has_klayout():
         return in_klayout_python("yokeshift.shield", [str(gds.resolve()), top, json.dumps([asdict(s) for s in shields])]
                                  + (["--excuse-branches"] if excuse_branches else [])
-                                 + ([] if runs_only else ["--any-shape"]), ShieldsResult, "shield check")
-    return _check(gds, top, shields, excuse_branches, runs_only)
+                                 + ([] if runs_only else ["--any-shape"])
+                                 + ([] if tie_every is None else ["--tie-every", repr(tie_every)]),
+                                 ShieldsResult, "shield check")
+    return _check(gds, top, shields, excuse_branches, runs_only, tie_every)
+
+
+def _tie_rule(tie_every) -> float | None:
+    """None, or the tie spacing as a positive finite float; ValueError otherwise."""
+    if tie_every is None:
+        return None
+    try:
+        v = float(tie_every)
+    except (TypeError, ValueError) as e:
+        raise ValueError(f"garbled tie spacing {tie_every!r}") from e
+    if isinstance(tie_every, bool) or not (0 < v < float("inf")):
+        raise ValueError(f"garbled tie spacing {tie_every!r}")
+    return v
 
 
 def _plan(plan: Sequence[dict | PlannedShield]) -> list[PlannedShield]:
@@ -108,7 +135,7 @@ def _plan(plan: Sequence[dict | PlannedShield]) -> list[PlannedShield]:
 
 
 def _check(gds: Path, top: str, plan: list[PlannedShield], excuse_branches: bool = False,
-           runs_only: bool = True) -> ShieldsResult:
+           runs_only: bool = True, tie_every: float | None = None) -> ShieldsResult:
     """The check itself, in a Python that has klayout.db (see `check_shields`)."""
     import klayout.db as db
 
@@ -136,6 +163,47 @@ def _check(gds: Path, top: str, plan: list[PlannedShield], excuse_branches: bool
 
     offending: list[dict] = []
     verdict: dict[str, str] = {}
+    tie_report: dict[str, dict] = {}
+
+    def tie_spacing(tied: "db.Region", band: "db.Box", horizontal: bool, via: "db.Region",
+                    ties_to: "db.Region") -> tuple[dict, list[str]]:
+        """The ties along the tied shield pieces beside a run (see the module docstring)."""
+        cuts = via.interacting(ties_to)
+        gaps, ends, n, stretches, worst = [], [], 0, 0, []
+        for piece in tied.each():
+            b = piece.bbox()
+            across = (db.Box(b.left, band.bottom, b.right, band.top) if horizontal
+                      else db.Box(band.left, b.bottom, band.right, b.top))
+            line = (db.Region(piece) & db.Region(across)).merged()
+            spans = sorted(((q.bbox().left, q.bbox().right) if horizontal else (q.bbox().bottom, q.bbox().top))
+                           for q in line.each())
+            merged: list[list[int]] = []
+            for lo, hi in spans:
+                if merged and lo <= merged[-1][1]:
+                    merged[-1][1] = max(merged[-1][1], hi)
+                else:
+                    merged.append([lo, hi])
+            mine = sorted(((c.bbox().left, c.bbox().right) if horizontal else (c.bbox().bottom, c.bbox().top))
+                          for c in (cuts & line).merged().each())
+            for lo, hi in merged:
+                stretches += 1
+                on = [c for c in mine if lo <= c[0] and c[1] <= hi]
+                n += len(on)
+                at = f"{round(lo * um, 3)}..{round(hi * um, 3)}"
+                if not on:
+                    worst.append(f"no tie on the stretch {at}")
+                    continue
+                g = [b2[0] - b1[1] for b1, b2 in zip(on, on[1:])]
+                e = [on[0][0] - lo, hi - on[-1][1]]
+                gaps += g
+                ends += e
+                if g and max(g) > d(tie_every):
+                    worst.append(f"ties {round(max(g) * um, 3)} um apart on {at}")
+                if max(e) > d(tie_every / 2):
+                    worst.append(f"an end {round(max(e) * um, 3)} um from its nearest tie on {at}")
+        rec = {"ties": n, "stretches": stretches, "max_gap_um": round(max(gaps, default=0) * um, 3),
+               "max_end_um": round(max(ends, default=0) * um, 3), "limit_um": tie_every}
+        return rec, worst
     run_boxes: dict[tuple[str, str], list] = {}
     for s in plan:
         (metal, label), (tie, tie_label) = METALS[s.layer], METALS[s.tie]
@@ -180,7 +248,16 @@ def _check(gds: Path, top: str, plan: list[PlannedShield], excuse_branches: bool
                 return db.Region(band) - cover.merged()
 
             if gaps(tied).is_empty():
-                pass
+                if tie_every is not None:
+                    tie_met_ok = db.Region()
+                    for q in tie_met.interacting(via).each():
+                        if s.supply in names_on(db.Region(q), tie_labels):
+                            tie_met_ok.insert(q)
+                    rec, worst = tie_spacing(tied, band, horizontal, via, tie_met_ok)
+                    tie_report[s.name] = rec
+                    if worst:
+                        faults.append(("ties", f"ties: limit {tie_every} um between ties "
+                                               f"({tie_every / 2} um at an end): " + "; ".join(worst)))
             elif gaps(tied + untied).is_empty():
                 faults.append(("untied", f"untied: the shield {s.side} is not tied to {s.supply} "
                                          f"(no {s.layer}-{s.via}-{s.tie} path to a {s.supply} label)"))
@@ -212,7 +289,7 @@ def _check(gds: Path, top: str, plan: list[PlannedShield], excuse_branches: bool
                               "why": f"{layer} of {net} outside its planned runs at "
                                      f"{[round(v * um, 3) for v in (b.left, b.bottom, b.right, b.top)]}"})
     good = sum(v == "ok" for v in verdict.values())
-    return ShieldsResult(not offending, verdict, good, len(plan), offending)
+    return ShieldsResult(not offending, verdict, good, len(plan), offending, tie_report)
 
 
 def _main(argv: list[str]) -> int:
@@ -223,8 +300,10 @@ def _main(argv: list[str]) -> int:
     ap.add_argument("plan", help="JSON shield plan (a list of PlannedShield fields)")
     ap.add_argument("--excuse-branches", action="store_true")
     ap.add_argument("--any-shape", action="store_true", help="do not require every shape of a net in its runs")
+    ap.add_argument("--tie-every", type=float, help="check the ties' spacing against this (um)")
     a = ap.parse_args(argv)
-    print(json.dumps(asdict(_check(a.gds, a.top, _plan(json.loads(a.plan)), a.excuse_branches, not a.any_shape))))
+    print(json.dumps(asdict(_check(a.gds, a.top, _plan(json.loads(a.plan)), a.excuse_branches, not a.any_shape,
+                                   _tie_rule(a.tie_every)))))
     return 0
 
 

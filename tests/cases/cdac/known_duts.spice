@@ -82,3 +82,25 @@ C0 topl b1 15f
 CT topl bterm 15f
 CBR topl top 16f
 .ends
+
+* exact binary weights with a nonlinear capacitance on top: a junction diode from top to vssa at
+* zero bias at the trip point (top at 0 V; ngspice's gmin across it then holds top there too),
+* Cj = 100 fF / sqrt(1 - V(top) / 0.7): 100 fF at the trip point, 110 fF with top at +0.12 V
+* (forward current below 1e-16 A there). At the trip point it is a one-port on top: the normalized
+* weights stay 2^k / 255 exactly (the small-signal bench's known answer). A full step of the MSB
+* swings top by about 0.12 V and reads the larger capacitance over the swing: the MSB light
+* against bit 0, and the DNL at code 127 off by far more than 0.05 LSB.
+.subckt cdac_nonlinear_top top topl b7 b6 b5 b4 b3 b2 b1 b0 bterm vssa
+C7 top b7 120f
+C6 top b6 60f
+C5 top b5 30f
+C4 top b4 15f
+C3 topl b3 120f
+C2 topl b2 60f
+C1 topl b1 30f
+C0 topl b0 15f
+CT topl bterm 15f
+CBR topl top 16f
+Dnl top vssa junction
+.model junction d(is=1e-18 cjo=100f vj=0.7 m=0.5)
+.ends

@@ -1,14 +1,21 @@
 """`make signoff`: every built cell through its sign-off flow, then the unmet list.
 
-Each cell folder has <cell>_signoff.py with run(mode); this module runs them in order.
+    python signoff.py        (from the repo root; `make signoff` runs it)
+
+Each cell folder has <cell>_signoff.py with main(argv); this driver runs them in order. It stands
+above the blocks, beside the Makefile: the flow library yokeshift/ imports no block
+(tests/test_flow_library.py).
 """
 from __future__ import annotations
 
 import sys
+from pathlib import Path
 
-from cdac import cdac_signoff
-from comparator import comparator_signoff
-from . import unmet
+sys.path.insert(0, str(Path(__file__).resolve().parent))  # run as a script from anywhere
+
+from cdac import cdac_signoff  # noqa: E402
+from comparator import comparator_signoff  # noqa: E402
+from yokeshift import unmet  # noqa: E402
 
 # in order: the cdac's weights bench loads the top plate with the comparator's extracted netlist
 CELLS = {"comparator": comparator_signoff, "cdac": cdac_signoff}

@@ -57,14 +57,17 @@ minutes; within the specification's 60 minutes (section ci). The comparator's pa
 searches, measured the same way); the issue's aim of 12 minutes was not shown.
 
 The Python packages are named as in `requirements.txt`: numpy, scipy, spicelib,
-jinja2, pytest, PyYAML. The DNL/INL plot is an SVG written by hand (`cdac/cdac_plots.py`), so no
-plotting package is needed.
+jinja2, pytest, PyYAML, matplotlib. matplotlib (Agg, no display) draws the cdac's DNL/INL plot
+(SVG) and its layout picture coloured by bit (PNG), both in `cdac/cdac_plots.py`.
 
 ## Layout of the repository
 
     comparator/, cdac/   one folder a block (later dac_switches/, sar_logic/,
                          level_shifter/, adc_top/): its circuit, sizing, schematic, layout,
                          benches and its committed figures file <block>_figures.yaml
+    signoff.py           `make signoff`'s driver: every block's sign-off in order, then the
+                         unmet list (it imports the blocks, so it stands above them at the
+                         root; yokeshift/ imports no block, tests/test_flow_library.py)
     yokeshift/           the flow library every block shares: spec.py (the specification),
                          checks.py (judging figures), unmet.py (the unmet list),
                          cellflow.py (run names, progress counts, figures file and report),
