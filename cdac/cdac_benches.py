@@ -16,8 +16,9 @@ top plate's response, real(v(top)), is w_k = dV(top)/dV(b_k) of the network line
   The comparator's input (and R_REST on top) is a one-port to AC ground on `top`: it changes
   every weight of its instance by one complex factor, so the normalized weights (what DNL and
   INL read) are the capacitors' alone, whatever the comparator's input admittance at F_AC; its
-  imaginary part (the comparator's internal nodes, 3e-4 of the real part on its extracted
-  netlist at tt) is printed and bounded (IMAG_LIMIT) to prove the reading is capacitive.
+  imaginary part (the comparator's internal nodes: 3e-4 of the real part on its extracted
+  netlist at tt, 0.0165 at ss 70 C) is printed, and the phase must be one for all plates of an
+  instance (PHASE_SPREAD_LIMIT) to prove the reading is the capacitors' alone.
   R_REST on topl is the one element that is not common: its admittance is 1/(R_REST 2 pi F_AC)
   = 1.6e-19 S against about 4e-11 S of topl's capacitance (0.6 pF) at F_AC: 4e-9 of topl's
   weights, in quadrature (the real part moves by its square).
@@ -104,7 +105,13 @@ MIN_WEIGHT = 1e-6             # V/V; a live LSB weighs about 1/300: anything bel
 # DC level of the floating plates without loading them.
 F_AC = 1e4
 R_REST = 1e14
-IMAG_LIMIT = 0.01             # |imag| / |real| of a reading: a capacitive reading (3e-4 measured)
+# The comparator's input is lossy at F_AC (its internal nodes): its one-port turns every weight of
+# an instance by the same phase, 3e-4 rad at tt 27 C, 0.0165 at ss 70 C (signoff@751dd9f). A
+# resistive path inside the DAC would turn some plates and not others: the imaginary-to-real
+# ratio must agree across an instance's plates within PHASE_SPREAD_LIMIT (2.8e-7 measured, the
+# printed digits' resolution) and stay below IMAG_LIMIT (a reading that is mostly loss is none).
+IMAG_LIMIT = 0.1
+PHASE_SPREAD_LIMIT = 1e-5
 AC_RESULTS = ("dc", "hi", "lo", "im")
 # Normalized weights of the two methods must agree within AGREEMENT_TOLERANCE. The DNL at code
 # 127 is 254 (2 n7 - 1) / (1 - n0) - 1 in normalized weights n (sum 1): a difference of 0.05 LSB
@@ -310,8 +317,9 @@ def parse_ac(run: ngspice.Run, instances: int, condition: str, mc: bool) -> list
     """Weights of each instance from a trip-point deck: the operating point of every top plate
     at the common mode (within START_LIMIT_LSB), then per plate the real part (coarse + rest) and
     the imaginary part of v(top). A reading whose imaginary part exceeds IMAG_LIMIT of its real
-    part is not a charge-sharing reading (a resistive path at f_ac): SimError. So is a count that
-    is not instances x plates."""
+    part, or plates whose phases (imaginary over real) differ by more than PHASE_SPREAD_LIMIT, is
+    not a charge-sharing reading (a resistive path at F_AC): SimError. So is a count that is not
+    instances x plates."""
     source = str(run.deck)
     dc, hi, lo, im = (run.values(k) for k in ("dc", "hi", "lo", "im"))
     n = len(PLATES)
@@ -324,14 +332,18 @@ def parse_ac(run: ngspice.Run, instances: int, condition: str, mc: bool) -> list
         where = f"{source}: instance {i}"
         if not abs(dc[i] - vcm) <= START_LIMIT_LSB * spec.lsb_v():
             raise ngspice.SimError(f"{where}: the top plate sits at {dc[i]:.9g} V, not at the trip point {vcm:g} V")
-        w = {}
+        w, phase = {}, {}
         for p, plate in enumerate(PLATES):
             k = i * n + p
             re_, im_ = hi[k] + lo[k], im[k]
             if not abs(im_) <= IMAG_LIMIT * abs(re_):
                 raise ngspice.SimError(f"{where}: {plate}: imaginary part {im_:.3g} against the real {re_:.3g} "
                                        f"(more than {IMAG_LIMIT:g} of it): not a capacitive reading at {F_AC:g} Hz")
-            w[plate] = re_
+            w[plate], phase[plate] = re_, im_ / re_
+        spread = max(phase.values()) - min(phase.values())
+        if not spread <= PHASE_SPREAD_LIMIT:
+            raise ngspice.SimError(f"{where}: the plates' phases differ by {spread:.3g} (more than {PHASE_SPREAD_LIMIT:g}): "
+                                   "a resistive path inside the DAC, not the comparator's one-port")
         out.append(check_alive(Weights(tuple(w[f"b{k}"] for k in range(BITS)), w["bterm"], condition,
                                        i if mc else None)))
     return out

@@ -171,10 +171,10 @@ def test_parse_ac_checks_the_trip_point_the_phase_and_the_count(tmp_path):
     n = len(cb.PLATES)
     ws = [2.0 ** (7 - k) / 300 for k in range(8)] + [1 / 300]     # plates b7..b0, bterm
 
-    def run(dc=0.0, im=1e-4, count=n):
+    def run(dc=0.0, im=1e-4, count=n, b0_phase=0.0):
         hi = [math.floor(w * 1e4) / 1e4 for w in ws][:count]
         res = {"dc": {0: dc}, "hi": dict(enumerate(hi)), "lo": {j: ws[j] - hi[j] for j in range(count)},
-               "im": {j: im * ws[j] for j in range(count)}}
+               "im": {j: (im + (b0_phase if cb.PLATES[j] == "b0" else 0.0)) * ws[j] for j in range(count)}}
         return ngspice.Run(tmp_path / "d", "", res)
     w = cb.parse_ac(run(), 1, "tt_27C", False)[0]
     assert np.allclose(w.bits, [2.0 ** k / 300 for k in range(8)], rtol=1e-12) and math.isclose(w.term, 1 / 300)
@@ -187,6 +187,11 @@ def test_parse_ac_checks_the_trip_point_the_phase_and_the_count(tmp_path):
     for im in (1.01 * cb.IMAG_LIMIT, -1.01 * cb.IMAG_LIMIT):
         with pytest.raises(ngspice.SimError, match="imaginary"):
             cb.parse_ac(run(im=im), 1, "tt_27C", False)
+    # one plate turned against the others: a resistive path inside the DAC, just past the limit each way
+    cb.parse_ac(run(im=0.05, b0_phase=0.99 * cb.PHASE_SPREAD_LIMIT), 1, "tt_27C", False)
+    for d in (1.01 * cb.PHASE_SPREAD_LIMIT, -1.01 * cb.PHASE_SPREAD_LIMIT):
+        with pytest.raises(ngspice.SimError, match="phases differ"):
+            cb.parse_ac(run(im=0.05, b0_phase=d), 1, "tt_27C", False)
     with pytest.raises(ngspice.SimError, match="expected"):
         cb.parse_ac(run(count=n - 1), 1, "tt_27C", False)
     with pytest.raises(ngspice.SimError, match="no RESULT"):
