@@ -805,10 +805,16 @@ def unit_figures(conds: list[Condition], coeffs: dict[str, float], k: float, kic
 PARASITIC_KEYS = ("c_p_f", "c_tl_f", "c_top_f", "to_top_f", "to_topl_f")
 
 
+def _r6(x: float) -> float:
+    """6 significant digits: the parasitics as kept, fine enough for the carry (4 digits of b7's
+    15.9 fF coupling to top leave 4 aF, 0.0017 LSB at code 127)."""
+    return float(f"{x:.6g}")
+
+
 def rounded_parasitics(par: dict) -> dict:
-    """The parasitics as the yaml keeps them (4 digits, the plates' couplings a mapping each):
+    """The parasitics as the yaml keeps them (6 digits, the plates' couplings a mapping each):
     a re-run from the yaml gives the same text."""
-    return {k: ({p: _r(float(x)) for p, x in v.items()} if isinstance(v, dict) else _r(float(v)))
+    return {k: ({p: _r6(float(x)) for p, x in v.items()} if isinstance(v, dict) else _r6(float(v)))
             for k, v in par.items() if k != "netlist"}
 
 

@@ -105,6 +105,17 @@ def test_carry_recentred_on_the_extracted_view(doc):
         assert name in c["detail"], c["detail"]
 
 
+def test_the_sizings_carry_is_the_signed_off_benchs():
+    """The sizing's network (cdac_params.yaml, its extracted parasitics) and the committed sign-off's
+    trip-point bench on the extracted netlist give one DNL at code 127 at typical (to 1e-3 LSB: the
+    parasitics are kept to 6 digits), when both are of this design."""
+    com = unmet.load_figures(COMMITTED, "cdac")
+    params = yaml.safe_load((paths.ROOT / "cdac" / "cdac_params.yaml").read_text())
+    carry = params["sizing"]["bridge"]["carry_dnl_lsb"]
+    got = com["figures"]["extracted"][spec.typical().name]["mid_code_dnl_lsb"][0]
+    assert got == pytest.approx(carry, abs=1e-3), (got, carry, com["figures"]["run"])
+
+
 class _Lin:
     def __init__(self, v: float):
         self.v = v

@@ -213,46 +213,64 @@ binding_rows dnl and inl; conditions, capacitor_corners; planted_faults).
   A binary MIM array (`sky130_fd_pr__cap_mim_m3_1`) split 4 + 4 by a bridge capacitor: `top` (the
   comparator's side) holds bits 7..4 (8, 4, 2, 1 units), `topl` holds bits 3..0 and one
   termination unit (its bottom plate is the pin `bterm`), the bridge CBR joins them (its capm on
-  `topl`, its heavier met3 plate on `top`). The DAC's top plates are the MIMs' capm plates; each
+  `topl`, its heavier met3 plate on `top`). The schematic draws topl's parasitic C_P as a dashed note
+  (not a device: in neither netlist), since it sets the bridge. The DAC's top plates are the MIMs' capm plates; each
   bit has its own bottom-plate pin. 28 dummy units (both plates on vssa) ring the array. Ports:
   top topl b7 b6 b5 b4 b3 b2 b1 b0 bterm vssa. `topl` has no DC path of its own: the switches
   (dac_switches, not built) must reset it beside `top`.
-- **Sizing** (`cdac_sizing.py`, `make sizing`; `--extracted PEX` reads the bridged side's parasitic
-  from an extracted netlist). Unit 4 x 4 um (34.45 fF; 29.27 fF at ll, 40.18 fF at hh): kT/C of
-  the array 0.038 to 0.046 LSB rms against a 0.1 LSB share; DNL sigma at the mid-code carry
-  0.072 LSB under the specification's models (0.47 %/sqrt(um2): 13.9 sigma to 1 LSB, 11.1 at ll),
-  0.43 LSB under the kit's older libs.ref model (2.8 %/sqrt(um2): 2.3 sigma, stated, not signed off
-  on); required margin 5.03 sigma (at most a 1 % chance that one of 40 samples misses at one of
-  509 codes). Split 4 + 4 (fewest units: 31). Bridge CBR = (C_L,total + C_P)/15 with C_P = 99.0 fF
-  extracted (26.2 fF was the first estimate; 62.5 fF of it is the top-plate tracks' shields): 41.0 fF,
-  4.38 x 4.38 um on the 0.01 um grid (rounding leaves -0.0045 LSB at the wraps). At hh and ll the
-  fixed parasitic does not track the MIM: 0.16 / 0.19 LSB of systematic DNL. Capacitance seen from
-  `top`: 654.7 fF (571.5 fF at ll, 747.0 fF at hh), more than the 0.3 pF the comparator's kickback
-  bench assumes (checked by the sizing); written to `cdac_params.yaml` for the sampling switch.
+- **Sizing** (`cdac_sizing.py`, `make sizing`; `--extracted PEX` reads the parasitics from an
+  extracted netlist: topl's and top's to fixed nodes, the coupling across the bridge, and each bottom
+  plate's coupling to `top` and to `topl`). Unit 4 x 4 um (34.45 fF; 29.27 fF at ll, 40.18 fF at hh):
+  kT/C of the array 0.04 LSB rms against a 0.1 LSB share; mismatch under the specification's models
+  (0.47 %/sqrt(um2)) at least 12 sigma from 1 LSB against the 5.03 required (at most a 1 % chance that
+  one of 40 samples misses at one of 509 codes); the kit's older libs.ref model (2.8 %/sqrt(um2)) is
+  stated, not signed off on. Split 4 + 4 (fewest units: 31). The network holds each plate's
+  couplings as extracted: a topl bit's coupling to `top` weighs about 16 times its coupling to
+  `topl` (0.55 fF of b1..b3 wiring to `top` cost about -0.24 LSB at every wrap before the model held
+  it). No bridge then makes every weight binary, so the bridge is chosen on the 0.01 um grid (W and
+  L, so half a step is reachable): first the mid-code carry within +-0.1 LSB at typical, then the
+  smallest systematic |DNL| or |INL| over every condition, hh and ll included. Result: CBR 4.12 x 4.13
+  um (36.5 fF), carry DNL -0.081 LSB at typical, systematic worst 0.235 LSB (ll 27 C) against the
+  0.25 LSB share. Capacitance seen from `top`: written to `cdac_params.yaml` for the sampling switch.
 - **Layout** (`cdac_layout.py`: the MIM units from Magic's generator, placed and wired by klayout.db;
-  `cdac_layout.png`): 91.5 x 69.3 um; a 4 x 8 active grid in a ring of dummies; the four centre
-  slots hold the single units (b4, b0, bterm, the bridge), every other bit sits in point-symmetric
-  pairs; top-plate tracks on met4 between vssa shields in channels of their own, bottom-plate tracks
-  on met2 in the other channels. `cdac_layout_check.py` checks from the geometry that every active
-  unit has a unit on all four sides, that each bit's centroid (each unit's bit found by tracing its
-  bottom plate to the pin labels) lies within 7.29 um of the centre, that no bottom-plate shape runs
-  over or under top-plate routing, and that every shield is present and tied; then both DRC decks,
-  strict LVS with the port order and the extraction (`yokeshift/layoutflow.py`).
-- **Benches** (`cdac_benches.py`, `cdac_weights.spice.j2`): each bottom plate stepped alone from 0 to
-  vref with the comparator's extracted netlist on `top` (equalizing), the top plate read: the
-  weights, at every condition, at hh and ll, and for 40 fixed-seed mismatch samples
-  (`cdac_seeds.yaml`, decks of five instances). The schematic view's bench adds, as bench-only
-  capacitors, the parasitics the bridge was sized for (the schematic has none, and a bare schematic
-  would read the bridge as one C_P too large). Second method, written apart: the weights solved
-  from the netlist's capacitances (kit's ca and dw per corner), compared on normalized weights.
-  `cdac_sar.py` is a behavioural SAR loop (a model: ideal comparator with a 0.69 mV offset, ideal
+  `cdac_layout.png`, units coloured and labelled by bit): 89.0 x 68.0 um; a 4 x 8 active grid in a
+  ring of dummies; the four centre slots hold the single units (b4, b0, bterm, the bridge), every
+  other bit sits in point-symmetric pairs; top-plate tracks on met4 between vssa shields in channels
+  of their own, bottom-plate tracks on met2 in the other channels. In channel c1 the shield between
+  the topl and the top track is left out: the two run side by side for about 57 um, 3 fF across the
+  bridge that is metal like C_P and so follows it where the MIM's capacitance per area moves (at hh
+  and ll), and 6 fF less of C_P; with the shield, no grid bridge kept both the carry within 0.1 LSB
+  and ll within the 0.25 LSB share (0.256 at best). `cdac_layout_check.py` checks from the geometry:
+  every active unit has a unit on all four sides; each bit's centroid (the bit found by tracing the
+  plate to the pin labels) within 0.0005 um of the centre for bits of two or more units (pairs,
+  point-symmetric on the 5 nm grid) and within half the plan's pitch diagonal for single units, the
+  pitch taken from the plan (a swap that stretches the rows cannot stretch the bound); no
+  bottom-plate shape over or under top-plate routing on li or met1 to met5; every MIM unit's W and
+  L exact to the grid against the table (`yokeshift/device_sizes.py`, which checks the
+  comparator's every finger the same way); every planned shield present and tied, ties at most
+  TIE_EVERY (4 um) apart, and a plan that leaves out any shield side but c1's shared pair refused;
+  then both DRC decks, strict LVS with the port order and the extraction (`yokeshift/layoutflow.py`).
+- **Benches** (`cdac_benches.py`, `cdac_weights_ac.spice.j2`): the weights at the trip point, where
+  a conversion reads them: the top plate held at the comparator's input common mode, the
+  comparator's extracted netlist on `top` equalizing as while the DAC settles, each bottom plate in
+  turn driven by a small AC signal (10 kHz), dV(top)/dV(b_k) read, at every condition, at hh and ll,
+  and for 40 fixed-seed mismatch samples (`cdac_seeds.yaml`, decks of five instances) whose MIM
+  units draw their mismatch from the kit's model. The comparator is a one-port on `top`: it scales
+  each instance's weights alike, so its mismatch (the offset row's) does not enter DNL or INL. The
+  schematic view's bench adds, as bench-only capacitors, the parasitics and plate couplings the
+  bridge was sized for. Second method, written apart: the weights solved from the netlist's
+  capacitance matrix (kit's ca and dw per corner), compared on normalized weights within 2e-5 (0.05
+  LSB at code 127 is 9.8e-5). A known DUT (ideal capacitors with a junction's capacitance on `top`,
+  `tests/cases/cdac/known_duts.spice`) is read exactly at the trip point and misread by the former
+  full-step bench (`full_step_weights`, kept for that case and not judged), by about 1 LSB at code
+  127. `cdac_sar.py` is a behavioural SAR loop (a model: ideal comparator with a 0.69 mV offset, ideal
   switches) that finds every code edge by bisection (40 halvings) and gives DNL and INL (end-point
-  line) at every code. The step bench carries the comparator's input charge, which depends on the
-  top plate's voltage: against the capacitances it moves the MSB's normalized weight by 0.05 to
-  0.19 LSB (largest at ff 70 C); it is in the figures as measured.
+  line) at every code.
 - **Sign-off** (`cdac_signoff.py`, after the comparator in `make signoff`): writes
-  `cdac_figures.yaml`, `cdac_report.md`, `cdac_linearity.svg` (DNL and INL against code) and the two
-  pictures. `make test` runs the ci_conditions and the capacitor corners on both views and five
+  `cdac_figures.yaml`, `cdac_report.md`, `cdac_linearity.svg` (DNL and INL against code, one panel a
+  view and row, the worst marked, mismatch conditions solid and nominal ones dashed) and the two
+  pictures; it also checks the carry re-centred (|DNL| at code 127, extracted, typical, within 0.1
+  LSB; hh and ll reported). `make test` runs the ci_conditions and the capacitor corners on both views and five
   mismatch samples at ss 0 C (the sign-off's first five), checks them against the committed figures.
 - **Planted faults**: `tests/cases/cdac/bridge_capacitor_mis_sized.patch` (the bridge drawn as two
   units instead of one) fails dnl at code 127 while the unpatched copy passes;

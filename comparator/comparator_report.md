@@ -121,7 +121,7 @@ The comparator's input-referred noise density (.noise) drawn into fixed-seed rec
 - drc: pass: magic 0; klayout 0; gds runs/signoff/comparator/layout/comparator.gds; decks proven to run: magic drc(full), klayout feol beol offgrid
 - lvs: pass: report runs/signoff/comparator/layout/lvs/lvs.out; layout_netlist runs/signoff/comparator/layout/extract/comparator_lvs.spice; schematic_netlist runs/signoff/comparator/layout/xschem/comparator.spice
 - extraction: pass: netlist runs/signoff/comparator/layout/pex/comparator_pex.spice; parasitic_caps 188; parasitic_res 0; netlist_passed True; figures_met_again offset row met, decision budget met; clock coupling to the storage nodes (fF, store_a/store_b): rst 0.07392/0.07392, rst_b 0.1149/0.1111, eq 0/0, eq_b 0/0 (bound on the difference 0.1 fF)
-- layout_check: pass: count 8 of 8 rings; rings_good 8; rings_planned 8; gates 80; shield_count 4 of 4 shields; shields_good 4; shields_planned 4; guard-ring check (yokeshift/guardring.py), rings: A ok, F ok, B1 ok, B3 ok, C ok, D ok, B2 ok, outer ok; shield check (yokeshift/shield.py), 4 of 4 shields: store_b below ok, store_b above ok, store_a below ok, store_a above ok
+- layout_check: pass: count 8 of 8 rings; rings_good 8; rings_planned 8; gates 80; shield_count 4 of 4 shields; shields_good 4; shields_planned 4; guard-ring check (yokeshift/guardring.py), rings: A ok, F ok, B1 ok, B3 ok, C ok, D ok, B2 ok, outer ok; shield check (yokeshift/shield.py), 4 of 4 shields: store_b below ok, store_b above ok, store_a below ok, store_a above ok; finger and unit sizes (yokeshift/device_sizes.py): pass, 80 fingers and 2 MIM units compared exactly, of 82 planned
 
 ## What was run and what was not
 
