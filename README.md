@@ -276,21 +276,28 @@ binding_rows dnl and inl; conditions, capacitor_corners; planted_faults).
   units instead of one) fails dnl at code 127 while the unpatched copy passes;
   `tests/cases/cdac/dac_bottom_plates_shorted.patch` (a strap across the b1 and b0 risers) fails LVS.
 
-Figures of the sign-off run `signoff@c8169c2` (`cdac_report.md`; the cdac's design is that of
-cc07f7a, re-signed with the new comparator's extracted netlist on `top`):
+Figures of the sign-off run `signoff@0fcbc42` (`cdac_report.md`), weights at the trip point:
 - DNL, worst over the nominal weights and 40 mismatch samples at each of the six corner x temperature
-  pairs, and nominal at typical, hh and ll: -0.79 LSB on the extracted netlist (ss 0 C, code 127),
-  +0.79 LSB on the schematic with the sized parasitics (tt 70 C, code 127); INL -0.40 LSB (extracted,
-  ss 0 C) and +0.40 LSB (schematic). Both rows pass on the DAC's figures at every condition of the
-  specification; they stay on the unmet list because their method also needs transistor-level
-  conversions at the major-carry codes, which come with adc_top. The weights are still read by the
-  full-step bench, which carries the comparator's nonlinear input charge (issue 13 moves them to
-  the trip point).
-- Second method: the normalized weights agree at all 18 view-conditions within 1.14e-3.
-- DRC (Magic and KLayout) 0 and 0, LVS match with the port order, layout check: 32 of 32 active
-  units with four neighbours, every bit's centroid within 7.29 um (paired bits at 0.000 um, single
-  units at 7.28 um), 26 of 26 shields; extracted parasitic of `top` 99.7 fF and of `topl` 101.4 fF.
-- The cdac's part of `make signoff` took 695 s (on six cores, beside other work).
+  pairs, and nominal at typical, hh and ll: -0.23 LSB on the extracted netlist (ll 27 C, nominal),
+  -0.26 LSB on the schematic with the sized parasitics (tt 0 C, code 127, a mismatch sample); INL
+  +0.27 LSB (extracted) and +0.30 LSB (schematic). With the comparator out of the weights, the six
+  pairs' Monte Carlo figures are the same at every pair (the same seeds draw the same MIM errors;
+  the MIM model has no temperature term). Both rows pass on the DAC's figures at every condition
+  of the specification; they stay on the unmet list because their method also needs
+  transistor-level conversions at the major-carry codes, which come with adc_top.
+- Carry re-centred: DNL at code 127, extracted, nominal: -0.083 LSB at typical (limit +-0.1);
+  -0.043 at hh and -0.129 at ll (reported). The sizing's network gives -0.0828 at typical too
+  (tests/test_cdac_signoff.py holds the two together). The former full-step weights read -0.177
+  where the trip point gave -0.384 on the design before this one (signoff@c8169c2's extraction).
+- Second method: the normalized weights agree at all 18 view-conditions within 1.7e-10 (tolerance
+  2e-5).
+- DRC (Magic and KLayout) 0 and 0, LVS match with the port order; layout check: 32 of 32 active
+  units with four neighbours; paired bits' centroids at 0.000 um (bound 0.0005 um), single units at
+  7.1046 um (bound 7.1146 um); 60 of 60 MIM units exact to the grid; plates apart on li and met1 to
+  met5; 24 of 24 shields, 243 ties, worst gap 3.8 um against 4.0 um; extracted parasitic of `top`
+  94.8 fF and of `topl` 95.8 fF in all (58.9 and 58.4 fF to vssa).
+- The cdac's part of `make signoff` took 277 s (on six cores), against 695 s with the full-step
+  bench.
 
 ## Documents cited
 

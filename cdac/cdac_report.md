@@ -1,6 +1,6 @@
 # cdac: sign-off report
 
-Run: `signoff@751dd9f` (mode signoff; the design's commit). Written by cdac/cdac_signoff.py; figures in cdac_figures.yaml. Limits from the yokeshift ADC specification, section binding_rows: dnl (|DNL| < 1 LSB at every code) and inl (|INL| < 1 LSB at every code, end-point line), at every process corner x temperature and at the capacitor corners (section conditions, capacitor_corners).
+Run: `signoff@0fcbc42` (mode signoff; the design's commit). Written by cdac/cdac_signoff.py; figures in cdac_figures.yaml. Limits from the yokeshift ADC specification, section binding_rows: dnl (|DNL| < 1 LSB at every code) and inl (|INL| < 1 LSB at every code, end-point line), at every process corner x temperature and at the capacitor corners (section conditions, capacitor_corners).
 
 The rows' method is the DAC's extracted weights in a behavioural SAR loop plus transistor-level conversions at the major-carry codes. This report holds the first part only; the second comes with adc_top, and the unmet list keeps both rows until then.
 
@@ -10,15 +10,15 @@ Weights at the trip point: the top plate held at the comparator's trip point (it
 
 | view | condition | samples | worst DNL (LSB) | worst INL (LSB) | DNL at 127, 128 (nominal) | verdict |
 |---|---|---|---|---|---|---|
-| schematic | tt_0C | 40 | -0.2588 | +0.2961 | -0.0808, -0.0160 | pass |
-| schematic | tt_70C | 40 | -0.2588 | +0.2961 | -0.0808, -0.0160 | pass |
-| schematic | ss_0C | 40 | -0.2588 | +0.2961 | -0.0808, -0.0160 | pass |
-| schematic | ss_70C | 40 | -0.2588 | +0.2961 | -0.0808, -0.0160 | pass |
-| schematic | ff_0C | 40 | -0.2588 | +0.2961 | -0.0808, -0.0160 | pass |
-| schematic | ff_70C | 40 | -0.2588 | +0.2961 | -0.0808, -0.0160 | pass |
-| schematic | tt_27C | 0 | -0.1963 | +0.2042 | -0.0808, -0.0160 | pass |
-| schematic | hh_27C | 0 | -0.1714 | +0.1792 | -0.0409, -0.0156 | pass |
-| schematic | ll_27C | 0 | -0.2267 | +0.2348 | -0.1269, -0.0166 | pass |
+| schematic | tt_0C | 40 | -0.2608 | +0.2970 | -0.0828, -0.0160 | pass |
+| schematic | tt_70C | 40 | -0.2608 | +0.2970 | -0.0828, -0.0160 | pass |
+| schematic | ss_0C | 40 | -0.2608 | +0.2970 | -0.0828, -0.0160 | pass |
+| schematic | ss_70C | 40 | -0.2608 | +0.2970 | -0.0828, -0.0160 | pass |
+| schematic | ff_0C | 40 | -0.2608 | +0.2970 | -0.0828, -0.0160 | pass |
+| schematic | ff_70C | 40 | -0.2608 | +0.2970 | -0.0828, -0.0160 | pass |
+| schematic | tt_27C | 0 | -0.1961 | +0.2051 | -0.0828, -0.0160 | pass |
+| schematic | hh_27C | 0 | -0.1713 | +0.1800 | -0.0427, -0.0156 | pass |
+| schematic | ll_27C | 0 | -0.2265 | +0.2359 | -0.1293, -0.0166 | pass |
 | extracted | tt_0C | 40 | -0.2237 | +0.2722 | -0.0828, -0.0160 | pass |
 | extracted | tt_70C | 40 | -0.2237 | +0.2722 | -0.0828, -0.0160 | pass |
 | extracted | ss_0C | 40 | -0.2237 | +0.2722 | -0.0828, -0.0160 | pass |
