@@ -339,8 +339,10 @@ def parse_ac(run: ngspice.Run, instances: int, condition: str, mc: bool) -> list
             if not abs(im_) <= IMAG_LIMIT * abs(re_):
                 raise ngspice.SimError(f"{where}: {plate}: imaginary part {im_:.3g} against the real {re_:.3g} "
                                        f"(more than {IMAG_LIMIT:g} of it): not a capacitive reading at {F_AC:g} Hz")
-            w[plate], phase[plate] = re_, im_ / re_
-        spread = max(phase.values()) - min(phase.values())
+            w[plate] = re_
+            if re_ != 0:            # a dead plate (0 V/V) has no phase: check_alive below calls it dead
+                phase[plate] = im_ / re_
+        spread = max(phase.values()) - min(phase.values()) if phase else 0.0
         if not spread <= PHASE_SPREAD_LIMIT:
             raise ngspice.SimError(f"{where}: the plates' phases differ by {spread:.3g} (more than {PHASE_SPREAD_LIMIT:g}): "
                                    "a resistive path inside the DAC, not the comparator's one-port")

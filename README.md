@@ -49,12 +49,12 @@ run from t = 0 would be: same time points, same state; on the committed design o
 offsets at three conditions and both views came out the same). `YOKESHIFT_JOBS` (default: the
 cores the process may use) bounds the ngspice processes running at once over the whole run.
 `.ci/run` on a clean clone with shared/ beside it and an empty HOME, pinned to two cores
-(`taskset -c 0,1`), took 21 min 29 s for commit 7aa4253 (807 passed, 2 failed: two test cases
-still written for the sizes and the current bench before issue 12, corrected in b5a4e26 with no
-bench or design change), with a second clean-clone run on cores 2-7 beside it for its first 17
-minutes; within the specification's 60 minutes (section ci). The comparator's part of it was
-16 min 31 s in a two-core measurement on a loaded machine (45 min 37 s before the shared-prefix
-searches, measured the same way); the issue's aim of 12 minutes was not shown.
+(`taskset -c 0,1`), took 21 min 57 s for commit 9e1fd3c (897 passed, 1 failed: the dead-DUT case
+of the trip-point bench divided by a zero weight before calling the DUT dead, corrected in the
+next commit with no bench figure or design change), with a full local test run on cores 2-7 beside
+it; within the specification's 60 minutes (section ci). (For commit 7aa4253, before issue 13: 21
+min 29 s.) The comparator's part of it was 16 min 31 s in a two-core measurement on a loaded
+machine in issue 12; the aim of 12 minutes was not shown.
 
 The Python packages are named as in `requirements.txt`: numpy, scipy, spicelib,
 jinja2, pytest, PyYAML, matplotlib. matplotlib (Agg, no display) draws the cdac's DNL/INL plot
