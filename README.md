@@ -49,10 +49,10 @@ run from t = 0 would be: same time points, same state; on the committed design o
 offsets at three conditions and both views came out the same). `YOKESHIFT_JOBS` (default: the
 cores the process may use) bounds the ngspice processes running at once over the whole run.
 `.ci/run` on a clean clone with shared/ beside it and an empty HOME, pinned to two cores
-(`taskset -c 0,1`), took 21 min 57 s for commit 9e1fd3c (897 passed, 1 failed: the dead-DUT case
-of the trip-point bench divided by a zero weight before calling the DUT dead, corrected in the
-next commit with no bench figure or design change), with a full local test run on cores 2-7 beside
-it; within the specification's 60 minutes (section ci). (For commit 7aa4253, before issue 13: 21
+(`taskset -c 0,1`), took 23 min 8 s for commit 2c992d0 (898 passed; pytest's own count 22 min 39
+s), with a full local test run on cores 2-7 beside it for its first 9 minutes; within the
+specification's 60 minutes (section ci). The run before it, of 9e1fd3c, took 21 min 57 s (897 passed,
+1 failed: the dead-DUT case of the trip-point bench divided by a zero weight, corrected in 2c992d0). (For commit 7aa4253, before issue 13: 21
 min 29 s.) The comparator's part of it was 16 min 31 s in a two-core measurement on a loaded
 machine in issue 12; the aim of 12 minutes was not shown.
 
