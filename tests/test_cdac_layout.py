@@ -3,7 +3,7 @@ DRC decks 0, strict LVS in port order, the layout check, extraction with the top
 parasitics), failing on each planted case.
 
 The good layout is built and signed off once per session (tests/conftest.py, cdac_signoff);
-layout-check faults are planted on copies by tests/cases/cdac/damage.py and plant.py or built
+layout-check faults are planted on copies by tests/cases/cdac/damage.py or built
 with grid slots swapped (cdac_layout_check.build_layout(swap=...)); the LVS fault
 dac_bottom_plates_shorted is a patch applied with `git apply` to a copy of the cdac folder.
 Nothing here skips: a missing tool fails.
@@ -39,13 +39,12 @@ def judged(gds: Path) -> dict:
     return clc.layout_check(gds, json.loads(gds.with_suffix(".json").read_text()))
 
 
-def damaged(good: Path, work: Path, kind: str, script: str = "damage.py") -> dict:
-    """The layout check of a copy of the good layout with one planted fault (damage.py, or
-    plant.py for issue 13's cases)."""
+def damaged(good: Path, work: Path, kind: str) -> dict:
+    """The layout check of a copy of the good layout with one planted fault (damage.py)."""
     bad = work / f"bad_{kind}" / f"{TOP}.gds"
     bad.parent.mkdir(parents=True, exist_ok=True)
     shutil.copy(good.with_suffix(".json"), bad.with_suffix(".json"))
-    guardring.run_klayout_python(CASE / script, [str(good), str(bad), kind])
+    guardring.run_klayout_python(CASE / "damage.py", [str(good), str(bad), kind])
     return judged(bad)
 
 
@@ -254,14 +253,14 @@ def test_shield_untied_fails(cdac_gds: Path, cdac_work: Path) -> None:
     assert "not tied to vssa" in gate["shields"]["c1 top line 3 above"]
 
 
-@pytest.mark.parametrize("kind, script", [("bottom_under_top", "damage.py"),           # met3
-                                          ("b7_met5_over_top", "plant.py"),           # issue 13
-                                          ("b7_met1_under_top", "plant.py")])
-def test_bottom_plate_shape_over_or_under_a_top_plate_track_fails(kind: str, script: str, cdac_gds: Path,
+@pytest.mark.parametrize("kind", ["bottom_under_top",            # met3
+                                  "b7_met5_over_top",            # issue 13
+                                  "b7_met1_under_top"])
+def test_bottom_plate_shape_over_or_under_a_top_plate_track_fails(kind: str, cdac_gds: Path,
                                                                  cdac_work: Path) -> None:
     """A b7 bar over or under the end of c5's top track, on met3, met5 or met1: plates_apart
     fails, naming b7 against the top-plate routing, and nothing else does."""
-    gate = damaged(cdac_gds, cdac_work, kind, script)
+    gate = damaged(cdac_gds, cdac_work, kind)
     assert not gate["passed"] and failing(gate) == {"plates_apart"}, failing(gate)
     assert [(c["net"], c["with"]) for c in gate["plates_apart"]["crossings"]] == [("b7", "top-plate routing")]
 
@@ -269,14 +268,14 @@ def test_bottom_plate_shape_over_or_under_a_top_plate_track_fails(kind: str, scr
 def test_unlabelled_plates_fail_plates_apart(cdac_gds: Path, cdac_work: Path) -> None:
     """The check's input garbled: with the met3 labels gone the bottom plates have no names, so
     no crossing could be named; plates_apart fails on the unnamed units instead of passing."""
-    gate = damaged(cdac_gds, cdac_work, "met3_labels_removed", "plant.py")
+    gate = damaged(cdac_gds, cdac_work, "met3_labels_removed")
     assert not gate["passed"] and not gate["plates_apart"]["passed"]
     assert len(gate["plates_apart"]["unnamed"]) >= sum(m for b, m in TABLE_BITS.items() if b.startswith("b"))
 
 
 def test_unit_half_a_percent_wide_fails_its_size(cdac_gds: Path, cdac_work: Path) -> None:
     """One CB7 unit's capm 4.02 um wide (netgen's 1 % passes it): the size check names it alone."""
-    gate = damaged(cdac_gds, cdac_work, "unit_wide", "plant.py")
+    gate = damaged(cdac_gds, cdac_work, "unit_wide")
     assert not gate["passed"] and failing(gate) == {"sizes"}, failing(gate)
     off = gate["sizes"]["offending"]
     assert [(o["device"], o["fault"]) for o in off] == [("CB7", "size")] and "W 4.02 L 4.0" in off[0]["why"], off
@@ -285,7 +284,7 @@ def test_unit_half_a_percent_wide_fails_its_size(cdac_gds: Path, cdac_work: Path
 def test_one_shield_tie_removed_fails(cdac_gds: Path, cdac_work: Path) -> None:
     """The middle tie of c1's line 0 removed: its ties are then further apart than TIE_EVERY; that
     shield alone fails, on its ties."""
-    gate = damaged(cdac_gds, cdac_work, "one_tie_removed", "plant.py")
+    gate = damaged(cdac_gds, cdac_work, "one_tie_removed")
     assert not gate["passed"] and failing(gate) == {"shield_ties", "shields"}, failing(gate)
     assert [(o["shield"], o["fault"]) for o in gate["shield_offending"]] == [("c1 topl line 1 below", "ties")]
     t = gate["shield_ties"]["per_shield"]["c1 topl line 1 below"]
@@ -304,7 +303,7 @@ def test_garbled_tie_rule_or_plan_pitch_raises(cdac_gds: Path, cdac_work: Path,
             shield.check_shields(cdac_gds, TOP, plan, excuse_branches=True, runs_only=False, tie_every=bad)
     bad = cdac_work / "bad_unit_cells_renamed" / f"{TOP}.gds"
     bad.parent.mkdir(parents=True, exist_ok=True)
-    guardring.run_klayout_python(CASE / "plant.py", [str(cdac_gds), str(bad), "unit_cells_renamed"])
+    guardring.run_klayout_python(CASE / "damage.py", [str(cdac_gds), str(bad), "unit_cells_renamed"])
     with pytest.raises(RuntimeError, match="plan's pitch"):
         clc.layout_check(bad, meta)
     real = guardring.run_klayout_python
